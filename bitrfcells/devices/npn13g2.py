@@ -1,0 +1,120 @@
+# npn13G2 device
+
+import klayout.db as db
+
+from bitrfcells.tech import EMITTER_COUNT_MAX, EMITTER_LENGTH, EMITTER_WIDTH, LAYERS
+
+# Finger pitch and device frame, um
+FINGER_PITCH = 1.85
+TRANS_MARGIN_X = 2.45
+TRANS_BOTTOM = -2.43
+TRANS_TOP = 2.88
+TIE_INNER_X = 2.65
+TIE_OUTER_X = 3.15
+TIE_INNER_BOTTOM = -2.63
+TIE_INNER_TOP = 3.08
+TIE_OUTER_BOTTOM = -3.13
+TIE_OUTER_TOP = 3.58
+TIE_PSD_X = 3.35
+TIE_PSD_BOTTOM = -3.33
+TIE_PSD_TOP = 3.78
+
+# Terminal bars, um
+EMITTER_BAR = (-0.785, 0.77)
+BASE_BAR = (-1.26, -1.02)
+BASE_BAR_OVERHANG = 0.975
+COLLECTOR_BAR_SINGLE = (1.01, 1.25)
+COLLECTOR_BAR = (1.02, 1.46)
+COLLECTOR_BAR_OVERHANG = 0.925
+
+VIA1_ROWS = ((-0.72, -0.53), (-0.31, -0.12), (0.10, 0.29), (0.51, 0.70))
+
+
+def span(emitters):
+    return FINGER_PITCH * (emitters - 1)
+
+
+def cell_name(emitters):
+    return f"npn13G2_nx{emitters}"
+
+
+def frame(emitters):
+    """Outer box of the device's own substrate tie (pSD), in um."""
+    return db.DBox(-TIE_PSD_X, TIE_PSD_BOTTOM, span(emitters) + TIE_PSD_X, TIE_PSD_TOP)
+
+
+def collector_bar(emitters):
+    low, high = COLLECTOR_BAR_SINGLE if emitters == 1 else COLLECTOR_BAR
+    return db.DBox(-COLLECTOR_BAR_OVERHANG, low, span(emitters) + COLLECTOR_BAR_OVERHANG, high)
+
+
+def base_bar(emitters):
+    return db.DBox(-BASE_BAR_OVERHANG, BASE_BAR[0], span(emitters) + BASE_BAR_OVERHANG, BASE_BAR[1])
+
+
+def emitter_bar(emitters):
+    return db.DBox(-0.925, EMITTER_BAR[0], span(emitters) + 0.925, EMITTER_BAR[1])
+
+
+def _polygon(points):
+    return db.DPolygon([db.DPoint(x, y) for x, y in points])
+
+
+def _ring(outer, inner):
+    return db.Region(outer.to_itype(0.001)) - db.Region(inner.to_itype(0.001))
+
+
+def draw(layout, emitters):
+    """Return the npn13G2 cell with `emitters` fingers, drawing it once per layout."""
+    if not 1 <= emitters <= EMITTER_COUNT_MAX:
+        raise ValueError(f"npn13G2 takes 1 to {EMITTER_COUNT_MAX} emitters, not {emitters}")
+    name = cell_name(emitters)
+    if layout.has_cell(name):
+        return layout.cell(name)
+
+    cell = layout.create_cell(name)
+    layer = {key: layout.layer(*value) for key, value in LAYERS.items()}
+    shapes = lambda key: cell.shapes(layer[key])
+    right = span(emitters)
+
+    # Draw each finger
+    for index in range(emitters):
+        x0 = FINGER_PITCH * index
+        shapes("EmWind").insert(db.DBox(x0 - EMITTER_WIDTH / 2, -EMITTER_LENGTH / 2,
+                                        x0 + EMITTER_WIDTH / 2, EMITTER_LENGTH / 2))
+        shapes("HeatTrans").insert(db.DBox(x0 - 0.085, -0.5, x0 + 0.085, 0.5))
+        shapes("Metal1").insert(db.DBox(x0 - 0.35, -0.785, x0 + 0.35, 0.77))
+        for low, high in VIA1_ROWS:
+            shapes("Via1").insert(db.DBox(x0 - 0.30, low, x0 - 0.11, high))
+            shapes("Via1").insert(db.DBox(x0 + 0.11, low, x0 + 0.30, high))
+        shapes("Cont").insert(db.DBox(x0 - 0.825, 1.05, x0 + 0.825, 1.21))
+        shapes("Cont").insert(db.DBox(x0 - 0.76, -1.22, x0 + 0.76, -1.06))
+        shapes("Activ.mask").insert(_polygon([
+            (x0 - 0.235, -0.83), (x0 - 0.445, -0.62), (x0 - 0.925, -0.62), (x0 - 0.925, 0.98),
+            (x0 + 0.925, 0.98), (x0 + 0.925, -0.62), (x0 + 0.445, -0.62), (x0 + 0.235, -0.83)]))
+        shapes("Activ").insert(db.DBox(x0 - 0.925, 0.98, x0 + 0.925, 1.28))
+        shapes("nSD.block").insert(_polygon([
+            (x0 - 0.975, -2.43), (x0 - 0.975, -0.9), (x0 - 0.555, -0.48), (x0 - 0.555, 0.69),
+            (x0 - 0.305, 0.94), (x0 + 0.305, 0.94), (x0 + 0.555, 0.69), (x0 + 0.555, -0.48),
+            (x0 + 0.975, -0.9), (x0 + 0.975, -2.43)]))
+
+    # Draw terminal bars
+    shapes("Metal2").insert(emitter_bar(emitters))
+    shapes("Metal1").insert(collector_bar(emitters))
+    shapes("Metal1").insert(base_bar(emitters))
+
+    # Draw device frame and its substrate tie
+    trans = db.DBox(-TRANS_MARGIN_X, TRANS_BOTTOM, right + TRANS_MARGIN_X, TRANS_TOP)
+    shapes("TRANS").insert(trans)
+    tie_outer = db.DBox(-TIE_OUTER_X, TIE_OUTER_BOTTOM, right + TIE_OUTER_X, TIE_OUTER_TOP)
+    tie_inner = db.DBox(-TIE_INNER_X, TIE_INNER_BOTTOM, right + TIE_INNER_X, TIE_INNER_TOP)
+    shapes("Activ").insert(_ring(tie_outer, tie_inner))
+    shapes("pSD").insert(_ring(frame(emitters), trans))
+
+    # Label device for recognition
+    for index in range(emitters):
+        shapes("HeatTrans").insert(db.DText("npn13G2", db.DTrans(db.DVector(FINGER_PITCH * index, 0))))
+    shapes("TEXT").insert(db.DText("npn13G2", db.DTrans(db.DVector(0.015, 2.31))))
+    area = f"Ae={emitters}*1*{EMITTER_WIDTH:.2f}*{EMITTER_LENGTH:.2f}"
+    shapes("TEXT").insert(db.DText(area, db.DTrans(db.DTrans.R90, db.DVector(-1.977, -2.546))))
+    return cell

@@ -1,0 +1,93 @@
+# SG13G2 layers and rules
+
+from dataclasses import dataclass
+
+# Layers as (GDS number, datatype), named as the kit names them
+LAYERS = {
+    "Activ": (1, 0),
+    "Activ.mask": (1, 20),
+    "Cont": (6, 0),
+    "nSD.block": (7, 21),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "TRANS": (26, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "EmWind": (33, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "HeatTrans": (51, 0),
+    "TEXT": (63, 0),
+}
+
+
+@dataclass(frozen=True)
+class Rule:
+    value: float
+    name: str
+    section: str
+
+
+def _rule(value, name, section):
+    return Rule(value, name, "SG13G2 Layout Rules, section " + section)
+
+
+# Rule values in um, each with the rule that sets it
+RULES = {
+    "grid": _rule(0.005, "3.1", "3.1"),
+    "nwell_width": _rule(0.62, "NW.a", "5.1"),
+    "nwell_enclosure_ntap": _rule(0.24, "NW.e", "5.1"),
+    "nwell_space_ptap": _rule(0.24, "NW.f", "5.1"),
+    "activ_width": _rule(0.15, "Act.a", "5.5"),
+    "activ_space": _rule(0.21, "Act.b", "5.5"),
+    "psd_width": _rule(0.31, "pSD.a", "5.10"),
+    "psd_enclosure_activ": _rule(0.03, "pSD.c1", "5.10"),
+    "cont_width": _rule(0.16, "Cnt.a", "5.14"),
+    "cont_space": _rule(0.18, "Cnt.b", "5.14"),
+    "activ_enclosure_cont": _rule(0.07, "Cnt.c", "5.14"),
+    "psd_overlap_cont": _rule(0.09, "Cnt.g2", "5.14"),
+    "metal1_width": _rule(0.16, "M1.a", "5.16"),
+    "metal1_space": _rule(0.18, "M1.b", "5.16"),
+    "metal1_space_wide": _rule(0.22, "M1.e", "5.16"),
+    "metal1_endcap_cont": _rule(0.05, "M1.c1", "5.16"),
+    "metal_width": _rule(0.20, "Mn.a", "5.17"),
+    "metal_space": _rule(0.21, "Mn.b", "5.17"),
+    "metal_space_wide": _rule(0.24, "Mn.e", "5.17"),
+    "metal_endcap_via": _rule(0.05, "Mn.c1", "5.17"),
+    "via1_width": _rule(0.19, "V1.a", "5.19"),
+    "via1_space": _rule(0.22, "V1.b", "5.19"),
+    "metal1_endcap_via1": _rule(0.05, "V1.c1", "5.19"),
+    "via_width": _rule(0.19, "Vn.a", "5.20"),
+    "via_space": _rule(0.22, "Vn.b", "5.20"),
+    "metal_endcap_via_below": _rule(0.05, "Vn.c1", "5.20"),
+    "hbt_tie_psd_enclosure": _rule(0.20, "npnG2.c", "6.1.3"),
+    "hbt_space_nwell": _rule(1.21, "npnG2.d", "6.1.3"),
+    "hbt_space_cont": _rule(0.27, "npnG2.e", "6.1.3"),
+    "hbt_emitter_length": _rule(0.90, "npn13G2.a", "6.1.3"),
+    "tie_extension_cont": _rule(6.00, "LU.d1", "7.2.2"),
+}
+
+# npn13G2 emitter window, SG13G2 Layout Rules, section 6.1.1
+EMITTER_WIDTH = 0.07
+EMITTER_LENGTH = 0.90
+EMITTER_COUNT_MAX = 10
+
+
+def rule(name):
+    return RULES[name].value
+
+
+def snap(value):
+    grid = rule("grid")
+    return round(round(value / grid) * grid, 4)
