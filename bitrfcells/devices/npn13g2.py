@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from bitrfcells.drawing import Drawing
 from bitrfcells.tech import EMITTER_COUNT_MAX, EMITTER_LENGTH, EMITTER_WIDTH, LAYERS
 
 # Finger pitch and device frame, um
@@ -115,6 +116,100 @@ def draw(layout, emitters):
     for index in range(emitters):
         shapes("HeatTrans").insert(db.DText("npn13G2", db.DTrans(db.DVector(FINGER_PITCH * index, 0))))
     shapes("TEXT").insert(db.DText("npn13G2", db.DTrans(db.DVector(0.015, 2.31))))
+
+    # Mark terminals as the kit's deck expects them
+    shapes("Metal2.pin").insert(db.DBox(-0.745, EMITTER_BAR[0] + 0.005, right + 0.745, EMITTER_BAR[1]))
+    shapes("Metal1.pin").insert(base_bar(emitters))
+    shapes("Metal1.pin").insert(collector_bar(emitters))
+    shapes("TEXT").insert(db.DText("E", db.DTrans(db.DVector(right / 2, -0.005))))
+    shapes("TEXT").insert(db.DText("B", db.DTrans(db.DVector(right / 2, (BASE_BAR[0] + BASE_BAR[1]) / 2))))
+    shapes("TEXT").insert(db.DText("C", db.DTrans(db.DVector(right / 2, collector_bar(emitters).center().y))))
     area = f"Ae={emitters}*1*{EMITTER_WIDTH:.2f}*{EMITTER_LENGTH:.2f}"
     shapes("TEXT").insert(db.DText(area, db.DTrans(db.DTrans.R90, db.DVector(-1.977, -2.546))))
     return cell
+
+
+# Terminal straps, um
+STRAP_WIDTH = 0.80
+STRAP_TOP = 4.25
+STRAP_BOTTOM = -3.80
+VIA_LANDING = 0.29
+
+
+def collector_strap(drawing, x, emitters, layer="Metal2"):
+    """Lead the collector of a device placed at `x` up out of its frame, ending on `layer`."""
+    half = STRAP_WIDTH / 2
+    middle = x + span(emitters) / 2
+    bar = collector_bar(emitters)
+    drawing.box("Metal1", middle - half, bar.bottom, middle + half, STRAP_TOP)
+    if layer == "Metal1":
+        return db.DBox(middle - half, bar.bottom, middle + half, STRAP_TOP)
+    landing = db.DBox(middle - half, STRAP_TOP - VIA_LANDING, middle + half, STRAP_TOP)
+    drawing.cuts("Via1", landing, 0.05)
+    return landing
+
+
+def base_strap(drawing, x, emitters, layer="Metal2"):
+    """Lead the base of a device placed at `x` down out of its frame, ending on `layer`."""
+    half = STRAP_WIDTH / 2
+    middle = x + span(emitters) / 2
+    bar = base_bar(emitters)
+    drawing.box("Metal1", middle - half, STRAP_BOTTOM, middle + half, bar.top)
+    if layer == "Metal1":
+        return db.DBox(middle - half, STRAP_BOTTOM, middle + half, bar.top)
+    landing = db.DBox(middle - half, STRAP_BOTTOM, middle + half, STRAP_BOTTOM + VIA_LANDING)
+    drawing.cuts("Via1", landing, 0.05)
+    return landing
+
+
+# Dummy tie bar, um from finger 0
+DUMMY_TIE = (-2.20, -1.50)
+
+
+def strapped(layout, emitters):
+    """The device centred on the origin, with collector and base led out to Metal2 landings."""
+    name = cell_name(emitters) + "_strapped"
+    if layout.has_cell(name):
+        return layout.cell(name)
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell)
+    x = -span(emitters) / 2
+    drawing.instance(draw(layout, emitters), x, 0)
+    collector_strap(drawing, x, emitters)
+    base_strap(drawing, x, emitters)
+    return cell
+
+
+def dummy(layout, emitters):
+    """The device centred on the origin, collector, base and emitter joined on a Metal1 bar at its left."""
+    name = cell_name(emitters) + "_dummy"
+    if layout.has_cell(name):
+        return layout.cell(name)
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell)
+    x = -span(emitters) / 2
+    drawing.instance(draw(layout, emitters), x, 0)
+    left, right = x + DUMMY_TIE[0], x + DUMMY_TIE[1]
+    edge = x + emitter_bar(emitters).left
+
+    # Join collector, base and emitter
+    collector, base = collector_bar(emitters), base_bar(emitters)
+    drawing.box("Metal1", left, collector.bottom, x + collector.left, collector.top)
+    drawing.box("Metal1", left, base.bottom, x + base.left, base.top)
+    drawing.box("Metal1", left, base.bottom, right, collector.top)
+    emitter = drawing.box("Metal2", left, EMITTER_BAR[0], edge, EMITTER_BAR[1])
+    drawing.cuts("Via1", db.DBox(left, emitter.bottom, right, emitter.top), 0.05)
+    return cell
+
+
+def dummy_tie(emitters):
+    """Box of the dummy's Metal1 tie bar, relative to the dummy's centre."""
+    x = -span(emitters) / 2
+    return db.DBox(x + DUMMY_TIE[0], BASE_BAR[0], x + DUMMY_TIE[1], collector_bar(emitters).top)
+
+
+def strap_landings(emitters):
+    """Collector and base landings on Metal2 of the strapped device, relative to its centre."""
+    half = STRAP_WIDTH / 2
+    return (db.DBox(-half, STRAP_TOP - VIA_LANDING, half, STRAP_TOP),
+            db.DBox(-half, STRAP_BOTTOM, half, STRAP_BOTTOM + VIA_LANDING))

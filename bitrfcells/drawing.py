@@ -1,0 +1,82 @@
+# Shape helpers
+
+import math
+
+import klayout.db as db
+
+from bitrfcells.tech import LAYERS, rule, snap
+
+# Cut sizes and spaces by layer
+CUTS = {
+    "Cont": ("cont_width", "cont_space"),
+    "Via1": ("via1_width", "via1_space"),
+    "Via2": ("via_width", "via_space"),
+    "Via3": ("via_width", "via_space"),
+}
+
+
+class Drawing:
+    """Shapes of one cell, addressed by the kit's layer names, in um."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def shapes(self, name):
+        return self.cell.shapes(self.layout.layer(*LAYERS[name]))
+
+    def box(self, name, left, bottom, right, top):
+        box = db.DBox(snap(left), snap(bottom), snap(right), snap(top))
+        self.shapes(name).insert(box)
+        return box
+
+    def region(self, name, region):
+        self.shapes(name).insert(region)
+
+    def cuts(self, name, box, enclosure=0.0):
+        """Fill a box with as many cuts as fit inside the enclosure, centred."""
+        width_rule, space_rule = CUTS[name]
+        size = rule(width_rule)
+        pitch = size + rule(space_rule)
+        inner = box.enlarged(-enclosure, -enclosure)
+        columns = math.floor((inner.width() - size) / pitch + 1e-9) + 1
+        rows = math.floor((inner.height() - size) / pitch + 1e-9) + 1
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no {name} fits in {box} with enclosure {enclosure}")
+        left = inner.center().x - ((columns - 1) * pitch + size) / 2
+        bottom = inner.center().y - ((rows - 1) * pitch + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = snap(left + column * pitch)
+                y = snap(bottom + row * pitch)
+                self.shapes(name).insert(db.DBox(x, y, x + size, y + size))
+        return columns * rows
+
+    def label(self, metal, text, box):
+        """Mark a port: a pin shape and a text on the metal's pin and text layers."""
+        self.shapes(metal + ".pin").insert(box)
+        self.shapes(metal + ".text").insert(db.DText(text, db.DTrans(box.center() - db.DPoint(0, 0))))
+
+    def instance(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def ring_region(outer, inner, dbu=0.001):
+    return db.Region(outer.to_itype(dbu)) - db.Region(inner.to_itype(dbu))
+
+
+# Metals in stack order, with the cut layer above each
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+VIA_ENCLOSURE = 0.05
+
+
+def via_stack(drawing, box, lower, upper):
+    """Join `lower` to `upper` metal inside `box` with a pad on every metal between."""
+    low, high = METALS.index(lower), METALS.index(upper)
+    if low >= high:
+        raise ValueError(f"a via stack runs upward, not from {lower} to {upper}")
+    for metal in METALS[low:high + 1]:
+        drawing.box(metal, box.left, box.bottom, box.right, box.top)
+    for metal in METALS[low:high]:
+        drawing.cuts(VIA_ABOVE[metal], box, VIA_ENCLOSURE)
