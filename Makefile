@@ -1,0 +1,64 @@
+# bitrfcells build
+
+PYTHON ?= python3
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+CELLS := guard_ring hbt_pair
+CONFIGS := signoff/primitives.toml
+SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')
+
+.PHONY: all venv layouts netlists signoff test clean
+
+all: signoff
+
+# Set up the virtual environment
+$(VENV)/.installed: pyproject.toml
+	@echo "make: setting up $(VENV)"
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --upgrade pip
+	$(VENV_PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.installed
+
+# Write the sizes for schematics and benches
+build/sizes.tcl build/sizes.spice: bitrfcells/primitives/sizes.toml bitrfcells/sizes.py $(VENV)/.installed
+	@echo "make: writing $@"
+	$(VENV_PYTHON) -m bitrfcells.sizes $@
+
+# Draw every layout
+build/gds/%.gds: $(SOURCES) $(VENV)/.installed
+	@echo "make: drawing $*"
+	$(VENV_PYTHON) -m bitrfcells.build --output build/gds $*
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+# Netlist every schematic
+build/netlist/%.spice: xschem/%.sch build/sizes.tcl
+	@echo "make: netlisting $*"
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; source build/sizes.tcl' \
+	  -o build/netlist -N $*.spice $<
+	@test -s $@ || { echo "make: xschem wrote no netlist for $*"; exit 1; }
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+# Judge every configuration
+signoff: layouts netlists build/sizes.spice
+	@for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: $(VENV)/.installed
+	@echo "make: running the tests"
+	$(VENV_PYTHON) -m pytest -v
+
+clean:
+	rm -rf build
