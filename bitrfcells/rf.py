@@ -89,7 +89,9 @@ def _read_plot(path, text):
     if len(words) != points * (count + 1):
         raise RawError(f"{path}: {len(words)} words of values where {points} points of {count} variables "
                        f"need {points * (count + 1)}; the file is truncated or garbled")
-    table = np.reshape(np.array(words, dtype=object), (points, count + 1)) if points else np.empty((0, count + 1))
+    if points == 0:
+        raise RawError(f"{path}: a plot holds no points")
+    table = np.reshape(np.array(words, dtype=object), (points, count + 1))
     if [str(index) for index in range(points)] != list(table[:, 0]):
         raise RawError(f"{path}: the point numbers are out of order, so the values are garbled")
     vectors = {}

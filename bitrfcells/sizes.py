@@ -24,7 +24,7 @@ def emitters(cell, path=SIZES):
     """Emitter fingers of each npn13G2 instance in `cell`."""
     try:
         nx = load(path)[cell]["nx"]
-    except KeyError:
+    except (KeyError, TypeError):
         raise SizeError(f"{path}: no [{cell}] nx") from None
     if not isinstance(nx, int) or isinstance(nx, bool) or not 1 <= nx <= 10:
         raise SizeError(f"{path}: [{cell}] nx is {nx!r}, not a whole number from 1 to 10")

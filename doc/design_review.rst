@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
+This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. The later rows come from a second review of the plan (S1 to S3) and a review of the revised balance (T1 to T4), both made by reading, hand calculation and short simulations of single devices. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
    * - R2, the isolation budget leaves out gains, phase and follower resistance
      - The residual at port 3 is S21 x S32 x e, not e alone. With both gains at +1.5 dB the 22 dB row needs e below 0.056, and the first bound of 0.08 gives only 21.9 dB even at 0 dB gains. Phase had no budget line, although 4.5 degrees alone uses the whole 22 dB. The npn13G2 emitter resistance (7.13 x 4 / Nx ohm) and the rppd spread leave e of 0.066 to 0.087 (21.2 to 23.6 dB) from the passives and followers alone at res_low_hbt_slow, fast_cold and slow_hot.
      - high
-     - The budget is iso31 = -20 log10 \|e\| - S21 - S32, split into passives, followers, balun, transconductors and layout. The passives and followers must reach e of at most 0.05 at every corner in a schematic-level balance study before layout.
+     - The budget is split into passives, followers, balun, transconductors and layout, and is written for eps = e / (1 + S22), so iso31 = -20 log10 \|eps\| - S21 - S32. The passives and followers are allowed eps of 0.066 (S1, T1). The schematic-level balance study before layout is accepted only when iso31, with every allowance and the S21, S32 and S22 of each corner, is at least 22 dB at every corner.
      - A test of the predicted e of the sizing script against an ngspice run of the divider and followers at one corner, and the e, S21 + S32 and iso31 printed by the sp bench. Neither is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:iso31``).
    * - R3, follower sinks run out of headroom at slow_cold
      - S21 of -3 dB into a back-matched port 2 needs a balun collector load of at least 74.5 ohm, which drops 0.30 V at 4 mA. At 1.425 V and -40 C (VBE 0.94 V) a DC-coupled follower emitter then rests at 0.19 V, where an sg13_hv sink carries 70 to 90 % of its current. At the trough of a -10 dBm input (0.04 to 0.12 V) it carries only 2.4 to 4.3 mA of 6 mA. At slow_hot no collector load reaches -3 dB with the follower DC-coupled, and slow_cold was not a CI corner.
@@ -36,7 +36,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The corners use three supplies (1.425, 1.5 and 1.575 V), and signoff then accepts a bench that never uses ``{vdd}`` only when its row gives a reason. The pair bench holds VCE at 1.0 V and the rsil, cmim and route cells have no supply, so every binding primitive row was refused with "the deck of bench route never uses {vdd}". The rows are locked, so the project cannot add the reason.
      - high
      - Every primitive row of the locked specification now carries a reason.
-     - The CI run of ``signoff run signoff/primitives.toml``, in which the pair rows (pair_ic_match, pair_ft) are judged. Its pass is claimed only once CI shows it. The other primitive rows stay open until their cells and benches are built (``primitives:spec:mirror_error``, ``primitives:spec:rsil_ratio``, ``primitives:spec:cmim_ratio``, ``primitives:spec:route_loss``, ``primitives:spec:route_isolation``).
+     - The pair bench is built, and pair_ic_match and pair_ft were run with ``signoff sim signoff/primitives.toml pair --corner tt`` on the netlist extracted by Magic (ft_ghz of 277.5 and ic_mismatch_pct of about 1e-12 at tt). In ``.ci/run`` on a clean clone, ``signoff run signoff/primitives.toml`` judged both at all six corners of the primitives specification and passed them (worst fT 211.7 GHz at slow_hot). The other primitive rows stay open until their cells and benches are built (``primitives:spec:mirror_error``, ``primitives:spec:rsil_ratio``, ``primitives:spec:cmim_ratio``, ``primitives:spec:route_loss``, ``primitives:spec:route_isolation``).
    * - R6, the HBT mismatch model breaks VBE-set currents
      - The mismatch model of the kit gives each npn13G2 instance an independent emitter-area error of 10 % (one sigma), whatever its Nx. Two Nx = 4 devices at the same VBE gave current ratios of 0.91 to 1.23 over ten seeds, enough to sink the 18 dB Monte Carlo row.
      - medium
@@ -62,3 +62,38 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - medium
      - The binding row is set at 1.4 V, the minimum BVceo of npn13G2 (SG13G2 Process Specification, section 3.1).
      - The dc bench at fast_cold, where VDD is highest and VBE largest. It is not built yet (``qcirc:spec:vce_max``).
+   * - S1, the isolation formula leaves out the port 2 match
+     - Driven from port 2, node 2 carries 1 + S22 times the incident wave, a factor that the port 1 path does not have, so S31 = S21 x S32 x e / (1 + S22). With the follower and Rs2 at 32 ohm (S22 = -0.22) the isolation is 2.2 dB below the first formula, and 3.3 dB below it at 26 ohm. At the full allowance of 0.07 a predicted 23.1 dB becomes 20.9 or 19.8 dB, which would show only after the study was closed.
+     - high
+     - The formula, the sizing script and the sp bench carry the term 20 log10 \|1 + S22\|, and the budget is written for eps = e / (1 + S22). With a fixed sense ratio eps = dRs / (2 Rs) whatever the size of Rs, so the rppd spread sets a floor (T1). The balance study is accepted only when iso31 with every allowance and the S21, S32 and S22 of each corner is at least 22 dB at every corner.
+     - A test of the iso31 predicted by the sizing script against an sp run of the divider and followers at one corner, with S22 well away from 0, and the iso31 row. Neither is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:iso31``).
+   * - S2, the balance relies on rsil and rppd moving together
+     - The corner files of the kit move rsil, rppd and rhigh together, but its statistical model varies each one alone (4.67 %, 3.3 % and 8.33 % one sigma). A divider of mixed rsil and rppd trimmed at tt gives e of 0.045 at slow_cold, but 0.064 with rsil at +14 % and rppd at -10 % at 85 C. With the other allowances that is 0.084 (21.5 dB), while every earlier locked corner passes.
+     - high
+     - The locked specification holds two more corners, res_crossed_hot (rsil wcs, rppd and rhigh bcs, 85 C) and res_crossed_cold (rsil bcs, rppd and rhigh wcs, -40 C), set through the corner params over the res section of the kit. The second review's probe with signoff sim found rppd at its low value while rsil stayed at wcs. The project has not run that probe again. The balance study and every row are judged at both.
+     - Every qcirc row at the two crossed corners. The corners are in the specification, but no row is run there yet, so the finding stays open under ``qcirc:spec:iso31`` and ``unbuilt:sizing:qcirc``.
+   * - S3, the S-parameter check case holds only zeros and ones
+     - The S-matrix of the ideal three-port is a permutation matrix, so a reduction that squares \|S\| before taking 20 log10, or that reads S23 for both iso12 and iso23, still passes on it. On the block a true port 2 return loss of 5 dB would then print as 10 dB and meet rl22.
+     - medium
+     - A second known three-port of resistors and controlled sources is checked beside the ideal one. Its nine S-parameters differ in magnitude and lie well away from 0 and 1, and each figure must match the numpy value to 0.05 dB.
+     - The tests of the S-parameter reduction on both known three-ports. They are not built yet (``unbuilt:check:sparam_ideal``).
+   * - T1, the balance floor is about 0.06, not 0.05
+     - At fast_cold rppd is at its low corner and cold (Rs2 of 36.46 ohm against 40.45 ohm at tt, -9.9 %), the HBT emitter resistance moves on its own (3.57 to 2.89 ohm), and a low Rs makes dRs / (2 Rs) larger. A fixed ratio then gives eps of 0.056 to 0.062, which is 21.7 to 22.4 dB at 0 dB gains with the 0.020 of the other stages.
+     - high
+     - The floor is budgeted corner by corner, and the emitter resistance is counted as a term that does not track rppd. The sizing script aims S21 + S32 at -1.5 dB or lower at res_low_hbt_slow and fast_cold, where the floor peaks.
+     - The iso31 predicted by the sizing script at every corner, compared with the sp bench, and the iso31 row. Neither is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:iso31``).
+   * - T2, a divider of resistors cannot copy the phase of node 2
+     - Cb2 makes the ratio at node 2 complex (20 pF is -j5.3 ohm at 1.5 GHz). The best real trim of a resistor divider leaves eps of 0.048 at tt and 0.081 at res_low_hbt_slow and fast_cold, about 20 dB with the other stages. Most of the 0.042 of the first look came from this term.
+     - high
+     - The lower leg of the dummy-side divider holds a MIM from the Cb2 array (C = Cb2 x 50 / R_lower), or the sense is taken after the replica Cbd.
+     - The balance error e in amplitude and phase, predicted by the sizing script and printed by the sp bench at every corner. Neither is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:iso31``).
+   * - T3, the low-impedance sense still lets the rsil spread in
+     - At res_low_hbt_slow the rsil load is 34.6 ohm and the follower output resistance 8.9 ohm, so the dummy emitter falls 3.4 % while node 2 rises 3.8 %. With the divider of T2 eps is 0.066, or 21.3 dB at 0 dB gains with the other stages. Followers doubled to 12 mA and Nx = 16 reach only 0.059 and raise Idd to 43 mA.
+     - high
+     - The passives and followers are budgeted at 0.066, and the shortfall is taken out of the gain at that corner. The output resistance of the followers is lowered by local feedback, not by more current.
+     - The iso31 row at res_low_hbt_slow and the idd row. Neither is built yet (``qcirc:spec:iso31``, ``qcirc:spec:idd``).
+   * - T4, a port 2 source resistance near 50 ohm breaks the follower headroom
+     - At slow_cold an Nx = 8 follower at 6 mA with its base at 1.425 V rests at 0.500 V (hbt wcs). With Rs2 near 42 ohm the emitter peak is 1.84 times the port 2 peak, 0.13 to 0.18 V at -10 dBm for S21 of -3 to 0 dB, and a sink that needs 0.4 V plus the peak is short by 0.03 to 0.08 V.
+     - medium
+     - Rs is kept near 32 to 35 ohm, because rl22 of 10 dB at fast_cold needs at least 29 ohm at tt. The follower sinks are drawn for low compliance and carry at least 95 % of their current at 0.3 V at slow_cold.
+     - The headroom rules of the sizing script, the p1db bench at slow_cold and the rl22 row at fast_cold. None of these is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:p1db``, ``qcirc:spec:rl22``).
