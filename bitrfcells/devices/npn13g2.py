@@ -166,15 +166,21 @@ def base_strap(drawing, x, emitters, layer="Metal2"):
 DUMMY_TIE = (-2.20, -1.50)
 
 
+def _centred(layout, emitters, suffix):
+    """A new cell holding the device centred on the origin, with the device's x offset."""
+    cell = layout.create_cell(cell_name(emitters) + suffix)
+    drawing = Drawing(layout, cell)
+    x = -span(emitters) / 2
+    drawing.instance(draw(layout, emitters), x, 0)
+    return cell, drawing, x
+
+
 def strapped(layout, emitters):
     """The device centred on the origin, with collector and base led out to Metal2 landings."""
     name = cell_name(emitters) + "_strapped"
     if layout.has_cell(name):
         return layout.cell(name)
-    cell = layout.create_cell(name)
-    drawing = Drawing(layout, cell)
-    x = -span(emitters) / 2
-    drawing.instance(draw(layout, emitters), x, 0)
+    cell, drawing, x = _centred(layout, emitters, "_strapped")
     collector_strap(drawing, x, emitters)
     base_strap(drawing, x, emitters)
     return cell
@@ -185,10 +191,7 @@ def dummy(layout, emitters):
     name = cell_name(emitters) + "_dummy"
     if layout.has_cell(name):
         return layout.cell(name)
-    cell = layout.create_cell(name)
-    drawing = Drawing(layout, cell)
-    x = -span(emitters) / 2
-    drawing.instance(draw(layout, emitters), x, 0)
+    cell, drawing, x = _centred(layout, emitters, "_dummy")
     left, right = x + DUMMY_TIE[0], x + DUMMY_TIE[1]
     edge = x + emitter_bar(emitters).left
 
