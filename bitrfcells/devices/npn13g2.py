@@ -136,28 +136,22 @@ STRAP_BOTTOM = -3.80
 VIA_LANDING = 0.29
 
 
-def collector_strap(drawing, x, emitters, layer="Metal2"):
-    """Lead the collector of a device placed at `x` up out of its frame, ending on `layer`."""
+def collector_strap(drawing, x, emitters):
+    """Lead the collector of a device placed at `x` up out of its frame to a Metal2 landing."""
     half = STRAP_WIDTH / 2
     middle = x + span(emitters) / 2
-    bar = collector_bar(emitters)
-    drawing.box("Metal1", middle - half, bar.bottom, middle + half, STRAP_TOP)
-    if layer == "Metal1":
-        return db.DBox(middle - half, bar.bottom, middle + half, STRAP_TOP)
-    landing = db.DBox(middle - half, STRAP_TOP - VIA_LANDING, middle + half, STRAP_TOP)
+    drawing.box("Metal1", middle - half, collector_bar(emitters).bottom, middle + half, STRAP_TOP)
+    landing = drawing.box("Metal2", middle - half, STRAP_TOP - VIA_LANDING, middle + half, STRAP_TOP)
     drawing.cuts("Via1", landing, 0.05)
     return landing
 
 
-def base_strap(drawing, x, emitters, layer="Metal2"):
-    """Lead the base of a device placed at `x` down out of its frame, ending on `layer`."""
+def base_strap(drawing, x, emitters):
+    """Lead the base of a device placed at `x` down out of its frame to a Metal2 landing."""
     half = STRAP_WIDTH / 2
     middle = x + span(emitters) / 2
-    bar = base_bar(emitters)
-    drawing.box("Metal1", middle - half, STRAP_BOTTOM, middle + half, bar.top)
-    if layer == "Metal1":
-        return db.DBox(middle - half, STRAP_BOTTOM, middle + half, bar.top)
-    landing = db.DBox(middle - half, STRAP_BOTTOM, middle + half, STRAP_BOTTOM + VIA_LANDING)
+    drawing.box("Metal1", middle - half, STRAP_BOTTOM, middle + half, base_bar(emitters).top)
+    landing = drawing.box("Metal2", middle - half, STRAP_BOTTOM, middle + half, STRAP_BOTTOM + VIA_LANDING)
     drawing.cuts("Via1", landing, 0.05)
     return landing
 
