@@ -55,7 +55,7 @@ class Drawing:
     def label(self, metal, text, box):
         """Mark a port: a pin shape and a text on the metal's pin and text layers."""
         self.shapes(metal + ".pin").insert(box)
-        self.shapes(metal + ".text").insert(db.DText(text, db.DTrans(box.center() - db.DPoint(0, 0))))
+        self.shapes(metal + ".text").insert(db.DText(text, db.DTrans(box.center().to_v())))
 
     def instance(self, child, x, y):
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))

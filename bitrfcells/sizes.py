@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from bitrfcells.tech import EMITTER_COUNT_MAX
+
 SIZES = Path(__file__).resolve().parent / "primitives" / "sizes.toml"
 
 
@@ -26,8 +28,8 @@ def emitters(cell, path=SIZES):
         nx = load(path)[cell]["nx"]
     except (KeyError, TypeError):
         raise SizeError(f"{path}: no [{cell}] nx") from None
-    if not isinstance(nx, int) or isinstance(nx, bool) or not 1 <= nx <= 10:
-        raise SizeError(f"{path}: [{cell}] nx is {nx!r}, not a whole number from 1 to 10")
+    if not isinstance(nx, int) or isinstance(nx, bool) or not 1 <= nx <= EMITTER_COUNT_MAX:
+        raise SizeError(f"{path}: [{cell}] nx is {nx!r}, not a whole number from 1 to {EMITTER_COUNT_MAX}")
     return nx
 
 

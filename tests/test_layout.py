@@ -43,6 +43,13 @@ def nets(layout, cell):
             for net in circuit.each_net() if net.name}
 
 
+def ring_hole(layout, cell):
+    """The opening of the cell's own Activ ring, which must be one polygon with one hole."""
+    polygons = list(top_region(layout, cell, "Activ").each())
+    assert len(polygons) == 1 and polygons[0].holes() == 1
+    return db.Region(db.Polygon(list(polygons[0].each_point_hole(0))))
+
+
 def wiring_by_net(layout, cell):
     """Metal area of each labelled net, layer by layer, in um2."""
     return {name: [region.area() * layout.dbu ** 2 for region in regions.values()]
@@ -91,10 +98,7 @@ def test_guard_ring_encloses_device():
     print("guard ring encloses the device's frame", flush=True)
     layout = new_layout()
     cell = guard_ring.test_cell(layout, 1)
-    ring = top_region(layout, cell, "Activ")
-    hole = db.Region(db.Polygon(list(list(ring.each())[0].each_point_hole(0))))
-    devices = flat_region(layout, cell, "TRANS")
-    assert (devices - hole).is_empty()
+    assert (flat_region(layout, cell, "TRANS") - ring_hole(layout, cell)).is_empty()
 
 
 def test_guard_ring_with_well_ring():
@@ -151,7 +155,4 @@ def test_pair_ring_is_one_closed_loop():
     print("pair's guard ring is one closed loop", flush=True)
     layout = new_layout()
     cell = hbt_pair.draw(layout, 4)
-    polygons = list(top_region(layout, cell, "Activ").each())
-    assert len(polygons) == 1 and polygons[0].holes() == 1
-    hole = db.Region(db.Polygon(list(polygons[0].each_point_hole(0))))
-    assert (flat_region(layout, cell, "TRANS") - hole).is_empty()
+    assert (flat_region(layout, cell, "TRANS") - ring_hole(layout, cell)).is_empty()

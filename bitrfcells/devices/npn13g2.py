@@ -186,16 +186,16 @@ def dummy(layout, emitters):
     if layout.has_cell(name):
         return layout.cell(name)
     cell, drawing, x = _centred(layout, emitters, "_dummy")
-    left, right = x + DUMMY_TIE[0], x + DUMMY_TIE[1]
+    tie = dummy_tie(emitters)
     edge = x + emitter_bar(emitters).left
 
     # Join collector, base and emitter
     collector, base = collector_bar(emitters), base_bar(emitters)
-    drawing.box("Metal1", left, collector.bottom, x + collector.left, collector.top)
-    drawing.box("Metal1", left, base.bottom, x + base.left, base.top)
-    drawing.box("Metal1", left, base.bottom, right, collector.top)
-    emitter = drawing.box("Metal2", left, EMITTER_BAR[0], edge, EMITTER_BAR[1])
-    drawing.cuts("Via1", db.DBox(left, emitter.bottom, right, emitter.top), 0.05)
+    drawing.box("Metal1", tie.left, collector.bottom, x + collector.left, collector.top)
+    drawing.box("Metal1", tie.left, base.bottom, x + base.left, base.top)
+    drawing.box("Metal1", tie.left, tie.bottom, tie.right, tie.top)
+    emitter = drawing.box("Metal2", tie.left, EMITTER_BAR[0], edge, EMITTER_BAR[1])
+    drawing.cuts("Via1", db.DBox(tie.left, emitter.bottom, tie.right, emitter.top), 0.05)
     return cell
 
 

@@ -87,7 +87,6 @@ TEST_PIN_REACH = 1.20
 
 def test_cell(layout, emitters, name="guard_ring"):
     """One npn13G2 inside a guard ring, with ports C, B, E and VSS."""
-
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell)
     drawing.instance(npn13g2.strapped(layout, emitters), 0, 0)

@@ -34,10 +34,10 @@ def placements(emitters):
     return result
 
 
-def _place(drawing, child, x, y, flip_x, flip_y):
+def _transform(x, y, flip_x, flip_y):
     rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
                 (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
-    drawing.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+    return db.DTrans(rotation, db.DVector(x, y))
 
 
 def _column_box(x, width, bottom, top):
@@ -54,7 +54,8 @@ def draw(layout, emitters, name="hbt_pair"):
     # Place devices and dummies
     for role, x, y, flip_x, flip_y in places:
         child = npn13g2.dummy(layout, emitters) if role == "D" else npn13g2.strapped(layout, emitters)
-        _place(drawing, child, x, y, flip_x and role == "D", flip_y)
+        placed = _transform(x, y, flip_x and role == "D", flip_y)
+        drawing.cell.insert(db.DCellInstArray(child.cell_index(), placed))
         if role != "D":
             active[("top" if y > 0 else "bottom", "left" if x < 0 else "right")] = (role, x, y)
 
@@ -69,10 +70,7 @@ def draw(layout, emitters, name="hbt_pair"):
     for role, x, y, flip_x, flip_y in places:
         if role != "D":
             continue
-        tie = npn13g2.dummy_tie(emitters)
-        tie = db.DBox(-tie.right, tie.bottom, -tie.left, tie.top) if flip_x else tie
-        tie = db.DBox(tie.left, -tie.top, tie.right, -tie.bottom) if flip_y else tie
-        tie = tie.moved(db.DVector(x, y))
+        tie = _transform(x, y, flip_x, flip_y) * npn13g2.dummy_tie(emitters)
         middle = tie.center().y
         if flip_x:
             drawing.box("Metal1", tie.left, middle - 0.5, ring.inner.right, middle + 0.5)
@@ -88,13 +86,13 @@ def draw(layout, emitters, name="hbt_pair"):
         via_stack(drawing, _column_box(0, SPINE_WIDTH, y - 0.5, y + 0.5), "Metal2", "Metal4")
     spine = drawing.box("Metal4", -SPINE_WIDTH / 2, -ROW_OFFSET - 0.5, SPINE_WIDTH / 2, ROW_OFFSET + 0.5)
 
-    # Cross bases on two Metal3 lines in the channel, each drop jogged aside so that the right column's cross
+    # Cross bases on two Metal3 lines in the channel, each drop jogged aside so that the right column's drops can pass
     edge = abs(places[1][1]) + BASE_JOG + LINE_WIDTH / 2
     base_lines = {"A": BASE_LINE, "B": -BASE_LINE}
     for (row, side), (role, x, y) in active.items():
         line = base_lines[role]
         column = x + (BASE_JOG if (row == "top") == (side == "right") else -BASE_JOG)
-        landing = base.moved(db.DVector(x, y)) if row == "top" else db.DBox(x + base.left, y - base.top, x + base.right, y - base.bottom)
+        landing = _transform(x, y, False, row == "bottom") * base
         start = landing.top if row == "top" else landing.bottom
         far = line - LINE_WIDTH / 2 if start > line else line + LINE_WIDTH / 2
         drawing.box("Metal2", min(landing.left, column - LINE_WIDTH / 2), landing.bottom,
