@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bitrfcells import sizes
-from bitrfcells.primitives import guard_ring, hbt_pair
+from bitrfcells.primitives import guard_ring, hbt_pair, hv_mirror
 
 DATABASE_UNIT = 0.001
 
@@ -15,13 +15,14 @@ DATABASE_UNIT = 0.001
 CELLS = {
     "guard_ring": guard_ring.test_cell,
     "hbt_pair": hbt_pair.draw,
+    "hv_mirror": hv_mirror.draw,
 }
 
 
 def build(name, folder, sizes_path=sizes.SIZES):
     layout = db.Layout()
     layout.dbu = DATABASE_UNIT
-    CELLS[name](layout, sizes.emitters(name, sizes_path), name)
+    CELLS[name](layout, sizes.READERS[name](name, sizes_path), name)
     path = Path(folder) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from bitrfcells.devices import mos_hv
+from bitrfcells.primitives import hv_mirror
 from bitrfcells.tech import EMITTER_COUNT_MAX
 
 SIZES = Path(__file__).resolve().parent / "primitives" / "sizes.toml"
@@ -33,11 +35,37 @@ def emitters(cell, path=SIZES):
     return nx
 
 
+def mirror(cell, path=SIZES):
+    """Ratio and unit finger sizes of an sg13_hv mirror."""
+    try:
+        table = load(path)[cell]
+        found = hv_mirror.Sizes(table["ratio"], table["finger_width"], table["length"], table["fingers"])
+    except (KeyError, TypeError):
+        raise SizeError(f"{path}: no [{cell}] with ratio, fingers, finger_width and length") from None
+    for key in ("finger_width", "length"):
+        value = getattr(found, key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise SizeError(f"{path}: [{cell}] {key} is {value!r}, not a number of um")
+    try:
+        mos_hv.check_size(found.finger_width, found.length, found.fingers)
+        hv_mirror.roles(found)
+    except ValueError as error:
+        raise SizeError(f"{path}: [{cell}] {error}") from None
+    return found
+
+
+# Readers of each cell's sizes
+READERS = {"guard_ring": emitters, "hbt_pair": emitters, "hv_mirror": mirror}
+
+
 def values(path=SIZES):
     """Every size as (CELL_KEY, value)."""
     for cell, table in load(path).items():
+        if cell not in READERS:
+            raise SizeError(f"{path}: [{cell}] is no cell of {', '.join(READERS)}")
+        READERS[cell](cell, path)
         for key in table:
-            yield f"{cell}_{key}", emitters(cell, path) if key == "nx" else table[key]
+            yield f"{cell}_{key}", table[key]
 
 
 def tcl(path=SIZES):

@@ -11,7 +11,18 @@ from bitrfcells.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["bitrfcells", "xschem", "benches", "signoff", "Makefile", "pyproject.toml"]
-CHANGED_SIZES = "[guard_ring]\nnx = 2\n\n[hbt_pair]\nnx = 3\n"
+CHANGED_SIZES = """[guard_ring]
+nx = 2
+
+[hbt_pair]
+nx = 3
+
+[hv_mirror]
+ratio = 6
+fingers = 2
+finger_width = 8.0
+length = 2.0
+"""
 
 
 def run(command, folder):
@@ -21,11 +32,24 @@ def run(command, folder):
     return result
 
 
-def emitter_windows(path):
+def read(path):
     layout = db.Layout()
     layout.read(str(path))
-    top = layout.top_cell()
-    return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["EmWind"]))).count()
+    return layout
+
+
+def shapes(layout, name):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def emitter_windows(path):
+    layout = read(path)
+    return shapes(layout, "EmWind").count()
+
+
+def gate_fingers(path):
+    layout = read(path)
+    return (shapes(layout, "GatPoly") & shapes(layout, "Activ")).count()
 
 
 def test_changed_emitter_count_regenerates_layout_and_netlist(tmp_path):
@@ -40,7 +64,7 @@ def test_changed_emitter_count_regenerates_layout_and_netlist(tmp_path):
     os.symlink(ROOT / ".venv", copy / ".venv")
 
     # Change the sizes and rebuild
-    print("regenerate: guard_ring nx 2, hbt_pair nx 3", flush=True)
+    print("regenerate: guard_ring nx 2, hbt_pair nx 3, hv_mirror 1:6 of two 8 x 2 um fingers", flush=True)
     (copy / "bitrfcells" / "primitives" / "sizes.toml").write_text(CHANGED_SIZES)
     assert run(["make", "-o", ".venv/.installed", "layouts", "netlists"], copy).returncode == 0
 
@@ -49,6 +73,10 @@ def test_changed_emitter_count_regenerates_layout_and_netlist(tmp_path):
     assert emitter_windows(copy / "build" / "gds" / "guard_ring.gds") == 2
     assert (copy / "build" / "netlist" / "hbt_pair.spice").read_text().count("Nx=3") == 8
     assert "Nx=2" in (copy / "build" / "netlist" / "guard_ring.spice").read_text()
+    assert gate_fingers(copy / "build" / "gds" / "hv_mirror.gds") == (6 + 1) * 2 + 2
+    mirror = (copy / "build" / "netlist" / "hv_mirror.spice").read_text()
+    assert "w=16.0u l=2.0u ng=2" in mirror
+    assert "w=96.0u l=2.0u ng=12" in mirror
 
     # Match them in LVS
     result = run(["signoff", "run", "signoff/primitives.toml", "--only", "lvs"], copy)

@@ -1,0 +1,60 @@
+# Bias bench figures
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from bitrfcells import sizes
+from bitrfcells.rf import RawError, read_plot
+
+REFERENCE_CURRENT = 100e-6
+
+# The reference ammeter must read the bench's source within this fraction.
+REFERENCE_TOLERANCE = 0.001
+
+
+def error_pct(reference, output, ratio):
+    """Output current error against `ratio` times the reference, in percent of the drawn value."""
+    if reference <= 0 or ratio <= 0:
+        raise ValueError(f"reference {reference:.4g} A and ratio {ratio} must both be positive")
+    return 100 * abs(output / (ratio * reference) - 1)
+
+
+def mirror(folder, sizes_path=sizes.SIZES):
+    folder = Path(folder)
+    ratio = sizes.mirror("hv_mirror", sizes_path).ratio
+    print(f"mirror: ratio 1:{ratio} from {sizes_path}", flush=True)
+
+    # Read both currents at the operating point
+    operating = read_plot(folder / "mirror_op.raw", "Operating Point")
+    reference = operating.vector("i(vref)")[0].real
+    output = -operating.vector("i(vout)")[0].real
+    held = operating.vector("v(out)")[0].real
+    if abs(reference / REFERENCE_CURRENT - 1) > REFERENCE_TOLERANCE:
+        raise RawError(f"{folder}: the reference ammeter read {reference * 1e6:.4g} uA, "
+                       f"not the {REFERENCE_CURRENT * 1e6:.4g} uA of the bench")
+    print(f"mirror: reference {reference * 1e6:.6g} uA, output {output * 1e6:.6g} uA at {held:.4g} V", flush=True)
+
+    print(f"err_pct = {error_pct(reference, output, ratio):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bitrfcells.bias", description="Figures of the bias benches from their raw files.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    bench = commands.add_parser("mirror", help="output current error of hv_mirror")
+    bench.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    bench.add_argument("--sizes", default=sizes.SIZES, type=Path, help="sizes table (default: the package's)")
+    arguments = parser.parse_args(argv)
+    if not arguments.dir:
+        parser.error("no run folder: set SIGNOFF_DIR or give --dir")
+    try:
+        mirror(arguments.dir, arguments.sizes)
+    except (RawError, sizes.SizeError, ValueError) as error:
+        print(f"{arguments.command}: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

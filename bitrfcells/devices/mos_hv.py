@@ -1,0 +1,111 @@
+# sg13_hv MOS strip
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from bitrfcells.tech import rule, snap
+
+KINDS = ("nmos", "pmos")
+METAL_COLUMN_WIDTH = 0.26
+GATE_BUS_HEIGHT = 0.30
+WIDTH_MIN = 0.30
+WIDTH_MAX = 10.0
+LENGTH_MAX = 10.0
+
+
+@dataclass
+class Strip:
+    """One diffusion strip: contact columns between gate fingers, in um."""
+    active: db.DBox
+    columns: list
+    gates: list
+    oxide: db.DBox
+    outer: db.DBox
+
+
+def column_pitch(length):
+    return snap(length + 2 * rule("cont_space_gate") + rule("cont_width"))
+
+
+def check_size(width, length, gates):
+    """Refuse a finger that the kit's sg13_hv models or rules do not allow."""
+    if not WIDTH_MIN <= width <= WIDTH_MAX:
+        raise ValueError(f"finger width {width} um is outside {WIDTH_MIN} to {WIDTH_MAX} um")
+    if not rule("gate_length_hv") <= length <= LENGTH_MAX:
+        raise ValueError(f"gate length {length} um is outside {rule('gate_length_hv')} to {LENGTH_MAX} um")
+    if snap(width) != width or snap(length) != length:
+        raise ValueError(f"finger {width} x {length} um is off the {rule('grid')} um grid")
+    if not isinstance(gates, int) or gates < 1:
+        raise ValueError(f"gate count {gates!r} is not a whole number of at least 1")
+
+
+def strip(drawing, x, y, width, length, gates, kind="nmos"):
+    """Draw `gates` fingers of `width` x `length` um in one strip, lower left corner of Activ at (x, y)."""
+    check_size(width, length, gates)
+    if kind not in KINDS:
+        raise ValueError(f"kind {kind!r} is not one of {', '.join(KINDS)}")
+    cont = rule("cont_width")
+    enclosure = rule("activ_enclosure_cont")
+    pitch = column_pitch(length)
+
+    # Draw diffusion
+    right = x + 2 * enclosure + cont + gates * pitch
+    active = drawing.box("Activ", x, y, right, y + width)
+
+    # Draw contact columns with their Metal1
+    columns = []
+    for index in range(gates + 1):
+        centre = snap(x + enclosure + cont / 2 + index * pitch)
+        columns.append(centre)
+    for centre in columns:
+        cuts = db.DBox(centre - cont / 2, y + enclosure, centre + cont / 2, y + width - enclosure)
+        drawing.cuts("Cont", cuts)
+        endcap = rule("metal1_endcap_cont")
+        drawing.box("Metal1", centre - METAL_COLUMN_WIDTH / 2, y + enclosure - endcap,
+                    centre + METAL_COLUMN_WIDTH / 2, y + width - enclosure + endcap)
+
+    # Draw gate fingers
+    endcap = rule("poly_endcap")
+    finger_list = []
+    for index in range(gates):
+        left = columns[index] + cont / 2 + rule("cont_space_gate")
+        finger_list.append(drawing.box("GatPoly", left, y - endcap, left + length, y + width + endcap))
+
+    # Cover with thick oxide, and for pmos with pSD and NWell
+    reach = endcap + rule("oxide_enclosure_gate")
+    oxide = drawing.box("ThickGateOx", x - rule("oxide_enclosure_activ"), y - reach,
+                        right + rule("oxide_enclosure_activ"), y + width + reach)
+    outer = oxide
+    if kind == "pmos":
+        implant = active.enlarged(rule("psd_enclosure_pmos"), rule("psd_enclosure_pmos"))
+        drawing.box("pSD", implant.left, implant.bottom, implant.right, implant.top)
+        well = active.enlarged(rule("nwell_enclosure_pmos_hv"), rule("nwell_enclosure_pmos_hv")) + oxide
+        outer = drawing.box("NWell", well.left, well.bottom, well.right, well.top)
+    return Strip(active=active, columns=columns, gates=finger_list, oxide=oxide, outer=outer)
+
+
+def gate_bus(drawing, gates, top):
+    """Join gate fingers with a contacted poly bus above the strip whose Activ ends at `top`."""
+    endcap = rule("poly_endcap")
+    bottom = top + endcap
+    bus = drawing.box("GatPoly", gates[0].left, bottom, gates[-1].right, bottom + GATE_BUS_HEIGHT)
+    for finger in gates:
+        drawing.box("GatPoly", finger.left, finger.top, finger.right, bottom)
+    contacts = bus.enlarged(-rule("poly_enclosure_cont"), -rule("poly_enclosure_cont"))
+    drawing.cuts("Cont", contacts)
+    landing = contacts.enlarged(rule("metal1_endcap_cont"), rule("metal1_endcap_cont"))
+    return bus, drawing.box("Metal1", landing.left, landing.bottom, landing.right, landing.top)
+
+
+def gate_pad(drawing, finger, bottom):
+    """Contact one finger below the strip whose Activ starts at `bottom`; return the pad's Metal1."""
+    endcap = rule("poly_endcap")
+    width = max(finger.width(), rule("cont_width") + 2 * rule("poly_enclosure_cont"))
+    centre = finger.center().x
+    pad = drawing.box("GatPoly", centre - width / 2, bottom - endcap - GATE_BUS_HEIGHT,
+                      centre + width / 2, bottom - endcap)
+    contacts = pad.enlarged(-rule("poly_enclosure_cont"), -rule("poly_enclosure_cont"))
+    drawing.cuts("Cont", contacts)
+    landing = contacts.enlarged(rule("metal1_endcap_cont"), rule("metal1_endcap_cont"))
+    return drawing.box("Metal1", landing.left, landing.bottom, landing.right, landing.top)
