@@ -8,13 +8,14 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := guard_ring hbt_pair hv_mirror
+CELLS := guard_ring hbt_pair hv_mirror hv_devices
+HBT_CELLS := guard_ring hbt_pair
 CONFIGS := signoff/primitives.toml
 SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')
 
-.PHONY: all venv layouts netlists signoff test clean
+.PHONY: all venv layouts netlists check-guard signoff test clean
 
-all: signoff
+all: check-guard signoff
 
 # Set up the virtual environment
 $(VENV)/.installed: pyproject.toml
@@ -37,6 +38,13 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 	$(VENV_PYTHON) -m bitrfcells.build --output build/gds $*
 
 layouts: $(CELLS:%=build/gds/%.gds)
+
+# Check the guard ring around every HBT
+check-guard: $(HBT_CELLS:%=build/gds/%.gds)
+	@status=0; for cell in $(HBT_CELLS); do \
+	  echo "make: checking the guard ring of $$cell"; \
+	  $(VENV_PYTHON) -m bitrfcells.checks.guard build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 # Netlist every schematic
 build/netlist/%.spice: xschem/%.sch build/sizes.tcl

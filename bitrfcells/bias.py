@@ -31,10 +31,12 @@ def mirror(folder, sizes_path=sizes.SIZES):
     reference = operating.vector("i(vref)")[0].real
     output = -operating.vector("i(vout)")[0].real
     held = operating.vector("v(out)")[0].real
+    gate = operating.vector("v(ref)")[0].real
     if abs(reference / REFERENCE_CURRENT - 1) > REFERENCE_TOLERANCE:
         raise RawError(f"{folder}: the reference ammeter read {reference * 1e6:.4g} uA, "
                        f"not the {REFERENCE_CURRENT * 1e6:.4g} uA of the bench")
-    print(f"mirror: reference {reference * 1e6:.6g} uA, output {output * 1e6:.6g} uA at {held:.4g} V", flush=True)
+    print(f"mirror: reference {reference * 1e6:.6g} uA at {gate:.4g} V, output {output * 1e6:.6g} uA at {held:.4g} V",
+          flush=True)
 
     print(f"err_pct = {error_pct(reference, output, ratio):.6g}")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bitrfcells import sizes
-from bitrfcells.primitives import guard_ring, hbt_pair, hv_mirror
+from bitrfcells.primitives import guard_ring, hbt_pair, hv_devices, hv_mirror
 
 DATABASE_UNIT = 0.001
 
@@ -16,6 +16,7 @@ CELLS = {
     "guard_ring": guard_ring.test_cell,
     "hbt_pair": hbt_pair.draw,
     "hv_mirror": hv_mirror.draw,
+    "hv_devices": hv_devices.draw,
 }
 
 

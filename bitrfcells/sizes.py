@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from bitrfcells.devices import mos_hv
-from bitrfcells.primitives import hv_mirror
+from bitrfcells.primitives import hv_devices, hv_mirror
 from bitrfcells.tech import EMITTER_COUNT_MAX
 
 SIZES = Path(__file__).resolve().parent / "primitives" / "sizes.toml"
@@ -35,27 +35,42 @@ def emitters(cell, path=SIZES):
     return nx
 
 
-def mirror(cell, path=SIZES):
-    """Ratio and unit finger sizes of an sg13_hv mirror."""
+def _fingers(cell, path, kind):
+    """Read a table into `kind`, whose fields are a MOS cell's sizes, and check its fingers."""
+    names = list(kind.__dataclass_fields__)
     try:
         table = load(path)[cell]
-        found = hv_mirror.Sizes(table["ratio"], table["finger_width"], table["length"], table["fingers"])
+        found = kind(**{name: table[name] for name in names})
     except (KeyError, TypeError):
-        raise SizeError(f"{path}: no [{cell}] with ratio, fingers, finger_width and length") from None
+        raise SizeError(f"{path}: no [{cell}] with {', '.join(names)}") from None
     for key in ("finger_width", "length"):
         value = getattr(found, key)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise SizeError(f"{path}: [{cell}] {key} is {value!r}, not a number of um")
     try:
         mos_hv.check_size(found.finger_width, found.length, found.fingers)
+    except ValueError as error:
+        raise SizeError(f"{path}: [{cell}] {error}") from None
+    return found
+
+
+def mirror(cell, path=SIZES):
+    """Ratio and unit finger sizes of an sg13_hv mirror."""
+    found = _fingers(cell, path, hv_mirror.Sizes)
+    try:
         hv_mirror.roles(found)
     except ValueError as error:
         raise SizeError(f"{path}: [{cell}] {error}") from None
     return found
 
 
+def devices(cell, path=SIZES):
+    """Finger sizes of the sg13_hv device test cell."""
+    return _fingers(cell, path, hv_devices.Sizes)
+
+
 # Readers of each cell's sizes
-READERS = {"guard_ring": emitters, "hbt_pair": emitters, "hv_mirror": mirror}
+READERS = {"guard_ring": emitters, "hbt_pair": emitters, "hv_mirror": mirror, "hv_devices": devices}
 
 
 def values(path=SIZES):

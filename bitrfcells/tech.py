@@ -64,6 +64,7 @@ RULES = {
     "poly_space_activ": _rule(0.07, "Gat.d", "5.8"),
     "psd_width": _rule(0.31, "pSD.a", "5.10"),
     "psd_enclosure_pmos": _rule(0.18, "pSD.c", "5.10"),
+    "psd_enclosure_gate_hv": _rule(0.40, "pSD.i1", "5.10"),
     "psd_enclosure_activ": _rule(0.03, "pSD.c1", "5.10"),
     "cont_width": _rule(0.16, "Cnt.a", "5.14"),
     "cont_space": _rule(0.18, "Cnt.b", "5.14"),

@@ -36,7 +36,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The corners use three supplies (1.425, 1.5 and 1.575 V), and signoff then accepts a bench that never uses ``{vdd}`` only when its row gives a reason. The pair bench holds VCE at 1.0 V and the rsil, cmim and route cells have no supply, so every binding primitive row was refused with "the deck of bench route never uses {vdd}". The rows are locked, so the project cannot add the reason.
      - high
      - Every primitive row of the locked specification now carries a reason.
-     - The pair bench is built, and pair_ic_match and pair_ft were run with ``signoff sim signoff/primitives.toml pair --corner tt`` on the netlist extracted by Magic (ft_ghz of 277.5 and ic_mismatch_pct of about 1e-12 at tt). In ``.ci/run`` on a clean clone, ``signoff run signoff/primitives.toml`` judged both at all six corners of the primitives specification and passed them (worst fT 211.7 GHz at slow_hot). The other primitive rows stay open until their cells and benches are built (``primitives:spec:mirror_error``, ``primitives:spec:rsil_ratio``, ``primitives:spec:cmim_ratio``, ``primitives:spec:route_loss``, ``primitives:spec:route_isolation``).
+     - The pair bench is built, and pair_ic_match and pair_ft were run with ``signoff sim signoff/primitives.toml pair --corner tt`` on the netlist extracted by Magic (ft_ghz of 277.5 and ic_mismatch_pct of about 1e-12 at tt). In ``.ci/run`` on a clean clone, ``signoff run signoff/primitives.toml`` judged both at all six corners of the primitives specification and passed them (worst fT 211.7 GHz at slow_hot). The mirror_error row now runs the same way (R9). The other primitive rows stay open until their cells and benches are built (``primitives:spec:rsil_ratio``, ``primitives:spec:cmim_ratio``, ``primitives:spec:route_loss``, ``primitives:spec:route_isolation``).
    * - R6, the HBT mismatch model breaks VBE-set currents
      - The mismatch model of the kit gives each npn13G2 instance an independent emitter-area error of 10 % (one sigma), whatever its Nx. Two Nx = 4 devices at the same VBE gave current ratios of 0.91 to 1.23 over ten seeds, enough to sink the 18 dB Monte Carlo row.
      - medium
@@ -56,7 +56,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The mirror row held the output at 0.75 V. An sg13_hv_nmos set to 6 mA loses 7 to 31 % of its current at 0.2 V and still 7 to 10 % at 0.4 V with L = 0.45 um, so the row could pass while every current in the budget is wrong.
      - medium
      - The locked mirror row is measured at 0.4, 0.8 and 1.2 V, the range of the sinks in the block, with a limit of 5 %. The sizing script takes each sink current at its own drain voltage.
-     - The mirror bench and the tests of the sizing script. Neither is built yet (``primitives:spec:mirror_error``, ``unbuilt:cell:hv_mirror``, ``unbuilt:sizing:qcirc``).
+     - The mirror bench holds the output of the extracted hv_mirror (1:4, units of 40 um / 3 um) at 0.4, 0.8 and 1.2 V with a 100 uA reference. In ``signoff run signoff/primitives.toml`` the mirror_error row passed at all six corners and all three voltages, worst 2.86 % at slow_hot and 0.4 V. The sizing script, which must take each sink current at its own drain voltage, is not built yet (``unbuilt:sizing:qcirc``).
    * - R10, the collector-emitter row at 1.6 V cannot fail
      - VDD is at most 1.575 V and the block has no inductors, so no DC collector-emitter voltage can reach 1.6 V and the row judged nothing.
      - medium

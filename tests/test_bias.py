@@ -11,7 +11,7 @@ SIZES_TEXT = "[hv_mirror]\nratio = {ratio}\nfingers = 4\nfinger_width = 10.0\nle
 def write_bench(folder, output, reference=100e-6, held=0.4):
     """Write mirror_op.raw as the bench would: output sunk from VOUT, reference fed through VREF."""
     return write_raw(folder / "mirror_op.raw", "Operating Point",
-                     {"v(out)": held, "i(vref)": reference, "i(vout)": -output})
+                     {"v(out)": held, "v(ref)": 0.99, "i(vref)": reference, "i(vout)": -output})
 
 
 def write_sizes(folder, ratio=4):
@@ -74,7 +74,7 @@ def test_main_fails_on_garbled_raw(tmp_path, capsys):
 
 
 def test_main_fails_without_output_vector(tmp_path, capsys):
-    write_raw(tmp_path / "mirror_op.raw", "Operating Point", {"v(out)": 0.4, "i(vref)": 100e-6})
+    write_raw(tmp_path / "mirror_op.raw", "Operating Point", {"v(out)": 0.4, "v(ref)": 0.99, "i(vref)": 100e-6})
     assert bias.main(["mirror", "--dir", str(tmp_path), "--sizes", str(write_sizes(tmp_path))]) == 1
     assert "i(vout)" in capsys.readouterr().err
 

@@ -1,4 +1,4 @@
-# sg13_hv device and mirror geometry
+# sg13_hv device, device cell and mirror geometry
 
 import klayout.db as db
 import pytest
@@ -6,7 +6,7 @@ import pytest
 from bitrfcells import sizes
 from bitrfcells.devices import mos_hv
 from bitrfcells.drawing import Drawing
-from bitrfcells.primitives import hv_mirror
+from bitrfcells.primitives import hv_devices, hv_mirror
 from bitrfcells.tech import LAYERS, rule
 
 SIZES = hv_mirror.Sizes(ratio=4, finger_width=10.0, length=3.0, fingers=4)
@@ -139,3 +139,15 @@ def test_sizes_refuse_unknown_cell(tmp_path):
     path.write_text("[nokit_cell]\nnx = 1\n")
     with pytest.raises(sizes.SizeError, match="no cell"):
         sizes.tcl(path)
+
+
+def test_device_cell_keeps_pmos_in_its_well():
+    layout = new_layout()
+    cell = hv_devices.draw(layout, hv_devices.Sizes(finger_width=2.0, length=0.45, fingers=2))
+    gates = flat_region(layout, cell, "GatPoly") & flat_region(layout, cell, "Activ")
+    well = flat_region(layout, cell, "NWell")
+    print(f"hv_devices: {gates.count()} gates, {(gates & well).count()} in the well", flush=True)
+    assert gates.count() == 4
+    assert (gates & well).count() == 2
+    assert ((gates & well) - flat_region(layout, cell, "pSD")).is_empty()
+    assert (gates - well - flat_region(layout, cell, "pSD")).count() == 2

@@ -9,6 +9,9 @@ from bitrfcells.tech import rule, snap
 KINDS = ("nmos", "pmos")
 METAL_COLUMN_WIDTH = 0.26
 GATE_BUS_HEIGHT = 0.30
+RAIL_HEIGHT = 0.60
+RAIL_GAP = 0.60
+RAIL_OFFSET = 1.00
 WIDTH_MIN = 0.30
 WIDTH_MAX = 10.0
 LENGTH_MAX = 10.0
@@ -78,7 +81,7 @@ def strip(drawing, x, y, width, length, gates, kind="nmos"):
                         right + rule("oxide_enclosure_activ"), y + width + reach)
     outer = oxide
     if kind == "pmos":
-        implant = active.enlarged(rule("psd_enclosure_pmos"), rule("psd_enclosure_pmos"))
+        implant = active.enlarged(rule("psd_enclosure_pmos"), rule("psd_enclosure_gate_hv"))
         drawing.box("pSD", implant.left, implant.bottom, implant.right, implant.top)
         well = active.enlarged(rule("nwell_enclosure_pmos_hv"), rule("nwell_enclosure_pmos_hv")) + oxide
         outer = drawing.box("NWell", well.left, well.bottom, well.right, well.top)
@@ -109,3 +112,34 @@ def gate_pad(drawing, finger, bottom):
     drawing.cuts("Cont", contacts)
     landing = contacts.enlarged(rule("metal1_endcap_cont"), rule("metal1_endcap_cont"))
     return drawing.box("Metal1", landing.left, landing.bottom, landing.right, landing.top)
+
+
+def column_rails(drawing, strip, nets, order):
+    """Take each column whose net is in `order` down to its own Metal2 rail below the strip, nearest rail first."""
+    half = METAL_COLUMN_WIDTH / 2
+    size = rule("via1_width")
+    rails = {}
+    top = strip.active.bottom - RAIL_OFFSET
+    for net in order:
+        rails[net] = drawing.box("Metal2", strip.active.left, top - RAIL_HEIGHT, strip.active.right, top)
+        top -= RAIL_HEIGHT + RAIL_GAP
+    bottom = rails[order[-1]].bottom
+    for x, net in zip(strip.columns, nets):
+        if net not in rails:
+            continue
+        drawing.box("Metal1", x - half, bottom, x + half, strip.active.bottom + half)
+        middle = rails[net].center().y
+        drawing.box("Via1", x - size / 2, middle - size / 2, x + size / 2, middle + size / 2)
+    return rails
+
+
+def gate_lead(drawing, gate_metal, end):
+    """Lift the gate line to Metal2 at the end nearer to x = `end` and run it out to there; return the lead."""
+    if end < gate_metal.left:
+        via = db.DBox(gate_metal.left, gate_metal.bottom, gate_metal.left + 1.0, gate_metal.top)
+        lead = (end, via.right)
+    else:
+        via = db.DBox(gate_metal.right - 1.0, gate_metal.bottom, gate_metal.right, gate_metal.top)
+        lead = (via.left, end)
+    drawing.cuts("Via1", via, 0.01)
+    return drawing.box("Metal2", lead[0], gate_metal.bottom, lead[1], gate_metal.top)

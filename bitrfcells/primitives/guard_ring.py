@@ -80,6 +80,19 @@ def draw(layout, cell, inner, nwell=False):
     return ring
 
 
+def well_tap(layout, cell, inner):
+    """Draw an n+ tap ring with Metal1 around `inner`, in one NWell over the ring and all that it encloses."""
+    drawing = Drawing(layout, cell)
+    inner = db.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
+    tap = inner.enlarged(NWELL_TAP_WIDTH, NWELL_TAP_WIDTH)
+    well = tap.enlarged(rule("nwell_enclosure_ntap"), rule("nwell_enclosure_ntap"))
+    drawing.box("NWell", well.left, well.bottom, well.right, well.top)
+    drawing.region("Activ", ring_region(tap, inner))
+    drawing.region("Metal1", ring_region(tap, inner))
+    _contacts_along(drawing, inner, NWELL_TAP_WIDTH)
+    return Ring(inner=inner, tap=tap, implant=tap, outer=well, well_tap=tap)
+
+
 # Test cell clearance around the device and its straps, um
 TEST_CLEARANCE = 0.50
 TEST_PIN_REACH = 1.20

@@ -7,14 +7,10 @@ import klayout.db as db
 from bitrfcells.devices import mos_hv
 from bitrfcells.drawing import Drawing
 from bitrfcells.primitives import guard_ring
-from bitrfcells.tech import rule, snap
+from bitrfcells.tech import rule
 
-RAIL_HEIGHT = 0.60
-RAIL_GAP = 0.60
-RAIL_OFFSET = 1.00
 RING_CLEARANCE = 0.50
 PIN_LENGTH = 1.20
-PIN_WIDTH = 0.40
 
 
 @dataclass(frozen=True)
@@ -48,13 +44,6 @@ def roles(sizes):
     return columns, gates
 
 
-def _via1_column(drawing, x, bottom, top):
-    """Join a Metal1 column to a Metal2 rail between `bottom` and `top`."""
-    size = rule("via1_width")
-    middle = (bottom + top) / 2
-    drawing.box("Via1", x - size / 2, middle - size / 2, x + size / 2, middle + size / 2)
-
-
 def draw(layout, sizes, name="hv_mirror"):
     """A 1:ratio mirror in one strip with a dummy gate at each end, inside a substrate ring."""
     cell = layout.create_cell(name)
@@ -76,16 +65,8 @@ def draw(layout, sizes, name="hv_mirror"):
             drawing.box("Metal1", x - half, active.top - half, x + half, gate_metal.top)
 
     # Take sources and output drains down to two Metal2 rails
-    out_top = active.bottom - RAIL_OFFSET
-    out_rail = db.DBox(active.left, out_top - RAIL_HEIGHT, active.right, out_top)
-    vss_top = out_rail.bottom - RAIL_GAP
-    vss_rail = db.DBox(active.left, vss_top - RAIL_HEIGHT, active.right, vss_top)
-    for x, net in zip(device.columns, columns):
-        if net == "REF":
-            continue
-        drawing.box("Metal1", x - half, vss_rail.bottom, x + half, active.bottom + half)
-        rail = out_rail if net == "OUT" else vss_rail
-        _via1_column(drawing, x, rail.bottom, rail.top)
+    rails = mos_hv.column_rails(drawing, device, columns, ("OUT", "VSS"))
+    out_rail, vss_rail = rails["OUT"], rails["VSS"]
 
     # Enclose in the substrate ring
     inner = (device.oxide + vss_rail + gate_metal).enlarged(RING_CLEARANCE, RING_CLEARANCE)
@@ -100,9 +81,7 @@ def draw(layout, sizes, name="hv_mirror"):
     out_pin = db.DBox(ring.outer.right, out_rail.bottom, ring.outer.right + PIN_LENGTH, out_rail.top)
     drawing.box("Metal2", out_rail.left, out_rail.bottom, out_pin.right, out_rail.top)
     reference_pin = db.DBox(ring.outer.left - PIN_LENGTH, gate_metal.bottom, ring.outer.left, gate_metal.top)
-    via = db.DBox(gate_metal.left, gate_metal.bottom, gate_metal.left + 1.0, gate_metal.top)
-    drawing.cuts("Via1", via, 0.01)
-    drawing.box("Metal2", reference_pin.left, gate_metal.bottom, via.right, gate_metal.top)
+    mos_hv.gate_lead(drawing, gate_metal, reference_pin.left)
 
     # Label ports
     drawing.label("Metal2", "REF", reference_pin)

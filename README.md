@@ -23,8 +23,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict o
 |---|---|---|
 | `guard_ring` | one npn13G2 inside a closed p+ substrate ring tied to VSS | C, B, E, VSS |
 | `hbt_pair` | two matched npn13G2 halves, each of two instances, in a cross-quad (D A B D over D B A D) with dummies, common emitter, inside a guard ring | CA, CB, BA, BB, E, VSS |
+| `hv_mirror` | 1:4 sg13_hv_nmos current mirror in one strip, the reference unit in the middle of the output units, a dummy gate at each end, inside a substrate ring | REF, OUT, VSS |
+| `hv_devices` | one sg13_hv_nmos and one sg13_hv_pmos of two fingers each, the pmos in its own tapped n-well, inside a substrate ring | ND, NG, NS, PD, PG, PS, PB, VSS |
 
-The emitter fingers of each instance come from `bitrfcells/primitives/sizes.toml`. The layout generator and the schematics read the same table, so you change a size there and rebuild with `make`.
+The emitter fingers of each HBT instance, and the ratio, finger width, gate length and fingers of each MOS unit, come from `bitrfcells/primitives/sizes.toml`. The layout generator, the schematics and the benches read the same table, so you change a size there and rebuild with `make`.
+
+| hv_mirror size | Value |
+|---|---|
+| ratio | 1:4 |
+| unit | 4 fingers of 10 um x 3 um (W/L = 40/3 um) |
+| reference current | 100 uA, into REF |
+
+## Guard-ring check
+
+`make check-guard` runs `python -m bitrfcells.checks.guard GDS CELL` on every cell that holds an HBT, and `make` runs it before `signoff run`. It fails any npn13G2 (one TRANS shape) that does not lie inside one closed loop of contacted p+ tap (Activ with pSD, under Metal1) whose Metal1 is on the net labelled VSS. Every part of the device must also lie within 8.0 um of the loop's inner edge. The project sets this distance so that the pair's farthest devices (7.18 um) pass with a little room. The planted fault `tests/faults/guard_ring_removed.patch` draws the pair without its ring, and `signoff run` checks that the guard-ring check catches it.
 
 ## Results
 
@@ -32,8 +44,13 @@ The emitter fingers of each instance come from `bitrfcells/primitives/sizes.toml
 |---|---|---|---|
 | pair_ft | at least 150 GHz | 211.7 GHz at slow_hot | `signoff run signoff/primitives.toml`, Magic's extraction |
 | pair_ic_match | at most 0.5 % | below 1e-11 % | the same run |
+| mirror_error | at most 5 % at 0.4, 0.8 and 1.2 V | 2.86 % at slow_hot, 0.4 V | the same run |
 
 Magic's extraction gives the pair's wires no resistance, so the mismatch row sees no wiring asymmetry. The pair is drawn so that every emitter path has the same shape by mirror symmetry.
+
+The mirror's error is largest at 0.4 V, where the output's drain sits well below the reference's (0.988 V at tt in `signoff sim signoff/primitives.toml mirror --corner tt --at vout=0.4`), so channel-length modulation and drain-induced barrier lowering take current from the output. Over 30 mismatch samples at tt and 0.4 V (`signoff sim signoff/primitives.toml mirror --corner tt --at vout=0.4 --samples 30`) the error ran from 1.69 % to 2.91 %, one sigma 0.32 %. No row of the specification judges that spread.
+
+`signoff` prints the mirror row's worst value as 0.283 % at res_high_hbt_fast and 0.8 V, which is the value nearest the lower limit of 0 %. The value nearest the 5 % limit is the 2.86 % above.
 
 ## Layout
 
@@ -45,3 +62,4 @@ Magic's extraction gives the pair's wires no resistance, so the mismatch row see
 | `signoff/` | sign-off configurations, the locked specification copies and the pending list |
 | `tests/` | pytest suite, with own inputs in `tests/cases/` |
 | `doc/` | the design review table |
+| `tests/faults/` | planted faults that `signoff run` applies to a copy |
