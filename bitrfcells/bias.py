@@ -1,12 +1,10 @@
 # Bias bench figures
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 from bitrfcells import sizes
-from bitrfcells.rf import RawError, read_plot
+from bitrfcells.rf import RawError, bench_main, read_plot
 
 REFERENCE_CURRENT = 100e-6
 
@@ -42,20 +40,8 @@ def mirror(folder, sizes_path=sizes.SIZES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bitrfcells.bias", description="Figures of the bias benches from their raw files.")
-    commands = parser.add_subparsers(dest="command", required=True)
-    bench = commands.add_parser("mirror", help="output current error of hv_mirror")
-    bench.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
-    bench.add_argument("--sizes", default=sizes.SIZES, type=Path, help="sizes table (default: the package's)")
-    arguments = parser.parse_args(argv)
-    if not arguments.dir:
-        parser.error("no run folder: set SIGNOFF_DIR or give --dir")
-    try:
-        mirror(arguments.dir, arguments.sizes)
-    except (RawError, sizes.SizeError, ValueError) as error:
-        print(f"{arguments.command}: failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench_main("python -m bitrfcells.bias", "Figures of the bias benches from their raw files.",
+                      {"mirror": (mirror, "output current error of hv_mirror")}, argv)
 
 
 if __name__ == "__main__":

@@ -184,21 +184,28 @@ def pair(folder, sizes_path=sizes.SIZES):
     print(f"ic_mismatch_pct = {ic_mismatch_pct(collector_a, collector_b):.6g}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bitrfcells.rf", description="Figures of the RF benches from their raw files.")
+def bench_main(prog, description, benches, argv=None):
+    """Run the post script of one bench, named on the command line; `benches` maps names to (function, help)."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     commands = parser.add_subparsers(dest="command", required=True)
-    bench = commands.add_parser("pair", help="fT and collector-current mismatch of hbt_pair")
-    bench.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
-    bench.add_argument("--sizes", default=sizes.SIZES, type=Path, help="sizes table (default: the package's)")
+    for name, (_, text) in benches.items():
+        bench = commands.add_parser(name, help=text)
+        bench.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+        bench.add_argument("--sizes", default=sizes.SIZES, type=Path, help="sizes table (default: the package's)")
     arguments = parser.parse_args(argv)
     if not arguments.dir:
         parser.error("no run folder: set SIGNOFF_DIR or give --dir")
     try:
-        pair(arguments.dir, arguments.sizes)
+        benches[arguments.command][0](arguments.dir, arguments.sizes)
     except (RawError, sizes.SizeError, ValueError) as error:
         print(f"{arguments.command}: failed: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return bench_main("python -m bitrfcells.rf", "Figures of the RF benches from their raw files.",
+                      {"pair": (pair, "fT and collector-current mismatch of hbt_pair")}, argv)
 
 
 if __name__ == "__main__":

@@ -102,29 +102,16 @@ def test_two_groups_name_the_unguarded(tmp_path, guarded_first):
 
 # Inputs the check cannot judge
 
-def test_missing_file_fails(tmp_path):
-    print("guard test: missing GDS", flush=True)
-    assert_fails(cases.missing_file(tmp_path), "no layout file")
-
-
-def test_random_bytes_fail(tmp_path):
-    print("guard test: GDS of random bytes", flush=True)
-    assert_fails(cases.random_bytes(tmp_path), "not a readable layout")
-
-
-def test_truncated_file_fails(tmp_path):
-    print("guard test: GDS cut in half", flush=True)
-    assert_fails(cases.truncated_file(tmp_path), "not a readable layout")
-
-
-def test_missing_cell_fails(tmp_path):
-    print("guard test: cell not in the GDS", flush=True)
-    assert_fails(cases.missing_cell(tmp_path), "no cell no_such_cell")
-
-
-def test_no_hbt_fails(tmp_path):
-    print("guard test: ring with no HBT", flush=True)
-    assert_fails(cases.no_hbt(tmp_path), "no npn13G2")
+@pytest.mark.parametrize("case, message", [
+    (cases.missing_file, "no layout file"),
+    (cases.random_bytes, "not a readable layout"),
+    (cases.truncated_file, "not a readable layout"),
+    (cases.missing_cell, "no cell no_such_cell"),
+    (cases.no_hbt, "no npn13G2"),
+], ids=["missing file", "random bytes", "cut in half", "missing cell", "no HBT"])
+def test_unreadable_input_fails(tmp_path, case, message):
+    print(f"guard test: {case.__name__.replace('_', ' ')}", flush=True)
+    assert_fails(case(tmp_path), message)
 
 
 def test_no_ground_label_fails(tmp_path):

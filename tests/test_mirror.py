@@ -7,19 +7,10 @@ from bitrfcells import sizes
 from bitrfcells.devices import mos_hv
 from bitrfcells.drawing import Drawing
 from bitrfcells.primitives import hv_devices, hv_mirror
-from bitrfcells.tech import LAYERS, rule
+from bitrfcells.tech import rule
+from test_layout import flat_region, new_layout
 
 SIZES = hv_mirror.Sizes(ratio=4, finger_width=10.0, length=3.0, fingers=4)
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-def flat_region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
 
 def centroid(roles, name):

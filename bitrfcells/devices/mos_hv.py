@@ -12,6 +12,8 @@ GATE_BUS_HEIGHT = 0.30
 RAIL_HEIGHT = 0.60
 RAIL_GAP = 0.60
 RAIL_OFFSET = 1.00
+
+# Finger limits of the kit's sg13_hv devices, um
 WIDTH_MIN = 0.30
 WIDTH_MAX = 10.0
 LENGTH_MAX = 10.0
@@ -57,23 +59,19 @@ def strip(drawing, x, y, width, length, gates, kind="nmos"):
     active = drawing.box("Activ", x, y, right, y + width)
 
     # Draw contact columns with their Metal1
-    columns = []
-    for index in range(gates + 1):
-        centre = snap(x + enclosure + cont / 2 + index * pitch)
-        columns.append(centre)
+    columns = [snap(x + enclosure + cont / 2 + index * pitch) for index in range(gates + 1)]
+    endcap = rule("metal1_endcap_cont")
     for centre in columns:
-        cuts = db.DBox(centre - cont / 2, y + enclosure, centre + cont / 2, y + width - enclosure)
-        drawing.cuts("Cont", cuts)
-        endcap = rule("metal1_endcap_cont")
+        drawing.cuts("Cont", db.DBox(centre - cont / 2, y + enclosure, centre + cont / 2, y + width - enclosure))
         drawing.box("Metal1", centre - METAL_COLUMN_WIDTH / 2, y + enclosure - endcap,
                     centre + METAL_COLUMN_WIDTH / 2, y + width - enclosure + endcap)
 
     # Draw gate fingers
     endcap = rule("poly_endcap")
-    finger_list = []
-    for index in range(gates):
-        left = columns[index] + cont / 2 + rule("cont_space_gate")
-        finger_list.append(drawing.box("GatPoly", left, y - endcap, left + length, y + width + endcap))
+    fingers = []
+    for centre in columns[:-1]:
+        left = centre + cont / 2 + rule("cont_space_gate")
+        fingers.append(drawing.box("GatPoly", left, y - endcap, left + length, y + width + endcap))
 
     # Cover with thick oxide, and for pmos with pSD and NWell
     reach = endcap + rule("oxide_enclosure_gate")
@@ -85,7 +83,7 @@ def strip(drawing, x, y, width, length, gates, kind="nmos"):
         drawing.box("pSD", implant.left, implant.bottom, implant.right, implant.top)
         well = active.enlarged(rule("nwell_enclosure_pmos_hv"), rule("nwell_enclosure_pmos_hv")) + oxide
         outer = drawing.box("NWell", well.left, well.bottom, well.right, well.top)
-    return Strip(active=active, columns=columns, gates=finger_list, oxide=oxide, outer=outer)
+    return Strip(active=active, columns=columns, gates=fingers, oxide=oxide, outer=outer)
 
 
 def gate_bus(drawing, gates, top):
