@@ -24,9 +24,9 @@ finger_width = 8.0
 length = 2.0
 
 [hv_devices]
-fingers = 4
-finger_width = 1.5
-length = 0.6
+fingers = 1
+finger_width = 0.3
+length = 0.45
 """
 
 
@@ -57,7 +57,7 @@ def gate_fingers(path):
     return (shapes(layout, "GatPoly") & shapes(layout, "Activ")).count()
 
 
-def test_changed_emitter_count_regenerates_layout_and_netlist(tmp_path):
+def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     copy = tmp_path / "project"
     copy.mkdir()
     for name in SOURCES:
@@ -70,7 +70,7 @@ def test_changed_emitter_count_regenerates_layout_and_netlist(tmp_path):
 
     # Change the sizes and rebuild
     print("regenerate: guard_ring nx 2, hbt_pair nx 3, hv_mirror 1:6 of two 8 x 2 um fingers, "
-          "hv_devices four 1.5 x 0.6 um fingers", flush=True)
+          "hv_devices one finger of the smallest size", flush=True)
     (copy / "bitrfcells" / "primitives" / "sizes.toml").write_text(CHANGED_SIZES)
     assert run(["make", "-o", ".venv/.installed", "layouts", "netlists"], copy).returncode == 0
 
@@ -83,10 +83,11 @@ def test_changed_emitter_count_regenerates_layout_and_netlist(tmp_path):
     mirror = (copy / "build" / "netlist" / "hv_mirror.spice").read_text()
     assert "w=16.0u l=2.0u ng=2" in mirror
     assert "w=96.0u l=2.0u ng=12" in mirror
-    assert (copy / "build" / "netlist" / "hv_devices.spice").read_text().count("w=6.0u l=0.6u ng=4") == 2
+    assert (copy / "build" / "netlist" / "hv_devices.spice").read_text().count("w=0.3u l=0.45u ng=1") == 2
 
-    # Match them in LVS
-    result = run(["signoff", "run", "signoff/primitives.toml", "--only", "lvs"], copy)
+    # Check and match them
+    result = run(["signoff", "run", "signoff/primitives.toml", "--only", "drc,lvs"], copy)
+    assert "PASS  drc" in result.stdout
     assert "PASS  lvs" in result.stdout
     assert result.returncode == 0
 
@@ -95,8 +96,8 @@ def test_changed_emitter_count_regenerates_layout_and_netlist(tmp_path):
     mirror = (copy / "build" / "extracted" / "hv_mirror.spice").read_text()
     assert mirror.count("sg13_hv_nmos") == mirror.count(" w=8u l=2u ") == (6 + 1) * 2 + 2
     devices = (copy / "build" / "extracted" / "hv_devices.spice").read_text()
-    assert devices.count("sg13_hv_nmos") == devices.count("sg13_hv_pmos") == 4
-    assert devices.count(" w=1.5u l=0.6u ") == 8
+    assert devices.count("sg13_hv_nmos") == devices.count("sg13_hv_pmos") == 1
+    assert devices.count(" w=0.3u l=0.45u ") == 2
 
     # Refuse a schematic left at the old size
     netlist = copy / "build" / "netlist" / "hbt_pair.spice"

@@ -12,6 +12,8 @@ GATE_BUS_HEIGHT = 0.30
 RAIL_HEIGHT = 0.60
 RAIL_GAP = 0.60
 RAIL_OFFSET = 1.00
+VIA1_ROW_LENGTH = 1.00
+VIA1_SIDE_ENCLOSURE = 0.01
 
 # Finger limits of the kit's sg13_hv devices, um
 WIDTH_MIN = 0.30
@@ -133,11 +135,13 @@ def column_rails(drawing, strip, nets, order):
 
 def gate_lead(drawing, gate_metal, end):
     """Lift the gate line to Metal2 at the end nearer to x = `end` and run it out to there; return the lead."""
+    inner = gate_metal.enlarged(-rule("metal1_endcap_via1"), -VIA1_SIDE_ENCLOSURE)
+    length = min(VIA1_ROW_LENGTH, inner.width())
     if end < gate_metal.left:
-        via = db.DBox(gate_metal.left, gate_metal.bottom, gate_metal.left + 1.0, gate_metal.top)
-        lead = (end, via.right)
+        via = db.DBox(inner.left, inner.bottom, inner.left + length, inner.top)
+        lead = (end, via.right + rule("metal_endcap_via"))
     else:
-        via = db.DBox(gate_metal.right - 1.0, gate_metal.bottom, gate_metal.right, gate_metal.top)
-        lead = (via.left, end)
-    drawing.cuts("Via1", via, 0.01)
+        via = db.DBox(inner.right - length, inner.bottom, inner.right, inner.top)
+        lead = (via.left - rule("metal_endcap_via"), end)
+    drawing.cuts("Via1", via)
     return drawing.box("Metal2", lead[0], gate_metal.bottom, lead[1], gate_metal.top)
