@@ -81,6 +81,11 @@ def test_hbt_outside_ring_fails(tmp_path):
     assert_fails(cases.hbt_outside_ring(tmp_path), "no ring", "no ring")
 
 
+def test_hbt_without_trans_fails(tmp_path):
+    print("guard test: an unguarded HBT with its TRANS marker removed", flush=True)
+    assert_fails(cases.hbt_without_trans(tmp_path), "1 of 2 HBTs unguarded", "unmarked")
+
+
 def test_hbt_at_distance_limit_passes(tmp_path):
     print(f"guard test: HBT exactly {MAX_RING_DISTANCE} um from its ring", flush=True)
     output = assert_passes(cases.hbt_at_distance(tmp_path))

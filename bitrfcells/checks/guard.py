@@ -68,6 +68,12 @@ def devices(layout, cell):
         names = [text.string for text in labels.interacting(shape).each() if text.string in DEVICE_NAMES]
         centre = polygon.bbox().center().to_dtype(layout.dbu)
         found.append(Device(names[0] if names else "HBT", shape, centre))
+
+    # Flag emitter windows that no TRANS marks, which would otherwise go unseen
+    windows = region(layout, cell, "EmWind").not_interacting(region(layout, cell, "TRANS"))
+    for polygon in windows.each():
+        centre = polygon.bbox().center().to_dtype(layout.dbu)
+        found.append(Device("HBT", db.Region(polygon), centre, reason="unmarked (an emitter window outside every TRANS shape)"))
     return sorted(found, key=lambda device: (-device.centre.y, device.centre.x))
 
 
@@ -169,7 +175,8 @@ def check(path, name, limit=MAX_RING_DISTANCE):
 
     # Judge each device
     for device in found_devices:
-        judge(device, found_rings, ground, limit, layout.dbu)
+        if not device.reason:
+            judge(device, found_rings, ground, limit, layout.dbu)
         if device.reason:
             print(f"guard: FAIL unguarded {device.name} at {device.position}: {device.reason}", flush=True)
         else:

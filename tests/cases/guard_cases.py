@@ -110,6 +110,19 @@ def hbt_outside_ring(folder):
     return Case(write(layout, folder, "hbt_outside_ring"), unguarded=[position(trans)])
 
 
+def hbt_without_trans(folder):
+    """A guarded HBT, and beside it an unguarded one whose TRANS marker is removed."""
+    layout, cell = new_layout()
+    trans = place(layout, cell, 0)
+    ring(layout, cell, trans.enlarged(CLEARANCE, CLEARANCE))
+    bare = place(layout, cell, GROUP_OFFSET)
+    cell.flatten(-1, True)
+    cut(layout, cell, ["TRANS"], bare.enlarged(0.1, 0.1))
+    windows = db.Region(cell.shapes(layout.layer(*LAYERS["EmWind"]))) & db.Region(bare.to_itype(layout.dbu))
+    return Case(write(layout, folder, "hbt_without_trans"),
+                unguarded=[position(window.bbox().to_dtype(layout.dbu)) for window in windows.each()])
+
+
 def hbt_against_ring(folder):
     """The HBT inside its ring with TRANS touching the ring's inner edge."""
     layout, cell = new_layout()
