@@ -58,11 +58,6 @@ def test_ring_with_gap_fails(tmp_path, layers, width):
     assert_fails(cases.ring_with_gap(tmp_path, layers, width), "ring open", "ring open")
 
 
-def test_ring_off_ground_fails(tmp_path):
-    print("guard test: closed ring with VSS on a separate strip", flush=True)
-    assert_fails(cases.ring_off_ground(tmp_path), "ring not on VSS", "ring not on VSS")
-
-
 @pytest.mark.parametrize("grounded", ["inner", "outer"])
 def test_nested_rings_pass(tmp_path, grounded):
     print(f"guard test: two rings around one HBT, the {grounded} one grounded", flush=True)
@@ -74,16 +69,6 @@ def test_nested_rings_pass(tmp_path, grounded):
 def test_hbt_against_ring_passes(tmp_path):
     print("guard test: TRANS touching the ring's inner edge", flush=True)
     assert_passes(cases.hbt_against_ring(tmp_path))
-
-
-def test_hbt_outside_ring_fails(tmp_path):
-    print("guard test: HBT one grid step outside its ring", flush=True)
-    assert_fails(cases.hbt_outside_ring(tmp_path), "no ring", "no ring")
-
-
-def test_hbt_without_trans_fails(tmp_path):
-    print("guard test: an unguarded HBT with its TRANS marker removed", flush=True)
-    assert_fails(cases.hbt_without_trans(tmp_path), "1 of 2 HBTs unguarded", "unmarked")
 
 
 def test_hbt_at_distance_limit_passes(tmp_path):
@@ -119,14 +104,18 @@ def test_unreadable_input_fails(tmp_path, case, message):
     assert_fails(case(tmp_path), message)
 
 
-def test_no_ground_label_fails(tmp_path):
-    print("guard test: closed ring and no VSS label at all", flush=True)
-    assert_fails(cases.no_ground_label(tmp_path), "no VSS label", "ring not on VSS")
+# Unguarded HBTs and ground faults
 
-
-def test_ground_label_off_metal_fails(tmp_path):
-    print("guard test: VSS label with no metal under it", flush=True)
-    assert_fails(cases.ground_label_off_metal(tmp_path), "sits on metal", "ring not on VSS")
+@pytest.mark.parametrize("case, message, reason, description", [
+    (cases.ring_off_ground, "ring not on VSS", "ring not on VSS", "closed ring with VSS on a separate strip"),
+    (cases.hbt_outside_ring, "no ring", "no ring", "HBT one grid step outside its ring"),
+    (cases.hbt_without_trans, "1 of 2 HBTs unguarded", "unmarked", "an unguarded HBT with its TRANS marker removed"),
+    (cases.no_ground_label, "no VSS label", "ring not on VSS", "closed ring and no VSS label at all"),
+    (cases.ground_label_off_metal, "sits on metal", "ring not on VSS", "VSS label with no metal under it"),
+], ids=["ring_off_ground", "hbt_outside_ring", "hbt_without_trans", "no_ground_label", "ground_label_off_metal"])
+def test_unguarded_case_fails(tmp_path, case, message, reason, description):
+    print(f"guard test: {description}", flush=True)
+    assert_fails(case(tmp_path), message, reason)
 
 
 # Project cells
