@@ -54,7 +54,7 @@ def draw(layout, sizes, name="hv_mirror"):
     half = mos_hv.METAL_COLUMN_WIDTH / 2
 
     # Join the mirror gates on a poly bus, with the dummies' gates on pads below
-    bus, gate_metal = mos_hv.gate_bus(drawing, device.gates[1:-1], active.top)
+    _, gate_metal = mos_hv.gate_bus(drawing, device.gates[1:-1], active.top)
     for finger, sides in ((device.gates[0], device.columns[:2]), (device.gates[-1], device.columns[-2:])):
         pad = mos_hv.gate_pad(drawing, finger, active.bottom)
         drawing.box("Metal1", sides[0] - half, pad.bottom, sides[1] + half, pad.top)
