@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from bitrfcells.drawing import METALS, VIA_ABOVE
 from bitrfcells.tech import LAYERS
 
 # Farthest any part of an HBT may lie from the inner edge of its ring, um.
@@ -14,8 +15,7 @@ from bitrfcells.tech import LAYERS
 MAX_RING_DISTANCE = 8.0
 
 GROUND = "VSS"
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = ["Via1", "Via2", "Via3"]
+VIAS = [VIA_ABOVE[metal] for metal in METALS[:-1]]
 DEVICE_NAMES = ("npn13G2", "npn13G2L", "npn13G2V")
 
 
