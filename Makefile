@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := guard_ring hbt_pair hv_mirror hv_devices
+CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array
 HBT_CELLS := guard_ring hbt_pair
 CONFIGS := signoff/primitives.toml
 SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')
@@ -45,6 +45,12 @@ check-guard: $(HBT_CELLS:%=build/gds/%.gds)
 	  echo "make: checking the guard ring of $$cell"; \
 	  $(VENV_PYTHON) -m bitrfcells.checks.guard build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
+
+# Write the resistor array schematics, whose units follow the pattern in the sizes table
+.PRECIOUS: xschem/%_array.sch
+xschem/%_array.sch: bitrfcells/primitives/sizes.toml bitrfcells/schematic.py bitrfcells/primitives/rsil_array.py $(VENV)/.installed
+	@echo "make: writing $@"
+	$(VENV_PYTHON) -m bitrfcells.schematic $*_array $@
 
 # Netlist every schematic
 build/netlist/%.spice: xschem/%.sch build/sizes.tcl

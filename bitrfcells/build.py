@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bitrfcells import sizes
-from bitrfcells.primitives import guard_ring, hbt_pair, hv_devices, hv_mirror
+from bitrfcells.primitives import guard_ring, hbt_pair, hv_devices, hv_mirror, rsil_array
 
 DATABASE_UNIT = 0.001
 
@@ -17,6 +17,8 @@ CELLS = {
     "hbt_pair": hbt_pair.draw,
     "hv_mirror": hv_mirror.draw,
     "hv_devices": hv_devices.draw,
+    "rsil_array": rsil_array.draw,
+    "rppd_array": rsil_array.draw,
 }
 
 

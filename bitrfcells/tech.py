@@ -17,7 +17,9 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "RES": (24, 0),
     "TRANS": (26, 0),
+    "SalBlock": (28, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
@@ -31,6 +33,8 @@ LAYERS = {
     "Metal4.text": (50, 25),
     "HeatTrans": (51, 0),
     "TEXT": (63, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
 
@@ -43,6 +47,11 @@ class Rule:
 
 def _rule(value, name, section):
     return Rule(value, name, "SG13G2 Layout Rules, section " + section)
+
+
+# The device rules below have no section number in the kit's rule tables
+def _device_rule(value, name):
+    return Rule(value, name, "SG13G2 Layout Rules, as listed in the kit's klayout/tech/drc/docs/extra_rules.md")
 
 
 # Rule values in um, each with the rule that sets it
@@ -92,6 +101,22 @@ RULES = {
     "hbt_space_cont": _rule(0.27, "npnG2.e", "6.1.3"),
     "hbt_emitter_length": _rule(0.90, "npn13G2.a", "6.1.3"),
     "tie_extension_cont": _rule(6.00, "LU.d1", "7.2.2"),
+    "psd_space": _device_rule(0.31, "pSD.b"),
+    "salblock_width": _device_rule(0.42, "Sal.a"),
+    "salblock_space": _device_rule(0.42, "Sal.b"),
+    "salblock_extension_poly": _device_rule(0.20, "Sal.c"),
+    "salblock_space_cont": _device_rule(0.20, "Sal.e"),
+    "extblock_space": _device_rule(0.31, "EXTB.b"),
+    "rsil_width": _device_rule(0.50, "Rsil.a"),
+    "rsil_res_space_cont": _device_rule(0.12, "Rsil.b"),
+    "rsil_psd_space": _device_rule(0.18, "Rsil.d"),
+    "rsil_extblock_enclosure": _device_rule(0.18, "Rsil.e"),
+    "rsil_length": _device_rule(0.50, "Rsil.f"),
+    "rppd_width": _device_rule(0.50, "Rppd.a"),
+    "rppd_psd_enclosure": _device_rule(0.18, "Rppd.b"),
+    "rppd_salblock_space_cont": _device_rule(0.20, "Rppd.c"),
+    "rppd_extblock_enclosure": _device_rule(0.18, "Rppd.d"),
+    "rppd_salblock_length": _device_rule(0.50, "Rppd.e"),
 }
 
 # npn13G2 emitter window, SG13G2 Layout Rules, section 6.1.1
