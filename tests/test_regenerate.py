@@ -27,6 +27,20 @@ length = 2.0
 fingers = 1
 finger_width = 0.3
 length = 0.45
+
+[rsil_array]
+kind = "rsil"
+pattern = "A B C D D C B A"
+join = "series"
+width = 1.0
+length = 6.0
+
+[rppd_array]
+kind = "rppd"
+pattern = "A B A B A B"
+join = "parallel"
+width = 0.5
+length = 2.0
 """
 
 
@@ -57,6 +71,11 @@ def gate_fingers(path):
     return (shapes(layout, "GatPoly") & shapes(layout, "Activ")).count()
 
 
+def resistor_bodies(path):
+    layout = read(path)
+    return shapes(layout, "PolyRes").count()
+
+
 def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     copy = tmp_path / "project"
     copy.mkdir()
@@ -70,7 +89,8 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
 
     # Change the sizes and rebuild
     print("regenerate: guard_ring nx 2, hbt_pair nx 3, hv_mirror 1:6 of two 8 x 2 um fingers, "
-          "hv_devices one finger of the smallest size", flush=True)
+          "hv_devices one finger of the smallest size, rsil_array two 1 x 6 um units in series a group, "
+          "rppd_array three 0.5 x 2 um units in parallel a group", flush=True)
     (copy / "bitrfcells" / "primitives" / "sizes.toml").write_text(CHANGED_SIZES)
     assert run(["make", "-o", ".venv/.installed", "layouts", "netlists"], copy).returncode == 0
 
@@ -84,6 +104,10 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert "w=16.0u l=2.0u ng=2" in mirror
     assert "w=96.0u l=2.0u ng=12" in mirror
     assert (copy / "build" / "netlist" / "hv_devices.spice").read_text().count("w=0.3u l=0.45u ng=1") == 2
+    assert resistor_bodies(copy / "build" / "gds" / "rsil_array.gds") == 8 + 2
+    assert resistor_bodies(copy / "build" / "gds" / "rppd_array.gds") == 6 + 2
+    assert (copy / "build" / "netlist" / "rsil_array.spice").read_text().count("rsil w=1.0u l=6.0u") == 8
+    assert (copy / "build" / "netlist" / "rppd_array.spice").read_text().count("rppd w=0.5u l=2.0u") == 6
 
     # Check and match them
     result = run(["signoff", "run", "signoff/primitives.toml", "--only", "drc,lvs"], copy)
@@ -92,12 +116,15 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert result.returncode == 0
 
     # Find every finger in the extracted MOS devices
-    assert run(["signoff", "extract", "signoff/primitives.toml", "hv_mirror", "hv_devices"], copy).returncode == 0
+    cells = ["hv_mirror", "hv_devices", "rsil_array", "rppd_array"]
+    assert run(["signoff", "extract", "signoff/primitives.toml"] + cells, copy).returncode == 0
     mirror = (copy / "build" / "extracted" / "hv_mirror.spice").read_text()
     assert mirror.count("sg13_hv_nmos") == mirror.count(" w=8u l=2u ") == (6 + 1) * 2 + 2
     devices = (copy / "build" / "extracted" / "hv_devices.spice").read_text()
     assert devices.count("sg13_hv_nmos") == devices.count("sg13_hv_pmos") == 1
     assert devices.count(" w=0.3u l=0.45u ") == 2
+    assert (copy / "build" / "extracted" / "rsil_array.spice").read_text().count(" rsil l=6u w=1u") == 8 + 2
+    assert (copy / "build" / "extracted" / "rppd_array.spice").read_text().count(" rppd l=2u w=0.5u") == 6 + 2
 
     # Refuse a schematic left at the old size
     netlist = copy / "build" / "netlist" / "hbt_pair.spice"

@@ -51,3 +51,30 @@ def test_build_refuses_bad_sizes(tmp_path):
     path = write(tmp_path, "[hbt_pair]\nnx = 0\n")
     assert build.main(["--output", str(tmp_path), "--sizes", str(path), "hbt_pair"]) == 1
     assert not (tmp_path / "hbt_pair.gds").exists()
+
+
+ARRAY = {"kind": '"rsil"', "pattern": '"A B C D"', "join": '"series"', "width": "2.0", "length": "10.0"}
+
+
+def array_table(**changes):
+    keys = {**ARRAY, **changes}
+    return "[rsil_array]\n" + "".join(f"{key} = {value}\n" for key, value in keys.items() if value is not None)
+
+
+def test_sizes_read_resistor_array(tmp_path):
+    print("sizes: the rsil array table is read, and its words reach Tcl but not SPICE", flush=True)
+    path = write(tmp_path, array_table())
+    found = sizes.resistors("rsil_array", path)
+    assert (found.kind, found.pattern, found.join, found.width, found.length) == ("rsil", "A B C D", "series", 2.0, 10.0)
+    assert "set rsil_array_pattern {A B C D}" in sizes.tcl(path)
+    assert ".param rsil_array_width=2.0" in sizes.spice(path)
+    assert "pattern" not in sizes.spice(path)
+
+
+@pytest.mark.parametrize("change", [{"length": None}, {"kind": '"nokit"'}, {"kind": "1"}, {"pattern": '""'},
+                                    {"pattern": '"   "'}, {"pattern": '"A b"'}, {"pattern": '"AB C"'},
+                                    {"join": '"star"'}, {"width": "0.4"}, {"width": '"2.0"'}, {"length": "0.3"}])
+def test_sizes_refuse_resistor_array(tmp_path, change):
+    print(f"sizes: rsil array with {change} must be refused", flush=True)
+    with pytest.raises(sizes.SizeError):
+        sizes.resistors("rsil_array", write(tmp_path, array_table(**change)))
