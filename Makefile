@@ -47,8 +47,9 @@ check-guard: $(HBT_CELLS:%=build/gds/%.gds)
 	done; exit $$status
 
 # Write the resistor array schematics, whose units follow the pattern in the sizes table
-.PRECIOUS: xschem/%_array.sch
-xschem/%_array.sch: bitrfcells/primitives/sizes.toml bitrfcells/schematic.py bitrfcells/primitives/rsil_array.py $(VENV)/.installed
+RESISTOR_SCHEMATICS := xschem/rsil_array.sch xschem/rppd_array.sch
+.PRECIOUS: $(RESISTOR_SCHEMATICS)
+$(RESISTOR_SCHEMATICS): xschem/%_array.sch: bitrfcells/primitives/sizes.toml bitrfcells/schematic.py bitrfcells/primitives/rsil_array.py $(VENV)/.installed
 	@echo "make: writing $@"
 	$(VENV_PYTHON) -m bitrfcells.schematic $*_array $@
 
