@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bitrfcells import sizes
-from bitrfcells.primitives import guard_ring, hbt_pair, hv_devices, hv_mirror
+from bitrfcells.primitives import cmim_array, guard_ring, hbt_pair, hv_devices, hv_mirror
 
 DATABASE_UNIT = 0.001
 
@@ -17,6 +17,7 @@ CELLS = {
     "hbt_pair": hbt_pair.draw,
     "hv_mirror": hv_mirror.draw,
     "hv_devices": hv_devices.draw,
+    "cmim_array": cmim_array.draw,
 }
 
 

@@ -12,6 +12,10 @@ CUTS = {
     "Via1": ("via1_width", "via1_space"),
     "Via2": ("via_width", "via_space"),
     "Via3": ("via_width", "via_space"),
+    "Via4": ("via_width", "via4_space_array"),
+    "TopVia1": ("topvia1_width", "topvia1_space"),
+    "Vmim": ("topvia1_width", "topvia1_space"),
+    "TopVia2": ("topvia2_width", "topvia2_space"),
 }
 
 
@@ -66,8 +70,8 @@ def ring_region(outer, inner, dbu=0.001):
 
 
 # Metals in stack order, with the cut layer above each
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 VIA_ENCLOSURE = 0.05
 
 

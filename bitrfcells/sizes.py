@@ -5,8 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from bitrfcells.devices import mos_hv
-from bitrfcells.primitives import hv_devices, hv_mirror
+from bitrfcells.devices import cmim, mos_hv
+from bitrfcells.primitives import cmim_array, hv_devices, hv_mirror
 from bitrfcells.tech import EMITTER_COUNT_MAX
 
 SIZES = Path(__file__).resolve().parent / "primitives" / "sizes.toml"
@@ -69,18 +69,48 @@ def devices(cell, path=SIZES):
     return _fingers(cell, path, hv_devices.Sizes)
 
 
+def capacitors(cell, path=SIZES):
+    """Pattern of unit groups and the side of one square cap_cmim unit."""
+    try:
+        table = load(path)[cell]
+        pattern, unit = table["pattern"], table["unit"]
+    except (KeyError, TypeError):
+        raise SizeError(f"{path}: no [{cell}] with pattern, unit") from None
+    try:
+        cmim_array.check_pattern(pattern)
+        cmim.check_size(unit)
+    except ValueError as error:
+        raise SizeError(f"{path}: [{cell}] {error}") from None
+    return cmim_array.Sizes(pattern=tuple(pattern), unit=unit)
+
+
+def group_units(sizes):
+    """Units in each group of a capacitor array, for the schematic and the benches."""
+    counts = "".join(sizes.pattern)
+    return {f"units_{group}": counts.count(group) for group in cmim_array.groups(sizes.pattern)}
+
+
 # Readers of each cell's sizes
-READERS = {"guard_ring": emitters, "hbt_pair": emitters, "hv_mirror": mirror, "hv_devices": devices}
+READERS = {"guard_ring": emitters, "hbt_pair": emitters, "hv_mirror": mirror, "hv_devices": devices,
+           "cmim_array": capacitors}
+
+# Values derived from a cell's sizes, written beside them
+DERIVED = {"cmim_array": group_units}
 
 
 def values(path=SIZES):
-    """Every size as (CELL_KEY, value)."""
+    """Every number of the table, and every derived value, as (CELL_KEY, value)."""
     for cell, table in load(path).items():
         if cell not in READERS:
             raise SizeError(f"{path}: [{cell}] is no cell of {', '.join(READERS)}")
-        READERS[cell](cell, path)
-        for key in table:
-            yield f"{cell}_{key}", table[key]
+        found = READERS[cell](cell, path)
+
+        # Skip lists, which neither Tcl nor SPICE reads as one value
+        for key, value in table.items():
+            if not isinstance(value, list):
+                yield f"{cell}_{key}", value
+        for key, value in DERIVED.get(cell, lambda found: {})(found).items():
+            yield f"{cell}_{key}", value
 
 
 def tcl(path=SIZES):

@@ -94,7 +94,7 @@ def ground_labels(layout, cell):
 
 
 def ground_metal(layout, cell):
-    """Metal1 of every net labelled VSS, following vias up to Metal4."""
+    """Metal1 of every net labelled VSS, following vias up to Metal5."""
     netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     conductors = {name: netlister.make_layer(layout.layer(*LAYERS[name]), name) for name in METALS + VIAS}
     for conductor in conductors.values():
