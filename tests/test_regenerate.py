@@ -27,6 +27,10 @@ length = 2.0
 fingers = 1
 finger_width = 0.3
 length = 0.45
+
+[cmim_array]
+pattern = ["AB", "BA"]
+unit = 12.0
 """
 
 
@@ -57,6 +61,12 @@ def gate_fingers(path):
     return (shapes(layout, "GatPoly") & shapes(layout, "Activ")).count()
 
 
+def capacitor_sides(path):
+    layout = read(path)
+    boxes = [polygon.bbox() for polygon in shapes(layout, "MIM").each()]
+    return [(box.width() * layout.dbu, box.height() * layout.dbu) for box in boxes]
+
+
 def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     copy = tmp_path / "project"
     copy.mkdir()
@@ -70,7 +80,7 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
 
     # Change the sizes and rebuild
     print("regenerate: guard_ring nx 2, hbt_pair nx 3, hv_mirror 1:6 of two 8 x 2 um fingers, "
-          "hv_devices one finger of the smallest size", flush=True)
+          "hv_devices one finger of the smallest size, cmim_array AB over BA of 12 um units", flush=True)
     (copy / "bitrfcells" / "primitives" / "sizes.toml").write_text(CHANGED_SIZES)
     assert run(["make", "-o", ".venv/.installed", "layouts", "netlists"], copy).returncode == 0
 
@@ -84,6 +94,8 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert "w=16.0u l=2.0u ng=2" in mirror
     assert "w=96.0u l=2.0u ng=12" in mirror
     assert (copy / "build" / "netlist" / "hv_devices.spice").read_text().count("w=0.3u l=0.45u ng=1") == 2
+    assert capacitor_sides(copy / "build" / "gds" / "cmim_array.gds") == [(12.0, 12.0)] * 16
+    assert (copy / "build" / "netlist" / "cmim_array.spice").read_text().count("w=12.0u l=12.0u m=2") == 2
 
     # Check and match them
     result = run(["signoff", "run", "signoff/primitives.toml", "--only", "drc,lvs"], copy)
@@ -92,16 +104,24 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert result.returncode == 0
 
     # Find every finger in the extracted MOS devices
-    assert run(["signoff", "extract", "signoff/primitives.toml", "hv_mirror", "hv_devices"], copy).returncode == 0
+    assert run(["signoff", "extract", "signoff/primitives.toml", "hv_mirror", "hv_devices", "cmim_array"], copy).returncode == 0
     mirror = (copy / "build" / "extracted" / "hv_mirror.spice").read_text()
     assert mirror.count("sg13_hv_nmos") == mirror.count(" w=8u l=2u ") == (6 + 1) * 2 + 2
     devices = (copy / "build" / "extracted" / "hv_devices.spice").read_text()
     assert devices.count("sg13_hv_nmos") == devices.count("sg13_hv_pmos") == 1
     assert devices.count(" w=0.3u l=0.45u ") == 2
 
+    # Count the extracted capacitors, dummies included
+    capacitors = (copy / "build" / "extracted" / "cmim_array.spice").read_text()
+    assert capacitors.count("cap_cmim l=12u w=12u") == 16
+    assert capacitors.count("A1 A2 cap_cmim") == capacitors.count("B1 B2 cap_cmim") == 2
+
     # Refuse a schematic left at the old size
     netlist = copy / "build" / "netlist" / "hbt_pair.spice"
     netlist.write_text(netlist.read_text().replace("Nx=3", "Nx=4"))
+    netlist = copy / "build" / "netlist" / "cmim_array.spice"
+    netlist.write_text(netlist.read_text().replace("w=12.0u l=12.0u", "w=20.0u l=20.0u"))
     result = run(["signoff", "run", "signoff/primitives.toml", "--only", "lvs"], copy)
     assert "FAIL  lvs" in result.stdout
+    assert "fail hbt_pair" in result.stdout and "fail cmim_array" in result.stdout
     assert result.returncode != 0
