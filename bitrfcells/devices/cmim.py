@@ -7,7 +7,7 @@ import klayout.db as db
 
 from bitrfcells.tech import rule, snap
 
-# Side limits of a square unit, um. The cap_cmim model is characterised from 7 um,
+# Side limits of a square unit, um. 7 um is the smallest side that the kit gives its MIM models for,
 # and MIM.g caps one MIM at 5625 um2, which is 75 um square.
 SIDE_MIN = 7.0
 SIDE_GRID = 0.01

@@ -78,6 +78,7 @@ class Plan:
         self.rows = len(self.sizes.pattern) + 2
         self.columns = len(self.sizes.pattern[0]) + 2
         self.plate = snap(self.sizes.unit + 2 * rule("metal5_enclosure_mim"))
+        self.top_plate = snap(self.sizes.unit - 2 * cmim.plate_inset())
         self.track = rule("topmetal2_width")
         self.track_pitch = self.track + rule("topmetal2_space")
         self.channel = 2 * CHANNEL_MARGIN + len(self.groups) * self.track_pitch - rule("topmetal2_space")
@@ -100,7 +101,11 @@ class Plan:
         return top - self.track, top
 
     def top_channels(self):
-        """Channels of the top plates' TopMetal2 tracks; the others hold the bottom plates' Metal4 tracks."""
+        """Channels of the top plates' TopMetal2 tracks; the others hold the bottom plates' Metal4 tracks.
+
+        The two kinds alternate so that no top-plate wire crosses a bottom-plate wire, because such an
+        overlap would add to its group's capacitance.
+        """
         return list(range(0, self.rows - 1, 2))
 
     def bottom_channels(self):
@@ -128,8 +133,11 @@ def _landing(box, low, high):
 
 
 def _tie_dummies(drawing, plan):
-    """Join the dummies' plates around the ring and short each top plate to its bottom plate."""
-    inset = plan.plate / 2 - rule("metal5_enclosure_mim") - cmim.plate_inset()
+    """Join the dummies' plates around the ring and short each top plate to its bottom plate.
+
+    LVS drops a shorted capacitor, so the schematic holds no dummies.
+    """
+    reach = plan.top_plate / 2
     half = BRIDGE_WIDTH / 2
     last_row, last_column = plan.rows - 1, plan.columns - 1
 
@@ -139,7 +147,7 @@ def _tie_dummies(drawing, plan):
         for column in range(last_column):
             gap = db.DBox(plan.x(column) + plan.plate / 2, y - half, plan.x(column + 1) - plan.plate / 2, y + half)
             drawing.box("Metal5", gap.left, gap.bottom, gap.right, gap.top)
-            drawing.box("TopMetal1", plan.x(column) + inset, gap.bottom, plan.x(column + 1) - inset, gap.top)
+            drawing.box("TopMetal1", plan.x(column) + reach, gap.bottom, plan.x(column + 1) - reach, gap.top)
             drawing.cuts("TopVia1", gap, rule("topmetal1_enclosure_topvia1"))
 
     # Bridge the channels along the left and right columns
@@ -149,7 +157,7 @@ def _tie_dummies(drawing, plan):
             bottom, top = plan.channel_edges(channel)
             gap = db.DBox(x - half, bottom, x + half, top)
             drawing.box("Metal5", gap.left, gap.bottom, gap.right, gap.top)
-            drawing.box("TopMetal1", gap.left, plan.y(channel + 1) + inset, gap.right, plan.y(channel) - inset)
+            drawing.box("TopMetal1", gap.left, plan.y(channel + 1) + reach, gap.right, plan.y(channel) - reach)
             drawing.cuts("TopVia1", gap, rule("topmetal1_enclosure_topvia1"))
 
 
@@ -166,18 +174,16 @@ def draw(layout, sizes, name="cmim_array"):
     low_via = rule("metal_endcap_via")
 
     # Draw every unit, dummies included
-    units = {}
-    for row, column, letter in sites(sizes.pattern):
-        units[row, column] = cmim.draw(drawing, plan.x(column) - half, plan.y(row) - half, sizes.unit)
+    for row, column, _ in sites(sizes.pattern):
+        cmim.draw(drawing, plan.x(column) - half, plan.y(row) - half, sizes.unit)
     _tie_dummies(drawing, plan)
 
     # Run each unit's stubs into its channels and drop onto its group's tracks
-    inset = plan.plate / 2 - rule("metal5_enclosure_mim") - cmim.plate_inset()
     for row, column, letter in sites(sizes.pattern):
         if letter == DUMMY:
             continue
         top_channel, bottom_channel = plan.stub_channels(row)
-        stub = _stub(plan, row, column, top_channel, inset)
+        stub = _stub(plan, row, column, top_channel, plan.top_plate / 2)
         drawing.box("TopMetal1", stub.left, stub.bottom, stub.right, stub.top)
         drawing.cuts("TopVia2", _landing(stub, *plan.track_edges(top_channel, letter)), top_via)
         stub = _stub(plan, row, column, bottom_channel, plan.plate / 2)
