@@ -41,6 +41,10 @@ pattern = "A B A B A B"
 join = "parallel"
 width = 0.5
 length = 2.0
+
+[cmim_array]
+pattern = ["AB", "BA"]
+unit = 12.0
 """
 
 
@@ -76,6 +80,12 @@ def resistor_bodies(path):
     return shapes(layout, "PolyRes").count()
 
 
+def capacitor_sides(path):
+    layout = read(path)
+    boxes = [polygon.bbox() for polygon in shapes(layout, "MIM").each()]
+    return [(box.width() * layout.dbu, box.height() * layout.dbu) for box in boxes]
+
+
 def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     copy = tmp_path / "project"
     copy.mkdir()
@@ -90,7 +100,7 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     # Change the sizes and rebuild
     print("regenerate: guard_ring nx 2, hbt_pair nx 3, hv_mirror 1:6 of two 8 x 2 um fingers, "
           "hv_devices one finger of the smallest size, rsil_array two 1 x 6 um units in series a group, "
-          "rppd_array three 0.5 x 2 um units in parallel a group", flush=True)
+          "rppd_array three 0.5 x 2 um units in parallel a group, cmim_array AB over BA of 12 um units", flush=True)
     (copy / "bitrfcells" / "primitives" / "sizes.toml").write_text(CHANGED_SIZES)
     assert run(["make", "-o", ".venv/.installed", "layouts", "netlists"], copy).returncode == 0
 
@@ -108,6 +118,8 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert resistor_bodies(copy / "build" / "gds" / "rppd_array.gds") == 6 + 2
     assert (copy / "build" / "netlist" / "rsil_array.spice").read_text().count("rsil w=1.0u l=6.0u") == 8
     assert (copy / "build" / "netlist" / "rppd_array.spice").read_text().count("rppd w=0.5u l=2.0u") == 6
+    assert capacitor_sides(copy / "build" / "gds" / "cmim_array.gds") == [(12.0, 12.0)] * 16
+    assert (copy / "build" / "netlist" / "cmim_array.spice").read_text().count("w=12.0u l=12.0u m=2") == 2
 
     # Check and match them
     result = run(["signoff", "run", "signoff/primitives.toml", "--only", "drc,lvs"], copy)
@@ -116,7 +128,7 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert result.returncode == 0
 
     # Find every finger in the extracted MOS devices
-    cells = ["hv_mirror", "hv_devices", "rsil_array", "rppd_array"]
+    cells = ["hv_mirror", "hv_devices", "rsil_array", "rppd_array", "cmim_array"]
     assert run(["signoff", "extract", "signoff/primitives.toml"] + cells, copy).returncode == 0
     mirror = (copy / "build" / "extracted" / "hv_mirror.spice").read_text()
     assert mirror.count("sg13_hv_nmos") == mirror.count(" w=8u l=2u ") == (6 + 1) * 2 + 2
@@ -126,9 +138,17 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert (copy / "build" / "extracted" / "rsil_array.spice").read_text().count(" rsil l=6u w=1u") == 8 + 2
     assert (copy / "build" / "extracted" / "rppd_array.spice").read_text().count(" rppd l=2u w=0.5u") == 6 + 2
 
+    # Count the extracted capacitors, dummies included
+    capacitors = (copy / "build" / "extracted" / "cmim_array.spice").read_text()
+    assert capacitors.count("cap_cmim l=12u w=12u") == 16
+    assert capacitors.count("A1 A2 cap_cmim") == capacitors.count("B1 B2 cap_cmim") == 2
+
     # Refuse a schematic left at the old size
     netlist = copy / "build" / "netlist" / "hbt_pair.spice"
     netlist.write_text(netlist.read_text().replace("Nx=3", "Nx=4"))
+    netlist = copy / "build" / "netlist" / "cmim_array.spice"
+    netlist.write_text(netlist.read_text().replace("w=12.0u l=12.0u", "w=20.0u l=20.0u"))
     result = run(["signoff", "run", "signoff/primitives.toml", "--only", "lvs"], copy)
     assert "FAIL  lvs" in result.stdout
+    assert "fail hbt_pair" in result.stdout and "fail cmim_array" in result.stdout
     assert result.returncode != 0
