@@ -16,7 +16,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - Only port 2 had a cap_cmim DC block. A 10 pF block (10.6 ohm at 1.5 GHz) limits S31 isolation to 19.0 dB at tt through the quadrature error alone, and 20 pF gives 24.3 dB at tt but 20.0 dB at slow_hot. The dummy follower also passes DC through Rsd and Rd, so the two followers draw 17.9 mA instead of 12.0 mA and G1 is biased at 0.30 V while G2 sits at 0.57 V.
      - high
      - The dummy branch copies the port 2 branch exactly. Cbd is drawn in the same cap_cmim array as Cb2, and G1 and G2 sense matching nodes.
-     - The balance error printed by the sp bench at every corner, and the schematic-level balance study. Neither is built yet, so the row stays open under ``qcirc:spec:iso31`` and ``unbuilt:sizing:qcirc``.
+     - The primitive the fix needs is built. ``cmim_array`` draws two equal groups of cap_cmim units in one common-centroid array (A B B A over B A A B, 20 um units, a ring of dummies), and its top-plate and bottom-plate tracks run in alternate channels so that no plate wire of one group crosses the other's. In ``signoff run signoff/primitives.toml`` the row cmim_ratio compares the two groups, extracted wiring included, and reads 0 % at every corner. The groups extract as 2419.4 fF each, of which 6.6 fF is wiring. Over 30 mismatch samples at tt (``signoff sim signoff/primitives.toml cmim --corner tt --samples 30``) the worst group is 0.048 % from its share. The wiring adds the same capacitance to each group, not capacitance in proportion to its units, so an array of unequal groups carries a small bias. The groups also couple unequally to VSS (A1 29.2 fF, B1 27.6 fF), because the trunks beside the array are ordered. Neither touches the block's equal Cb2 and Cbd. The balance error printed by the sp bench at every corner, and the schematic-level balance study, are not built yet, so the row stays open under ``qcirc:spec:iso31`` and ``unbuilt:sizing:qcirc``.
    * - R2, the isolation budget leaves out gains, phase and follower resistance
      - The residual at port 3 is S21 x S32 x e, not e alone. With both gains at +1.5 dB the 22 dB row needs e below 0.056, and the first bound of 0.08 gives only 21.9 dB even at 0 dB gains. Phase had no budget line, although 4.5 degrees alone uses the whole 22 dB. The npn13G2 emitter resistance (7.13 x 4 / Nx ohm) and the rppd spread leave e of 0.066 to 0.087 (21.2 to 23.6 dB) from the passives and followers alone at res_low_hbt_slow, fast_cold and slow_hot.
      - high
@@ -36,7 +36,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The corners use three supplies (1.425, 1.5 and 1.575 V), and signoff then accepts a bench that never uses ``{vdd}`` only when its row gives a reason. The pair bench holds VCE at 1.0 V and the rsil, cmim and route cells have no supply, so every binding primitive row was refused with "the deck of bench route never uses {vdd}". The rows are locked, so the project cannot add the reason.
      - high
      - Every primitive row of the locked specification now carries a reason.
-     - The pair bench is built, and pair_ic_match and pair_ft were run with ``signoff sim signoff/primitives.toml pair --corner tt`` on the netlist extracted by Magic (ft_ghz of 277.5 and ic_mismatch_pct of about 1e-12 at tt). In ``.ci/run`` on a clean clone, ``signoff run signoff/primitives.toml`` judged both at all six corners of the primitives specification and passed them (worst fT 211.7 GHz at slow_hot). The mirror_error row now runs the same way (R9). The other primitive rows stay open until their cells and benches are built (``primitives:spec:rsil_ratio``, ``primitives:spec:cmim_ratio``, ``primitives:spec:route_loss``, ``primitives:spec:route_isolation``).
+     - The pair bench is built, and pair_ic_match and pair_ft were run with ``signoff sim signoff/primitives.toml pair --corner tt`` on the netlist extracted by Magic (ft_ghz of 277.5 and ic_mismatch_pct of about 1e-12 at tt). In ``.ci/run`` on a clean clone, ``signoff run signoff/primitives.toml`` judged both at all six corners of the primitives specification and passed them (worst fT 211.7 GHz at slow_hot). The mirror_error row now runs the same way (R9). The rsil_ratio and cmim_ratio rows run the same way on ``rsil_array`` and ``cmim_array`` and pass at all six corners. The route rows stay open until the shielded route and its bench are built (``primitives:spec:route_loss``, ``primitives:spec:route_isolation``).
    * - R6, the HBT mismatch model breaks VBE-set currents
      - The mismatch model of the kit gives each npn13G2 instance an independent emitter-area error of 10 % (one sigma), whatever its Nx. Two Nx = 4 devices at the same VBE gave current ratios of 0.91 to 1.23 over ten seeds, enough to sink the 18 dB Monte Carlo row.
      - medium
