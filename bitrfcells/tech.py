@@ -106,7 +106,7 @@ RULES = {
     "salblock_space": _device_rule(0.42, "Sal.b"),
     "salblock_extension_poly": _device_rule(0.20, "Sal.c"),
     "salblock_space_cont": _device_rule(0.20, "Sal.e"),
-    "extblock_space": _device_rule(0.31, "EXTB.b"),
+    "extblock_space": _device_rule(0.31, "EXT.b"),
     "rsil_width": _device_rule(0.50, "Rsil.a"),
     "rsil_res_space_cont": _device_rule(0.12, "Rsil.b"),
     "rsil_psd_space": _device_rule(0.18, "Rsil.d"),
