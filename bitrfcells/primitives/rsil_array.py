@@ -14,7 +14,6 @@ DUMMY = "dummy"
 
 # Unit spacing and the wiring beyond each head, um
 UNIT_GAP = 1.00
-HEAD_METAL_INSET = 0.02
 LANDING_LENGTH = 0.60
 LEAD_LENGTH = 1.00
 TRACK_GAP = 0.50
@@ -22,6 +21,9 @@ TRACK_WIDTH = 1.00
 RING_CLEARANCE = 0.60
 PIN_LENGTH = 1.20
 VIA_ENCLOSURE = 0.05
+
+# Inset the landings so that the leads of two heads one poly space apart keep the wide Metal2 space (Mn.e)
+LANDING_INSET = 0.03
 
 
 @dataclass(frozen=True)
@@ -31,6 +33,7 @@ class Sizes:
     join: str
     width: float
     length: float
+    bends: int = 0
 
 
 @dataclass(frozen=True)
@@ -90,7 +93,13 @@ def terminals(sizes):
 
 
 def check(sizes):
-    resistor.check_size(sizes.kind, sizes.width, sizes.length)
+    resistor.check_size(sizes.kind, sizes.width, sizes.length, sizes.bends)
+
+    # Refuse an even number of bends, because Magic gives a bent dummy whose heads are shorted at opposite
+    # ends a garbled width and LVS cannot run
+    if sizes.bends % 2 == 0 and sizes.bends > 0:
+        raise ValueError(f"{sizes.kind} array with {sizes.bends} bends: only an odd number of bends, "
+                         "or none, can be extracted with shorted dummies")
     terminals(sizes)
 
 
@@ -101,58 +110,65 @@ def draw(layout, sizes, name="rsil_array"):
     drawing = Drawing(layout, cell)
     heads = terminals(sizes)
     count = len(letters(sizes.pattern)) + 2
-    pitch = snap(sizes.width + UNIT_GAP)
+    span = sizes.width + sizes.bends * (sizes.width + resistor.bend_space(sizes.kind))
+    pitch = snap(span + UNIT_GAP)
 
     # Draw the units in one row
-    units = [resistor.draw(drawing, sizes.kind, index * pitch, 0.0, sizes.width, sizes.length)
+    units = [resistor.draw(drawing, sizes.kind, index * pitch, 0.0, sizes.width, sizes.length, sizes.bends)
              for index in range(count)]
+
+    # Find where each head points, since both heads of a unit with odd bends point down
+    def head(terminal):
+        return units[terminal.unit].heads[0 if terminal.side < 0 else 1]
+
+    def side(terminal):
+        return head(terminal).side
 
     # Land every head on Metal2 with the same vias
     landings = {}
     for terminal in heads:
-        head = units[terminal.unit].heads[0 if terminal.side < 0 else 1]
-        body = units[terminal.unit].body
-        left, right = body.left + HEAD_METAL_INSET, body.right - HEAD_METAL_INSET
-        if terminal.side < 0:
-            start = body.bottom - resistor.head_length(sizes.kind)
-            landing = db.DBox(left, start - LANDING_LENGTH, right, start)
+        poly, metal = head(terminal).poly, head(terminal).metal
+        left, right = poly.left + LANDING_INSET, poly.right - LANDING_INSET
+        if side(terminal) < 0:
+            landing = db.DBox(left, poly.bottom - LANDING_LENGTH, right, poly.bottom)
         else:
-            start = body.top + resistor.head_length(sizes.kind)
-            landing = db.DBox(left, start, right, start + LANDING_LENGTH)
-        drawing.box("Metal1", left, min(head.bottom, landing.bottom), right, max(head.top, landing.top))
+            landing = db.DBox(left, poly.top, right, poly.top + LANDING_LENGTH)
+        drawing.box("Metal1", left, min(metal.bottom, landing.bottom), right, max(metal.top, landing.top))
         if terminal.node != DUMMY:
             drawing.cuts("Via1", landing, VIA_ENCLOSURE)
         landings[terminal] = landing
 
     # Give each node that joins heads on one side its own Metal3 track
     tracks = {}
-    for side in (-1, +1):
-        on_side = [terminal for terminal in heads if terminal.side == side and terminal.node != DUMMY]
+    for place in (-1, +1):
+        on_side = [terminal for terminal in heads if side(terminal) == place and terminal.node != DUMMY]
         joined = []
         for terminal in on_side:
             if terminal.node not in joined and sum(other.node == terminal.node for other in on_side) > 1:
                 joined.append(terminal.node)
-        tracks[side] = joined
+        tracks[place] = joined
     slots = max(len(tracks[-1]), len(tracks[+1]))
 
     # Bound the ring by the units and the track slots
-    outline = units[0].outline + units[-1].outline
+    outline = db.DBox()
+    for unit in units:
+        outline += unit.outline
     reach = LEAD_LENGTH + slots * (TRACK_GAP + TRACK_WIDTH)
-    bottom = min(landing.bottom for landing in landings.values()) - reach
-    top = max(landing.top for landing in landings.values()) + reach
+    bottom = min(min(landing.bottom for landing in landings.values()) - reach, outline.bottom)
+    top = max(max(landing.top for landing in landings.values()) + reach, outline.top)
     inner = db.DBox(outline.left, bottom, outline.right, top).enlarged(RING_CLEARANCE, RING_CLEARANCE)
     ring = guard_ring.draw(layout, cell, inner)
 
     # Draw the tracks
     track_boxes = {}
-    for side in (-1, +1):
-        edge = bottom + reach if side < 0 else top - reach
-        for slot, node in enumerate(tracks[side]):
-            near = edge + side * (LEAD_LENGTH + slot * (TRACK_GAP + TRACK_WIDTH) + TRACK_GAP)
-            far = near + side * TRACK_WIDTH
-            xs = [landings[terminal] for terminal in heads if terminal.side == side and terminal.node == node]
-            track_boxes[(side, node)] = drawing.box("Metal3", min(box.left for box in xs), min(near, far),
-                                                    max(box.right for box in xs), max(near, far))
+    for place in (-1, +1):
+        edge = bottom + reach if place < 0 else top - reach
+        for slot, node in enumerate(tracks[place]):
+            near = edge + place * (LEAD_LENGTH + slot * (TRACK_GAP + TRACK_WIDTH) + TRACK_GAP)
+            far = near + place * TRACK_WIDTH
+            xs = [landings[terminal] for terminal in heads if side(terminal) == place and terminal.node == node]
+            track_boxes[(place, node)] = drawing.box("Metal3", min(box.left for box in xs), min(near, far),
+                                                     max(box.right for box in xs), max(near, far))
 
     # Run each head's Metal2 lead out to its track, or through the ring as a port
     exits = {}
@@ -161,18 +177,18 @@ def draw(layout, sizes, name="rsil_array"):
         landing = landings[terminal]
         if terminal.node == DUMMY:
             continue
-        end = landing.bottom if terminal.side < 0 else landing.top
-        track = track_boxes.get((terminal.side, terminal.node))
+        end = landing.bottom if side(terminal) < 0 else landing.top
+        track = track_boxes.get((side(terminal), terminal.node))
         if track is not None:
-            end = track.bottom if terminal.side < 0 else track.top
+            end = track.bottom if side(terminal) < 0 else track.top
             drawing.cuts("Via2", db.DBox(landing.left, track.bottom, landing.right, track.top), VIA_ENCLOSURE)
         if terminal.node in port_names and terminal.node not in exits:
-            end = ring.outer.bottom - PIN_LENGTH if terminal.side < 0 else ring.outer.top + PIN_LENGTH
+            end = ring.outer.bottom - PIN_LENGTH if side(terminal) < 0 else ring.outer.top + PIN_LENGTH
             exits[terminal.node] = terminal
         lead = db.DBox(landing.left, min(landing.bottom, end), landing.right, max(landing.top, end))
         drawing.box("Metal2", lead.left, lead.bottom, lead.right, lead.top)
         if exits.get(terminal.node) == terminal:
-            pin_bottom = lead.bottom if terminal.side < 0 else lead.top - PIN_LENGTH
+            pin_bottom = lead.bottom if side(terminal) < 0 else lead.top - PIN_LENGTH
             drawing.label("Metal2", terminal.node, db.DBox(lead.left, pin_bottom, lead.right, pin_bottom + PIN_LENGTH))
 
     # Tie both heads of each dummy to the ring on Metal1
@@ -180,7 +196,10 @@ def draw(layout, sizes, name="rsil_array"):
         if terminal.node != DUMMY:
             continue
         landing = landings[terminal]
-        middle = (ring.tap.bottom + ring.inner.bottom) / 2 if terminal.side < 0 else (ring.tap.top + ring.inner.top) / 2
+        if side(terminal) < 0:
+            middle = (ring.tap.bottom + ring.inner.bottom) / 2
+        else:
+            middle = (ring.tap.top + ring.inner.top) / 2
         drawing.box("Metal1", landing.left, min(landing.bottom, middle), landing.right, max(landing.top, middle))
 
     # Label the substrate
