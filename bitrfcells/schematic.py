@@ -40,7 +40,7 @@ def text(cell, path=sizes.SIZES):
     # Place each group's units in a column, the dummies left out
     symbol = f"sg13g2_pr/{found.kind}.sym"
     sizing = (f'w="tcleval([set {cell}_width]u)" l="tcleval([set {cell}_length]u)" '
-              f"model={found.kind} body=VSS spiceprefix=X b=0 m=1")
+              f'model={found.kind} body=VSS spiceprefix=X b="tcleval([set {cell}_bends])" m=1')
     for column, (letter, places) in enumerate(rsil_array.groups(found.pattern).items()):
         x = column * COLUMN_PITCH
         for row, (first, second) in enumerate(chain(letter, len(places), found.join)):

@@ -70,7 +70,7 @@ def devices(cell, path=SIZES):
 
 
 def resistors(cell, path=SIZES):
-    """Kind, pattern, join and unit body of a poly resistor array."""
+    """Kind, pattern, join, unit body and bends of a poly resistor array."""
     names = list(rsil_array.Sizes.__dataclass_fields__)
     try:
         table = load(path)[cell]
@@ -84,6 +84,8 @@ def resistors(cell, path=SIZES):
         value = getattr(found, key)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise SizeError(f"{path}: [{cell}] {key} is {value!r}, not a number of um")
+    if not isinstance(found.bends, int) or isinstance(found.bends, bool) or found.bends < 0:
+        raise SizeError(f"{path}: [{cell}] bends is {found.bends!r}, not a whole number of 0 or more")
     try:
         rsil_array.check(found)
     except ValueError as error:

@@ -53,7 +53,8 @@ def test_build_refuses_bad_sizes(tmp_path):
     assert not (tmp_path / "hbt_pair.gds").exists()
 
 
-ARRAY = {"kind": '"rsil"', "pattern": '"A B C D"', "join": '"series"', "width": "2.0", "length": "10.0"}
+ARRAY = {"kind": '"rsil"', "pattern": '"A B C D"', "join": '"series"', "width": "2.0", "length": "10.0",
+         "bends": "0"}
 
 
 def array_table(**changes):
@@ -66,6 +67,8 @@ def test_sizes_read_resistor_array(tmp_path):
     path = write(tmp_path, array_table())
     found = sizes.resistors("rsil_array", path)
     assert (found.kind, found.pattern, found.join, found.width, found.length) == ("rsil", "A B C D", "series", 2.0, 10.0)
+    assert found.bends == 0
+    assert "set rsil_array_bends 0" in sizes.tcl(path)
     assert "set rsil_array_pattern {A B C D}" in sizes.tcl(path)
     assert ".param rsil_array_width=2.0" in sizes.spice(path)
     assert "pattern" not in sizes.spice(path)
@@ -73,8 +76,16 @@ def test_sizes_read_resistor_array(tmp_path):
 
 @pytest.mark.parametrize("change", [{"length": None}, {"kind": '"nokit"'}, {"kind": "1"}, {"pattern": '""'},
                                     {"pattern": '"   "'}, {"pattern": '"A b"'}, {"pattern": '"AB C"'},
-                                    {"join": '"star"'}, {"width": "0.4"}, {"width": '"2.0"'}, {"length": "0.3"}])
+                                    {"join": '"star"'}, {"width": "0.4"}, {"width": '"2.0"'}, {"length": "0.3"},
+                                    {"bends": None}, {"bends": "-1"}, {"bends": "1.0"}, {"bends": "1.5"},
+                                    {"bends": "true"}, {"bends": '"1"'}, {"bends": "2"}])
 def test_sizes_refuse_resistor_array(tmp_path, change):
     print(f"sizes: rsil array with {change} must be refused", flush=True)
     with pytest.raises(sizes.SizeError):
         sizes.resistors("rsil_array", write(tmp_path, array_table(**change)))
+
+
+def test_sizes_read_bent_resistor_array(tmp_path):
+    print("sizes: an rsil array of units with one bend is read", flush=True)
+    found = sizes.resistors("rsil_array", write(tmp_path, array_table(bends="1")))
+    assert found.bends == 1
