@@ -34,6 +34,7 @@ pattern = "A B C D D C B A"
 join = "series"
 width = 1.0
 length = 6.0
+bends = 1
 
 [rppd_array]
 kind = "rppd"
@@ -41,6 +42,7 @@ pattern = "A B A B A B"
 join = "parallel"
 width = 0.5
 length = 2.0
+bends = 3
 """
 
 
@@ -89,8 +91,8 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
 
     # Change the sizes and rebuild
     print("regenerate: guard_ring nx 2, hbt_pair nx 3, hv_mirror 1:6 of two 8 x 2 um fingers, "
-          "hv_devices one finger of the smallest size, rsil_array two 1 x 6 um units in series a group, "
-          "rppd_array three 0.5 x 2 um units in parallel a group", flush=True)
+          "hv_devices one finger of the smallest size, rsil_array two 1 x 6 um units of one bend in series a group, "
+          "rppd_array three 0.5 x 2 um units of three bends in parallel a group", flush=True)
     (copy / "bitrfcells" / "primitives" / "sizes.toml").write_text(CHANGED_SIZES)
     assert run(["make", "-o", ".venv/.installed", "layouts", "netlists"], copy).returncode == 0
 
@@ -106,8 +108,8 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert (copy / "build" / "netlist" / "hv_devices.spice").read_text().count("w=0.3u l=0.45u ng=1") == 2
     assert resistor_bodies(copy / "build" / "gds" / "rsil_array.gds") == 8 + 2
     assert resistor_bodies(copy / "build" / "gds" / "rppd_array.gds") == 6 + 2
-    assert (copy / "build" / "netlist" / "rsil_array.spice").read_text().count("rsil w=1.0u l=6.0u") == 8
-    assert (copy / "build" / "netlist" / "rppd_array.spice").read_text().count("rppd w=0.5u l=2.0u") == 6
+    assert (copy / "build" / "netlist" / "rsil_array.spice").read_text().count("rsil w=1.0u l=6.0u m=1 b=1") == 8
+    assert (copy / "build" / "netlist" / "rppd_array.spice").read_text().count("rppd w=0.5u l=2.0u m=1 b=3") == 6
 
     # Check and match them
     result = run(["signoff", "run", "signoff/primitives.toml", "--only", "drc,lvs"], copy)
@@ -123,8 +125,10 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     devices = (copy / "build" / "extracted" / "hv_devices.spice").read_text()
     assert devices.count("sg13_hv_nmos") == devices.count("sg13_hv_pmos") == 1
     assert devices.count(" w=0.3u l=0.45u ") == 2
-    assert (copy / "build" / "extracted" / "rsil_array.spice").read_text().count(" rsil l=6u w=1u") == 8 + 2
-    assert (copy / "build" / "extracted" / "rppd_array.spice").read_text().count(" rppd l=2u w=0.5u") == 6 + 2
+    extracted = (copy / "build" / "extracted" / "rsil_array.spice").read_text()
+    assert extracted.count(" rsil l=6u w=1u b=1 ps=0.18u") == 8 + 2
+    extracted = (copy / "build" / "extracted" / "rppd_array.spice").read_text()
+    assert extracted.count(" rppd l=2u w=0.5u b=3 ps=0.18u") == 6 + 2
 
     # Refuse a schematic left at the old size
     netlist = copy / "build" / "netlist" / "hbt_pair.spice"

@@ -20,6 +20,13 @@ CELLS = {
     "rppd_array": ("rppd", "A B B A", 1.0, 4.0, "A1 A2 B1 B2 VSS"),
 }
 DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (rsil|rppd) l=([0-9.]+)u w=([0-9.]+)u", re.MULTILINE)
+BENT = re.compile(r"^X\S+ \S+ \S+ \S+ (rsil|rppd) l=([0-9.]+)u w=([0-9.]+)u b=(\d+) ps=([0-9.]+)u", re.MULTILINE)
+
+# Bent arrays: kind, pattern, width, length and bends
+BENT_CELLS = {
+    "rsil_array": ("rsil", "A B C D", 1.0, 6.0, 1),
+    "rppd_array": ("rppd", "A B", 0.5, 2.0, 3),
+}
 
 
 def new_layout():
@@ -45,10 +52,8 @@ def net(node):
     return node.split("__")[0]
 
 
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    """Both array cells drawn, netlisted and extracted by Magic in a copy of the project."""
-    copy = tmp_path_factory.mktemp("arrays") / "project"
+def project_copy(folder):
+    copy = folder / "project"
     copy.mkdir()
     for name in ["bitrfcells", "xschem", "signoff", "Makefile", "pyproject.toml"]:
         source = ROOT / name
@@ -57,6 +62,10 @@ def extracted(tmp_path_factory):
         else:
             shutil.copy2(source, copy / name)
     (copy / ".venv").symlink_to(ROOT / ".venv")
+    return copy
+
+
+def build_and_extract(copy):
     targets = [f"build/{folder}/{cell}.{suffix}" for cell in CELLS
                for folder, suffix in (("gds", "gds"), ("netlist", "spice"))]
     for command in (["make", "-o", ".venv/.installed"] + targets,
@@ -66,6 +75,28 @@ def extracted(tmp_path_factory):
         print(result.stdout[-2000:], result.stderr[-2000:], flush=True)
         assert result.returncode == 0
     return copy
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """Both array cells drawn, netlisted and extracted by Magic in a copy of the project."""
+    return build_and_extract(project_copy(tmp_path_factory.mktemp("arrays")))
+
+
+@pytest.fixture(scope="module")
+def extracted_bent(tmp_path_factory):
+    """Both array cells with bent units, from a changed sizes table in a copy of the project."""
+    copy = project_copy(tmp_path_factory.mktemp("bent"))
+    table = copy / "bitrfcells" / "primitives" / "sizes.toml"
+    text = table.read_text()
+    for cell, (kind, pattern, width, length, bends) in BENT_CELLS.items():
+        start = text.index(f"[{cell}]")
+        end = text.find("\n[", start)
+        end = len(text) if end < 0 else end + 1
+        text = text[:start] + (f'[{cell}]\nkind = "{kind}"\npattern = "{pattern}"\njoin = "series"\n'
+                               f"width = {width}\nlength = {length}\nbends = {bends}\n") + text[end:]
+    table.write_text(text)
+    return build_and_extract(copy)
 
 
 @pytest.mark.parametrize("kind", resistor.KINDS)
@@ -91,6 +122,53 @@ def test_unit_refuses_size(kind, width, length):
     print(f"{kind} {width} x {length} um must be refused", flush=True)
     with pytest.raises(ValueError):
         resistor.draw(Drawing(new_layout(), new_layout().create_cell("unit")), kind, 0, 0, width, length)
+
+
+@pytest.mark.parametrize("kind, bends", [("rsil", 1), ("rsil", 2), ("rppd", 1), ("rppd", 3)])
+def test_bent_unit_segments(kind, bends):
+    print(f"{kind} with {bends} bends: one body of {bends + 1} segments, heads on the right ends", flush=True)
+    layout = new_layout()
+    cell = layout.create_cell("unit")
+    width, length = 1.0, 6.0
+    unit = resistor.draw(Drawing(layout, cell), kind, 0, 0, width, length, bends)
+    body = region(layout, cell, "PolyRes")
+    assert body.merged().count() == 1
+    assert unit.body.width() == pytest.approx((bends + 1) * width + bends * resistor.bend_space(kind))
+    assert [head.side for head in unit.heads] == [-1, -1 if bends % 2 else +1]
+    assert (region(layout, cell, "GatPoly") & body).is_empty()
+
+    # Check the straight segments add up to the kit's l for each one
+    straight, turns = resistor.segments(kind, 0, 0, width, length, bends)
+    assert len(straight) == bends + 1 and len(turns) == bends
+    assert sum(segment.height() for segment in straight) == pytest.approx((bends + 1) * length)
+    assert {round(turn.height(), 3) for turn in turns} == {width}
+    marker = "RES" if kind == "rsil" else "SalBlock"
+    assert (body - region(layout, cell, marker)).is_empty()
+
+
+def test_rppd_heads_clear_of_bends():
+    print("rppd with 2 bends: both heads start where the SalBlock over the bends ends", flush=True)
+    layout = new_layout()
+    cell = layout.create_cell("unit")
+    unit = resistor.draw(Drawing(layout, cell), "rppd", 0, 0, 0.5, 4.0, 2)
+    block = region(layout, cell, "SalBlock").bbox().to_dtype(layout.dbu)
+    assert unit.heads[0].poly.top == pytest.approx(block.bottom)
+    assert unit.heads[1].poly.bottom == pytest.approx(block.top)
+    assert (region(layout, cell, "SalBlock") & region(layout, cell, "Cont")).is_empty()
+
+
+@pytest.mark.parametrize("bends", [-1, 1.0, True, "1", 101])
+def test_unit_refuses_bends(bends):
+    print(f"rsil with bends = {bends!r} must be refused", flush=True)
+    with pytest.raises(ValueError):
+        resistor.draw(Drawing(new_layout(), new_layout().create_cell("unit")), "rsil", 0, 0, 1.0, 4.0, bends)
+
+
+def test_array_refuses_even_bends():
+    print("an array of units with 2 bends must be refused, since its shorted dummies cannot be extracted", flush=True)
+    with pytest.raises(ValueError, match="odd number of bends"):
+        rsil_array.check(rsil_array.Sizes("rsil", "A B", "series", 1.0, 4.0, 2))
+    rsil_array.check(rsil_array.Sizes("rsil", "A B", "series", 1.0, 4.0, 3))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -130,6 +208,25 @@ def test_array_extracted_units(cell, extracted):
         assert float(found_width) == pytest.approx(width) and float(found_length) == pytest.approx(length)
     dummies = [device for device in devices if device[0] == device[1] == "VSS"]
     assert len(dummies) == 2
+
+
+@pytest.mark.parametrize("cell", BENT_CELLS)
+def test_array_extracted_bent_units(cell, extracted_bent):
+    kind, pattern, width, length, bends = BENT_CELLS[cell]
+    drawn = (bends + 1) * length + bends * (2 * width + resistor.bend_space(kind))
+    print(f"{cell}: Magic measures a {width} um unit with {bends} bends along its centre line, {drawn:.2f} um; "
+          f"the extracted netlist gives it back as the kit's l = {length} um per segment", flush=True)
+    text = (extracted_bent / "build" / "extracted" / f"{cell}.spice").read_text()
+    devices = BENT.findall(text)
+    assert len(devices) == len(pattern.split()) + 2
+    for found_kind, found_length, found_width, found_bends, found_space in devices:
+        assert found_kind == kind and int(found_bends) == bends
+        assert float(found_width) == pytest.approx(width) and float(found_length) == pytest.approx(length)
+        assert float(found_space) == pytest.approx(resistor.bend_space(kind))
+
+    # Check the schematic gives the same l, so both simulate the kit's leff
+    netlist = (extracted_bent / "build" / "netlist" / f"{cell}.spice").read_text()
+    assert netlist.count(f" {kind} w={width}u l={length}u m=1 b={bends}") == len(pattern.split())
 
 
 @pytest.mark.parametrize("cell", CELLS)
