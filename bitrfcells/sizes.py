@@ -70,12 +70,12 @@ def devices(cell, path=SIZES):
 
 
 def resistors(cell, path=SIZES):
-    """Kind, pattern, join, unit body and bends of a poly resistor array."""
-    names = list(rsil_array.Sizes.__dataclass_fields__)
+    """Kind, pattern, join, unit body and bends of a poly resistor array; a table without bends has straight units."""
+    names = [name for name in rsil_array.Sizes.__dataclass_fields__ if name != "bends"]
     try:
         table = load(path)[cell]
-        found = rsil_array.Sizes(**{name: table[name] for name in names})
-    except (KeyError, TypeError):
+        found = rsil_array.Sizes(**{name: table[name] for name in names}, bends=table.get("bends", 0))
+    except (KeyError, TypeError, AttributeError):
         raise SizeError(f"{path}: no [{cell}] with {', '.join(names)}") from None
     for key in ("kind", "pattern", "join"):
         if not isinstance(getattr(found, key), str):
