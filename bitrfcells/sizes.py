@@ -35,18 +35,31 @@ def emitters(cell, path=SIZES):
     return nx
 
 
-def _fingers(cell, path, kind):
-    """Read a table into `kind`, whose fields are a MOS cell's sizes, and check its fingers."""
+def _table(cell, path, kind, numbers=(), words=(), counts=()):
+    """Read a table into the dataclass `kind` and check that each field is a number, a word or a count."""
     names = list(kind.__dataclass_fields__)
     try:
         table = load(path)[cell]
         found = kind(**{name: table[name] for name in names})
     except (KeyError, TypeError):
         raise SizeError(f"{path}: no [{cell}] with {', '.join(names)}") from None
-    for key in ("finger_width", "length"):
+    for key in numbers:
         value = getattr(found, key)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise SizeError(f"{path}: [{cell}] {key} is {value!r}, not a number of um")
+    for key in words:
+        if not isinstance(getattr(found, key), str):
+            raise SizeError(f"{path}: [{cell}] {key} is {getattr(found, key)!r}, not a string")
+    for key in counts:
+        value = getattr(found, key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise SizeError(f"{path}: [{cell}] {key} is {value!r}, not a whole number of 0 or more")
+    return found
+
+
+def _fingers(cell, path, kind):
+    """Read a MOS cell's sizes into `kind` and check its fingers."""
+    found = _table(cell, path, kind, numbers=("finger_width", "length"))
     try:
         mos_hv.check_size(found.finger_width, found.length, found.fingers)
     except ValueError as error:
@@ -70,22 +83,9 @@ def devices(cell, path=SIZES):
 
 
 def resistors(cell, path=SIZES):
-    """Kind, pattern, join, unit body and bends of a poly resistor array; a table without bends has straight units."""
-    names = [name for name in rsil_array.Sizes.__dataclass_fields__ if name != "bends"]
-    try:
-        table = load(path)[cell]
-        found = rsil_array.Sizes(**{name: table[name] for name in names}, bends=table.get("bends", 0))
-    except (KeyError, TypeError, AttributeError):
-        raise SizeError(f"{path}: no [{cell}] with {', '.join(names)}") from None
-    for key in ("kind", "pattern", "join"):
-        if not isinstance(getattr(found, key), str):
-            raise SizeError(f"{path}: [{cell}] {key} is {getattr(found, key)!r}, not a string")
-    for key in ("width", "length"):
-        value = getattr(found, key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise SizeError(f"{path}: [{cell}] {key} is {value!r}, not a number of um")
-    if not isinstance(found.bends, int) or isinstance(found.bends, bool) or found.bends < 0:
-        raise SizeError(f"{path}: [{cell}] bends is {found.bends!r}, not a whole number of 0 or more")
+    """Kind, pattern, join, unit body and bends of a poly resistor array."""
+    found = _table(cell, path, rsil_array.Sizes, numbers=("width", "length"), words=("kind", "pattern", "join"),
+                   counts=("bends",))
     try:
         rsil_array.check(found)
     except ValueError as error:

@@ -23,6 +23,7 @@ pattern = "{pattern}"
 join = "{join}"
 width = 2.0
 length = 10.0
+bends = 0
 """
 CMIM_SIZES = """[cmim_array]
 pattern = {pattern}

@@ -176,7 +176,7 @@ def test_array_units_and_dummies(cell):
     kind, pattern, width, length, ports = CELLS[cell]
     print(f"{cell}: {pattern} gives one unit a letter and a dummy at each end", flush=True)
     layout = new_layout()
-    top = rsil_array.draw(layout, rsil_array.Sizes(kind, pattern, "series", width, length), cell)
+    top = rsil_array.draw(layout, rsil_array.Sizes(kind, pattern, "series", width, length, 0), cell)
     bodies = sorted((polygon.bbox() for polygon in region(layout, top, "PolyRes").each()), key=lambda box: box.left)
     assert len(bodies) == len(pattern.split()) + 2
     assert {round(box.width() * layout.dbu, 3) for box in bodies} == {width}
@@ -186,11 +186,11 @@ def test_array_units_and_dummies(cell):
 
 def test_array_terminals_of_joined_groups():
     print("A B A B in series and in parallel: nodes of each head", flush=True)
-    series = rsil_array.terminals(rsil_array.Sizes("rsil", "A B A B", "series", 1.0, 4.0))
+    series = rsil_array.terminals(rsil_array.Sizes("rsil", "A B A B", "series", 1.0, 4.0, 0))
     nodes = {(terminal.unit, terminal.side): terminal.node for terminal in series}
     assert nodes[(1, -1)] == "A1" and nodes[(1, 1)] == nodes[(3, 1)] == "A_1" and nodes[(3, -1)] == "A2"
     assert nodes[(0, -1)] == nodes[(0, 1)] == nodes[(5, -1)] == nodes[(5, 1)] == rsil_array.DUMMY
-    parallel = rsil_array.terminals(rsil_array.Sizes("rsil", "A B A B", "parallel", 1.0, 4.0))
+    parallel = rsil_array.terminals(rsil_array.Sizes("rsil", "A B A B", "parallel", 1.0, 4.0, 0))
     nodes = {(terminal.unit, terminal.side): terminal.node for terminal in parallel}
     assert nodes[(1, -1)] == nodes[(3, -1)] == "A1" and nodes[(1, 1)] == nodes[(3, 1)] == "A2"
 

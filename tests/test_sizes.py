@@ -78,7 +78,7 @@ def test_sizes_read_resistor_array(tmp_path):
                                     {"pattern": '"   "'}, {"pattern": '"A b"'}, {"pattern": '"AB C"'},
                                     {"join": '"star"'}, {"width": "0.4"}, {"width": '"2.0"'}, {"length": "0.3"},
                                     {"bends": "-1"}, {"bends": "1.0"}, {"bends": "1.5"},
-                                    {"bends": "true"}, {"bends": '"1"'}, {"bends": "2"}])
+                                    {"bends": "true"}, {"bends": '"1"'}, {"bends": "2"}, {"bends": None}])
 def test_sizes_refuse_resistor_array(tmp_path, change):
     print(f"sizes: rsil array with {change} must be refused", flush=True)
     with pytest.raises(sizes.SizeError):
@@ -86,6 +86,5 @@ def test_sizes_refuse_resistor_array(tmp_path, change):
 
 
 def test_sizes_read_bent_resistor_array(tmp_path):
-    print("sizes: an rsil array of units with one bend is read, and one without bends has straight units", flush=True)
+    print("sizes: an rsil array of units with one bend is read", flush=True)
     assert sizes.resistors("rsil_array", write(tmp_path, array_table(bends="1"))).bends == 1
-    assert sizes.resistors("rsil_array", write(tmp_path, array_table(bends=None))).bends == 0

@@ -33,7 +33,7 @@ class Sizes:
     join: str
     width: float
     length: float
-    bends: int = 0
+    bends: int
 
 
 @dataclass(frozen=True)
