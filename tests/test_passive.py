@@ -35,6 +35,11 @@ RSIL_SHEET = 7.0
 RSIL_WIDTH_DELTA = 0.01
 RSIL_END = 4.5
 
+# SG13G2 Process Specification, section 2.8: the same for rppd
+RPPD_SHEET = 260.0
+RPPD_WIDTH_DELTA = 0.006
+RPPD_END = 35.0
+
 # SG13G2 Process Specification, section 2.12: MIM area and perimeter capacitance
 CMIM_AREA = 1.5e-15
 CMIM_PERIMETER = 40e-18
@@ -209,10 +214,10 @@ def test_cmim_refuses_two_groups_driven(tmp_path):
         passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
 
 
-def simulate(folder, bench):
-    """Run a bench deck at tt on the stand-in arrays of kit devices, as signoff runs it on the extracted ones."""
+def simulate(folder, bench, cells="passive_cells.spice"):
+    """Run a bench deck at tt on stand-in arrays of kit devices, as signoff runs it on the extracted ones."""
     shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
-    shutil.copy(CASES / "passive_cells.spice", folder / "passive_cells.spice")
+    shutil.copy(CASES / cells, folder / "passive_cells.spice")
     body = [line for line in (ROOT / "benches" / bench).read_text().splitlines()
             if not line.startswith(".include $ROOT")]
     deck = [body[0], f".lib {MODELS}/models/cornerRES.lib res_typ", f".lib {MODELS}/models/cornerCAP.lib cap_typ",
@@ -235,6 +240,17 @@ def test_rsil_unit_against_the_hand_value(tmp_path, capsys):
     print(f"passive: rsil unit {units[0]:.4f} ohm by ngspice, {hand:.4f} ohm by hand", flush=True)
     assert units == pytest.approx([hand] * 4, rel=0.02)
     assert figure(capsys, "ratio_err_pct") == pytest.approx(0.0, abs=1e-6)
+
+
+def test_rppd_unit_against_the_hand_value(tmp_path, capsys):
+    simulate(tmp_path, "rsil.sp", "passive_rppd_cells.spice")
+    units = passive.rsil(tmp_path, write_sizes(tmp_path, RSIL_SIZES.format(pattern="A B C D", join="series")))
+
+    # Add the sheet part and one metal-to-body resistance at each end
+    width, length = 1.0, 4.0
+    hand = RPPD_SHEET * length / (width + RPPD_WIDTH_DELTA) + 2 * RPPD_END / width
+    print(f"passive: rppd unit {units[0]:.2f} ohm by ngspice, {hand:.2f} ohm by hand", flush=True)
+    assert units == pytest.approx([hand] * 4, rel=0.02)
 
 
 def test_cmim_groups_against_the_hand_value(tmp_path, capsys):

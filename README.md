@@ -31,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict o
 
 The emitter fingers of each HBT instance, the ratio, finger width, gate length and fingers of each MOS unit, and the pattern and unit size of each passive array come from `bitrfcells/primitives/sizes.toml`. The layout generator, the schematics and the benches read the same table, so you change a size there and rebuild with `make`.
 
-In a resistor array each letter of `pattern` is one unit, left to right, and the units of one letter form one resistor, joined as `join` says (series or parallel). Pin 1 and pin 2 of group A are the ports A1 and A2. `make` writes `xschem/rsil_array.sch` and `xschem/rppd_array.sch` from the table with `python -m bitrfcells.schematic`, because the number of instances follows the pattern. In the capacitor array each string of `pattern` is one row of units and each letter one group, and every group must share the array's centre. The letter D is kept for the dummies. Port A1 is the top plate of group A (TopMetal1, the kit's PLUS pin) and A2 its bottom plate (Metal5).
+In a resistor array each letter of `pattern` is one unit, left to right, and the units of one letter form one resistor, joined as `join` says (series or parallel). A unit of `bends` bends is a meander of bends + 1 segments, each `length` long, 0.18 um apart. That is the kit's l and default ps, which the schematic symbols pass to the model, and Magic's extraction gives back the same l, b and ps. An array takes no bends or an odd number, because Magic extracts a bent dummy whose heads point apart with a negative width, which LVS refuses. Pin 1 and pin 2 of group A are the ports A1 and A2. `make` writes `xschem/rsil_array.sch` and `xschem/rppd_array.sch` from the table with `python -m bitrfcells.schematic`, because the number of instances follows the pattern. In the capacitor array each string of `pattern` is one row of units and each letter one group, and every group must share the array's centre. The letter D is kept for the dummies. Port A1 is the top plate of group A (TopMetal1, the kit's PLUS pin) and A2 its bottom plate (Metal5).
 
 | hv_mirror size | Value |
 |---|---|
@@ -73,9 +73,10 @@ Each passive reduction is compared once with a hand value in `tests/test_passive
 | Figure | Hand value | ngspice |
 |---|---|---|
 | rsil unit, 2 um x 10 um | 7.0 ohm/sq x 10 / 2.01 + 2 x 4.5 ohm um / 2 um = 39.33 ohm | 39.15 ohm |
+| rppd unit, 1 um x 4 um | 260 ohm/sq x 4 / 1.006 + 2 x 35 ohm um / 1 um = 1103.8 ohm | 1097.7 ohm |
 | cap_cmim unit, 20 um x 20 um | 1.5 fF/um2 x 400 um2 + 0.040 fF/um x 80 um = 603.2 fF | 603.2 fF |
 
-The sheet resistance, line width delta and metal-to-body resistance of rsil are from the SG13G2 Process Specification, section 2.7, and the MIM area and perimeter capacitances from section 2.12.
+The sheet resistance, line width delta and metal-to-body resistance of rsil are from the SG13G2 Process Specification, section 2.7, those of rppd from section 2.8, and the MIM area and perimeter capacitances from section 2.12.
 
 `signoff` prints the mirror row's worst value as 0.283 % at res_high_hbt_fast and 0.8 V, which is the value nearest the lower limit of 0 %. The value nearest the 5 % limit is the 2.86 % above.
 
