@@ -31,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict o
 
 The emitter fingers of each HBT instance, the ratio, finger width, gate length and fingers of each MOS unit, and the pattern and unit size of each passive array come from `bitrfcells/primitives/sizes.toml`. The layout generator, the schematics and the benches read the same table, so you change a size there and rebuild with `make`.
 
-In a resistor array each letter of `pattern` is one unit, left to right, and the units of one letter form one resistor, joined as `join` says (series or parallel). A unit of `bends` bends is a meander of bends + 1 segments, each `length` long, 0.18 um apart. That is the kit's l and default ps, which the schematic symbols pass to the model, and Magic's extraction gives back the same l, b and ps. An array takes no bends or an odd number, because Magic extracts a bent dummy whose heads point apart with a negative width, which LVS refuses. Pin 1 and pin 2 of group A are the ports A1 and A2. `make` writes `xschem/rsil_array.sch` and `xschem/rppd_array.sch` from the table with `python -m bitrfcells.schematic`, because the number of instances follows the pattern. In the capacitor array each string of `pattern` is one row of units and each letter one group, and every group must share the array's centre. The letter D is kept for the dummies. Port A1 is the top plate of group A (TopMetal1, the kit's PLUS pin) and A2 its bottom plate (Metal5).
+In a resistor array each letter of `pattern` is one unit, left to right, and the units of one letter form one resistor, joined as `join` says (series or parallel). A unit of `bends` bends is a meander of bends + 1 segments, each `length` long, 0.18 um apart. These are the kit's l and its model's default ps, since the schematic symbols pass no ps, and Magic's extraction gives back the same l, b and ps. An array takes no bends or an odd number, because Magic extracts a bent dummy whose heads point apart with a negative width, which LVS refuses. Pin 1 and pin 2 of group A are the ports A1 and A2. `make` writes `xschem/rsil_array.sch` and `xschem/rppd_array.sch` from the table with `python -m bitrfcells.schematic`, because the number of instances follows the pattern. In the capacitor array each string of `pattern` is one row of units and each letter one group, and every group must share the array's centre. The letter D is kept for the dummies. Port A1 is the top plate of group A (TopMetal1, the kit's PLUS pin) and A2 its bottom plate (Metal5).
 
 | hv_mirror size | Value |
 |---|---|
