@@ -63,11 +63,6 @@ def _rule(value, name, section):
     return Rule(value, name, "SG13G2 Layout Rules, section " + section)
 
 
-# The device rules below have no section number in the kit's rule tables
-def _device_rule(value, name):
-    return Rule(value, name, "SG13G2 Layout Rules, as listed in the kit's klayout/tech/drc/docs/extra_rules.md")
-
-
 # Rule values in um, each with the rule that sets it
 RULES = {
     "grid": _rule(0.005, "3.1", "3.1"),
@@ -136,22 +131,22 @@ RULES = {
     "hbt_space_cont": _rule(0.27, "npnG2.e", "6.1.3"),
     "hbt_emitter_length": _rule(0.90, "npn13G2.a", "6.1.3"),
     "tie_extension_cont": _rule(6.00, "LU.d1", "7.2.2"),
-    "psd_space": _device_rule(0.31, "pSD.b"),
-    "salblock_width": _device_rule(0.42, "Sal.a"),
-    "salblock_space": _device_rule(0.42, "Sal.b"),
-    "salblock_extension_poly": _device_rule(0.20, "Sal.c"),
-    "salblock_space_cont": _device_rule(0.20, "Sal.e"),
-    "extblock_space": _device_rule(0.31, "EXT.b"),
-    "rsil_width": _device_rule(0.50, "Rsil.a"),
-    "rsil_res_space_cont": _device_rule(0.12, "Rsil.b"),
-    "rsil_psd_space": _device_rule(0.18, "Rsil.d"),
-    "rsil_extblock_enclosure": _device_rule(0.18, "Rsil.e"),
-    "rsil_length": _device_rule(0.50, "Rsil.f"),
-    "rppd_width": _device_rule(0.50, "Rppd.a"),
-    "rppd_psd_enclosure": _device_rule(0.18, "Rppd.b"),
-    "rppd_salblock_space_cont": _device_rule(0.20, "Rppd.c"),
-    "rppd_extblock_enclosure": _device_rule(0.18, "Rppd.d"),
-    "rppd_salblock_length": _device_rule(0.50, "Rppd.e"),
+    "psd_space": _rule(0.31, "pSD.b", "5.10"),
+    "salblock_width": _rule(0.42, "Sal.a", "5.13"),
+    "salblock_space": _rule(0.42, "Sal.b", "5.13"),
+    "salblock_extension_poly": _rule(0.20, "Sal.c", "5.13"),
+    "salblock_space_cont": _rule(0.20, "Sal.e", "5.13"),
+    "extblock_space": _rule(0.31, "EXTB.b", "5.12"),
+    "rsil_width": _rule(0.50, "Rsil.a", "6.2"),
+    "rsil_res_space_cont": _rule(0.12, "Rsil.b", "6.2"),
+    "rsil_psd_space": _rule(0.18, "Rsil.d", "6.2"),
+    "rsil_extblock_enclosure": _rule(0.18, "Rsil.e", "6.2"),
+    "rsil_length": _rule(0.50, "Rsil.f", "6.2"),
+    "rppd_width": _rule(0.50, "Rppd.a", "6.3"),
+    "rppd_psd_enclosure": _rule(0.18, "Rppd.b", "6.3"),
+    "rppd_salblock_space_cont": _rule(0.20, "Rppd.c", "6.3"),
+    "rppd_extblock_enclosure": _rule(0.18, "Rppd.d", "6.3"),
+    "rppd_salblock_length": _rule(0.50, "Rppd.e", "6.3"),
 }
 
 # npn13G2 emitter window, SG13G2 Layout Rules, section 6.1.1
