@@ -35,6 +35,14 @@ def emitters(cell, path=SIZES):
     return nx
 
 
+def _check(cell, path, check, *arguments):
+    """Run a cell's own size check and report its refusal against the table."""
+    try:
+        check(*arguments)
+    except ValueError as error:
+        raise SizeError(f"{path}: [{cell}] {error}") from None
+
+
 def _table(cell, path, kind, numbers=(), words=(), counts=()):
     """Read a table into the dataclass `kind` and check that each field is a number, a word or a count."""
     names = list(kind.__dataclass_fields__)
@@ -60,20 +68,14 @@ def _table(cell, path, kind, numbers=(), words=(), counts=()):
 def _fingers(cell, path, kind):
     """Read a MOS cell's sizes into `kind` and check its fingers."""
     found = _table(cell, path, kind, numbers=("finger_width", "length"))
-    try:
-        mos_hv.check_size(found.finger_width, found.length, found.fingers)
-    except ValueError as error:
-        raise SizeError(f"{path}: [{cell}] {error}") from None
+    _check(cell, path, mos_hv.check_size, found.finger_width, found.length, found.fingers)
     return found
 
 
 def mirror(cell, path=SIZES):
     """Ratio and unit finger sizes of an sg13_hv mirror."""
     found = _fingers(cell, path, hv_mirror.Sizes)
-    try:
-        hv_mirror.roles(found)
-    except ValueError as error:
-        raise SizeError(f"{path}: [{cell}] {error}") from None
+    _check(cell, path, hv_mirror.roles, found)
     return found
 
 
@@ -86,10 +88,7 @@ def resistors(cell, path=SIZES):
     """Kind, pattern, join, unit body and bends of a poly resistor array."""
     found = _table(cell, path, rsil_array.Sizes, numbers=("width", "length"), words=("kind", "pattern", "join"),
                    counts=("bends",))
-    try:
-        rsil_array.check(found)
-    except ValueError as error:
-        raise SizeError(f"{path}: [{cell}] {error}") from None
+    _check(cell, path, rsil_array.check, found)
     return found
 
 
@@ -100,11 +99,8 @@ def capacitors(cell, path=SIZES):
         pattern, unit = table["pattern"], table["unit"]
     except (KeyError, TypeError):
         raise SizeError(f"{path}: no [{cell}] with pattern, unit") from None
-    try:
-        cmim_array.check_pattern(pattern)
-        cmim.check_size(unit)
-    except ValueError as error:
-        raise SizeError(f"{path}: [{cell}] {error}") from None
+    _check(cell, path, cmim_array.check_pattern, pattern)
+    _check(cell, path, cmim.check_size, unit)
     return cmim_array.Sizes(pattern=tuple(pattern), unit=unit)
 
 
