@@ -71,7 +71,9 @@ def ring_region(outer, inner, dbu=0.001):
 
 # Metals in stack order, with the cut layer above each
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+STACK = METALS + ["TopMetal1", "TopMetal2"]
+VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1",
+             "TopMetal1": "TopVia2"}
 VIA_ENCLOSURE = 0.05
 
 
@@ -84,3 +86,29 @@ def via_stack(drawing, box, lower, upper):
         drawing.box(metal, box.left, box.bottom, box.right, box.top)
     for metal in METALS[low:high]:
         drawing.cuts(VIA_ABOVE[metal], box, VIA_ENCLOSURE)
+
+
+def stack_nets(layout, cell, metals):
+    """Extract the nets of `metals`, each joined to the next through its via and named by its labels.
+
+    Returns the netlister and the layer of each metal and via.
+    """
+    netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    vias = [VIA_ABOVE[metal] for metal in metals[:-1]]
+    layers = {name: netlister.make_layer(layout.layer(*LAYERS[name]), name) for name in metals + vias}
+    for layer in layers.values():
+        netlister.connect(layer)
+
+    # Join each metal to the next
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        netlister.connect(layers[lower], layers[via])
+        netlister.connect(layers[via], layers[upper])
+
+    # Attach the pin and text labels
+    for metal in metals:
+        for kind in (".pin", ".text"):
+            if metal + kind in LAYERS:
+                texts = netlister.make_text_layer(layout.layer(*LAYERS[metal + kind]), metal + kind)
+                netlister.connect(layers[metal], texts)
+    netlister.extract_netlist()
+    return netlister, layers

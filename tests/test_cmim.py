@@ -10,7 +10,7 @@ import pytest
 
 from bitrfcells import build, sizes
 from bitrfcells.devices import cmim
-from bitrfcells.drawing import Drawing
+from bitrfcells.drawing import STACK, Drawing, stack_nets
 from bitrfcells.primitives import cmim_array
 from bitrfcells.tech import LAYERS, rule
 from test_layout import flat_region, new_layout
@@ -19,8 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 PWELL_BLOCK = (46, 21)
 PATTERN = ("ABBA", "BAAB")
 SIZES = cmim_array.Sizes(pattern=PATTERN, unit=20.0)
-CONDUCTORS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 
 def write(tmp_path, text):
@@ -29,25 +27,9 @@ def write(tmp_path, text):
     return path
 
 
-def array_nets(layout, cell):
-    """Extract the metal stack and return the netlister with its conductor layers."""
-    netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: netlister.make_layer(layout.layer(*LAYERS[name]), name) for name in CONDUCTORS + CUTS}
-    for region in layers.values():
-        netlister.connect(region)
-    for lower, cut, upper in zip(CONDUCTORS, CUTS, CONDUCTORS[1:]):
-        netlister.connect(layers[lower], layers[cut])
-        netlister.connect(layers[cut], layers[upper])
-    for metal in ("Metal1", "Metal5", "TopMetal1"):
-        text = netlister.make_text_layer(layout.layer(*LAYERS[metal + ".text"]), metal + "_text")
-        netlister.connect(layers[metal], text)
-    netlister.extract_netlist()
-    return netlister, layers
-
-
 def plates(layout, cell):
     """Top and bottom net names of every MIM, with the MIM's box."""
-    netlister, layers = array_nets(layout, cell)
+    netlister, layers = stack_nets(layout, cell, STACK)
     found = []
     for polygon in flat_region(layout, cell, "MIM").each():
         box = polygon.bbox()
@@ -146,9 +128,9 @@ def test_array_wiring_equal_for_every_group():
     print("array: equal metal on each layer for A and B, top plate and bottom plate", flush=True)
     layout = new_layout()
     cell = cmim_array.draw(layout, SIZES)
-    netlister, layers = array_nets(layout, cell)
+    netlister, layers = stack_nets(layout, cell, STACK)
     circuit = netlister.netlist().circuit_by_name(cell.name)
-    area = {net.name: [netlister.shapes_of_net(net, layers[name], True).merged().area() for name in CONDUCTORS]
+    area = {net.name: [netlister.shapes_of_net(net, layers[name], True).merged().area() for name in STACK]
             for net in circuit.each_net() if net.name}
     print(f"array: nets {sorted(area)}", flush=True)
     assert set(area) == {"A1", "A2", "B1", "B2", "VSS"}

@@ -4,11 +4,11 @@ import klayout.db as db
 import pytest
 
 from bitrfcells.devices import npn13g2
+from bitrfcells.drawing import stack_nets
 from bitrfcells.primitives import guard_ring, hbt_pair
 from bitrfcells.tech import EMITTER_LENGTH, EMITTER_WIDTH, LAYERS
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
 
 
 def new_layout():
@@ -27,17 +27,7 @@ def top_region(layout, cell, name):
 
 def nets(layout, cell):
     """Metal of each labelled net, as a region per layer."""
-    netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: netlister.make_layer(layout.layer(*LAYERS[name]), name) for name in METALS + list(VIAS.values())}
-    for name, region in layers.items():
-        netlister.connect(region)
-    for (lower, upper), via in VIAS.items():
-        netlister.connect(layers[lower], layers[via])
-        netlister.connect(layers[via], layers[upper])
-    for metal in METALS:
-        text = netlister.make_text_layer(layout.layer(*LAYERS[metal + ".text"]), metal + "_text")
-        netlister.connect(layers[metal], text)
-    netlister.extract_netlist()
+    netlister, layers = stack_nets(layout, cell, METALS)
     circuit = netlister.netlist().circuit_by_name(cell.name)
     return {net.name: {metal: netlister.shapes_of_net(net, layers[metal], True).merged() for metal in METALS}
             for net in circuit.each_net() if net.name}

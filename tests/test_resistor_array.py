@@ -13,6 +13,7 @@ from bitrfcells.devices import resistor
 from bitrfcells.drawing import Drawing
 from bitrfcells.primitives import rsil_array
 from bitrfcells.tech import LAYERS
+from test_layout import new_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = {
@@ -27,12 +28,6 @@ BENT_CELLS = {
     "rsil_array": ("rsil", "A B C D", 1.0, 6.0, 1),
     "rppd_array": ("rppd", "A B", 0.5, 2.0, 3),
 }
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
 
 
 def region(layout, cell, name):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bitrfcells.drawing import METALS, VIA_ABOVE
+from bitrfcells.drawing import METALS, stack_nets
 from bitrfcells.tech import LAYERS
 
 # Farthest any part of an HBT may lie from the inner edge of its ring, um.
@@ -15,7 +15,6 @@ from bitrfcells.tech import LAYERS
 MAX_RING_DISTANCE = 8.0
 
 GROUND = "VSS"
-VIAS = [VIA_ABOVE[metal] for metal in METALS[:-1]]
 DEVICE_NAMES = ("npn13G2", "npn13G2L", "npn13G2V")
 
 
@@ -95,18 +94,7 @@ def ground_labels(layout, cell):
 
 def ground_metal(layout, cell):
     """Metal1 of every net labelled VSS, following vias up to Metal5."""
-    netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    conductors = {name: netlister.make_layer(layout.layer(*LAYERS[name]), name) for name in METALS + VIAS}
-    for conductor in conductors.values():
-        netlister.connect(conductor)
-    for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
-        netlister.connect(conductors[lower], conductors[via])
-        netlister.connect(conductors[via], conductors[upper])
-    for metal in METALS:
-        for kind in (".pin", ".text"):
-            texts = netlister.make_text_layer(layout.layer(*LAYERS[metal + kind]), metal + kind)
-            netlister.connect(conductors[metal], texts)
-    netlister.extract_netlist()
+    netlister, conductors = stack_nets(layout, cell, METALS)
 
     # Nets joined by a short carry every label, comma separated
     metal = db.Region()
