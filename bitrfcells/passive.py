@@ -91,13 +91,13 @@ def cmim(folder, sizes_path=sizes.SIZES):
         name = letter.lower()
         ac = read_plot(folder / f"cmim_{name}.raw", "AC Analysis")
         _check_groups(ac, counts, sizes_path)
-        for other in counts:
-            if other != letter and abs(ac.vector(f"v({other.lower()}1)")[0]) > UNDRIVEN_FRACTION:
-                raise RawError(f"{ac.path}: group {other} is driven as well as group {letter}")
         frequency = ac.vector("frequency")[0].real
         drive = ac.vector(f"v({name}1)")[0] - ac.vector(f"v({name}2)")[0]
         if frequency <= 0 or abs(drive) == 0:
             raise RawError(f"{ac.path}: frequency {frequency:.4g} Hz and drive {abs(drive):.4g} V must be positive")
+        for other in counts:
+            if other != letter and abs(ac.vector(f"v({other.lower()}1)")[0]) > UNDRIVEN_FRACTION * abs(drive):
+                raise RawError(f"{ac.path}: group {other} is driven as well as group {letter}")
         admittance = ac.vector(f"{SENSE_PREFIX}{name})")[0] / drive
         capacitance = admittance.imag / (2 * math.pi * frequency)
         if capacitance <= 0:

@@ -95,6 +95,13 @@ def test_spread_finds_the_outlier_in_any_place(values):
     assert passive.spread_pct(values) == pytest.approx(100 * (102 / 100.5 - 1), rel=1e-9)
 
 
+def test_spread_of_values_below_one():
+    # 0.5 and 0.6 average 0.55, so each is 1/11 off
+    spread = passive.spread_pct([0.5, 0.6])
+    print(f"spread_pct([0.5, 0.6]) = {spread:.6g}", flush=True)
+    assert spread == pytest.approx(100 / 11, rel=1e-9)
+
+
 @pytest.mark.parametrize("values, counts, expected", [
     ([1.0, 2.0], [1, 2], 0.0),
     ([2.0, 1.0], [2, 1], 0.0),
@@ -212,6 +219,46 @@ def test_cmim_refuses_two_groups_driven(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(passive.RawError, match="driven as well"):
         passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
+
+
+def move_group_b_in_file_a(folder, volts):
+    """Set the top plate of group B, undriven in cmim_a.raw, to `volts` against the 1 V drive of group A."""
+    path = folder / "cmim_a.raw"
+    lines = path.read_text().splitlines()
+    values = lines.index("Values:")
+    lines[values + 4] = f"\t{volts:.15e},0.000000000000000e+00"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_cmim_accepts_a_group_just_below_the_undriven_limit(tmp_path, capsys):
+    # Give the volts as numbers, not from UNDRIVEN_FRACTION, so that a change of the limit is caught
+    write_cmim(tmp_path, [600e-15, 1200e-15])
+    move_group_b_in_file_a(tmp_path, 0.99e-6)
+    passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
+    value = figure(capsys, "ratio_err_pct")
+    print(f"cmim: group B at 0.99 uV in file A gives ratio_err_pct {value}", flush=True)
+    assert value == pytest.approx(0.0, abs=1e-9)
+
+
+def test_cmim_refuses_a_group_just_above_the_undriven_limit(tmp_path):
+    write_cmim(tmp_path, [600e-15, 1200e-15])
+    move_group_b_in_file_a(tmp_path, 1.01e-6)
+    with pytest.raises(passive.RawError, match="group B is driven as well as group A") as error:
+        passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
+    print(f"cmim, group B at 1.01 uV in file A: {error.value}", flush=True)
+
+
+def test_cmim_refuses_a_drive_at_zero_hertz(tmp_path):
+    write_cmim(tmp_path, [600e-15, 1200e-15])
+    path = tmp_path / "cmim_a.raw"
+    lines = path.read_text().splitlines()
+    values = lines.index("Values:")
+    # Set the frequency, the first variable, to 0 Hz
+    lines[values + 1] = " 0\t0.000000000000000e+00,0.000000000000000e+00"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(passive.RawError, match="frequency 0 Hz") as error:
+        passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
+    print(f"cmim, drive at 0 Hz: {error.value}", flush=True)
 
 
 def simulate(folder, bench, cells="passive_cells.spice"):

@@ -80,6 +80,14 @@ def test_transit_frequency_refuses_sparse_sweep():
     print(f"transit_frequency, one point a decade: {error.value}", flush=True)
 
 
+def test_transit_frequency_refuses_a_repeated_frequency():
+    freq = np.insert(SWEEP, 30, SWEEP[30])
+    base, collector = hybrid_pi(freq)
+    with pytest.raises(ValueError, match="rising") as error:
+        rf.transit_frequency(freq, collector / base)
+    print(f"transit_frequency, {freq[30]:.4g} Hz twice: {error.value}", flush=True)
+
+
 @pytest.mark.parametrize("ic_a, ic_b, percent", [
     (8.1e-3, 7.9e-3, 2.5), (7.9e-3, 8.1e-3, 2.5),
     # Just past the 0.5 % limit of the specification
@@ -99,7 +107,8 @@ def test_ic_mismatch_refuses(ic_a, ic_b):
 
 
 @pytest.mark.parametrize("case", ["missing file", "empty file", "binary file", "truncated", "not a number",
-                                  "not finite", "missing plot", "missing vector", "no points"])
+                                  "not finite", "missing plot", "missing vector", "no points",
+                                  "variable count"])
 def test_read_plot_refuses(tmp_path, case):
     path = write_raw(tmp_path / "pair_op.raw", "Operating Point", {"i(vca)": 8e-3, "i(vcb)": 7.9e-3})
     text = path.read_text()
@@ -124,6 +133,10 @@ def test_read_plot_refuses(tmp_path, case):
         vector = "i(vba)"
     elif case == "no points":
         path.write_text(text.partition("Values:")[0].replace("No. Points: 1", "No. Points: 0") + "Values:\n")
+    elif case == "variable count":
+        # Drop i(vcb) from the list alone, so the values still fit the count of two and only the list is short
+        path.write_text(text.replace("\t1\ti(vcb)\tcurrent\n", ""))
+        vector = "i(vca)"
     with pytest.raises(rf.RawError) as error:
         rf.read_plot(path, plotname).vector(vector)
     print(f"read_plot, {case}: {error.value}", flush=True)
