@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bitrfcells import sizes
-from bitrfcells.primitives import cmim_array, guard_ring, hbt_pair, hv_devices, hv_mirror, rsil_array
+from bitrfcells.primitives import cmim_array, guard_ring, hbt_pair, hv_devices, hv_mirror, rf_route, rsil_array
 
 DATABASE_UNIT = 0.001
 
@@ -20,6 +20,7 @@ CELLS = {
     "rsil_array": rsil_array.draw,
     "rppd_array": rsil_array.draw,
     "cmim_array": cmim_array.draw,
+    "rf_route": rf_route.draw,
 }
 
 

@@ -18,6 +18,10 @@ CUTS = {
     "TopVia2": ("topvia2_width", "topvia2_space"),
 }
 
+# Wider space of a cut array of more than 3 rows and more than 3 columns (V1.b1, Vn.b1)
+ARRAY_SPACES = {"Via1": "via1_space_array", "Via2": "via_space_array", "Via3": "via_space_array"}
+ARRAY_LIMIT = 3
+
 
 class Drawing:
     """Shapes of one cell, addressed by the kit's layer names, in um."""
@@ -41,10 +45,15 @@ class Drawing:
         """Fill a box with as many cuts as fit inside the enclosure, centred."""
         width_rule, space_rule = CUTS[name]
         size = rule(width_rule)
-        pitch = size + rule(space_rule)
         inner = box.enlarged(-enclosure, -enclosure)
-        columns = math.floor((inner.width() - size) / pitch + 1e-9) + 1
-        rows = math.floor((inner.height() - size) / pitch + 1e-9) + 1
+
+        # Widen the space of a large array
+        for space in (rule(space_rule), rule(ARRAY_SPACES.get(name, space_rule))):
+            pitch = size + space
+            columns = math.floor((inner.width() - size) / pitch + 1e-9) + 1
+            rows = math.floor((inner.height() - size) / pitch + 1e-9) + 1
+            if columns <= ARRAY_LIMIT or rows <= ARRAY_LIMIT:
+                break
         if columns < 1 or rows < 1:
             raise ValueError(f"no {name} fits in {box} with enclosure {enclosure}")
         left = inner.center().x - ((columns - 1) * pitch + size) / 2
@@ -76,16 +85,20 @@ VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Vi
              "TopMetal1": "TopVia2"}
 VIA_ENCLOSURE = 0.05
 
+# Pad enclosure of the top vias: TV1.d on TopMetal1 and TV2.c, TV2.d on both top metals
+TOP_VIA_ENCLOSURE = {"TopVia1": rule("topmetal1_enclosure_topvia1"), "TopVia2": rule("topmetal2_enclosure_topvia2")}
+
 
 def via_stack(drawing, box, lower, upper):
     """Join `lower` to `upper` metal inside `box` with a pad on every metal between."""
-    low, high = METALS.index(lower), METALS.index(upper)
+    low, high = STACK.index(lower), STACK.index(upper)
     if low >= high:
         raise ValueError(f"a via stack runs upward, not from {lower} to {upper}")
-    for metal in METALS[low:high + 1]:
+    for metal in STACK[low:high + 1]:
         drawing.box(metal, box.left, box.bottom, box.right, box.top)
-    for metal in METALS[low:high]:
-        drawing.cuts(VIA_ABOVE[metal], box, VIA_ENCLOSURE)
+    for metal in STACK[low:high]:
+        via = VIA_ABOVE[metal]
+        drawing.cuts(via, box, TOP_VIA_ENCLOSURE.get(via, VIA_ENCLOSURE))
 
 
 def stack_nets(layout, cell, metals):

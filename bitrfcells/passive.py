@@ -10,7 +10,7 @@ from bitrfcells.rf import RawError, bench_main, read_plot
 
 SENSE_PREFIX = "i(vsense_"
 
-# A group counts as undriven while its top plate moves less than this fraction of the drive.
+# A source or group counts as undriven while it moves less than this fraction of the drive.
 UNDRIVEN_FRACTION = 1e-6
 
 
@@ -110,9 +110,62 @@ def cmim(folder, sizes_path=sizes.SIZES):
     return capacitances
 
 
+def incident_ratio(plot, node, source):
+    """Voltage at `node` over the incident wave of a 50 ohm source whose open-circuit voltage is at `source`."""
+    incident = plot.vector(f"v({source})")[0] / 2
+    if abs(incident) == 0:
+        raise RawError(f"{plot.path}: the source {source} is not driven")
+    return plot.vector(f"v({node})")[0] / incident
+
+
+def _route_plot(folder, name, driven, quiet):
+    """The AC plot of one route run, with `driven` on and `quiet` off, at one positive frequency."""
+    plot = read_plot(folder / name, "AC Analysis")
+    frequency = plot.vector("frequency")[0].real
+    if frequency <= 0:
+        raise RawError(f"{plot.path}: frequency {frequency:.4g} Hz must be positive")
+    if abs(plot.vector(f"v({quiet})")[0]) > UNDRIVEN_FRACTION * abs(plot.vector(f"v({driven})")[0]):
+        raise RawError(f"{plot.path}: the source {quiet} is driven as well as {driven}")
+    return plot, frequency
+
+
+def loss_db(ratio):
+    """Loss in dB of a transmission ratio, which a passive line keeps at 1 or below."""
+    magnitude = abs(ratio)
+    if not 0 < magnitude <= 1 + 1e-9:
+        raise ValueError(f"a passive line gives a ratio of {magnitude:.6g}, not one above 0 and at most 1")
+    return -20 * math.log10(min(magnitude, 1.0))
+
+
+def route(folder, sizes_path=sizes.SIZES):
+    folder = Path(folder)
+    found = sizes.READERS["rf_route"]("rf_route", sizes_path)
+    length = sizes.route_length(found)["length"]
+    print(f"route: {length:.6g} um of {found.width:g} um {found.layer} from {sizes_path}", flush=True)
+
+    # Take S21 of the route
+    through, frequency = _route_plot(folder, "route_through.raw", "source_in", "source_agg")
+    s21 = incident_ratio(through, "out", "source_in")
+    s11 = incident_ratio(through, "in", "source_in") - 1
+    print(f"route: at {frequency / 1e9:.6g} GHz S21 {20 * math.log10(abs(s21)):.6g} dB, "
+          f"S11 {20 * math.log10(max(abs(s11), 1e-30)):.6g} dB", flush=True)
+
+    # Take the coupling into both ends of the route
+    xtalk, frequency = _route_plot(folder, "route_xtalk.raw", "source_agg", "source_in")
+    near = incident_ratio(xtalk, "in", "source_agg")
+    far = incident_ratio(xtalk, "out", "source_agg")
+    print(f"route: at {frequency / 1e9:.6g} GHz near end {loss_db(near):.6g} dB, far end {loss_db(far):.6g} dB "
+          "below the aggressor's wave", flush=True)
+
+    print(f"il_db = {loss_db(s21):.6g}")
+    print(f"xtalk_db = {loss_db(max(near, far, key=abs)):.6g}")
+    return s21, near, far
+
+
 def main(argv=None):
     return bench_main("python -m bitrfcells.passive", "Figures of the passive benches from their raw files.",
-                      {"rsil": (rsil, "unit spread of rsil_array"), "cmim": (cmim, "group ratio error of cmim_array")},
+                      {"rsil": (rsil, "unit spread of rsil_array"), "cmim": (cmim, "group ratio error of cmim_array"),
+                       "route": (route, "insertion loss and isolation of rf_route")},
                       argv)
 
 

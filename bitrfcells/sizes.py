@@ -1,12 +1,14 @@
 # Primitive sizes
 
 import argparse
+import dataclasses
+import math
 import sys
 import tomllib
 from pathlib import Path
 
 from bitrfcells.devices import cmim, mos_hv
-from bitrfcells.primitives import cmim_array, hv_devices, hv_mirror, rsil_array
+from bitrfcells.primitives import cmim_array, hv_devices, hv_mirror, rf_route, rsil_array
 from bitrfcells.tech import EMITTER_COUNT_MAX
 
 SIZES = Path(__file__).resolve().parent / "primitives" / "sizes.toml"
@@ -104,6 +106,21 @@ def capacitors(cell, path=SIZES):
     return cmim_array.Sizes(pattern=tuple(pattern), unit=unit)
 
 
+def route(cell, path=SIZES):
+    """Signal metal, width, wall gap and width, plane margin, fence pitch, end metal, aggressor space and points."""
+    found = _table(cell, path, rf_route.Sizes, numbers=("width", "gap", "wall", "margin", "pitch", "space"),
+                   words=("layer", "end"))
+    _check(cell, path, rf_route.check_points, found.points)
+    found = dataclasses.replace(found, points=tuple(tuple(point) for point in found.points))
+    _check(cell, path, rf_route.check, found)
+    return found
+
+
+def route_length(sizes):
+    """Length of the route's centre line, for the benches."""
+    return {"length": sum(math.dist(start, end) for start, end in zip(sizes.points, sizes.points[1:]))}
+
+
 def group_units(sizes):
     """Units in each group of a capacitor array, for the schematic and the benches."""
     counts = "".join(sizes.pattern)
@@ -112,10 +129,10 @@ def group_units(sizes):
 
 # Readers of each cell's sizes
 READERS = {"guard_ring": emitters, "hbt_pair": emitters, "hv_mirror": mirror, "hv_devices": devices,
-           "rsil_array": resistors, "rppd_array": resistors, "cmim_array": capacitors}
+           "rsil_array": resistors, "rppd_array": resistors, "cmim_array": capacitors, "rf_route": route}
 
 # Values derived from a cell's sizes, written beside them
-DERIVED = {"cmim_array": group_units}
+DERIVED = {"cmim_array": group_units, "rf_route": route_length}
 
 
 def values(path=SIZES):

@@ -1,0 +1,240 @@
+# Ground-shielded RF route
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from bitrfcells.drawing import CUTS, STACK, VIA_ABOVE, Drawing, via_stack
+from bitrfcells.tech import rule, snap
+
+# Signal metals, each with its width and space rules, and the width above which TM2.bR asks for a wide space
+SIGNAL_METALS = {
+    "TopMetal1": ("topmetal1_width", "topmetal1_space"),
+    "TopMetal2": ("topmetal2_width", "topmetal2_space"),
+}
+WIDE_LINE = {"TopMetal2": (5.0, 5.0)}
+
+# Substrate tap under each wall, um
+TAP_WIDTH = 1.0
+TAP_IMPLANT_MARGIN = 0.10
+
+# Pin label length at each end, um
+PIN_LENGTH = 1.0
+
+
+@dataclass(frozen=True)
+class Sizes:
+    layer: str
+    width: float
+    gap: float
+    wall: float
+    margin: float
+    pitch: float
+    end: str
+    space: float
+    points: tuple
+
+
+@dataclass
+class Line:
+    """A drawn signal line: its centre line and the pad at each end, on the metal it drops to."""
+    points: list
+    pads: tuple
+    end: str
+
+
+def _direction(start, end):
+    dx, dy = end[0] - start[0], end[1] - start[1]
+    length = math.hypot(dx, dy)
+    return dx / length, dy / length
+
+
+def check_points(points):
+    """Refuse a centre line that is not a chain of horizontal and vertical segments turning by 90 degrees."""
+    if not isinstance(points, (list, tuple)) or len(points) < 2:
+        raise ValueError(f"points {points!r} is not a list of two or more points")
+    for point in points:
+        if (not isinstance(point, (list, tuple)) or len(point) != 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in point)):
+            raise ValueError(f"point {point!r} is not a pair of numbers in um")
+    for start, end in zip(points, points[1:]):
+        if (start[0] != end[0]) == (start[1] != end[1]):
+            raise ValueError(f"segment {list(start)} to {list(end)} is not horizontal or vertical, or has no length")
+    for first, second in zip(zip(points, points[1:]), zip(points[1:], points[2:])):
+        if abs(sum(a * b for a, b in zip(_direction(*first), _direction(*second)))) > 1e-9:
+            raise ValueError(f"the route runs straight on or turns back at {list(first[1])}; "
+                             "give only the corners, each a turn of 90 degrees")
+
+
+def half_width(sizes):
+    """Distance from the centre line to the outer edge of the shield plane."""
+    return sizes.width / 2 + sizes.gap + sizes.wall + sizes.margin
+
+
+def check(sizes):
+    """Refuse sizes that break a layout rule of the signal, the walls or the fence."""
+    if sizes.layer not in SIGNAL_METALS:
+        raise ValueError(f"layer {sizes.layer!r} is not one of {', '.join(SIGNAL_METALS)}")
+    lowest = STACK.index("Metal2")
+    if sizes.end not in STACK[lowest:STACK.index(sizes.layer)]:
+        raise ValueError(f"end {sizes.end!r} is not a metal from Metal2 up to below {sizes.layer}, "
+                         "since the shield plane is Metal1")
+    width_rule, space_rule = SIGNAL_METALS[sizes.layer]
+    if sizes.width < rule(width_rule):
+        raise ValueError(f"width {sizes.width} um is under the {sizes.layer} minimum of {rule(width_rule)} um")
+    space = rule(space_rule)
+    wide, wide_space = WIDE_LINE.get(sizes.layer, (math.inf, space))
+    if sizes.width > wide:
+        space = wide_space
+    if sizes.gap < space:
+        raise ValueError(f"gap {sizes.gap} um is under the {space} um that a {sizes.width} um {sizes.layer} line needs")
+    if sizes.space < space:
+        raise ValueError(f"space {sizes.space} um is under the {space} um that a {sizes.width} um {sizes.layer} "
+                         "line needs")
+    fence = _fence_vias(sizes.layer)
+    widest = max(rule(CUTS[via][0]) + 2 * _wall_enclosure(via) for via in fence)
+    if sizes.wall < max(widest, rule(width_rule)):
+        raise ValueError(f"wall {sizes.wall} um is under the {max(widest, rule(width_rule))} um that its vias need")
+    pitch = max(rule(CUTS[via][0]) + rule(CUTS[via][1]) for via in fence)
+    if sizes.pitch < pitch:
+        raise ValueError(f"pitch {sizes.pitch} um is under the {pitch} um that the fence's largest via needs")
+    if sizes.margin < 0:
+        raise ValueError(f"margin {sizes.margin} um is negative")
+    check_points(sizes.points)
+    shortest = min(math.dist(start, end) for start, end in zip(sizes.points, sizes.points[1:]))
+    if len(sizes.points) > 2 and shortest < 2 * half_width(sizes):
+        raise ValueError(f"a segment of {shortest} um is shorter than the shield's width of "
+                         f"{2 * half_width(sizes)} um, so the walls of its bends would meet")
+
+
+def offset(points, distance):
+    """The centre line moved `distance` um to its left, with mitred corners."""
+    normals = []
+    for start, end in zip(points, points[1:]):
+        dx, dy = _direction(start, end)
+        normals.append((-dy, dx))
+    moved = []
+    for index, point in enumerate(points):
+        before = normals[max(index - 1, 0)]
+        after = normals[min(index, len(normals) - 1)]
+        scale = distance / (1 + before[0] * after[0] + before[1] * after[1])
+        moved.append((point[0] + scale * (before[0] + after[0]), point[1] + scale * (before[1] + after[1])))
+    return moved
+
+
+def extended(points, length):
+    """The centre line lengthened by `length` um at both ends."""
+    points = [tuple(point) for point in points]
+    dx, dy = _direction(points[1], points[0])
+    first = (points[0][0] + dx * length, points[0][1] + dy * length)
+    dx, dy = _direction(points[-2], points[-1])
+    last = (points[-1][0] + dx * length, points[-1][1] + dy * length)
+    return [first] + points[1:-1] + [last]
+
+
+def path_region(points, width, ends=0.0, dbu=0.001):
+    path = db.DPath([db.DPoint(snap(x), snap(y)) for x, y in points], width, ends, ends)
+    return db.Region(path.polygon().to_itype(dbu))
+
+
+def line(drawing, points, layer, width, end):
+    """A signal line on `layer` along `points`, dropping to `end` metal in a square pad at each end."""
+    check_points(points)
+    drawing.region(layer, path_region(points, width, width / 2))
+    pads = []
+    for point in (points[0], points[-1]):
+        pad = db.DBox(snap(point[0] - width / 2), snap(point[1] - width / 2),
+                      snap(point[0] + width / 2), snap(point[1] + width / 2))
+        via_stack(drawing, pad, end, layer)
+        pads.append(pad)
+    return Line([tuple(point) for point in points], tuple(pads), end)
+
+
+def _fence_vias(layer):
+    return [VIA_ABOVE[metal] for metal in STACK[:STACK.index(layer)]]
+
+
+def _wall_enclosure(via):
+    return {"TopVia1": rule("topmetal1_enclosure_topvia1"), "TopVia2": rule("topmetal2_enclosure_topvia2")}.get(via, 0.05)
+
+
+def _along(points, pitch, shift=0.0):
+    """Cut centres along a centre line, `pitch` apart and moved on by `shift`, none closer than half a pitch less
+    the shift to a corner or an end."""
+    centres = []
+    for start, end in zip(points, points[1:]):
+        length = math.dist(start, end)
+        count = math.floor(length / pitch + 1e-9) - (shift > 0)
+        if count < 1:
+            continue
+        first = (length - (count - 1) * pitch) / 2
+        dx, dy = _direction(start, end)
+        centres += [(start[0] + dx * (first + step * pitch), start[1] + dy * (first + step * pitch))
+                    for step in range(count)]
+    return centres
+
+
+def _square(drawing, layer, centre, size):
+    half = size / 2
+    left, bottom = snap(centre[0] - half), snap(centre[1] - half)
+    drawing.box(layer, left, bottom, left + size, bottom + size)
+
+
+def shield(drawing, points, sizes):
+    """The Metal1 plane under a route and a wall of stacked vias on each side, on substrate taps."""
+    ends = sizes.width / 2
+    outer = half_width(sizes) - sizes.margin
+    inner = outer - sizes.wall
+    drawing.region("Metal1", path_region(points, 2 * half_width(sizes), ends))
+
+    # Draw the walls on every metal up to the signal's
+    walls = path_region(points, 2 * outer, ends) - path_region(points, 2 * inner, ends)
+    for metal in STACK[1:STACK.index(sizes.layer) + 1]:
+        drawing.region(metal, walls)
+
+    # Tap the substrate under each wall
+    centre = (outer + inner) / 2
+    for side in (1, -1):
+        wall_line = extended(offset(points, side * centre), ends)
+        drawing.region("Activ", path_region(wall_line, TAP_WIDTH))
+        drawing.region("pSD", path_region(wall_line, TAP_WIDTH + 2 * TAP_IMPLANT_MARGIN, TAP_IMPLANT_MARGIN))
+
+        # Stagger the fence's cuts by half a pitch from one via layer to the next
+        for index, via in enumerate(["Cont"] + _fence_vias(sizes.layer)):
+            for point in _along(wall_line, sizes.pitch, shift=sizes.pitch / 2 * (index % 2)):
+                _square(drawing, via, point, rule(CUTS[via][0]))
+    return walls
+
+
+def route(drawing, points, sizes):
+    """A signal line with its shield, along `points`."""
+    shield(drawing, points, sizes)
+    return line(drawing, points, sizes.layer, sizes.width, sizes.end)
+
+
+def _pin(drawing, line_drawn, index, name):
+    pad = line_drawn.pads[index]
+    drawing.label(line_drawn.end, name, pad)
+
+
+def draw(layout, sizes, name="rf_route"):
+    """A shielded route from IN to OUT, and an unshielded aggressor line from AGG_IN to AGG_OUT beside it."""
+    check(sizes)
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell)
+    points = [tuple(point) for point in sizes.points]
+
+    # Draw the route and the aggressor one space outside its shield
+    victim = route(drawing, points, sizes)
+    distance = half_width(sizes) + sizes.space + sizes.width / 2
+    aggressor = line(drawing, offset(points, distance), sizes.layer, sizes.width, sizes.end)
+
+    # Label the ports
+    _pin(drawing, victim, 0, "IN")
+    _pin(drawing, victim, 1, "OUT")
+    _pin(drawing, aggressor, 0, "AGG_IN")
+    _pin(drawing, aggressor, 1, "AGG_OUT")
+    tap = offset(points, -(half_width(sizes) - sizes.margin - sizes.wall / 2))[0]
+    drawing.label("Metal1", "VSS", db.DBox(tap[0] - 0.5, tap[1] - 0.5, tap[0] + 0.5, tap[1] + 0.5))
+    return cell
