@@ -159,13 +159,15 @@ def _wall_enclosure(via):
     return {"TopVia1": rule("topmetal1_enclosure_topvia1"), "TopVia2": rule("topmetal2_enclosure_topvia2")}.get(via, 0.05)
 
 
-def _along(points, pitch, shift=0.0):
-    """Cut centres along a centre line, `pitch` apart and moved on by `shift`, none closer than half a pitch less
-    the shift to a corner or an end."""
+def _along(points, pitch, between=False):
+    """Cut centres along a centre line, `pitch` apart and centred on each segment.
+
+    With `between`, each segment holds one cut fewer, so the cuts fall halfway between those without it.
+    """
     centres = []
     for start, end in zip(points, points[1:]):
         length = math.dist(start, end)
-        count = math.floor(length / pitch + 1e-9) - (shift > 0)
+        count = math.floor(length / pitch + 1e-9) - between
         if count < 1:
             continue
         first = (length - (count - 1) * pitch) / 2
@@ -202,7 +204,7 @@ def shield(drawing, points, sizes):
 
         # Stagger the fence's cuts by half a pitch from one via layer to the next
         for index, via in enumerate(["Cont"] + _fence_vias(sizes.layer)):
-            for point in _along(wall_line, sizes.pitch, shift=sizes.pitch / 2 * (index % 2)):
+            for point in _along(wall_line, sizes.pitch, between=index % 2 == 1):
                 _square(drawing, via, point, rule(CUTS[via][0]))
     return walls
 

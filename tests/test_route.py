@@ -1,0 +1,326 @@
+# Route bench figures and the shield's capacitance
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import numpy as np
+import pytest
+
+from bitrfcells import build, passive, sizes
+from bitrfcells.rf import read_plot
+from bitrfcells.tech import LAYERS
+from cases import route_cases
+from test_rf import write_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MAGICRC = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+FREQUENCY = 2.7e9
+PORT = 50.0
+
+# Limits of the specification's route rows
+LOSS_MAX_DB = 0.5
+ISOLATION_MIN_DB = 40.0
+
+# SG13G2 Process Specification, section 2.13: TopMetal2 sheet resistance and line width delta
+TM2_SHEET = 0.011
+TM2_WIDTH_DELTA = -0.14
+
+# Section 2.14: resistance of one cut, by via layer
+CUT_RESISTANCE = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+
+# Section 2.16: isolator and metal thicknesses between Metal1 and TopMetal2, um
+STACK_HEIGHT = 4 * 0.54 + 4 * 0.49 + 0.85 + 2.0 + 2.8
+
+# Section 2.17: TopMetal2 to TopMetal1 area capacitance over their 2.8 um isolator gives the oxide's permittivity
+TM2_TM1_AREA = 13e-18
+TM2_TM1_GAP = 2.8
+
+# The kit's Magic extraction rules: TopMetal2 fringe onto Metal1, and sidewall coupling c / (space + offset), per um
+TM2_M1_FRINGE = 32.318e-18
+TM2_SIDEWALL = (227.323e-18, 1.893)
+
+EXTRACT = """crashbackups stop
+drc off
+gds read {gds}
+load rf_route
+select top cell
+expand
+extract do local
+extract all
+ext2spice cthresh 0
+ext2spice -o capacitance.spice
+quit -noprompt
+"""
+
+
+def write_route(folder, s21=0.95, near=1e-3, far=2e-3, source=2.0, quiet=0.0, frequency=FREQUENCY, s11=0.02):
+    """Write route_through.raw and route_xtalk.raw as the bench would, with the given ratios to the incident wave."""
+    incident = source / 2
+    through = {"frequency": np.array([frequency + 0j]), "v(source_in)": np.array([source + 0j]),
+               "v(source_agg)": np.array([quiet + 0j]), "v(in)": np.array([(1 + s11) * incident + 0j]),
+               "v(out)": np.array([s21 * incident + 0j])}
+    write_raw(folder / "route_through.raw", "AC Analysis", through)
+    xtalk = {"frequency": np.array([frequency + 0j]), "v(source_in)": np.array([quiet + 0j]),
+             "v(source_agg)": np.array([source + 0j]), "v(in)": np.array([near * incident + 0j]),
+             "v(out)": np.array([far * incident + 0j])}
+    write_raw(folder / "route_xtalk.raw", "AC Analysis", xtalk)
+    return folder
+
+
+def test_route_figures_by_hand(tmp_path, capsys):
+    # A 10 ohm series resistor between 50 ohm ports gives S21 = 100 / 110
+    write_route(tmp_path, s21=100 / 110, near=0.01, far=0.005)
+    passive.route(tmp_path)
+    loss, isolation = figure_pair(capsys)
+    print(f"route: 10 ohm in series is {loss:.6g} dB, a coupling of 0.01 is {isolation:.6g} dB", flush=True)
+    assert loss == pytest.approx(20 * math.log10(1.1), rel=1e-6)
+    assert isolation == pytest.approx(40.0, rel=1e-6)
+
+
+def figure_pair(capsys):
+    text = capsys.readouterr().out
+    with capsys.disabled():
+        print(text, end="", flush=True)
+    values = {}
+    for name in ("il_db", "xtalk_db"):
+        lines = [line for line in text.splitlines() if line.startswith(name + " = ")]
+        assert len(lines) == 1
+        values[name] = float(lines[0].split("=")[1])
+    return values["il_db"], values["xtalk_db"]
+
+
+@pytest.mark.parametrize("near, far", [(1.2e-2, 1e-3), (1e-3, 1.2e-2)])
+def test_route_takes_the_worse_end(tmp_path, capsys, near, far):
+    write_route(tmp_path, near=near, far=far)
+    passive.route(tmp_path)
+    _, isolation = figure_pair(capsys)
+    print(f"route: near {near}, far {far} gives {isolation:.6g} dB", flush=True)
+    assert isolation == pytest.approx(-20 * math.log10(1.2e-2), rel=1e-6)
+
+
+@pytest.mark.parametrize("s21, near, loss_past, isolation_past", [
+    # Just past 0.5 dB of loss and just short of 40 dB of isolation
+    (10 ** (-0.501 / 20), 10 ** (-39.99 / 20), True, True),
+    (10 ** (-0.499 / 20), 10 ** (-40.01 / 20), False, False),
+])
+def test_route_figures_at_the_limits(tmp_path, capsys, s21, near, loss_past, isolation_past):
+    write_route(tmp_path, s21=s21, near=near, far=near / 2)
+    passive.route(tmp_path)
+    loss, isolation = figure_pair(capsys)
+    print(f"route: {loss:.6g} dB of loss and {isolation:.6g} dB of isolation", flush=True)
+    assert (loss > LOSS_MAX_DB) == loss_past
+    assert (isolation < ISOLATION_MIN_DB) == isolation_past
+
+
+@pytest.mark.parametrize("case", ["missing through", "missing xtalk", "garbled", "both driven", "undriven",
+                                  "gain", "no coupling", "zero hertz", "missing vector"])
+def test_route_refuses(tmp_path, case):
+    arguments = {"both driven": {"quiet": 0.01}, "undriven": {"source": 0.0}, "gain": {"s21": 1.01},
+                 "no coupling": {"near": 0.0, "far": 0.0}, "zero hertz": {"frequency": 0.0}}.get(case, {})
+    write_route(tmp_path, **arguments)
+    if case == "missing through":
+        (tmp_path / "route_through.raw").unlink()
+    elif case == "missing xtalk":
+        (tmp_path / "route_xtalk.raw").unlink()
+    elif case == "garbled":
+        path = tmp_path / "route_xtalk.raw"
+        path.write_text(path.read_text()[:-40])
+    elif case == "missing vector":
+        path = tmp_path / "route_through.raw"
+        path.write_text(path.read_text().replace("v(out)", "v(out2)"))
+    with pytest.raises((passive.RawError, ValueError)) as error:
+        passive.route(tmp_path)
+    print(f"route, {case}: {error.value}", flush=True)
+
+
+def test_route_command_fails_on_a_missing_run(tmp_path):
+    print("python -m bitrfcells.passive route on an empty folder must fail", flush=True)
+    assert passive.main(["route", "--dir", str(tmp_path)]) == 1
+
+
+# Network of the stand-in route
+
+def lines_netlist(signal, aggressor, ground, ground_aggressor, coupling):
+    """The route and the aggressor as pi sections of their resistance and ground capacitance, coupled by half the
+    coupling at each end."""
+    return "\n".join([
+        "* Stand-in rf_route of pi sections",
+        ".subckt rf_route in out agg_in agg_out vss",
+        f"RSIGNAL in out {signal}",
+        f"CIN in vss {ground / 2}",
+        f"COUT out vss {ground / 2}",
+        f"RAGGRESSOR agg_in agg_out {aggressor}",
+        f"CAGG_IN agg_in vss {ground_aggressor / 2}",
+        f"CAGG_OUT agg_out vss {ground_aggressor / 2}",
+        *([f"CNEAR in agg_in {coupling / 2}", f"CFAR out agg_out {coupling / 2}"] if coupling else []),
+        ".ends", ""])
+
+
+def solve(signal, aggressor, ground, ground_aggressor, coupling, driven):
+    """Node voltages (in, out, agg_in, agg_out) for a 1 V incident wave into port `driven`, by nodal analysis."""
+    omega = 2 * math.pi * FREQUENCY
+    admittance = np.zeros((4, 4), dtype=complex)
+
+    def join(a, b, value):
+        admittance[a, a] += value
+        admittance[b, b] += value
+        admittance[a, b] -= value
+        admittance[b, a] -= value
+
+    join(0, 1, 1 / signal)
+    join(2, 3, 1 / aggressor)
+    join(0, 2, 1j * omega * coupling / 2)
+    join(1, 3, 1j * omega * coupling / 2)
+    for node, capacitance in ((0, ground), (1, ground), (2, ground_aggressor), (3, ground_aggressor)):
+        admittance[node, node] += 1j * omega * capacitance / 2 + 1 / PORT
+    current = np.zeros(4, dtype=complex)
+    current[driven] = 2 / PORT
+    return np.linalg.solve(admittance, current)
+
+
+def simulate(folder, netlist):
+    """Run the route bench at tt on a stand-in netlist, as signoff runs it on the extracted one."""
+    shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
+    (folder / "route_cells.spice").write_text(netlist)
+    body = [line for line in (ROOT / "benches" / "route.sp").read_text().splitlines()
+            if not line.startswith(".include $ROOT")]
+    (folder / "run.sp").write_text("\n".join([body[0], ".include route_cells.spice"] + body[1:]) + "\n")
+    print(f"route: running ngspice in {folder}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}, timeout=120)
+    print(result.stdout[-2000:], result.stderr[-2000:], flush=True)
+    assert result.returncode == 0
+
+
+def test_bench_against_nodal_analysis(tmp_path, capsys):
+    # Unequal values, so that a swapped port or line shows
+    values = dict(signal=3.5, aggressor=2.0, ground=200e-15, ground_aggressor=140e-15, coupling=20e-15)
+    simulate(tmp_path, lines_netlist(**values))
+    passive.route(tmp_path)
+    loss, isolation = figure_pair(capsys)
+    through = solve(**values, driven=0)
+    coupled = solve(**values, driven=2)
+    hand_loss = -20 * math.log10(abs(through[1]))
+    hand_isolation = -20 * math.log10(max(abs(coupled[0]), abs(coupled[1])))
+    print(f"route: ngspice {loss:.6g} dB and {isolation:.6g} dB, nodal analysis {hand_loss:.6g} dB and "
+          f"{hand_isolation:.6g} dB", flush=True)
+    assert loss == pytest.approx(hand_loss, abs=1e-3)
+    assert isolation == pytest.approx(hand_isolation, abs=1e-2)
+
+
+# Magic's capacitance of the drawn route
+
+def magic_capacitance(folder, gds):
+    """Capacitors of Magic's extraction of `gds` without resistance, as {(net, net): farads}."""
+    shutil.copy(gds, folder / "route.gds")
+    (folder / "extract.tcl").write_text(EXTRACT.format(gds="route.gds"))
+    print(f"route: extracting {gds} with Magic in {folder}", flush=True)
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "extract.tcl"], cwd=folder,
+                            capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    print(result.stdout[-1500:], result.stderr[-1500:], flush=True)
+    netlist = folder / "capacitance.spice"
+    assert result.returncode == 0 and netlist.is_file(), "Magic wrote no netlist"
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    found = {}
+    for first, second, value, unit in re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)([fpn])", netlist.read_text(), re.M):
+        key = tuple(sorted((first, second)))
+        found[key] = found.get(key, 0.0) + float(value) * scales[unit]
+    assert found, "Magic's netlist holds no capacitor"
+    print(f"route: Magic's capacitors {found}", flush=True)
+    return found
+
+
+def cuts_in(layout, cell, layer, box):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+    return (region & db.Region(box.to_itype(layout.dbu))).count()
+
+
+def hand_resistance(found, layout, cell):
+    """Resistance from pad to pad: the TopMetal2 sheet between the pad centres and the via stack in each pad."""
+    length = sizes.route_length(found)["length"]
+    resistance = TM2_SHEET * length / (found.width + TM2_WIDTH_DELTA)
+    pad = db.DBox(-found.width / 2, -found.width / 2, found.width / 2, found.width / 2)
+    for via, each in CUT_RESISTANCE.items():
+        count = cuts_in(layout, cell, via, pad)
+        if count:
+            resistance += 2 * each / count
+    return resistance
+
+
+def hand_capacitance(found):
+    """Signal to shield: area onto the Metal1 plane, fringe onto it from both edges, and sidewall to both walls."""
+    length = sizes.route_length(found)["length"]
+    permittivity = TM2_TM1_AREA * TM2_TM1_GAP
+    area = permittivity / STACK_HEIGHT * found.width * length
+    fringe = 2 * TM2_M1_FRINGE * length
+    sidewall = 2 * TM2_SIDEWALL[0] / (found.gap + TM2_SIDEWALL[1]) * length
+    return area + fringe + sidewall
+
+
+def test_shield_against_the_hand_values(tmp_path, capsys):
+    found = sizes.route("rf_route")
+    gds = build.build("rf_route", tmp_path / "gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    capacitors = magic_capacitance(tmp_path, gds)
+
+    # Compare the signal's capacitance to the shield with the hand value
+    ground = capacitors.get(("IN", "VSS"), 0.0)
+    hand = hand_capacitance(found)
+    print(f"route: signal to shield {ground * 1e15:.4g} fF by Magic, {hand * 1e15:.4g} fF by hand", flush=True)
+    assert ground == pytest.approx(hand, rel=0.10)
+
+    # Find no coupling from the aggressor through the walls
+    coupling = capacitors.get(("AGG_IN", "IN"), 0.0)
+    print(f"route: aggressor to signal {coupling * 1e15:.4g} fF by Magic", flush=True)
+    assert coupling == 0.0
+
+    # Run the bench on Magic's capacitance and the hand resistance, and read its loss alone, since there is no
+    # coupling to read
+    resistance = hand_resistance(found, layout, layout.top_cell())
+    aggressor = capacitors[("AGG_IN", "VSS")]
+    simulate(tmp_path, lines_netlist(resistance, resistance, ground, aggressor, 0.0))
+    through = read_plot(tmp_path / "route_through.raw", "AC Analysis")
+    loss = passive.loss_db(passive.incident_ratio(through, "out", "source_in"))
+    hand_loss = -20 * math.log10(abs(solve(resistance, resistance, hand, aggressor, 0.0, driven=0)[1]))
+    print(f"route: {resistance:.4g} ohm by hand, {loss:.4g} dB by the bench on Magic's capacitance, "
+          f"{hand_loss:.4g} dB on the hand capacitance", flush=True)
+    assert loss == pytest.approx(hand_loss, abs=0.01)
+    assert loss <= LOSS_MAX_DB
+
+
+def test_isolation_falls_without_the_shield(tmp_path, capsys):
+    found = sizes.route("rf_route")
+    layout = db.Layout()
+    layout.dbu = build.DATABASE_UNIT
+    route_cases.unshielded(layout, found)
+    gds = tmp_path / "unshielded.gds"
+    layout.write(str(gds))
+    capacitors = magic_capacitance(tmp_path, gds)
+    coupling = capacitors.get(("AGG_IN", "IN"), 0.0)
+    print(f"route: aggressor to signal {coupling * 1e15:.4g} fF by Magic without the shield", flush=True)
+
+    # Compare with the sidewall coupling of the two lines by hand
+    length = sizes.route_length(found)["length"]
+    space = 2 * (found.gap + found.wall + found.margin) + found.space
+    hand = TM2_SIDEWALL[0] / (space + TM2_SIDEWALL[1]) * length
+    print(f"route: {hand * 1e15:.4g} fF by hand at {space:g} um", flush=True)
+    assert coupling == pytest.approx(hand, rel=0.10)
+
+    # Run the bench on it
+    grounds = [value for key, value in capacitors.items() if "IN" in key and key != ("AGG_IN", "IN")]
+    ground = sum(grounds)
+    resistance = hand_resistance(found, layout, layout.top_cell())
+    simulate(tmp_path, lines_netlist(resistance, resistance, ground, ground, coupling))
+    passive.route(tmp_path)
+    _, isolation = figure_pair(capsys)
+    print(f"route: {isolation:.4g} dB of isolation without the shield", flush=True)
+    assert isolation < ISOLATION_MIN_DB
