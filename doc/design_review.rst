@@ -36,7 +36,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The corners use three supplies (1.425, 1.5 and 1.575 V), and signoff then accepts a bench that never uses ``{vdd}`` only when its row gives a reason. The pair bench holds VCE at 1.0 V and the rsil, cmim and route cells have no supply, so every binding primitive row was refused with "the deck of bench route never uses {vdd}". The rows are locked, so the project cannot add the reason.
      - high
      - Every primitive row of the locked specification now carries a reason.
-     - The pair bench is built, and pair_ic_match and pair_ft were run with ``signoff sim signoff/primitives.toml pair --corner tt`` on the netlist extracted by Magic (ft_ghz of 277.5 and ic_mismatch_pct of about 1e-12 at tt). In ``.ci/run`` on a clean clone, ``signoff run signoff/primitives.toml`` judged both at all six corners of the primitives specification and passed them (worst fT 211.7 GHz at slow_hot). The mirror_error row now runs the same way (R9). The rsil_ratio and cmim_ratio rows run the same way on ``rsil_array`` and ``cmim_array`` and pass at all six corners. The route rows stay open until the shielded route and its bench are built (``primitives:spec:route_loss``, ``primitives:spec:route_isolation``).
+     - The pair bench is built, and pair_ic_match and pair_ft were run with ``signoff sim signoff/primitives.toml pair --corner tt`` on the netlist extracted by Magic (ft_ghz of 277.5 and ic_mismatch_pct of about 1e-12 at tt). In ``.ci/run`` on a clean clone, ``signoff run signoff/primitives.toml`` judged both at all six corners of the primitives specification and passed them (worst fT 211.7 GHz at slow_hot). The mirror_error row now runs the same way (R9). The rsil_ratio and cmim_ratio rows run the same way on ``rsil_array`` and ``cmim_array`` and pass at all six corners. The shielded route and its bench are built, but signoff cannot extract ``rf_route``, whose ports IN and OUT are one wire, so the route rows stay open with reasons that start with 'tool:' (``primitives:spec:route_loss``, ``primitives:spec:route_isolation``), and ``tests/test_route.py`` runs the bench on Magic's capacitance with the hand resistance in their place.
    * - R6, the HBT mismatch model breaks VBE-set currents
      - The mismatch model of the kit gives each npn13G2 instance an independent emitter-area error of 10 % (one sigma), whatever its Nx. Two Nx = 4 devices at the same VBE gave current ratios of 0.91 to 1.23 over ten seeds, enough to sink the 18 dB Monte Carlo row.
      - medium

@@ -28,6 +28,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict o
 | `rsil_array` | four 2 um x 10 um rsil units A to D in one row, each its own resistor, a dummy at each end tied to VSS, inside a substrate ring | A1, A2, B1, B2, C1, C2, D1, D2, VSS |
 | `rppd_array` | four 1 um x 4 um rppd units in the order A B B A, each group of two in parallel, a dummy at each end, inside a substrate ring | A1, A2, B1, B2, VSS |
 | `cmim_array` | two groups of four 20 um x 20 um cap_cmim units in a common-centroid pattern (A B B A over B A A B), inside a ring of dummies tied to VSS and a substrate ring | A1, A2, B1, B2, VSS |
+| `rf_route` | a 1 mm ground-shielded route from IN to OUT, and an unshielded aggressor line from AGG_IN to AGG_OUT beside it | IN, OUT, AGG_IN, AGG_OUT, VSS |
 
 The emitter fingers of each HBT instance, the ratio, finger width, gate length and fingers of each MOS unit, and the pattern and unit size of each passive array come from `bitrfcells/primitives/sizes.toml`. The layout generator, the schematics and the benches read the same table, so you change a size there and rebuild with `make`.
 
@@ -38,6 +39,37 @@ In a resistor array each letter of `pattern` is one unit, left to right, and the
 | ratio | 1:4 |
 | unit | 4 fingers of 10 um x 3 um (W/L = 40/3 um) |
 | reference current | 100 uA, into REF |
+
+## Shielded RF route
+
+`rf_route.route(drawing, points, sizes)` draws a route along any list of points that turn by 90 degrees, so that a block can call it for each RF line. The signal runs on TopMetal2, which is the thickest metal (3 um, 11 mohm/sq) and the farthest from the Metal1 plane, so a line of a given width has the lowest resistance and the lowest capacitance to its shield there. A Metal1 plane runs under it, and a wall on Metal2 to TopMetal2 runs on each side, with a fence of cuts from the substrate taps under the wall up to TopVia2. The fence's cuts move by half a pitch from one via layer to the next. At each end the signal drops through a via stack to a square pad on the `end` metal, where a device or a pin meets it.
+
+| rf_route size | Value | Rule that sets it |
+|---|---|---|
+| layer | TopMetal2 | |
+| width | 5.0 um | widest line that may keep 2.0 um from a wall (TM2.bR) |
+| gap, signal to wall | 2.0 um | TM2.b |
+| wall | 2.0 um | TopVia2 with 0.5 um enclosure needs 1.9 um |
+| margin, plane beyond the walls | 0 um | |
+| pitch of the fence | 4.0 um | at least 1.96 um (TV2.a, TV2.b) |
+| end | Metal2 | |
+| space, shield to the next route | 2.0 um | TM2.b |
+
+Every size is in the `[rf_route]` table, with the test cell's centre line as `points`. The block's layout keeps `space` between the shields of neighbouring routes, and the test cell puts its aggressor at that space outside the shield. The shield of the default route is 13 um wide. A line wider than 5 um needs a gap of 5 um (TM2.bR), and `rf_route.check` refuses sizes that break a rule.
+
+signoff cannot judge this cell. Its ports IN and OUT, and AGG_IN and AGG_OUT, are one wire each. signoff stops the extraction of a cell in which two ports share a net, and its lvs refuses an analog schematic that holds no device, while a SPICE schematic can only join two ports through an element that it refuses as ideal. Magic's resistance extraction (extresist) also ends in a segmentation fault on the route with both labels on one net. The lvs, pex and both route rows therefore stand on the pending list with reasons that start with 'tool:', and `tests/test_route.py` stands in. It extracts the cell's capacitance with Magic, takes the resistance by hand, and runs the route bench on the result. The figures below are from `.venv/bin/python -m pytest -s tests/test_route.py` at tt (the extracted metal does not move with the corners):
+
+| Figure | Hand value | Magic and the bench | Limit |
+|---|---|---|---|
+| signal to shield | 200.0 fF | 202.1 fF | |
+| aggressor to signal, shielded | | none | |
+| aggressor to signal, plane and walls removed | 28.8 fF | 29.5 fF | |
+| resistance, pad to pad | 3.53 ohm | (hand value used) | |
+| insertion loss at 2.7 GHz | 0.332 dB | 0.333 dB | at most 0.5 dB |
+| isolation at 2.7 GHz, shielded | | no coupling found | at least 40 dB |
+| isolation at 2.7 GHz, plane and walls removed | | 38.1 dB | |
+
+The hand resistance is the TopMetal2 sheet between the pad centres (11 mohm/sq over 4.86 um, after the line width delta) with the cuts of both via stacks, from the SG13G2 Process Specification, sections 2.13 and 2.14. The hand capacitance is the area part onto the plane (13 aF/um2 over 2.8 um, sections 2.16 and 2.17, across the 9.77 um from Metal1 to TopMetal2), with the fringe onto the plane (32.3 aF/um each edge) and the sidewall coupling to the walls (227.3 aF/um / (2.0 um + 1.893 um) each side) of the kit's Magic extraction rules. Without the shield, the two lines are 6 um apart and couple through their sidewalls. Magic couples sidewalls only within 8 um (its sidehalo), and a wall between two lines takes all of their coupling, so in Magic's model a shielded route keeps the aggressor out entirely, and the shield's own resistance, which would let some through, is not extracted. `tests/test_route.py` also compares the bench with a nodal analysis of a network of unequal values, to 0.001 dB of loss and 0.01 dB of isolation.
 
 ## Guard-ring check
 
