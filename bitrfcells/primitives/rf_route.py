@@ -101,6 +101,9 @@ def check(sizes):
         raise ValueError(f"pitch {sizes.pitch} um is under the {pitch} um that the fence's largest via needs")
     if sizes.margin < 0:
         raise ValueError(f"margin {sizes.margin} um is negative")
+    if 2 * half_width(sizes) > rule("metal_width_unslotted"):
+        raise ValueError(f"the Metal1 plane of {2 * half_width(sizes)} um is wider than the "
+                         f"{rule('metal_width_unslotted')} um that needs no slit")
     check_points(sizes.points)
     shortest = min(math.dist(start, end) for start, end in zip(sizes.points, sizes.points[1:]))
     if len(sizes.points) > 2 and shortest < 2 * half_width(sizes):
@@ -159,15 +162,15 @@ def _wall_enclosure(via):
     return {"TopVia1": rule("topmetal1_enclosure_topvia1"), "TopVia2": rule("topmetal2_enclosure_topvia2")}.get(via, 0.05)
 
 
-def _along(points, pitch, between=False):
-    """Cut centres along a centre line, `pitch` apart and centred on each segment.
+def _along(points, pitch, inset, between=False):
+    """Cut centres along a centre line, `pitch` apart, centred on each segment and at least `inset` from its ends.
 
     With `between`, each segment holds one cut fewer, so the cuts fall halfway between those without it.
     """
     centres = []
     for start, end in zip(points, points[1:]):
         length = math.dist(start, end)
-        count = math.floor(length / pitch + 1e-9) - between
+        count = math.floor((length - 2 * inset) / pitch + 1e-9) + 1 - between
         if count < 1:
             continue
         first = (length - (count - 1) * pitch) / 2
@@ -202,9 +205,12 @@ def shield(drawing, points, sizes):
         drawing.region("Activ", path_region(wall_line, TAP_WIDTH))
         drawing.region("pSD", path_region(wall_line, TAP_WIDTH + 2 * TAP_IMPLANT_MARGIN, TAP_IMPLANT_MARGIN))
 
-        # Stagger the fence's cuts by half a pitch from one via layer to the next
-        for index, via in enumerate(["Cont"] + _fence_vias(sizes.layer)):
-            for point in _along(wall_line, sizes.pitch, between=index % 2 == 1):
+        # Stagger the fence's cuts by half a pitch from one via layer to the next, and keep the cuts on the two
+        # legs of a corner one cut pitch apart
+        vias = ["Cont"] + _fence_vias(sizes.layer)
+        inset = max(rule(CUTS[via][0]) + rule(CUTS[via][1]) for via in vias)
+        for index, via in enumerate(vias):
+            for point in _along(wall_line, sizes.pitch, inset, between=index % 2 == 1):
                 _square(drawing, via, point, rule(CUTS[via][0]))
     return walls
 
