@@ -309,5 +309,5 @@ def test_cmim_groups_against_the_hand_value(tmp_path, capsys):
     unit = CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side
     print(f"passive: cmim groups {found[0] * 1e15:.2f} and {found[1] * 1e15:.2f} fF by ngspice, "
           f"units of {unit * 1e15:.2f} fF by hand", flush=True)
-    assert found == pytest.approx([2 * unit, 4 * unit], rel=0.02)
+    assert found == pytest.approx([2 * unit, 4 * unit], rel=0.02, abs=0)
     assert figure(capsys, "ratio_err_pct") == pytest.approx(0.0, abs=1e-6)

@@ -276,7 +276,7 @@ def test_shield_against_the_hand_values(tmp_path, capsys):
     ground = capacitors.get(("IN", "VSS"), 0.0)
     hand = hand_capacitance(found)
     print(f"route: signal to shield {ground * 1e15:.4g} fF by Magic, {hand * 1e15:.4g} fF by hand", flush=True)
-    assert ground == pytest.approx(hand, rel=0.10)
+    assert ground == pytest.approx(hand, rel=0.10, abs=0)
 
     # Find no coupling from the aggressor through the walls
     coupling = capacitors.get(("AGG_IN", "IN"), 0.0)
@@ -310,10 +310,10 @@ def test_isolation_falls_without_the_shield(tmp_path, capsys):
 
     # Compare with the sidewall coupling of the two lines by hand
     length = sizes.route_length(found)["length"]
-    space = 2 * (found.gap + found.wall + found.margin) + found.space
+    space = found.gap + found.wall + found.margin + found.space
     hand = TM2_SIDEWALL[0] / (space + TM2_SIDEWALL[1]) * length
     print(f"route: {hand * 1e15:.4g} fF by hand at {space:g} um", flush=True)
-    assert coupling == pytest.approx(hand, rel=0.10)
+    assert coupling == pytest.approx(hand, rel=0.10, abs=0)
 
     # Run the bench on it
     grounds = [value for key, value in capacitors.items() if "IN" in key and key != ("AGG_IN", "IN")]
