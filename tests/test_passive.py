@@ -261,20 +261,24 @@ def test_cmim_refuses_a_drive_at_zero_hertz(tmp_path):
     print(f"cmim, drive at 0 Hz: {error.value}", flush=True)
 
 
-def simulate(folder, bench, cells="passive_cells.spice"):
-    """Run a bench deck at tt on stand-in arrays of kit devices, as signoff runs it on the extracted ones."""
+def run_deck(folder, bench, header):
+    """Run a bench deck in `folder` with `header` lines after its title in place of its own includes."""
     shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
-    shutil.copy(CASES / cells, folder / "passive_cells.spice")
     body = [line for line in (ROOT / "benches" / bench).read_text().splitlines()
             if not line.startswith(".include $ROOT")]
-    deck = [body[0], f".lib {MODELS}/models/cornerRES.lib res_typ", f".lib {MODELS}/models/cornerCAP.lib cap_typ",
-            ".temp 27", ".include passive_cells.spice"] + body[1:]
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    print(f"passive: running ngspice on {bench} in {folder}", flush=True)
+    (folder / "run.sp").write_text("\n".join([body[0], *header] + body[1:]) + "\n")
+    print(f"running ngspice on {bench} in {folder}", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}, timeout=120)
     print(result.stdout[-2000:], result.stderr[-2000:], flush=True)
     assert result.returncode == 0
+
+
+def simulate(folder, bench, cells="passive_cells.spice"):
+    """Run a bench deck at tt on stand-in arrays of kit devices, as signoff runs it on the extracted ones."""
+    shutil.copy(CASES / cells, folder / "passive_cells.spice")
+    run_deck(folder, bench, [f".lib {MODELS}/models/cornerRES.lib res_typ", f".lib {MODELS}/models/cornerCAP.lib cap_typ",
+                             ".temp 27", ".include passive_cells.spice"])
 
 
 def test_rsil_unit_against_the_hand_value(tmp_path, capsys):

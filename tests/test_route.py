@@ -15,11 +15,11 @@ from bitrfcells import build, passive, sizes
 from bitrfcells.rf import read_plot
 from bitrfcells.tech import LAYERS
 from cases import route_cases
+from test_passive import run_deck
 from test_rf import write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MAGICRC = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
 FREQUENCY = 2.7e9
@@ -187,17 +187,9 @@ def solve(signal, aggressor, ground, ground_aggressor, coupling, driven):
 
 
 def simulate(folder, netlist):
-    """Run the route bench at tt on a stand-in netlist, as signoff runs it on the extracted one."""
-    shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
+    """Run the route bench on a stand-in netlist, as signoff runs it on the extracted one."""
     (folder / "route_cells.spice").write_text(netlist)
-    body = [line for line in (ROOT / "benches" / "route.sp").read_text().splitlines()
-            if not line.startswith(".include $ROOT")]
-    (folder / "run.sp").write_text("\n".join([body[0], ".include route_cells.spice"] + body[1:]) + "\n")
-    print(f"route: running ngspice in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}, timeout=120)
-    print(result.stdout[-2000:], result.stderr[-2000:], flush=True)
-    assert result.returncode == 0
+    run_deck(folder, "route.sp", [".include route_cells.spice"])
 
 
 def test_bench_against_nodal_analysis(tmp_path, capsys):
