@@ -63,16 +63,16 @@ def write_rsil(folder, resistances, drive=0.1):
     return write_raw(folder / "rsil_op.raw", "Operating Point", vectors)
 
 
-def write_cmim(folder, capacitances):
+def write_cmim(folder, capacitances, drive=1.0):
     """Write one cmim_LETTER.raw for each group as the bench would, its top plate alone driven."""
     letters = "abcdefgh"[:len(capacitances)]
     for letter, capacitance in zip(letters, capacitances):
         vectors = {"frequency": np.array([FREQUENCY + 0j])}
         for other in letters:
-            vectors[f"v({other}1)"] = np.array([1.0 + 0j if other == letter else 0j])
+            vectors[f"v({other}1)"] = np.array([drive + 0j if other == letter else 0j])
             vectors[f"v({other}2)"] = np.array([0j])
         for other, value in zip(letters, capacitances):
-            current = 2j * math.pi * FREQUENCY * value if other == letter else 0j
+            current = 2j * math.pi * FREQUENCY * value * drive if other == letter else 0j
             vectors[f"i(vsense_{other})"] = np.array([current])
         write_raw(folder / f"cmim_{letter}.raw", "AC Analysis", vectors)
     return folder
@@ -222,7 +222,7 @@ def test_cmim_refuses_two_groups_driven(tmp_path):
 
 
 def move_group_b_in_file_a(folder, volts):
-    """Set the top plate of group B, undriven in cmim_a.raw, to `volts` against the 1 V drive of group A."""
+    """Set the top plate of group B, undriven in cmim_a.raw, to `volts`."""
     path = folder / "cmim_a.raw"
     lines = path.read_text().splitlines()
     values = lines.index("Values:")
@@ -246,6 +246,20 @@ def test_cmim_refuses_a_group_just_above_the_undriven_limit(tmp_path):
     with pytest.raises(passive.RawError, match="group B is driven as well as group A") as error:
         passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
     print(f"cmim, group B at 1.01 uV in file A: {error.value}", flush=True)
+
+
+@pytest.mark.parametrize("volts, refused", [(1.9e-6, False), (2.1e-6, True)])
+def test_cmim_judges_an_undriven_group_against_the_drive(tmp_path, volts, refused):
+    # A drive of 2 V lets an undriven plate move up to 2 uV
+    write_cmim(tmp_path, [600e-15, 1200e-15], drive=2.0)
+    move_group_b_in_file_a(tmp_path, volts)
+    print(f"cmim: group B at {volts * 1e6:.2g} uV in file A against a 2 V drive", flush=True)
+    sizes_path = write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]'))
+    if refused:
+        with pytest.raises(passive.RawError, match="driven as well"):
+            passive.cmim(tmp_path, sizes_path)
+    else:
+        assert passive.cmim(tmp_path, sizes_path) == pytest.approx([600e-15, 1200e-15], rel=1e-9, abs=0)
 
 
 def test_cmim_refuses_a_drive_at_zero_hertz(tmp_path):
