@@ -1,11 +1,12 @@
 # Ground-shielded RF route
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from bitrfcells.drawing import CUTS, STACK, VIA_ABOVE, Drawing, via_stack
+from bitrfcells.drawing import CUTS, STACK, TOP_VIA_ENCLOSURE, VIA_ABOVE, VIA_ENCLOSURE, Drawing, via_stack
 from bitrfcells.tech import rule, snap
 
 # Signal metals, each with its width and space rules, and the width above which TM2.bR asks for a wide space
@@ -93,7 +94,7 @@ def check(sizes):
         raise ValueError(f"space {sizes.space} um is under the {space} um that a {sizes.width} um {sizes.layer} "
                          "line needs")
     fence = _fence_vias(sizes.layer)
-    widest = max(rule(CUTS[via][0]) + 2 * _wall_enclosure(via) for via in fence)
+    widest = max(rule(CUTS[via][0]) + 2 * TOP_VIA_ENCLOSURE.get(via, VIA_ENCLOSURE) for via in fence)
     if sizes.wall < max(widest, rule(width_rule)):
         raise ValueError(f"wall {sizes.wall} um is under the {max(widest, rule(width_rule))} um that its vias need")
     pitch = max(rule(CUTS[via][0]) + rule(CUTS[via][1]) for via in fence)
@@ -158,10 +159,6 @@ def _fence_vias(layer):
     return [VIA_ABOVE[metal] for metal in STACK[:STACK.index(layer)]]
 
 
-def _wall_enclosure(via):
-    return {"TopVia1": rule("topmetal1_enclosure_topvia1"), "TopVia2": rule("topmetal2_enclosure_topvia2")}.get(via, 0.05)
-
-
 def _along(points, pitch, inset, between=False):
     """Cut centres along a centre line, `pitch` apart, centred on each segment and at least `inset` from its ends.
 
@@ -187,7 +184,7 @@ def _square(drawing, layer, centre, size):
 
 
 def shield(drawing, points, sizes):
-    """The Metal1 plane under a route and a wall of stacked vias on each side, on substrate taps."""
+    """The Metal1 plane under a route and a via-fenced wall on each side, on substrate taps."""
     ends = sizes.width / 2
     outer = half_width(sizes) - sizes.margin
     inner = outer - sizes.wall
@@ -215,15 +212,19 @@ def shield(drawing, points, sizes):
     return walls
 
 
-def route(drawing, points, sizes):
-    """A signal line with its shield, along `points`."""
-    shield(drawing, points, sizes)
-    return line(drawing, points, sizes.layer, sizes.width, sizes.end)
+def route(drawing, points, sizes=None, **changes):
+    """A signal line with its shield, along `points`.
 
-
-def _pin(drawing, line_drawn, index, name):
-    pad = line_drawn.pads[index]
-    drawing.label(line_drawn.end, name, pad)
+    The sizes are the [rf_route] table's unless given, and any of them can be changed by name (width=8.0).
+    """
+    if sizes is None:
+        # Import the table reader here, because it imports this module
+        from bitrfcells import sizes as table
+        sizes = table.route("rf_route")
+    sizes = dataclasses.replace(sizes, points=tuple(tuple(point) for point in points), **changes)
+    check(sizes)
+    shield(drawing, sizes.points, sizes)
+    return line(drawing, sizes.points, sizes.layer, sizes.width, sizes.end)
 
 
 def draw(layout, sizes, name="rf_route"):
@@ -239,10 +240,9 @@ def draw(layout, sizes, name="rf_route"):
     aggressor = line(drawing, offset(points, distance), sizes.layer, sizes.width, sizes.end)
 
     # Label the ports
-    _pin(drawing, victim, 0, "IN")
-    _pin(drawing, victim, 1, "OUT")
-    _pin(drawing, aggressor, 0, "AGG_IN")
-    _pin(drawing, aggressor, 1, "AGG_OUT")
+    for drawn, names in ((victim, ("IN", "OUT")), (aggressor, ("AGG_IN", "AGG_OUT"))):
+        for pad, text in zip(drawn.pads, names):
+            drawing.label(drawn.end, text, pad)
     tap = offset(points, -(half_width(sizes) - sizes.margin - sizes.wall / 2))[0]
     drawing.label("Metal1", "VSS", db.DBox(tap[0] - 0.5, tap[1] - 0.5, tap[0] + 0.5, tap[1] + 0.5))
     return cell
