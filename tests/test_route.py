@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from bitrfcells import build, passive, sizes
+from bitrfcells.primitives import rf_route
 from bitrfcells.rf import read_plot
 from bitrfcells.tech import LAYERS
 from cases import route_cases
@@ -316,3 +317,20 @@ def test_isolation_falls_without_the_shield(tmp_path, capsys):
     _, isolation = figure_pair(capsys)
     print(f"route: {isolation:.4g} dB of isolation without the shield", flush=True)
     assert isolation < ISOLATION_MIN_DB
+
+
+# Route drawn by a block
+
+def test_route_takes_the_table_and_changes_by_name():
+    print("route: a block's route takes the [rf_route] table, a width of 8 um by name, and refuses a 1 um gap",
+          flush=True)
+    layout = db.Layout()
+    layout.dbu = build.DATABASE_UNIT
+    cell = layout.create_cell("block")
+    drawing = rf_route.Drawing(layout, cell)
+    found = rf_route.route(drawing, [(0.0, 0.0), (200.0, 0.0), (200.0, 150.0)])
+    assert found.pads[0].width() == pytest.approx(sizes.route("rf_route").width)
+    wide = rf_route.route(drawing, [(0.0, 300.0), (200.0, 300.0)], width=4.0, gap=3.0)
+    assert wide.pads[0].width() == pytest.approx(4.0)
+    with pytest.raises(ValueError, match="gap"):
+        rf_route.route(drawing, [(0.0, 500.0), (200.0, 500.0)], gap=1.0)
