@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from bitrfcells import build, passive, sizes
+from bitrfcells.drawing import Drawing
 from bitrfcells.primitives import rf_route
 from bitrfcells.rf import read_plot
 from bitrfcells.tech import LAYERS
@@ -327,7 +328,7 @@ def test_route_takes_the_table_and_changes_by_name():
     layout = db.Layout()
     layout.dbu = build.DATABASE_UNIT
     cell = layout.create_cell("block")
-    drawing = rf_route.Drawing(layout, cell)
+    drawing = Drawing(layout, cell)
     found = rf_route.route(drawing, [(0.0, 0.0), (200.0, 0.0), (200.0, 150.0)])
     assert found.pads[0].width() == pytest.approx(sizes.route("rf_route").width)
     wide = rf_route.route(drawing, [(0.0, 300.0), (200.0, 300.0)], width=4.0, gap=3.0)
