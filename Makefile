@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array cmim_array
+CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array cmim_array rf_route
 HBT_CELLS := guard_ring hbt_pair
 CONFIGS := signoff/primitives.toml
 SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')

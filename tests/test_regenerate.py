@@ -1,11 +1,13 @@
 # Regeneration after a size change
 
+import json
 import os
 import shutil
 import subprocess
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 from bitrfcells.tech import LAYERS
 
@@ -47,7 +49,42 @@ bends = 3
 [cmim_array]
 pattern = ["AB", "BA"]
 unit = 12.0
+
+[rf_route]
+layer = "TopMetal2"
+width = 5.0
+gap = 2.0
+wall = 2.0
+margin = 0.0
+pitch = 4.0
+end = "Metal2"
+space = 2.0
+points = [[0.0, 0.0], [400.0, 0.0], [400.0, 300.0], [700.0, 300.0]]
 """
+
+# Cells whose lvs must pass; the route's lvs item may stand open on signoff/pending
+MATCHED = ["guard_ring", "hbt_pair", "hv_mirror", "hv_devices", "rsil_array", "rppd_array", "cmim_array"]
+
+
+def copy_project(folder):
+    """Copy the project's sources into `folder`, sharing the venv."""
+    folder.mkdir()
+    for name in SOURCES:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy2(source, folder / name)
+    os.symlink(ROOT / ".venv", folder / ".venv")
+    return folder
+
+
+def items(folder, check, config="primitives"):
+    """Status of each item of one check in the last signoff report, with its pending reason if any."""
+    report = json.loads((folder / "build" / "signoff" / config / "report.json").read_text())
+    found = {item["name"]: (item["status"], item.get("pending")) for item in report["checks"][check]["items"]}
+    print(f"report: {check} {found}", flush=True)
+    return found
 
 
 def run(command, folder):
@@ -88,22 +125,21 @@ def capacitor_sides(path):
     return [(box.width() * layout.dbu, box.height() * layout.dbu) for box in boxes]
 
 
+def labels(path, metal):
+    """Place of each label on `metal`, in um."""
+    layout = read(path)
+    texts = db.Texts(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[metal + ".text"])))
+    return {text.string: (text.x * layout.dbu, text.y * layout.dbu) for text in texts.each()}
+
+
 def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
-    copy = tmp_path / "project"
-    copy.mkdir()
-    for name in SOURCES:
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(source, copy / name)
-    os.symlink(ROOT / ".venv", copy / ".venv")
+    copy = copy_project(tmp_path / "project")
 
     # Change the sizes and rebuild
     print("regenerate: guard_ring nx 2, hbt_pair nx 3, hv_mirror 1:6 of two 8 x 2 um fingers, "
           "hv_devices one finger of the smallest size, rsil_array two 1 x 6 um units of one bend in series a group, "
-          "rppd_array three 0.5 x 2 um units of three bends in parallel a group, cmim_array AB over BA of 12 um units",
-          flush=True)
+          "rppd_array three 0.5 x 2 um units of three bends in parallel a group, cmim_array AB over BA of 12 um units, "
+          "rf_route bent twice over 1 mm", flush=True)
     (copy / "bitrfcells" / "primitives" / "sizes.toml").write_text(CHANGED_SIZES)
     assert run(["make", "-o", ".venv/.installed", "layouts", "netlists"], copy).returncode == 0
 
@@ -123,12 +159,24 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert (copy / "build" / "netlist" / "rppd_array.spice").read_text().count("rppd w=0.5u l=2.0u m=1 b=3") == 6
     assert capacitor_sides(copy / "build" / "gds" / "cmim_array.gds") == [(12.0, 12.0)] * 16
     assert (copy / "build" / "netlist" / "cmim_array.spice").read_text().count("w=12.0u l=12.0u m=2") == 2
+    ends = labels(copy / "build" / "gds" / "rf_route.gds", "Metal2")
+    assert ends["OUT"][0] - ends["IN"][0] == pytest.approx(700.0)
+    assert ends["OUT"][1] - ends["IN"][1] == pytest.approx(300.0)
 
-    # Check and match them
+    # Check and match them, with the route's lvs item open on the pending list
     result = run(["signoff", "run", "signoff/primitives.toml", "--only", "drc,lvs"], copy)
     assert "PASS  drc" in result.stdout
-    assert "PASS  lvs" in result.stdout
+    assert items(copy, "drc")["rf_route"] == ("pass", None)
+    assert "FAIL  lvs" not in result.stdout and "ERROR lvs" not in result.stdout
+    assert "SIGNOFF FAIL" not in result.stdout
     assert result.returncode == 0
+    matched = items(copy, "lvs")
+    assert {name.split("/")[0] for name in matched} == set(MATCHED) | {"rf_route"}
+    for name, (status, pending) in matched.items():
+        if name.split("/")[0] in MATCHED:
+            assert (status, pending) == ("pass", None), name
+        else:
+            assert status == "pass" or (pending or "").startswith("tool:"), name
 
     # Find every finger in the extracted MOS devices
     cells = ["hv_mirror", "hv_devices", "rsil_array", "rppd_array", "cmim_array"]

@@ -234,10 +234,17 @@ def draw(layout, sizes, name="rf_route"):
     drawing = Drawing(layout, cell)
     points = [tuple(point) for point in sizes.points]
 
+    # Refuse a centre line whose turns would bring the aggressor within one space of the shield
+    distance = half_width(sizes) + sizes.space + sizes.width / 2
+    beside = offset(points, distance)
+    plane = path_region(points, 2 * half_width(sizes), sizes.width / 2)
+    reach = path_region(beside, sizes.width + 2 * sizes.space - 2 * rule("grid"), sizes.width / 2)
+    if not (reach & plane).is_empty():
+        raise ValueError(f"points {list(points)} turn so that the aggressor comes within {sizes.space} um of the shield")
+
     # Draw the route and the aggressor one space outside its shield
     victim = route(drawing, points, sizes)
-    distance = half_width(sizes) + sizes.space + sizes.width / 2
-    aggressor = line(drawing, offset(points, distance), sizes.layer, sizes.width, sizes.end)
+    aggressor = line(drawing, beside, sizes.layer, sizes.width, sizes.end)
 
     # Label the ports
     for drawn, names in ((victim, ("IN", "OUT")), (aggressor, ("AGG_IN", "AGG_OUT"))):
