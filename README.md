@@ -57,7 +57,7 @@ In a resistor array each letter of `pattern` is one unit, left to right, and the
 
 Every size is in the `[rf_route]` table, with the test cell's centre line as `points`. The block's layout keeps `space` between the shields of neighbouring routes, and the test cell puts its aggressor at that space outside the shield. The shield of the default route is 13 um wide. A line wider than 5 um needs a gap of 5 um (TM2.bR), and `rf_route.check` refuses sizes that break a rule.
 
-signoff cannot judge this cell. Its ports IN and OUT, and AGG_IN and AGG_OUT, are one wire each. signoff stops the extraction of a cell in which two ports share a net, and its lvs refuses an analog schematic that holds no device, while a SPICE schematic can only join two ports through an element that it refuses as ideal. Magic's resistance extraction (extresist) also ends in a segmentation fault on the route with both labels on one net. The lvs, pex and both route rows therefore stand on the pending list with reasons that start with 'tool:', and `tests/test_route.py` stands in. It extracts the cell's capacitance with Magic, takes the resistance by hand, and runs the route bench on the result. The figures below are from `.venv/bin/python -m pytest -s tests/test_route.py` at tt (the extracted metal does not move with the corners):
+signoff cannot judge this cell. Its ports IN and OUT, and AGG_IN and AGG_OUT, are one wire each. signoff stops the extraction of a cell in which two ports share a net, and its lvs refuses an analog schematic that holds no device, while a SPICE schematic can only join two ports through an element that it refuses as ideal. Magic's resistance extraction (extresist) also ends in a segmentation fault on the route as drawn. It finishes once the TopVia2 cuts of the end pads are taken out, which leaves each label on a net of its own, so the cause is not pinned down further. The lvs, pex and both route rows therefore stand on the pending list with reasons that start with 'tool:', and `tests/test_route.py` stands in. It extracts the cell's capacitance with Magic, takes the resistance by hand, and runs the route bench on the result. The figures below are from `.venv/bin/python -m pytest -s tests/test_route.py` at tt (the extracted metal does not move with the corners):
 
 | Figure | Hand value | Magic and the bench | Limit |
 |---|---|---|---|
