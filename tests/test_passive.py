@@ -209,25 +209,23 @@ def test_cmim_refuses_an_inductive_current(tmp_path):
         passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
 
 
-def test_cmim_refuses_two_groups_driven(tmp_path):
-    write_cmim(tmp_path, [600e-15, 1200e-15])
-    path = tmp_path / "cmim_a.raw"
+def set_value(path, row, word):
+    """Replace line `row` after 'Values:' in a raw file with `word`."""
     lines = path.read_text().splitlines()
-    values = lines.index("Values:")
-    # Drive v(b1), the fourth variable, in group A's file
-    lines[values + 4] = "\t1.000000000000000e+00,0.000000000000000e+00"
+    lines[lines.index("Values:") + row] = word
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(passive.RawError, match="driven as well"):
-        passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
 
 
 def move_group_b_in_file_a(folder, volts):
-    """Set the top plate of group B, undriven in cmim_a.raw, to `volts`."""
-    path = folder / "cmim_a.raw"
-    lines = path.read_text().splitlines()
-    values = lines.index("Values:")
-    lines[values + 4] = f"\t{volts:.15e},0.000000000000000e+00"
-    path.write_text("\n".join(lines) + "\n")
+    """Set v(b1), the fourth variable, in group A's file to `volts`."""
+    set_value(folder / "cmim_a.raw", 4, f"\t{volts:.15e},0.000000000000000e+00")
+
+
+def test_cmim_refuses_two_groups_driven(tmp_path):
+    write_cmim(tmp_path, [600e-15, 1200e-15])
+    move_group_b_in_file_a(tmp_path, 1.0)
+    with pytest.raises(passive.RawError, match="driven as well"):
+        passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
 
 
 def test_cmim_accepts_a_group_just_below_the_undriven_limit(tmp_path, capsys):
@@ -264,12 +262,9 @@ def test_cmim_judges_an_undriven_group_against_the_drive(tmp_path, volts, refuse
 
 def test_cmim_refuses_a_drive_at_zero_hertz(tmp_path):
     write_cmim(tmp_path, [600e-15, 1200e-15])
-    path = tmp_path / "cmim_a.raw"
-    lines = path.read_text().splitlines()
-    values = lines.index("Values:")
+
     # Set the frequency, the first variable, to 0 Hz
-    lines[values + 1] = " 0\t0.000000000000000e+00,0.000000000000000e+00"
-    path.write_text("\n".join(lines) + "\n")
+    set_value(tmp_path / "cmim_a.raw", 1, " 0\t0.000000000000000e+00,0.000000000000000e+00")
     with pytest.raises(passive.RawError, match="frequency 0 Hz") as error:
         passive.cmim(tmp_path, write_sizes(tmp_path, CMIM_SIZES.format(pattern='["BAB"]')))
     print(f"cmim, drive at 0 Hz: {error.value}", flush=True)
