@@ -154,8 +154,8 @@ def route(folder, sizes_path=sizes.SIZES):
     xtalk, frequency = _route_plot(folder, "route_xtalk.raw", "source_agg", "source_in")
     near = incident_ratio(xtalk, "in", "source_agg")
     far = incident_ratio(xtalk, "out", "source_agg")
-    print(f"route: at {frequency / 1e9:.6g} GHz near end {loss_db(near):.6g} dB, far end {loss_db(far):.6g} dB "
-          "below the aggressor's wave", flush=True)
+    print(f"route: at {frequency / 1e9:.6g} GHz near end {abs(near):.6g} and far end {abs(far):.6g} "
+          "of the aggressor's wave", flush=True)
 
     print(f"il_db = {loss_db(s21):.6g}")
     print(f"xtalk_db = {loss_db(max(near, far, key=abs)):.6g}")
