@@ -1,6 +1,4 @@
 * rf_route: insertion loss and isolation from the aggressor at 2.7 GHz
-.include $ROOT/build/sizes.spice
-.param frequency = 2.7e9
 
 XDUT in out agg_in agg_out 0 rf_route
 
