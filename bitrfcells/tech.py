@@ -121,6 +121,8 @@ RULES = {
     "topmetal2_enclosure_topvia2": _rule(0.50, "TV2.d", "5.24"),
     "topmetal2_width": _rule(2.00, "TM2.a", "5.25"),
     "topmetal2_space": _rule(2.00, "TM2.b", "5.25"),
+    "topmetal2_wide_line": _rule(5.00, "TM2.bR", "5.25"),
+    "topmetal2_space_wide": _rule(5.00, "TM2.bR", "5.25"),
     "metal_width_unslotted": _rule(30.0, "Slt.c", "7.3"),
     "mim_width": _rule(1.14, "MIM.a", "6.11"),
     "mim_space": _rule(0.60, "MIM.b", "6.11"),

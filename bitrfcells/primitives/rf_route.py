@@ -9,19 +9,16 @@ import klayout.db as db
 from bitrfcells.drawing import CUTS, STACK, TOP_VIA_ENCLOSURE, VIA_ABOVE, VIA_ENCLOSURE, Drawing, via_stack
 from bitrfcells.tech import rule, snap
 
-# Signal metals, each with its width and space rules, and the width above which TM2.bR asks for a wide space
+# Signal metals, each with its width and space rules, and the line width above which a wider space applies
 SIGNAL_METALS = {
     "TopMetal1": ("topmetal1_width", "topmetal1_space"),
     "TopMetal2": ("topmetal2_width", "topmetal2_space"),
 }
-WIDE_LINE = {"TopMetal2": (5.0, 5.0)}
+WIDE_LINES = {"TopMetal2": ("topmetal2_wide_line", "topmetal2_space_wide")}
 
 # Substrate tap under each wall, um
 TAP_WIDTH = 1.0
 TAP_IMPLANT_MARGIN = 0.10
-
-# Pin label length at each end, um
-PIN_LENGTH = 1.0
 
 
 @dataclass(frozen=True)
@@ -85,9 +82,8 @@ def check(sizes):
     if sizes.width < rule(width_rule):
         raise ValueError(f"width {sizes.width} um is under the {sizes.layer} minimum of {rule(width_rule)} um")
     space = rule(space_rule)
-    wide, wide_space = WIDE_LINE.get(sizes.layer, (math.inf, space))
-    if sizes.width > wide:
-        space = wide_space
+    if sizes.layer in WIDE_LINES and sizes.width > rule(WIDE_LINES[sizes.layer][0]):
+        space = rule(WIDE_LINES[sizes.layer][1])
     if sizes.gap < space:
         raise ValueError(f"gap {sizes.gap} um is under the {space} um that a {sizes.width} um {sizes.layer} line needs")
     if sizes.space < space:
