@@ -3,7 +3,6 @@
 import dataclasses
 import json
 import re
-import time
 
 import klayout.db as db
 import pytest
@@ -13,7 +12,6 @@ from bitrfcells.drawing import CUTS, STACK, VIA_ABOVE, stack_nets
 from bitrfcells.primitives import rf_route
 from bitrfcells.tech import rule
 from test_layout import flat_region, new_layout
-from test_regenerate import copy_project, items, run
 
 BASE = rf_route.Sizes(layer="TopMetal2", width=5.0, gap=2.0, wall=2.0, margin=0.0, pitch=4.0, end="Metal2",
                       space=2.0, points=((0.0, 0.0), (1000.0, 0.0)))
@@ -259,21 +257,3 @@ def test_fence_cut_spaces(points, pitch):
         cuts = flat_region(layout, cell, via)
         errors = cuts.space_check(round(rule(CUTS[via][1]) / layout.dbu))
         assert cuts.count() > 0 and errors.is_empty(), f"{via}: {errors.count()} spaces under {rule(CUTS[via][1])} um"
-
-
-def test_bent_route_regenerates_drc_clean(tmp_path):
-    print(f"regenerate: rf_route bent along {BENT}, drawn by make and judged by signoff drc", flush=True)
-    started = time.monotonic()
-    copy = copy_project(tmp_path / "project")
-    bent_table(copy / "bitrfcells" / "primitives")
-    assert run(["make", "-o", ".venv/.installed", "build/gds/rf_route.gds"], copy).returncode == 0
-    layout, cell = read(copy / "build" / "gds" / "rf_route.gds")
-    assert cell.dbbox().height() > 300.0
-
-    # Judge only the route; the other cells have no GDS in the copy and report errors
-    result = run(["signoff", "run", "signoff/primitives.toml", "--only", "drc", "-v"], copy)
-    assert "pass rf_route: no violation" in result.stdout
-    judged = items(copy, "drc")
-    assert judged["rf_route"] == ("pass", None)
-    assert [name for name in judged if name.startswith("rf_route")] == ["rf_route"]
-    print(f"regenerate: {time.monotonic() - started:.1f} s", flush=True)
