@@ -1,0 +1,21 @@
+* qcirc: S-parameters of the three ports over the band
+.param iref = 100u
+
+XDUT p1 p2 p3 vdd 0 iref qcirc
+
+* Feed the block
+VDD vdd 0 DC {vdd}
+IREF vdd iref DC {iref}
+
+* Terminate every port in 50 ohm at 0 V
+VP1 p1 0 DC 0 AC 1 portnum 1 z0 50
+VP2 p2 0 DC 0 AC 1 portnum 2 z0 50
+VP3 p3 0 DC 0 AC 1 portnum 3 z0 50
+
+.control
+set num_threads=1
+set filetype=ascii
+sp lin 49 1.5e9 2.7e9
+write sp.raw s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+.endc
+.end

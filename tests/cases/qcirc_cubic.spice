@@ -1,0 +1,8 @@
+* Cubic from port 1 to port 2: v(p2) = 1.2 v(p1) - 8 v(p1)^3 into 50 ohm, every port matched
+.subckt qcirc P1 P2 P3 VDD VSS IREF
+RIN p1 vss 50
+BOUT out vss V = 2 * (1.2 * v(p1, vss) - 8 * v(p1, vss) * v(p1, vss) * v(p1, vss))
+ROUT out p2 50
+R3 p3 vss 50
+RIREF iref vss 10k
+.ends
