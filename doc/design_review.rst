@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. The later rows come from a second review of the plan (S1 to S3) and a review of the revised balance (T1 to T4), both made by reading, hand calculation and short simulations of single devices. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
+This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. The later rows come from a second review of the plan (S1 to S3), a review of the revised balance (T1 to T4) and a review of the block layout (U4 so far), all made by reading, hand calculation and short simulations of single devices. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The S-matrix of the ideal three-port is a permutation matrix, so a reduction that squares \|S\| before taking 20 log10, or that reads S23 for both iso12 and iso23, still passes on it. On the block a true port 2 return loss of 5 dB would then print as 10 dB and meet rl22.
      - medium
      - A second known three-port of resistors and controlled sources is checked beside the ideal one. Its nine S-parameters differ in magnitude and lie well away from 0 and 1, and each figure must match the numpy value to 0.05 dB.
-     - The tests of the S-parameter reduction on both known three-ports. They are not built yet (``unbuilt:check:sparam_ideal``).
+     - ``tests/test_block_benches.py`` runs the sp bench deck on both stand-ins in ``tests/cases/``. On the ideal three-port ngspice's nine S-parameters equal numpy's within 1e-9. On the known three-port (mean magnitudes from 0.05 to 0.81, no two within 0.02) every one of the 11 printed figures matches the nodal analysis of ``tests/nodal.py`` to 0.05 dB, and so do e_max and eps_max of the balance bench. The block itself is not built yet, so the rows stay open under ``qcirc:spec:*``.
    * - T1, the balance floor is about 0.06, not 0.05
      - At fast_cold rppd is at its low corner and cold (Rs2 of 36.46 ohm against 40.45 ohm at tt, -9.9 %), the HBT emitter resistance moves on its own (3.57 to 2.89 ohm), and a low Rs makes dRs / (2 Rs) larger. A fixed ratio then gives eps of 0.056 to 0.062, which is 21.7 to 22.4 dB at 0 dB gains with the 0.020 of the other stages.
      - high
@@ -97,3 +97,8 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - medium
      - Rs is kept near 32 to 35 ohm, because rl22 of 10 dB at fast_cold needs at least 29 ohm at tt. The follower sinks are drawn for low compliance and carry at least 95 % of their current at 0.3 V at slow_cold.
      - The headroom rules of the sizing script, the p1db bench at slow_cold and the rl22 row at fast_cold. None of these is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:p1db``, ``qcirc:spec:rl22``).
+   * - U4, the balance figure voids the sp run under a layout fault
+     - The sp bench printed e from node 2 and node d, but under a layout fault signoff can probe only nets labelled in the top cell. The block is built from primitive cells whose labels lie below the top cell, so the probe raises an ngspice error, the whole run is void and iso31 ends in error, which is no catch.
+     - not rated by the review
+     - e is printed by a bench of its own (balance), so the sp bench reads only the ports. Node 2 and node d are named in the top schematic and carry text-only labels in the top cell.
+     - The sp bench (``benches/qcirc/sp.sp``) writes and reads the port S-parameters only, and the balance bench (``benches/qcirc/balance.sp``) probes ``v(xdut.node2)`` and ``v(xdut.noded)``, checked on the known three-port in ``tests/test_block_benches.py``. The labels in the top cell and the dummy_load_open fault that must fail iso31 are not built yet (``unbuilt:fault:dummy_load_open``, ``qcirc:faults``).

@@ -75,6 +75,45 @@ The hand resistance is the TopMetal2 sheet between the pad centres (11 mohm/sq o
 
 `make check-guard` runs `python -m bitrfcells.checks.guard GDS CELL` on every cell that holds an HBT, and `make` runs it before `signoff run`. It fails any npn13G2 (one TRANS shape) that does not lie inside one closed loop of contacted p+ tap (Activ with pSD, under Metal1) whose Metal1 is on the net labelled VSS. Every part of the device must also lie within 8.0 um of the loop's inner edge. The project sets this distance so that the pair's farthest devices (7.18 um) pass with a little room. The planted fault `tests/faults/guard_ring_removed.patch` draws the pair without its ring, and `signoff run` checks that the guard-ring check catches it.
 
+## Block benches
+
+The quasi-circulator is judged by seven ngspice decks in `benches/qcirc/`. Each deck instantiates the block as `XDUT p1 p2 p3 vdd 0 iref qcirc`, feeds it from `{vdd}` and a 100 uA reference current drawn from the supply, and writes its raw results into its run folder. The post script `python -m bitrfcells.rf BENCH` reduces them and prints the figures.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| sp | `sp` from 1.5 to 2.7 GHz in 49 points, three 50 ohm ports at 0 V | s21_min_db, s21_max_db, s32_min_db, s32_max_db, iso31_db, iso12_db, iso23_db, iso13_db, rl11_db, rl22_db, rl33_db |
+| balance | `ac` over the same points, port 1 driven, then port 2 driven | e_max, amplitude_error_db, phase_error_deg, eps_max |
+| dc | operating point, ports in 50 ohm | idd_ma, vce_max_v |
+| p1db | transient at 2 GHz, 12 available powers from -25 to +8 dBm | p1db_in_dbm, gain_db |
+| twotone | transient with -25 dBm tones at 1.995 and 2.005 GHz | iip3_dbm |
+| noise | `noise` at 2 GHz | nf21_db, nf32_db |
+| stab | `sp` from 0.1 to 21 GHz, 50 points a decade | mu_min |
+
+The sp bench reads the ports only and writes `qcirc.s3p` into its run folder, and the stab bench writes `qcirc_stab.s3p`. Each sp figure is the worst over the band. An isolation or return loss is written as a positive loss, so iso31_db is -20 log10 of the largest |S31|.
+
+The balance bench probes the two sense nodes, which the block's top schematic names `node2` (between Rs2 and Cb2) and `noded` (the dummy-side sense node). The balance error is e = 1 + v(noded) / v(node2), because the two nodes are in antiphase, and eps = e / (1 + S22) with S22 from the second run. The amplitude and phase errors are those of -v(noded) against v(node2), each the value of largest magnitude over the band with its sign. A probe of an inner net voids the whole run when a layout fault removes the net, so these figures come from a bench of their own and never from the sp bench.
+
+The dc bench takes each HBT's collector-emitter voltage at its device terminals, from the expanded listing and the operating point, so the drop on the collector and emitter resistances of the model is counted.
+
+The p1db bench takes the fundamental at 2 GHz of the source and of port 2 by an FFT over the last 9 periods of each transient. It extrapolates the small-signal gain to zero power along the line through the two lowest powers, because a cubic compression takes off gain in dB in proportion to the input power in watts, and it interpolates the 1 dB point the same way. It stops when the gain moves more than 0.2 dB between the two lowest powers or never falls by 1 dB. The twotone bench keeps one whole 200 ns window, takes the mean output tone against the larger third-order product, and extrapolates from the one input power.
+
+The noise bench drives from a noiseless 50 ohm source and ends the output in a noiseless load, while the third port is ended in a 50 ohm resistor at the circuit temperature. The noise figure is 1 + vn^2 / (4 k T0 50 ohm) with T0 = 290 K, where vn is the input-referred noise density. The stab bench takes the Edwards-Sinsky mu of port 1 to port 2 and of port 2 to port 3, the third port in 50 ohm, and prints the least.
+
+Each deck was run on stand-ins in `tests/cases/` whose answer is known. Each stand-in is a subcircuit named `qcirc` with the block's ports, so the decks run unchanged. `tests/nodal.py` computes the known values of the linear stand-ins by nodal analysis. These figures are from `.venv/bin/python -m pytest -s tests/test_block_benches.py` at 27 C, and at 16.85 C (T0) for the noise cases:
+
+| Stand-in | Figure | Known | Bench |
+|---|---|---|---|
+| ideal three-port of controlled sources | the nine S-parameters | numpy's (I + Y/G0)^-1 (I - Y/G0) | equal within 1e-9 |
+| known three-port, nine unequal magnitudes from 0.05 to 0.81 | the 11 sp figures | nodal analysis | within 0.001 dB |
+| the same | e_max, eps_max | 0.12191, 0.084312 | 0.12191, 0.084312 |
+| the same | amplitude and phase error | 0.70457 dB, 4.8365 degrees | 0.70457 dB, 4.8365 degrees |
+| two npn13G2 with emitters held at 0.3 and 0.5 V, 150 ohm load | idd_ma, vce_max_v | 10.1 mA, 1.2 V | 10.1 mA, 1.2 V |
+| tanh limiter, 1.5 x 0.12 V tanh(v / 0.12 V) | p1db_in_dbm | -11.358 dBm (describing function) | -11.303 dBm |
+| cubic, 1.2 v - 8 v^3 | iip3_dbm | 3.0103 dBm | 3.0068 dBm |
+| matched star of three 50/3 ohm arms | nf21_db, nf32_db | 6.0206 dB (its loss) | 6.0206 dB |
+| unequal resistive three-port | nf21_db, nf32_db | 9.3662 and 11.257 dB (1 / available gain) | 9.3662 and 11.257 dB |
+| two-port with mu below 1 from 0.3 to 6 GHz | mu_min | 0.69772 | 0.69772 |
+
 ## Results
 
 | Row | Limit | Worst of the six corners | Run |
@@ -118,7 +157,7 @@ The sheet resistance, line width delta and metal-to-body resistance of rsil are 
 |---|---|
 | `bitrfcells/` | devices, primitives, the layout build and the bench post scripts |
 | `xschem/` | schematics of the test cells |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, those of the quasi-circulator in `benches/qcirc/` |
 | `signoff/` | sign-off configurations, the locked specification copies and the pending list |
 | `tests/` | pytest suite, with own inputs in `tests/cases/` |
 | `doc/` | the design review table |
