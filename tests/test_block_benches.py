@@ -155,6 +155,15 @@ def test_noise_on_the_matched_attenuator(tmp_path, capsys):
     compare(found, {"nf21_db": loss, "nf32_db": loss}, 0.01)
 
 
+def test_noise_of_the_attenuator_at_tt(tmp_path, capsys):
+    found = run_bench(tmp_path, "noise", "qcirc_attenuator.spice", capsys)
+
+    # Add the loss less one, scaled from T0 to 300.15 K, to a noise factor of one
+    loss = 4.0
+    expected = 10 * math.log10(1 + (loss - 1) * (27 + 273.15) / 290)
+    compare(found, {"nf21_db": expected, "nf32_db": expected}, 0.01)
+
+
 def test_noise_on_the_unequal_network(tmp_path, capsys):
     found = run_bench(tmp_path, "noise", "qcirc_lossy.spice", capsys, temp=T0_CELSIUS)
 

@@ -111,6 +111,7 @@ Each deck was run on stand-ins in `tests/cases/` whose answer is known. Each sta
 | tanh limiter, 1.5 x 0.12 V tanh(v / 0.12 V) | p1db_in_dbm | -11.358 dBm (describing function) | -11.303 dBm |
 | cubic, 1.2 v - 8 v^3 | iip3_dbm | 3.0103 dBm | 3.0068 dBm |
 | matched star of three 50/3 ohm arms | nf21_db, nf32_db | 6.0206 dB (its loss) | 6.0206 dB |
+| the same at 27 C | nf21_db, nf32_db | 6.1331 dB (1 + 3 x 300.15 K / 290 K) | 6.1331 dB |
 | unequal resistive three-port | nf21_db, nf32_db | 9.3662 and 11.257 dB (1 / available gain) | 9.3662 and 11.257 dB |
 | two-port with mu below 1 from 0.3 to 6 GHz | mu_min | 0.69772 | 0.69772 |
 
