@@ -239,14 +239,18 @@ def check_sweep(freq, band, what):
 
 
 def read_sparameters(path, band):
-    """Frequencies and S-matrices (points x 3 x 3) from the plot of an ngspice sp analysis."""
+    """Frequencies and S-matrices (points x 3 x 3) within `band` from the plot of an ngspice sp analysis."""
     plot = read_plot(path, "SP Analysis")
     freq = check_sweep(plot.vector("frequency").real, band, path)
     matrix = np.empty((len(freq), 3, 3), dtype=complex)
     for row in range(3):
         for column in range(3):
             matrix[:, row, column] = plot.vector(f"s_{row + 1}_{column + 1}")
-    return freq, matrix
+
+    # Drop the points that a log sweep takes past the band's edge
+    low, high = band
+    inside = (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
+    return freq[inside], matrix[inside]
 
 
 def sparameter_figures(matrix):
@@ -271,7 +275,7 @@ def print_figures(figures, bench):
         if math.isfinite(value):
             print(f"{name} = {value + 0.0:.6g}")
     if unbounded:
-        raise ValueError(f"{bench}: {', '.join(unbounded)} came out infinite, from a transfer of exactly zero, "
+        raise ValueError(f"{bench}: {', '.join(unbounded)} came out infinite, from a signal of exactly zero, "
                          "which no circuit with parasitics gives; the block is open or the deck wrong")
 
 
@@ -603,7 +607,7 @@ def bench_main(prog, description, benches, argv=None):
         else:
             function(arguments.dir)
     except (RawError, sizes.SizeError, ValueError) as error:
-        print(f"{arguments.command}: failed: {error}", file=sys.stderr)
+        print(f"{arguments.command}: failed in {arguments.dir}: {error}", file=sys.stderr)
         return 1
     return 0
 

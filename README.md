@@ -97,7 +97,9 @@ The dc bench takes each HBT's collector-emitter voltage at its device terminals,
 
 The p1db bench takes the fundamental at 2 GHz of the source and of port 2 by an FFT over the last 9 periods of each transient. It extrapolates the small-signal gain to zero power along the line through the two lowest powers, because a cubic compression takes off gain in dB in proportion to the input power in watts, and it interpolates the 1 dB point the same way. It stops when the gain moves more than 0.2 dB between the two lowest powers or never falls by 1 dB. The twotone bench keeps one whole 200 ns window, takes the mean output tone against the larger third-order product, and extrapolates from the one input power.
 
-The noise bench drives from a noiseless 50 ohm source and ends the output in a noiseless load, while the third port is ended in a 50 ohm resistor at the circuit temperature. The noise figure is 1 + vn^2 / (4 k T0 50 ohm) with T0 = 290 K, where vn is the input-referred noise density. The stab bench takes the Edwards-Sinsky mu of port 1 to port 2 and of port 2 to port 3, the third port in 50 ohm, and prints the least.
+The noise bench drives from a noiseless 50 ohm source and ends the output in a noiseless load, while the third port is ended in a 50 ohm resistor at the circuit temperature. The noise figure is 1 + vn^2 / (4 k T0 50 ohm) with T0 = 290 K, where vn is the input-referred noise density. The stab bench takes the Edwards-Sinsky mu of port 1 to port 2 and of port 2 to port 3, the third port in 50 ohm, and prints the least from 0.1 to 20 GHz. Its log sweep runs on to 20.9 GHz, so that it covers 20 GHz, and the post script drops that last point.
+
+`tests/test_block_figures.py` checks each reduction on written raw files: a case 0.01 past each limit of the specification, the worst value at the first and at the last point wherever a worst is picked, and missing, truncated or garbled inputs, which must fail.
 
 Each deck was run on stand-ins in `tests/cases/` whose answer is known. Each stand-in is a subcircuit named `qcirc` with the block's ports, so the decks run unchanged. `tests/nodal.py` computes the known values of the linear stand-ins by nodal analysis. These figures are from `.venv/bin/python -m pytest -s tests/test_block_benches.py` at 27 C, and at 16.85 C (T0) for the noise cases:
 
