@@ -195,7 +195,9 @@ BAND = (1.5e9, 2.7e9)
 STABILITY_BAND = (0.1e9, 20e9)
 COMPRESSION_FREQUENCY = 2e9
 TONES = (1.995e9, 2.005e9)
-TONE_SPACING_COMMON = 5e6
+
+# Largest frequency of which both tones and both third-order products are multiples
+TWO_TONE_RESOLUTION = 5e6
 NOISE_FREQUENCY = 2e9
 
 # Sweeps may start or end this fraction away from the named edge
@@ -524,13 +526,13 @@ def twotone(folder):
 
     # Take both tones at the source and both tones and products at port 2
     highest = 2 * high - low
-    source, periods = spectrum(time, plot.vector("v(s1)").real, TONE_SPACING_COMMON, highest)
-    output, _ = spectrum(time, plot.vector("v(p2)").real, TONE_SPACING_COMMON, highest)
-    inputs = [available_dbm(tone(source, periods, TONE_SPACING_COMMON, frequency)) for frequency in TONES]
+    source, periods = spectrum(time, plot.vector("v(s1)").real, TWO_TONE_RESOLUTION, highest)
+    output, _ = spectrum(time, plot.vector("v(p2)").real, TWO_TONE_RESOLUTION, highest)
+    inputs = [available_dbm(tone(source, periods, TWO_TONE_RESOLUTION, frequency)) for frequency in TONES]
     if abs(inputs[0] - inputs[1]) > 0.1:
         raise RawError(f"{plot.path}: the tones enter at {inputs[0]:.3f} and {inputs[1]:.3f} dBm, not at one power")
-    fundamentals = [delivered_dbm(tone(output, periods, TONE_SPACING_COMMON, frequency)) for frequency in TONES]
-    products = [delivered_dbm(tone(output, periods, TONE_SPACING_COMMON, frequency))
+    fundamentals = [delivered_dbm(tone(output, periods, TWO_TONE_RESOLUTION, frequency)) for frequency in TONES]
+    products = [delivered_dbm(tone(output, periods, TWO_TONE_RESOLUTION, frequency))
                 for frequency in (2 * low - high, highest)]
     print(f"twotone: {np.mean(inputs):.3f} dBm a tone in, {np.mean(fundamentals):.3f} dBm a tone out, "
           f"products at {products[0]:.3f} and {products[1]:.3f} dBm", flush=True)

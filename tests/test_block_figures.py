@@ -364,11 +364,11 @@ def test_twotone_takes_the_larger_product(larger):
 
     # Take the tones and products as the twotone reduction does
     highest = 2 * high - low
-    inputs, periods = rf.spectrum(time, source, rf.TONE_SPACING_COMMON, highest)
-    outputs, _ = rf.spectrum(time, output, rf.TONE_SPACING_COMMON, highest)
-    power = np.mean([rf.available_dbm(rf.tone(inputs, periods, rf.TONE_SPACING_COMMON, tone)) for tone in rf.TONES])
-    fundamentals = [rf.delivered_dbm(rf.tone(outputs, periods, rf.TONE_SPACING_COMMON, tone)) for tone in rf.TONES]
-    found = [rf.delivered_dbm(rf.tone(outputs, periods, rf.TONE_SPACING_COMMON, frequency))
+    inputs, periods = rf.spectrum(time, source, rf.TWO_TONE_RESOLUTION, highest)
+    outputs, _ = rf.spectrum(time, output, rf.TWO_TONE_RESOLUTION, highest)
+    power = np.mean([rf.available_dbm(rf.tone(inputs, periods, rf.TWO_TONE_RESOLUTION, tone)) for tone in rf.TONES])
+    fundamentals = [rf.delivered_dbm(rf.tone(outputs, periods, rf.TWO_TONE_RESOLUTION, tone)) for tone in rf.TONES]
+    found = [rf.delivered_dbm(rf.tone(outputs, periods, rf.TWO_TONE_RESOLUTION, frequency))
              for frequency in (2 * low - high, highest)]
     iip3 = rf.intercept(power, fundamentals, found)
     print(f"twotone, larger product {larger}: {periods} period, {power:.4f} dBm in, products "
