@@ -3,6 +3,7 @@
 import pytest
 
 from bitrfcells import bias
+from test_passive import figure
 from test_rf import write_raw
 
 SIZES_TEXT = "[hv_mirror]\nratio = {ratio}\nfingers = 4\nfinger_width = 10.0\nlength = 3.0\n"
@@ -18,12 +19,6 @@ def write_sizes(folder, ratio=4):
     path = folder / "sizes.toml"
     path.write_text(SIZES_TEXT.format(ratio=ratio))
     return path
-
-
-def figure(capsys, name):
-    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith(name + " = ")]
-    assert len(lines) == 1
-    return float(lines[0].split("=")[1])
 
 
 def test_error_by_hand():
