@@ -1,0 +1,1148 @@
+# Quasi-circulator sizing
+
+import argparse
+import cmath
+import json
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[3]
+HERE = Path(__file__).resolve().parent
+TARGETS = HERE / "targets.toml"
+DEVICES = HERE / "devices.toml"
+LIMITS = ROOT / "signoff" / "qcirc.limits.toml"
+
+# Rules
+SINK_FLOOR = 0.4
+FOLLOWER_FLOOR = 0.3
+FOLLOWER_SHARE = 0.95
+FOLLOWER_CORNER = "slow_cold"
+FORWARD_BIAS_MAX = 0.3
+COLLECTOR_EMITTER_MAX = 1.4
+SUPPLY_CURRENT_MAX = 40e-3
+
+# Ports, band and the allowances of the balun, transconductors and layout added to eps
+PORT = 50.0
+BAND = (1.5e9, 2.1e9, 2.7e9)
+CENTRE = 2.1e9
+OTHER_STAGES = 0.020
+
+# Search limits of the unit counts
+SERIES_MAX = 64
+PARALLEL_MAX = 16
+
+# Rounding of a resistor to whole units, relative
+RESOLUTION = 0.02
+
+# Span of the divider trim around its settled value, relative
+TRIM = 0.03
+
+
+class SizingError(Exception):
+    pass
+
+
+class RuleError(SizingError):
+    pass
+
+
+# Inputs
+
+def _load(path, what):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: unreadable {what} ({error})") from None
+
+
+def _number(table, key, where, positive=True):
+    try:
+        value = table[key]
+    except (KeyError, TypeError):
+        raise SizingError(f"{where}: no {key}") from None
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise SizingError(f"{where}: {key} is {value!r}, not a number")
+    if positive and value <= 0:
+        raise SizingError(f"{where}: {key} is {value}, not above 0")
+    return float(value)
+
+
+def _count(table, key, where):
+    value = table.get(key) if isinstance(table, dict) else None
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise SizingError(f"{where}: {key} is {value!r}, not a whole number of at least 1")
+    return value
+
+
+@dataclass
+class Stage:
+    """Targets of one stage: its numbers and its rail drops."""
+    name: str
+    values: dict
+
+    def number(self, key, positive=True):
+        return _number(self.values, key, f"targets [{self.name}]", positive)
+
+    def count(self, key):
+        return _count(self.values, key, f"targets [{self.name}]")
+
+    @property
+    def drop_vdd(self):
+        return self.number("rail_drop_vdd", positive=False)
+
+    @property
+    def drop_vss(self):
+        return self.number("rail_drop_vss", positive=False)
+
+
+STAGES = ("signal", "gain", "balun", "followers", "transconductors", "output", "bias")
+
+
+@dataclass
+class Targets:
+    path: Path
+    table: dict
+
+    def stage(self, name):
+        section = self.table.get(name)
+        if not isinstance(section, dict):
+            raise SizingError(f"{self.path}: no [{name}]")
+        return Stage(name, section)
+
+    def number(self, key):
+        return _number(self.table, key, str(self.path))
+
+
+def load_targets(path=TARGETS):
+    targets = Targets(Path(path), _load(path, "targets table"))
+    for name in STAGES:
+        targets.stage(name)
+    targets.number("reference_current")
+    targets.number("pmos_reference_current")
+    return targets
+
+
+@dataclass
+class Corner:
+    """One corner's supply and temperature, and its single-device table."""
+    name: str
+    vdd: float
+    temp: float
+    table: dict
+
+    def _curve(self, x_key, y_key):
+        try:
+            x, y = np.asarray(self.table[x_key], float), np.asarray(self.table[y_key], float)
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"device table [corner.{self.name}]: no {x_key} or {y_key}") from None
+        if x.ndim != 1 or x.shape != y.shape or len(x) < 2 or not np.all(np.isfinite(y)) or np.any(np.diff(x) <= 0):
+            raise SizingError(f"device table [corner.{self.name}]: {x_key} and {y_key} are not one rising curve")
+        return x, y
+
+    def _at(self, x_key, y_key, x, what, log=False):
+        grid, values = self._curve(x_key, y_key)
+        if not grid[0] <= x <= grid[-1]:
+            raise SizingError(f"{self.name}: {what} of {x:.4g} is outside the device table ({grid[0]:.4g} to {grid[-1]:.4g})")
+        if log:
+            return float(np.interp(math.log(x), np.log(grid), values))
+        return float(np.interp(x, grid, values))
+
+    def value(self, key):
+        return _number(self.table, key, f"device table [corner.{self.name}]")
+
+    # npn13G2 of `emitters` emitters carrying `current` in all
+    def vbe(self, current, emitters):
+        return self._at("npn_current", "npn_vbe", current / emitters, "npn13G2 current per emitter", log=True)
+
+    def beta(self, current, emitters):
+        return self._at("npn_current", "npn_beta", current / emitters, "npn13G2 current per emitter", log=True)
+
+    def emitter_resistance(self, current, emitters):
+        per_emitter = current / emitters
+        return self._at("npn_current", "npn_emitter_resistance", per_emitter, "npn13G2 current per emitter",
+                        log=True) / emitters
+
+    def input_capacitances(self, current, emitters):
+        """Base-emitter and base-collector capacitance."""
+        per_emitter = current / emitters
+        total = self._at("npn_current", "npn_base_capacitance", per_emitter, "npn13G2 current per emitter", log=True)
+        collector = self._at("npn_current", "npn_collector_capacitance", per_emitter, "npn13G2 current per emitter",
+                             log=True)
+        return emitters * (total - collector), emitters * collector
+
+    # sg13_hv units
+    def sink(self, units, drain):
+        return units * self._at("nmos_drain", "nmos_current", drain, "sink drain voltage")
+
+    def source(self, units, drain):
+        return units * self._at("pmos_drain", "pmos_current", drain, "pmos source drain voltage")
+
+    def source_gate(self, units, current):
+        """Source-gate voltage of a pmos of `units` units carrying `current`, drain held 0.5 V below its source."""
+        gate, flowing = self._curve("pmos_source_gate", "pmos_source_current")
+        per_unit = current / units
+        if not flowing[0] <= per_unit <= flowing[-1] or np.any(np.diff(flowing) <= 0):
+            raise SizingError(f"{self.name}: pmos current per unit of {per_unit:.4g} A is outside the device table")
+        return float(np.interp(per_unit, flowing, gate))
+
+    def source_current(self, units, gate):
+        """Current of a pmos of `units` units at source-gate voltage `gate`, none below the table."""
+        grid, _ = self._curve("pmos_source_gate", "pmos_source_current")
+        if gate < grid[0]:
+            return 0.0
+        return units * self._at("pmos_source_gate", "pmos_source_current", gate, "pmos source-gate voltage")
+
+
+def load_corners(devices=DEVICES, limits=LIMITS, targets=None):
+    """The locked corners and the crossings, each with its device table, in order."""
+    locked = _load(limits, "specification").get("corner", [])
+    crossings = targets.table.get("crossing", []) if targets else []
+    table = _load(devices, "device table").get("corner")
+    if not isinstance(table, dict):
+        raise SizingError(f"{devices}: no [corner.*] tables")
+    corners = []
+    for entry in list(locked) + list(crossings):
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str):
+            raise SizingError(f"{limits}: a corner without a name")
+        if name not in table:
+            raise SizingError(f"{devices}: no [corner.{name}]")
+        corners.append(Corner(name, _number(entry, "vdd", f"corner {name}"),
+                              _number(entry, "temp", f"corner {name}", positive=False), table[name]))
+    if not corners:
+        raise SizingError(f"{limits}: no corners")
+    return corners
+
+
+# Unit counts
+
+@dataclass(frozen=True)
+class Resistor:
+    """A resistor of `series` groups of `parallel` units of one kind."""
+    kind: str
+    series: int
+    parallel: int
+
+    @property
+    def units(self):
+        return self.series * self.parallel
+
+    def value(self, corner):
+        return corner.value(f"{self.kind}_unit") * self.series / self.parallel
+
+
+def resistor(kind, target, corner):
+    """The fewest units in series and parallel within RESOLUTION of `target` ohm at `corner`, else the closest."""
+    unit = corner.value(f"{kind}_unit")
+    choices = []
+    for parallel in range(1, PARALLEL_MAX + 1):
+        series = max(1, min(SERIES_MAX, round(target * parallel / unit)))
+        choices.append((abs(math.log(unit * series / parallel / target)), Resistor(kind, series, parallel)))
+    within = [choice for choice in choices if choice[0] <= RESOLUTION]
+    if within:
+        return min(within, key=lambda choice: (choice[1].units, choice[0]))[1]
+    return min(choices, key=lambda choice: (choice[0], choice[1].units))[1]
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    units: int
+
+    def value(self, corner):
+        return corner.value("cmim_unit") * self.units
+
+
+def sink_units(corner, current, drain, reference):
+    """Units of a sink that carries `current` at `drain`, on the unit's own curve."""
+    return max(1, round(current / corner.sink(1, drain)))
+
+
+# Small-signal network
+
+class Network:
+    """Nodal admittance matrix; AC ground is named 0."""
+
+    def __init__(self):
+        self.nodes = {}
+        self.entries = []
+        self.injected = {}
+
+    def _index(self, node):
+        if node == "0":
+            return None
+        return self.nodes.setdefault(node, len(self.nodes))
+
+    def admittance(self, first, second, value):
+        self.entries.append((self._index(first), self._index(second), value))
+
+    def resistor(self, first, second, ohm):
+        self.admittance(first, second, 1 / ohm)
+
+    def capacitor(self, first, second, farad, omega):
+        self.admittance(first, second, 1j * omega * farad)
+
+    def inject(self, node, current):
+        index = self._index(node)
+        self.injected[index] = self.injected.get(index, 0) + current
+
+    def source(self, node, voltage, impedance):
+        """A voltage source behind `impedance`, as its Norton equivalent."""
+        self.admittance(node, "0", 1 / impedance)
+        self.inject(node, voltage / impedance)
+
+    def solve(self):
+        size = len(self.nodes)
+        matrix = np.zeros((size, size), complex)
+        for first, second, value in self.entries:
+            for one, other in ((first, second), (second, first)):
+                if one is not None:
+                    matrix[one, one] += value
+                    if other is not None:
+                        matrix[one, other] -= value
+        vector = np.zeros(size, complex)
+        for index, current in self.injected.items():
+            vector[index] += current
+        solution = np.linalg.solve(matrix, vector)
+        return {node: solution[index] for node, index in self.nodes.items()}
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+# Sizes
+
+# Designators of the resistors and capacitors, with what each is
+RESISTORS = {
+    "rin": "CB emitter resistor from the input node",
+    "rdeg": "CE emitter degeneration, behind cdeg",
+    "rc": "balun collector load, CB and CE",
+    "rbb": "CE base bias from VDD",
+    "rbf": "follower base bias from VDD",
+    "rs2": "port 2 source resistor; rsd is its replica",
+    "rd": "dummy load, rsil",
+    "rup": "sense divider, upper leg",
+    "rlo": "sense divider, lower leg, behind clo",
+    "rbo": "build-out from node 2 to G2's input",
+    "rbg": "transconductor base bias from VDD",
+    "reg": "transconductor emitter degeneration, behind ceg",
+    "r2": "cross resistor between the transconductor emitters; r3 is its mirror",
+    "r4": "combiner load",
+    "rgu": "cascode gate bias, upper leg from VDD",
+    "rgl": "cascode gate bias, lower leg to VSS",
+    "rbo3": "output follower base bias from VDD",
+    "re3": "output follower emitter resistor",
+    "r5": "port 3 series resistor",
+}
+CAPACITORS = {
+    "cb1": "port 1 DC block",
+    "cin": "CE base coupling",
+    "cdeg": "CE degeneration return",
+    "cc": "balun collector to follower base, each side",
+    "cb2": "port 2 DC block; cbd is its mirror image",
+    "clo": "sense divider, lower leg",
+    "cg": "transconductor input coupling, each",
+    "ceg": "transconductor degeneration return, each",
+    "cc3": "combiner to output follower base",
+    "cb3": "port 3 DC block",
+}
+
+
+@dataclass
+class Transistor:
+    nx: int
+    instances: int
+
+    @property
+    def emitters(self):
+        return self.nx * self.instances
+
+
+@dataclass
+class Design:
+    transistors: dict
+    sinks: dict
+    pmos: dict
+    resistors: dict = field(default_factory=dict)
+    capacitors: dict = field(default_factory=dict)
+
+    def r(self, name, corner):
+        return self.resistors[name].value(corner)
+
+    def c(self, name, corner):
+        return self.capacitors[name].value(corner)
+
+
+@dataclass
+class Sink:
+    """An sg13_hv sink: its node, drain-source voltage, current and units."""
+    name: str
+    node: str
+    drain: float
+    current: float
+    units: int
+    low_compliance: bool = False
+
+
+@dataclass
+class Junction:
+    """An npn13G2's base-collector and collector-emitter voltages."""
+    transistor: str
+    collector: str
+    base_collector: float
+    collector_emitter: float
+
+
+@dataclass
+class Stack:
+    """Operating point of every stage at one corner."""
+    corner: Corner
+    nodes: dict
+    currents: dict
+    sinks: list
+    junctions: list
+    idd: float
+
+
+def _settle(update, start, what, corner):
+    """Iterate `update` from `start` until it settles."""
+    value = start
+    for _ in range(200):
+        new = update(value)
+        if abs(new - value) < 1e-12:
+            return new
+        value = new
+    raise SizingError(f"{corner.name}: {what} does not settle")
+
+
+def _bisect(function, low, high, what, corner):
+    """Root of a function that falls from above 0 at `low` to below 0 at `high`."""
+    if not function(low) > 0 > function(high):
+        raise SizingError(f"{corner.name}: {what} has no operating point between {low:.3f} and {high:.3f} V")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if function(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def operating_point(design, targets, corner):
+    """Node voltages, currents, sink drains and junction voltages at `corner`."""
+    nodes, currents, sinks, junctions = {}, {}, [], []
+    rails = {name: (corner.vdd - targets.stage(name).drop_vdd, targets.stage(name).drop_vss)
+             for name in ("balun", "followers", "transconductors", "output", "bias")}
+    resistance = {name: design.r(name, corner) for name in design.resistors}
+
+    def on_sink(stage, name, transistor, units, base_drop, low_compliance=False):
+        vdd, vss = rails[stage]
+        emitters = design.transistors[transistor].emitters
+
+        def emitter(current):
+            beta = corner.beta(current, emitters)
+            return vdd - base_drop * current / (beta + 1) - corner.vbe(current, emitters)
+
+        current = _settle(lambda current: corner.sink(units, emitter(current) - vss), units * 1e-4,
+                          f"the {name} sink current", corner)
+        nodes[f"{name}_emitter"] = emitter(current)
+        nodes[f"{name}_base"] = emitter(current) + corner.vbe(current, emitters)
+        currents[name] = current
+        sinks.append(Sink(name, f"{name}_emitter", emitter(current) - vss, current, units, low_compliance))
+        return emitter(current), current
+
+    # Bias tree
+    vdd, vss = rails["bias"]
+    nodes["iref"] = vss + corner.value("nmos_gate")
+    nodes["pref"] = vdd - corner.value("pmos_gate")
+    reference = corner.sink(design.sinks["pmos_reference"], nodes["pref"] - vss)
+    sinks.append(Sink("pmos_reference", "pref", nodes["pref"] - vss, reference, design.sinks["pmos_reference"]))
+    replica = design.pmos["replica"]
+    grid = corner._curve("pmos_source_gate", "pmos_source_current")[0]
+    replica_gate = _bisect(lambda gate: vdd - corner.source_current(replica, gate) * (resistance["rgu"] + resistance["rgl"])
+                           - gate - vss, grid[0], grid[-1], "the cascode gate bias", corner)
+    gate_current = corner.source_current(replica, replica_gate)
+    nodes["gate_bias"] = vss + gate_current * resistance["rgl"]
+    currents["gate_bias"] = gate_current
+
+    # Balun
+    vdd, vss = rails["balun"]
+    emitter, current = on_sink("balun", "cb", "balun", design.sinks["balun"], 0.0)
+    nodes["cb_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["balun"].emitters) + 1))
+    junctions.append(Junction("cb", "cb_collector", nodes["cb_base"] - nodes["cb_collector"], nodes["cb_collector"] - emitter))
+    emitter, current = on_sink("balun", "ce", "balun", design.sinks["balun"], resistance["rbb"])
+    nodes["ce_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["balun"].emitters) + 1))
+    junctions.append(Junction("ce", "ce_collector", nodes["ce_base"] - nodes["ce_collector"], nodes["ce_collector"] - emitter))
+
+    # Followers, collectors on VDD
+    vdd, vss = rails["followers"]
+    for name in ("port_follower", "dummy_follower"):
+        emitter, current = on_sink("followers", name, "follower", design.sinks["follower"], resistance["rbf"],
+                                   low_compliance=True)
+        junctions.append(Junction(name, "vdd", nodes[f"{name}_base"] - vdd, vdd - emitter))
+
+    # Transconductors, folded into the cascodes
+    vdd, vss = rails["transconductors"]
+    emitters = design.transistors["transconductor"].emitters
+    for name in ("g1", "g2"):
+        emitter, current = on_sink("transconductors", name, "transconductor", design.sinks["transconductor"],
+                                   resistance["rbg"])
+        collected = current * (1 - 1 / (corner.beta(current, emitters) + 1))
+
+        def surplus(fold):
+            source = corner.source(design.pmos["fold"], vdd - fold)
+            return source - collected - corner.source_current(design.pmos["cascode"], fold - nodes["gate_bias"])
+
+        low = nodes["gate_bias"] + grid[0]
+        fold = _bisect(surplus, low, vdd - 0.05, f"fold_{name}", corner)
+        nodes[f"{name}_fold"] = fold
+        currents[f"{name}_cascode"] = corner.source(design.pmos["fold"], vdd - fold) - collected
+        junctions.append(Junction(name, f"{name}_fold", nodes[f"{name}_base"] - fold, fold - emitter))
+    nodes["combiner"] = vss + resistance["r4"] * (currents["g1_cascode"] + currents["g2_cascode"])
+    nodes["cascode_drop"] = min(nodes["g1_fold"], nodes["g2_fold"]) - nodes["combiner"]
+
+    # Output follower on its emitter resistor
+    vdd, vss = rails["output"]
+    emitters = design.transistors["output"].emitters
+
+    def output_emitter(current):
+        beta = corner.beta(current, emitters)
+        return vdd - resistance["rbo3"] * current / (beta + 1) - corner.vbe(current, emitters)
+
+    current = _settle(lambda current: (output_emitter(current) - vss) / resistance["re3"], 1e-3,
+                      "the output follower current", corner)
+    nodes["output_emitter"] = output_emitter(current)
+    nodes["output_base"] = output_emitter(current) + corner.vbe(current, emitters)
+    currents["output"] = current
+    junctions.append(Junction("output", "vdd", nodes["output_base"] - vdd, vdd - nodes["output_emitter"]))
+
+    # Supply current: every branch ends on VSS
+    idd = (targets.number("reference_current") + reference + gate_current + currents["cb"] + currents["ce"]
+           + currents["port_follower"] + currents["dummy_follower"] + currents["g1"] + currents["g2"]
+           + currents["g1_cascode"] + currents["g2_cascode"] + currents["output"])
+    return Stack(corner, nodes, currents, sinks, junctions, idd)
+
+
+# Small-signal response
+
+@dataclass
+class Response:
+    """Port figures and sense-node voltages at one corner and frequency, for a unit incident wave."""
+    frequency: float
+    s11: complex
+    s21: complex
+    s22: complex
+    s32: complex
+    s33: complex
+    e_nodes: complex
+    e_input: complex
+    peaks: dict
+    sense_impedances: tuple
+
+    @property
+    def eps(self):
+        return self.e_input / (1 + self.s22)
+
+    @property
+    def iso31(self):
+        return -20 * math.log10(abs(self.eps) + OTHER_STAGES) - db(self.s21) - db(self.s32)
+
+
+def _parallel(*impedances):
+    return 1 / sum(1 / impedance for impedance in impedances)
+
+
+def response(design, stack, frequency):
+    """Small-signal figures at `frequency` from the operating point `stack`."""
+    corner, omega = stack.corner, 2 * math.pi * frequency
+    r = {name: design.r(name, corner) for name in design.resistors}
+    c = {name: design.c(name, corner) for name in design.capacitors}
+
+    def capacitor(name):
+        return 1 / (1j * omega * c[name])
+
+    def device(name, transistor):
+        current, emitters = stack.currents[name], design.transistors[transistor].emitters
+        return (corner.emitter_resistance(current, emitters), corner.beta(current, emitters),
+                *corner.input_capacitances(current, emitters))
+
+    r_cb, beta_cb, _, _ = device("cb", "balun")
+    r_ce, beta_ce, _, _ = device("ce", "balun")
+    r_f2, beta_f2, _, _ = device("port_follower", "follower")
+    r_fd, beta_fd, _, _ = device("dummy_follower", "follower")
+    r_g, beta_g, c_pi, c_mu = device("g1", "transconductor")
+    r_3, beta_3, _, _ = device("output", "output")
+
+    # Transconductor input, driven differentially across the cross resistors
+    z_degeneration = r["reg"] + capacitor("ceg")
+    z_differential = _parallel(z_degeneration, r["r2"] / 4)
+    input_admittance = (1 / r["rbg"] + 1 / ((beta_g + 1) * (r_g + z_differential))
+                        + 1j * omega * (c_mu + c_pi * r_g / (r_g + z_differential)))
+
+    def port_side(network, inputs=True):
+        network.resistor("e2", "n2", r["rs2"])
+        network.capacitor("n2", "p2", c["cb2"], omega)
+        if inputs:
+            network.resistor("n2", "g2", r["rbo"])
+            network.capacitor("g2", "b2", c["cg"], omega)
+            network.admittance("b2", "0", input_admittance)
+
+    def dummy_side(network, inputs=True):
+        network.resistor("ed", "dl", r["rs2"])
+        network.capacitor("dl", "dr", c["cb2"], omega)
+        network.resistor("dr", "0", r["rd"])
+        network.resistor("ed", "nd", r["rup"])
+        network.resistor("nd", "dlo", r["rlo"])
+        network.capacitor("dlo", "0", c["clo"], omega)
+        if inputs:
+            network.capacitor("nd", "b1", c["cg"], omega)
+            network.admittance("b1", "0", input_admittance)
+
+    # Loads on the follower emitters
+    loads = {}
+    for side, node in ((port_side, "e2"), (dummy_side, "ed")):
+        network = Network()
+        side(network)
+        if side is port_side:
+            network.resistor("p2", "0", PORT)
+        network.inject(node, 1.0)
+        loads[node] = network.solve()[node]
+
+    # Input and balun
+    z_ce = r["rdeg"] + capacitor("cdeg")
+    network = Network()
+    network.source("p1", 2.0, PORT)
+    network.capacitor("p1", "x", c["cb1"], omega)
+    network.resistor("x", "ecb", r["rin"])
+    network.resistor("ecb", "0", r_cb)
+    network.capacitor("x", "bce", c["cin"], omega)
+    network.resistor("bce", "0", r["rbb"])
+    network.admittance("bce", "0", 1 / ((beta_ce + 1) * (r_ce + z_ce)))
+    balun = network.solve()
+    alpha_cb, alpha_ce = beta_cb / (beta_cb + 1), beta_ce / (beta_ce + 1)
+    injected = {"e2": alpha_cb * balun["ecb"] / r_cb, "ed": -alpha_ce * balun["bce"] / (r_ce + z_ce)}
+
+    # Collector to follower base, each side
+    bases, sources = {}, {}
+    for node, (r_follower, beta) in (("e2", (r_f2, beta_f2)), ("ed", (r_fd, beta_fd))):
+        network = Network()
+        network.inject("c", injected[node])
+        network.resistor("c", "0", r["rc"])
+        network.capacitor("c", "b", c["cc"], omega)
+        network.resistor("b", "0", r["rbf"])
+        network.admittance("b", "0", 1 / ((beta + 1) * (r_follower + loads[node])))
+        bases[node] = network.solve()["b"]
+        sources[node] = r_follower + _parallel(r["rbf"], r["rc"] + capacitor("cc")) / (beta + 1)
+
+    # Source impedance of each sense node, the transconductor input taken off
+    network = Network()
+    port_side(network, inputs=False)
+    network.resistor("p2", "0", PORT)
+    network.admittance("e2", "0", 1 / sources["e2"])
+    network.inject("n2", 1.0)
+    node_2 = network.solve()["n2"]
+    network = Network()
+    dummy_side(network, inputs=False)
+    network.admittance("ed", "0", 1 / sources["ed"])
+    network.inject("nd", 1.0)
+    node_d = network.solve()["nd"]
+
+    # Balance from an exact antiphase drive at the balun collectors
+    network = Network()
+    port_side(network)
+    dummy_side(network)
+    network.resistor("p2", "0", PORT)
+    network.source("e2", 1.0, sources["e2"])
+    network.source("ed", -1.0, sources["ed"])
+    balance = network.solve()
+
+    # Port 1 to port 2 through the balun
+    network = Network()
+    port_side(network)
+    dummy_side(network)
+    network.resistor("p2", "0", PORT)
+    network.source("e2", bases["e2"], r_f2)
+    network.source("ed", bases["ed"], r_fd)
+    forward = network.solve()
+
+    # Port 2 match and its drive of the transconductors
+    network = Network()
+    port_side(network)
+    dummy_side(network)
+    network.source("p2", 2.0, PORT)
+    network.admittance("e2", "0", 1 / sources["e2"])
+    network.admittance("ed", "0", 1 / sources["ed"])
+    backward = network.solve()
+
+    # Combiner and port 3 follower
+    load_3 = _parallel(r["re3"], r["r5"] + capacitor("cb3") + PORT)
+    network = Network()
+    network.inject("o", beta_g / (beta_g + 1) * (backward["b1"] + backward["b2"]) / (r_g + z_degeneration))
+    network.resistor("o", "0", r["r4"])
+    network.capacitor("o", "b3", c["cc3"], omega)
+    network.resistor("b3", "0", r["rbo3"])
+    network.admittance("b3", "0", 1 / ((beta_3 + 1) * (r_3 + load_3)))
+    base_3 = network.solve()["b3"]
+    network = Network()
+    network.source("e3", base_3, r_3)
+    network.resistor("e3", "0", r["re3"])
+    network.resistor("e3", "q3", r["r5"])
+    network.capacitor("q3", "p3", c["cb3"], omega)
+    network.resistor("p3", "0", PORT)
+    s32 = network.solve()["p3"]
+
+    # Port 3 match
+    network = Network()
+    network.source("e3", 0.0, r_3 + _parallel(r["rbo3"], r["r4"] + capacitor("cc3")) / (beta_3 + 1))
+    network.resistor("e3", "0", r["re3"])
+    network.resistor("e3", "q3", r["r5"])
+    network.capacitor("q3", "p3", c["cb3"], omega)
+    network.source("p3", 2.0, PORT)
+    s33 = network.solve()["p3"] - 1
+
+    # Signal at each sink's node, per volt of incident wave at port 1
+    emitter_share = z_differential / (r_g + z_differential)
+    peaks = {"cb_emitter": abs(balun["ecb"]), "ce_emitter": abs(balun["bce"] * z_ce / (r_ce + z_ce)),
+             "port_follower_emitter": abs(forward["e2"]), "dummy_follower_emitter": abs(forward["ed"]),
+             "g1_emitter": abs(forward["b1"] * emitter_share), "g2_emitter": abs(forward["b2"] * emitter_share),
+             "pref": 0.0}
+    return Response(frequency, balun["p1"] - 1, forward["p2"], backward["p2"] - 1, s32, s33,
+                    1 + balance["nd"] / balance["n2"], 1 + balance["b1"] / balance["b2"], peaks,
+                    (node_2, node_d))
+
+
+# Sizing at tt
+
+@dataclass(frozen=True)
+class Ideal:
+    """A resistor of any value while the sizes settle; it follows its kind's unit over the corners."""
+    kind: str
+    ohm: float
+    reference: float
+
+    def value(self, corner):
+        return self.ohm * corner.value(f"{self.kind}_unit") / self.reference
+
+
+def _secant(function, first, second, what):
+    """Value at which `function` crosses 0, from two starting points."""
+    low, high = function(first), function(second)
+    for _ in range(40):
+        if high == low:
+            break
+        first, second, low = second, second - high * (second - first) / (high - low), high
+        high = function(second)
+        if abs(high) < 1e-9:
+            return second
+    if abs(high) > 1e-4:
+        raise SizingError(f"tt: {what} does not converge")
+    return second
+
+
+def _golden(function, low, high):
+    """Minimum of `function` between `low` and `high`."""
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if function(first) < function(second):
+            high = second
+        else:
+            low = first
+    return (low + high) / 2
+
+
+def size(targets, corners):
+    """Every size of the block, from the targets at tt."""
+    try:
+        tt = next(corner for corner in corners if corner.name == "tt")
+    except StopIteration:
+        raise SizingError("no tt corner") from None
+    gain, balun, followers = targets.stage("gain"), targets.stage("balun"), targets.stage("followers")
+    transconductors, output = targets.stage("transconductors"), targets.stage("output")
+    reference = targets.number("reference_current")
+    transistors = {name: Transistor(stage.count("nx"), stage.count("instances"))
+                   for name, stage in (("balun", balun), ("follower", followers),
+                                       ("transconductor", transconductors), ("output", output))}
+    for name, transistor in transistors.items():
+        if transistor.nx > 10:
+            raise SizingError(f"targets: {name} nx is {transistor.nx}, more than the 10 emitters of one npn13G2")
+    sinks = {"balun": round(balun.number("current") / reference),
+             "follower": round(followers.number("current") / reference),
+             "transconductor": round(transconductors.number("current") / reference),
+             "pmos_reference": max(1, round(targets.number("pmos_reference_current") / reference))}
+    fold_current, gate_current = transconductors.number("fold_current"), transconductors.number("gate_current")
+    cascode = transconductors.count("cascode_units")
+    pmos = {"fold": round((transconductors.number("current") + fold_current) / targets.number("pmos_reference_current")),
+            "cascode": cascode, "replica": max(1, round(cascode * gate_current / fold_current))}
+    design = Design(transistors, sinks, pmos)
+
+    def ideal(kind, ohm):
+        return Ideal(kind, ohm, tt.value(f"{kind}_unit"))
+
+    def set_resistor(name, ohm, kind="rppd"):
+        design.resistors[name] = ideal(kind, ohm)
+
+    # Capacitors
+    design.capacitors = {
+        "cb1": Capacitor(balun.count("port_units")), "cin": Capacitor(balun.count("input_units")),
+        "cdeg": Capacitor(balun.count("degeneration_units")), "cc": Capacitor(balun.count("coupling_units")),
+        "cb2": Capacitor(followers.count("block_units")), "clo": Capacitor(followers.count("divider_units")),
+        "cg": Capacitor(transconductors.count("coupling_units")),
+        "ceg": Capacitor(transconductors.count("degeneration_units")),
+        "cc3": Capacitor(output.count("coupling_units")), "cb3": Capacitor(output.count("port_units"))}
+
+    # Bias resistors, dummy load, divider lower leg and the cascode gate bias
+    set_resistor("rbb", balun.number("base_resistance"))
+    set_resistor("rbf", followers.number("base_resistance"))
+    set_resistor("rbg", transconductors.number("base_resistance"))
+    set_resistor("rbo3", output.number("base_resistance"))
+    set_resistor("rd", PORT, "rsil")
+    set_resistor("rlo", PORT * followers.count("block_units") / followers.count("divider_units"))
+    set_resistor("r4", transconductors.number("combiner_voltage") / (2 * fold_current))
+    bias = targets.stage("bias")
+    upper = transconductors.number("fold_headroom") / gate_current
+    gate = tt.vdd - bias.drop_vdd - gate_current * upper - tt.source_gate(pmos["replica"], gate_current)
+    set_resistor("rgu", upper)
+    set_resistor("rgl", (gate - bias.drop_vss) / gate_current)
+
+    # Starting values of the rest
+    for name, ohm in (("rin", 40.0), ("rdeg", 40.0), ("rc", 60.0), ("rs2", 25.0), ("rbo", 200.0), ("reg", 100.0),
+                      ("re3", 120.0), ("r5", 40.0)):
+        set_resistor(name, ohm)
+    set_resistor("rup", 25.0 * design.r("rlo", tt) / PORT)
+    set_resistor("r2", transconductors.number("cross_ratio") * 100.0)
+
+    # Settle the sink and source counts on their own drain voltages
+    def settle_counts():
+        stack = operating_point(design, targets, tt)
+        for name, stage, node in (("balun", balun, "cb_emitter"), ("follower", followers, "port_follower_emitter"),
+                                  ("transconductor", transconductors, "g1_emitter")):
+            design.sinks[name] = max(1, round(stage.number("current") / tt.sink(1, stack.nodes[node] - stage.drop_vss)))
+        collected = transconductors.number("current")
+        vdd = tt.vdd - transconductors.drop_vdd
+        design.pmos["fold"] = max(1, round((collected + fold_current)
+                                           / tt.source(1, vdd - stack.nodes["g1_fold"])))
+        return operating_point(design, targets, tt)
+
+    def centre():
+        return response(design, operating_point(design, targets, tt), CENTRE)
+
+    for _ in range(3):
+        stack = settle_counts()
+
+        # Output follower current and port 3 match
+        vdd, vss = tt.vdd - output.drop_vdd, output.drop_vss
+        current = output.number("current")
+        emitters = transistors["output"].emitters
+        emitter = vdd - design.r("rbo3", tt) * current / (tt.beta(current, emitters) + 1) - tt.vbe(current, emitters)
+        set_resistor("re3", (emitter - vss) / current)
+        match = centre().s33
+        set_resistor("r5", design.r("r5", tt) - (PORT * (1 + match) / (1 - match)).real + PORT)
+
+        # Port 1 match and equal CB and CE transconductance
+        stack = operating_point(design, targets, tt)
+        beta = tt.beta(stack.currents["ce"], transistors["balun"].emitters)
+        r_cb = tt.emitter_resistance(stack.currents["cb"], transistors["balun"].emitters)
+        r_ce = tt.emitter_resistance(stack.currents["ce"], transistors["balun"].emitters)
+        shunt = 1 / (1 / PORT - 1 / design.r("rbb", tt) - 1 / ((beta + 1) * (r_ce + design.r("rdeg", tt))))
+        set_resistor("rin", shunt - r_cb)
+        source = _parallel(PORT, design.r("rin", tt) + r_cb, design.r("rbb", tt))
+        set_resistor("rdeg", design.r("rin", tt) + r_cb - r_ce - source / (beta + 1))
+
+        # Port 2 source resistance
+        r_follower = tt.emitter_resistance(stack.currents["port_follower"], transistors["follower"].emitters)
+        beta = tt.beta(stack.currents["port_follower"], transistors["follower"].emitters)
+        behind = _parallel(design.r("rbf", tt), design.r("rc", tt) + 1 / (2j * math.pi * CENTRE * design.c("cc", tt)))
+        set_resistor("rs2", gain.number("source_resistance") - r_follower - (behind / (beta + 1)).real)
+
+        # Gains
+        def s21_error(ohm):
+            set_resistor("rc", ohm)
+            return db(centre().s21) - gain.number("s21_db", positive=False)
+
+        set_resistor("rc", _secant(s21_error, 50.0, 70.0, "the S21 target"))
+
+        def s32_error(ohm):
+            set_resistor("reg", ohm)
+            set_resistor("r2", transconductors.number("cross_ratio") * ohm)
+            return db(centre().s32) - gain.number("s32_db", positive=False)
+
+        s32_error(_secant(s32_error, 80.0, 120.0, "the S32 target"))
+
+        # Divider ratio and build-out
+        for _ in range(2):
+            node_2, node_d = centre().sense_impedances
+            set_resistor("rbo", max(node_d.real - node_2.real, 1.0))
+
+            def balance_error(ohm):
+                set_resistor("rup", ohm)
+                stack = operating_point(design, targets, tt)
+                return max(abs(response(design, stack, frequency).e_input) for frequency in BAND)
+
+            start = design.r("rup", tt)
+            set_resistor("rup", _golden(balance_error, 0.7 * start, 1.3 * start))
+
+    return round_to_units(design, targets, tt)
+
+
+def round_to_units(design, targets, tt):
+    """Replace every resistor by whole units, then trim the divider's upper leg among its neighbours."""
+    for name, found in list(design.resistors.items()):
+        design.resistors[name] = resistor(found.kind, found.value(tt), tt)
+
+    def balance_error(candidate):
+        design.resistors["rup"] = candidate
+        stack = operating_point(design, targets, tt)
+        return max(abs(response(design, stack, frequency).e_input) for frequency in BAND)
+
+    target = design.resistors["rup"].value(tt)
+    unit = tt.value("rppd_unit")
+    neighbours = [Resistor("rppd", series, parallel) for parallel in range(1, PARALLEL_MAX + 1)
+                  for series in range(1, SERIES_MAX + 1) if abs(unit * series / parallel / target - 1) <= TRIM]
+    design.resistors["rup"] = min(sorted(neighbours, key=lambda found: (found.units, found.series)),
+                                  key=balance_error)
+    return design
+
+
+# Rules
+
+@dataclass
+class Check:
+    """One rule at one node and corner; a negative margin breaks the rule."""
+    rule: str
+    node: str
+    corner: str
+    value: float
+    limit: float
+    margin: float
+
+    def message(self):
+        return (f"rule {self.rule} broken at node {self.node}, corner {self.corner}: "
+                f"{self.value:.4g} against {self.limit:.4g}")
+
+
+def amplitude(input_dbm):
+    """Peak voltage of the incident wave of `input_dbm` available from a 50 ohm source."""
+    return math.sqrt(2 * PORT * 1e-3 * 10 ** (input_dbm / 10))
+
+
+def checks(targets, stacks, responses):
+    """Every rule at every node and corner."""
+    found = []
+    peak_volts = amplitude(targets.stage("signal").number("input_dbm", positive=False))
+    for stack in stacks:
+        name = stack.corner.name
+        peaks = {node: peak_volts * max(response.peaks[node] for response in responses[name])
+                 for node in responses[name][0].peaks}
+        for sink in stack.sinks:
+            floor = FOLLOWER_FLOOR if sink.low_compliance else SINK_FLOOR
+            rule = "follower_headroom" if sink.low_compliance else "sink_headroom"
+            value = sink.drain - peaks[sink.node]
+            found.append(Check(rule, sink.node, name, value, floor, value - floor))
+            if sink.low_compliance and name == FOLLOWER_CORNER:
+                share = stack.corner.sink(sink.units, FOLLOWER_FLOOR) / stack.corner.sink(sink.units, sink.drain)
+                found.append(Check("follower_compliance", sink.node, name, share, FOLLOWER_SHARE,
+                                   share - FOLLOWER_SHARE))
+        for junction in stack.junctions:
+            found.append(Check("forward_bias", f"{junction.transistor} base to {junction.collector}", name,
+                               junction.base_collector, FORWARD_BIAS_MAX, FORWARD_BIAS_MAX - junction.base_collector))
+            found.append(Check("collector_emitter", f"{junction.transistor} collector to emitter", name,
+                               junction.collector_emitter, COLLECTOR_EMITTER_MAX,
+                               COLLECTOR_EMITTER_MAX - junction.collector_emitter))
+        found.append(Check("supply_current", "VDD", name, stack.idd, SUPPLY_CURRENT_MAX, SUPPLY_CURRENT_MAX - stack.idd))
+    if FOLLOWER_CORNER not in {stack.corner.name for stack in stacks}:
+        raise SizingError(f"no {FOLLOWER_CORNER} corner for the follower compliance rule")
+    return found
+
+
+def worst(found):
+    """The check of least margin for each rule, the first one on a tie."""
+    chosen = {}
+    for check in found:
+        if check.rule not in chosen or check.margin < chosen[check.rule].margin:
+            chosen[check.rule] = check
+    return chosen
+
+
+# Predicted balance
+
+def prediction(response_list):
+    """The response of least iso31 over the band."""
+    return min(response_list, key=lambda response: response.iso31)
+
+
+def balance_table(responses):
+    lines = ["| Corner | GHz | Amplitude error, dB | Phase error, deg | abs(e), node 2 against the tap | abs(e) at the inputs "
+             "| S22, dB | S21, dB | S32, dB | abs(eps) | iso31, dB |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, response_list in responses.items():
+        found = prediction(response_list)
+        ratio = 1 - found.e_input
+        lines.append(f"| {name} | {found.frequency / 1e9:.1f} | {db(ratio):.3f} | "
+                     f"{math.degrees(cmath.phase(ratio)):.2f} | {abs(found.e_nodes):.4f} | {abs(found.e_input):.4f} | "
+                     f"{db(found.s22):.2f} | {db(found.s21):.2f} | {db(found.s32):.2f} | {abs(found.eps):.4f} | "
+                     f"{found.iso31:.2f} |")
+    return lines
+
+
+# Reports
+
+NODES = ("iref", "pref", "gate_bias", "cb_base", "cb_emitter", "cb_collector", "ce_base", "ce_emitter", "ce_collector",
+         "port_follower_base", "port_follower_emitter", "dummy_follower_base", "dummy_follower_emitter", "g1_base",
+         "g1_emitter", "g1_fold", "combiner", "output_base", "output_emitter")
+
+
+def stack_table(stacks):
+    lines = ["| Node, V | " + " | ".join(stack.corner.name for stack in stacks) + " |",
+             "|---|" + "---|" * len(stacks)]
+    for node in NODES:
+        lines.append(f"| {node} | " + " | ".join(f"{stack.nodes[node]:.3f}" for stack in stacks) + " |")
+    lines.append("| Idd, mA | " + " | ".join(f"{stack.idd * 1e3:.2f}" for stack in stacks) + " |")
+    return lines
+
+
+def rule_table(found):
+    lines = ["| Rule | Worst node | Corner | Value | Limit | Margin |", "|---|---|---|---|---|---|"]
+    for rule, check in worst(found).items():
+        lines.append(f"| {rule} | {check.node} | {check.corner} | {check.value:.4g} | {check.limit:.4g} | "
+                     f"{check.margin:.4g} |")
+    return lines
+
+
+def areas(design, targets):
+    """Drawn area of each resistor and capacitor array, as its units at the unit pitch, in um2."""
+    import klayout.db as klayout
+    from bitrfcells.devices import resistor as resistor_device
+    from bitrfcells.drawing import Drawing
+    from bitrfcells.primitives import cmim_array, rsil_array
+
+    units = targets.table.get("units", {})
+    pitch = {}
+    for kind in ("rppd", "rsil"):
+        layout = klayout.Layout()
+        layout.dbu = 0.001
+        drawn = resistor_device.draw(Drawing(layout, layout.create_cell(kind)), kind, 0.0, 0.0,
+                                     _number(units.get(kind), "width", f"targets [units.{kind}]"),
+                                     _number(units.get(kind), "length", f"targets [units.{kind}]"))
+        pitch[kind] = (drawn.outline.width() + rsil_array.UNIT_GAP) * drawn.outline.height()
+    plan = cmim_array.Plan(cmim_array.Sizes(pattern=("A",), unit=_number(units.get("cmim"), "side", "targets [units.cmim]")))
+    pitch["cmim"] = plan.pitch_x * plan.pitch_y
+    found = {name: found.units * pitch[found.kind] for name, found in design.resistors.items()}
+    found.update({name: found.units * pitch["cmim"] for name, found in design.capacitors.items()})
+    return found
+
+
+def parameters(design, targets):
+    """Every size as (name, value), for SPICE, Tcl and JSON alike."""
+    units = targets.table["units"]
+    values = [(f"{name}_{key}", value) for name in ("nmos", "pmos", "rppd", "rsil", "cmim")
+              for key, value in units[name].items()]
+    for name, transistor in design.transistors.items():
+        values += [(f"{name}_nx", transistor.nx), (f"{name}_instances", transistor.instances)]
+    values += [(f"sink_{name}_units", units_count) for name, units_count in design.sinks.items()]
+    values += [(f"pmos_{name}_units", units_count) for name, units_count in design.pmos.items()]
+    for name, found in design.resistors.items():
+        values += [(f"{name}_series", found.series), (f"{name}_parallel", found.parallel)]
+    values += [(f"{name}_units", found.units) for name, found in design.capacitors.items()]
+    return values
+
+
+HEADER = "Generated by python -m bitrfcells.blocks.qcirc.sizing from targets.toml and devices.toml; do not edit"
+
+
+def write(folder, design, targets, stacks, responses):
+    folder.mkdir(parents=True, exist_ok=True)
+    values = parameters(design, targets)
+    (folder / "sizes.spice").write_text("\n".join([f"* {HEADER}"] + [f".param {name}={value}" for name, value in values])
+                                        + "\n")
+    (folder / "sizes.tcl").write_text("\n".join([f"# {HEADER}"] + [f"set {name} {value}" for name, value in values])
+                                      + "\n")
+    tt = stacks[0].corner
+    report = {
+        "generated": HEADER,
+        "sizes": dict(values),
+        "resistors": {name: {"kind": found.kind, "series": found.series, "parallel": found.parallel,
+                             "ohm_tt": round(found.value(tt), 3), "about": RESISTORS[name]}
+                      for name, found in design.resistors.items()},
+        "capacitors": {name: {"units": found.units, "farad_tt": float(f"{found.value(tt):.4g}"),
+                              "about": CAPACITORS[name]} for name, found in design.capacitors.items()},
+        "nodes": {stack.corner.name: {node: round(stack.nodes[node], 4) for node in NODES} for stack in stacks},
+        "idd": {stack.corner.name: round(stack.idd, 6) for stack in stacks},
+        "prediction": {name: {"frequency": found.frequency, "e_input": abs(found.e_input), "e_nodes": abs(found.e_nodes),
+                              "s22_db": round(db(found.s22), 3), "s21_db": round(db(found.s21), 3),
+                              "s32_db": round(db(found.s32), 3), "eps": abs(found.eps), "iso31_db": round(found.iso31, 3)}
+                       for name, found in ((name, prediction(found)) for name, found in responses.items())},
+    }
+    (folder / "sizes.json").write_text(json.dumps(report, indent=1) + "\n")
+
+
+def run(targets_path=TARGETS, devices_path=DEVICES, limits_path=LIMITS):
+    """Size the block and judge it at every corner; returns the design, stacks, responses and checks."""
+    targets = load_targets(targets_path)
+    corners = load_corners(devices_path, limits_path, targets)
+    design = size(targets, corners)
+    stacks = [operating_point(design, targets, corner) for corner in corners]
+    responses = {stack.corner.name: [response(design, stack, frequency) for frequency in BAND] for stack in stacks}
+    return design, targets, stacks, responses, checks(targets, stacks, responses)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bitrfcells.blocks.qcirc.sizing",
+                                     description="Size the quasi-circulator and check its DC stacks at every corner.")
+    parser.add_argument("--targets", type=Path, default=TARGETS)
+    parser.add_argument("--devices", type=Path, default=DEVICES)
+    parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--output", type=Path, help="folder for sizes.spice, sizes.tcl and sizes.json")
+    arguments = parser.parse_args(argv)
+    try:
+        print(f"sizing: targets {arguments.targets}, devices {arguments.devices}", flush=True)
+        design, targets, stacks, responses, found = run(arguments.targets, arguments.devices, arguments.limits)
+        tt = stacks[0].corner
+        print("\nsizing: resistors at tt")
+        for name, found_resistor in design.resistors.items():
+            print(f"  {name:5s} {found_resistor.kind} {found_resistor.series} x / {found_resistor.parallel} = "
+                  f"{found_resistor.value(tt):9.2f} ohm  {RESISTORS[name]}")
+        print("sizing: capacitors at tt")
+        for name, found_capacitor in design.capacitors.items():
+            print(f"  {name:5s} {found_capacitor.units} units = {found_capacitor.value(tt) * 1e12:7.3f} pF  "
+                  f"{CAPACITORS[name]}")
+        print("sizing: devices")
+        for name, transistor in design.transistors.items():
+            print(f"  npn13G2 {name}: {transistor.instances} x Nx = {transistor.nx}")
+        for name, units_count in design.sinks.items():
+            print(f"  sg13_hv_nmos sink {name}: {units_count} units")
+        for name, units_count in design.pmos.items():
+            print(f"  sg13_hv_pmos {name}: {units_count} units")
+        drawn = areas(design, targets)
+        print("sizing: drawn area of the arrays, units at the unit pitch, um2")
+        for name, area in drawn.items():
+            print(f"  {name:5s} {area:9.0f}")
+        print(f"  total {sum(drawn.values()):9.0f}")
+        print("\nsizing: DC stacks")
+        print("\n".join(stack_table(stacks)))
+        print("\nsizing: rules, worst case of each")
+        print("\n".join(rule_table(found)))
+        print("\nsizing: predicted balance, worst point of the band at each corner")
+        print("\n".join(balance_table(responses)))
+        broken = [check for check in found if check.margin < 0]
+        for check in broken:
+            print(f"sizing: {check.message()}", file=sys.stderr)
+        if broken:
+            return 1
+        if arguments.output:
+            write(arguments.output, design, targets, stacks, responses)
+            print(f"sizing: wrote sizes.spice, sizes.tcl and sizes.json in {arguments.output}")
+    except SizingError as error:
+        print(f"sizing: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
