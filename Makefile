@@ -13,9 +13,9 @@ HBT_CELLS := guard_ring hbt_pair
 CONFIGS := signoff/primitives.toml
 SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')
 
-.PHONY: all venv layouts netlists check-guard signoff test clean
+.PHONY: all venv layouts netlists check-guard qcirc-sizes qcirc-devices signoff test clean
 
-all: check-guard signoff
+all: check-guard qcirc-sizes signoff
 
 # Set up the virtual environment
 $(VENV)/.installed: pyproject.toml
@@ -31,6 +31,18 @@ venv: $(VENV)/.installed
 build/sizes.tcl build/sizes.spice: bitrfcells/primitives/sizes.toml bitrfcells/sizes.py $(VENV)/.installed
 	@echo "make: writing $@"
 	$(VENV_PYTHON) -m bitrfcells.sizes $@
+
+# Size the quasi-circulator from its targets and the single-device table
+QCIRC := bitrfcells/blocks/qcirc
+build/qcirc/sizes.json: $(QCIRC)/sizing.py $(QCIRC)/targets.toml $(QCIRC)/devices.toml signoff/qcirc.limits.toml $(VENV)/.installed
+	@echo "make: sizing the quasi-circulator"
+	$(VENV_PYTHON) -m bitrfcells.blocks.qcirc.sizing --output build/qcirc
+
+qcirc-sizes: build/qcirc/sizes.json
+
+# Write the single-device table again, after a change of kit or unit sizes
+qcirc-devices: $(VENV)/.installed
+	$(VENV_PYTHON) -m bitrfcells.blocks.qcirc.characterise
 
 # Draw every layout
 build/gds/%.gds: $(SOURCES) $(VENV)/.installed

@@ -39,8 +39,14 @@ PARALLEL_MAX = 16
 # Rounding of a resistor to whole units, relative
 RESOLUTION = 0.02
 
+# Resistors whose rounding the later steps follow, so they take few units, with their tolerance
+COARSE = {"rs2": 0.08, "rin": 0.06, "rdeg": 0.06, "r5": 0.06}
+
 # Span of the divider trim around its settled value, relative
 TRIM = 0.03
+
+# Balance error, abs(e), that the trim gives up for fewer units
+TRIM_SLACK = 0.001
 
 
 class SizingError(Exception):
@@ -237,14 +243,15 @@ class Resistor:
         return corner.value(f"{self.kind}_unit") * self.series / self.parallel
 
 
-def resistor(kind, target, corner):
-    """The fewest units in series and parallel within RESOLUTION of `target` ohm at `corner`, else the closest."""
+def resistor(kind, target, corner, tolerance=None):
+    """The fewest units in series and parallel within `tolerance` of `target` ohm at `corner`, else the closest."""
     unit = corner.value(f"{kind}_unit")
     choices = []
     for parallel in range(1, PARALLEL_MAX + 1):
         series = max(1, min(SERIES_MAX, round(target * parallel / unit)))
         choices.append((abs(math.log(unit * series / parallel / target)), Resistor(kind, series, parallel)))
-    within = [choice for choice in choices if choice[0] <= RESOLUTION]
+    limit = RESOLUTION if tolerance is None else tolerance
+    within = [choice for choice in choices if choice[0] <= limit]
     if within:
         return min(within, key=lambda choice: (choice[1].units, choice[0]))[1]
     return min(choices, key=lambda choice: (choice[0], choice[1].units))[1]
@@ -786,7 +793,10 @@ def size(targets, corners):
         return Ideal(kind, ohm, tt.value(f"{kind}_unit"))
 
     def set_resistor(name, ohm, kind="rppd"):
-        design.resistors[name] = ideal(kind, ohm)
+        if name in COARSE:
+            design.resistors[name] = resistor(kind, ohm, tt, COARSE[name])
+        else:
+            design.resistors[name] = ideal(kind, ohm)
 
     # Capacitors
     design.capacitors = {
@@ -894,7 +904,8 @@ def size(targets, corners):
 def round_to_units(design, targets, tt):
     """Replace every resistor by whole units, then trim the divider's upper leg among its neighbours."""
     for name, found in list(design.resistors.items()):
-        design.resistors[name] = resistor(found.kind, found.value(tt), tt)
+        if isinstance(found, Ideal):
+            design.resistors[name] = resistor(found.kind, found.value(tt), tt)
 
     def balance_error(candidate):
         design.resistors["rup"] = candidate
@@ -905,8 +916,10 @@ def round_to_units(design, targets, tt):
     unit = tt.value("rppd_unit")
     neighbours = [Resistor("rppd", series, parallel) for parallel in range(1, PARALLEL_MAX + 1)
                   for series in range(1, SERIES_MAX + 1) if abs(unit * series / parallel / target - 1) <= TRIM]
-    design.resistors["rup"] = min(sorted(neighbours, key=lambda found: (found.units, found.series)),
-                                  key=balance_error)
+    errors = [(balance_error(found), found) for found in neighbours]
+    best = min(error for error, _ in errors)
+    design.resistors["rup"] = min((found for error, found in errors if error <= best + TRIM_SLACK),
+                                  key=lambda found: (found.units, found.series))
     return design
 
 
@@ -1092,6 +1105,33 @@ def run(targets_path=TARGETS, devices_path=DEVICES, limits_path=LIMITS):
     return design, targets, stacks, responses, checks(targets, stacks, responses)
 
 
+def report(design, targets, stacks, responses, found):
+    """The sizes, areas, DC stacks, rules and predicted balance as Markdown tables."""
+    tt = stacks[0].corner
+    lines = ["## Resistors", "", "| Name | Kind | Series | Parallel | Units | Ohm at tt | Use |", "|---|---|---|---|---|---|---|"]
+    lines += [f"| {name} | {found_resistor.kind} | {found_resistor.series} | {found_resistor.parallel} | "
+              f"{found_resistor.units} | {found_resistor.value(tt):.2f} | {RESISTORS[name]} |"
+              for name, found_resistor in design.resistors.items()]
+    lines += ["", "## Capacitors", "", "| Name | cap_cmim units | pF at tt | Use |", "|---|---|---|---|"]
+    lines += [f"| {name} | {found_capacitor.units} | {found_capacitor.value(tt) * 1e12:.3f} | {CAPACITORS[name]} |"
+              for name, found_capacitor in design.capacitors.items()]
+    lines += ["", "## Transistors", "", "| Device | Role | Size |", "|---|---|---|"]
+    lines += [f"| npn13G2 | {name} | {transistor.instances} x Nx = {transistor.nx} |"
+              for name, transistor in design.transistors.items()]
+    lines += [f"| sg13_hv_nmos | {name} sink | {units} units |" for name, units in design.sinks.items()]
+    lines += [f"| sg13_hv_pmos | {name} | {units} units |" for name, units in design.pmos.items()]
+    drawn = areas(design, targets)
+    lines += ["", "## Drawn area of the arrays", "",
+              "Units at the unit pitch of the array primitives, without dummies, rings or wiring.", "",
+              "| Array | um2 |", "|---|---|"]
+    lines += [f"| {name} | {area:.0f} |" for name, area in drawn.items()]
+    lines += [f"| total | {sum(drawn.values()):.0f} |"]
+    lines += ["", "## DC stacks", ""] + stack_table(stacks)
+    lines += ["", "## Rules, worst case of each", ""] + rule_table(found)
+    lines += ["", "## Predicted balance, worst point of the band at each corner", ""] + balance_table(responses)
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bitrfcells.blocks.qcirc.sizing",
                                      description="Size the quasi-circulator and check its DC stacks at every corner.")
@@ -1099,37 +1139,13 @@ def main(argv=None):
     parser.add_argument("--devices", type=Path, default=DEVICES)
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--output", type=Path, help="folder for sizes.spice, sizes.tcl and sizes.json")
+    parser.add_argument("--report", type=Path, help="Markdown file for the tables")
     arguments = parser.parse_args(argv)
     try:
         print(f"sizing: targets {arguments.targets}, devices {arguments.devices}", flush=True)
         design, targets, stacks, responses, found = run(arguments.targets, arguments.devices, arguments.limits)
-        tt = stacks[0].corner
-        print("\nsizing: resistors at tt")
-        for name, found_resistor in design.resistors.items():
-            print(f"  {name:5s} {found_resistor.kind} {found_resistor.series} x / {found_resistor.parallel} = "
-                  f"{found_resistor.value(tt):9.2f} ohm  {RESISTORS[name]}")
-        print("sizing: capacitors at tt")
-        for name, found_capacitor in design.capacitors.items():
-            print(f"  {name:5s} {found_capacitor.units} units = {found_capacitor.value(tt) * 1e12:7.3f} pF  "
-                  f"{CAPACITORS[name]}")
-        print("sizing: devices")
-        for name, transistor in design.transistors.items():
-            print(f"  npn13G2 {name}: {transistor.instances} x Nx = {transistor.nx}")
-        for name, units_count in design.sinks.items():
-            print(f"  sg13_hv_nmos sink {name}: {units_count} units")
-        for name, units_count in design.pmos.items():
-            print(f"  sg13_hv_pmos {name}: {units_count} units")
-        drawn = areas(design, targets)
-        print("sizing: drawn area of the arrays, units at the unit pitch, um2")
-        for name, area in drawn.items():
-            print(f"  {name:5s} {area:9.0f}")
-        print(f"  total {sum(drawn.values()):9.0f}")
-        print("\nsizing: DC stacks")
-        print("\n".join(stack_table(stacks)))
-        print("\nsizing: rules, worst case of each")
-        print("\n".join(rule_table(found)))
-        print("\nsizing: predicted balance, worst point of the band at each corner")
-        print("\n".join(balance_table(responses)))
+        lines = report(design, targets, stacks, responses, found)
+        print("\n".join(lines), flush=True)
         broken = [check for check in found if check.margin < 0]
         for check in broken:
             print(f"sizing: {check.message()}", file=sys.stderr)
@@ -1138,6 +1154,11 @@ def main(argv=None):
         if arguments.output:
             write(arguments.output, design, targets, stacks, responses)
             print(f"sizing: wrote sizes.spice, sizes.tcl and sizes.json in {arguments.output}")
+        if arguments.report:
+            command = f"python -m bitrfcells.blocks.qcirc.sizing --report {arguments.report}"
+            arguments.report.write_text("\n".join([f"<!-- Generated by {command}; do not edit -->", "",
+                                                   "# Quasi-circulator sizing tables", ""] + lines) + "\n")
+            print(f"sizing: wrote {arguments.report}")
     except SizingError as error:
         print(f"sizing: failed: {error}", file=sys.stderr)
         return 1
