@@ -361,6 +361,11 @@ CAPACITORS = {
 }
 
 
+# Resistors, capacitors and devices drawn more than once: a copy on each side, or one in each transconductor
+COPIES = {"rbf": 2, "rbg": 2, "rc": 2, "rs2": 2, "reg": 2, "r2": 2, "cc": 2, "cb2": 2, "cg": 2, "ceg": 2,
+          "sink_balun": 2, "sink_follower": 2, "sink_transconductor": 2, "pmos_fold": 2, "pmos_cascode": 2}
+
+
 @dataclass
 class Transistor:
     nx: int
@@ -480,11 +485,11 @@ def operating_point(design, targets, corner):
 
     # Balun
     vdd, vss = rails["balun"]
-    emitter, current = on_sink("balun", "cb", "balun", design.sinks["balun"], 0.0)
-    nodes["cb_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["balun"].emitters) + 1))
+    emitter, current = on_sink("balun", "cb", "cb", design.sinks["balun"], 0.0)
+    nodes["cb_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["cb"].emitters) + 1))
     junctions.append(Junction("cb", "cb_collector", nodes["cb_base"] - nodes["cb_collector"], nodes["cb_collector"] - emitter))
-    emitter, current = on_sink("balun", "ce", "balun", design.sinks["balun"], resistance["rbb"])
-    nodes["ce_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["balun"].emitters) + 1))
+    emitter, current = on_sink("balun", "ce", "ce", design.sinks["balun"], resistance["rbb"])
+    nodes["ce_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["ce"].emitters) + 1))
     junctions.append(Junction("ce", "ce_collector", nodes["ce_base"] - nodes["ce_collector"], nodes["ce_collector"] - emitter))
 
     # Followers, collectors on VDD
@@ -579,8 +584,8 @@ def response(design, stack, frequency):
         return (corner.emitter_resistance(current, emitters), corner.beta(current, emitters),
                 *corner.input_capacitances(current, emitters))
 
-    r_cb, beta_cb, _, _ = device("cb", "balun")
-    r_ce, beta_ce, _, _ = device("ce", "balun")
+    r_cb, beta_cb, _, _ = device("cb", "cb")
+    r_ce, beta_ce, _, _ = device("ce", "ce")
     r_f2, beta_f2, _, _ = device("port_follower", "follower")
     r_fd, beta_fd, _, _ = device("dummy_follower", "follower")
     r_g, beta_g, c_pi, c_mu = device("g1", "transconductor")
@@ -773,9 +778,11 @@ def size(targets, corners):
     gain, balun, followers = targets.stage("gain"), targets.stage("balun"), targets.stage("followers")
     transconductors, output = targets.stage("transconductors"), targets.stage("output")
     reference = targets.number("reference_current")
-    transistors = {name: Transistor(stage.count("nx"), stage.count("instances"))
-                   for name, stage in (("balun", balun), ("follower", followers),
-                                       ("transconductor", transconductors), ("output", output))}
+    transistors = {"cb": Transistor(balun.count("cb_nx"), balun.count("instances")),
+                   "ce": Transistor(balun.count("ce_nx"), balun.count("instances"))}
+    transistors.update({name: Transistor(stage.count("nx"), stage.count("instances"))
+                        for name, stage in (("follower", followers), ("transconductor", transconductors),
+                                            ("output", output))})
     for name, transistor in transistors.items():
         if transistor.nx > 10:
             raise SizingError(f"targets: {name} nx is {transistor.nx}, more than the 10 emitters of one npn13G2")
@@ -857,9 +864,9 @@ def size(targets, corners):
 
         # Port 1 match and equal CB and CE transconductance
         stack = operating_point(design, targets, tt)
-        beta = tt.beta(stack.currents["ce"], transistors["balun"].emitters)
-        r_cb = tt.emitter_resistance(stack.currents["cb"], transistors["balun"].emitters)
-        r_ce = tt.emitter_resistance(stack.currents["ce"], transistors["balun"].emitters)
+        beta = tt.beta(stack.currents["ce"], transistors["ce"].emitters)
+        r_cb = tt.emitter_resistance(stack.currents["cb"], transistors["cb"].emitters)
+        r_ce = tt.emitter_resistance(stack.currents["ce"], transistors["ce"].emitters)
         shunt = 1 / (1 / PORT - 1 / design.r("rbb", tt) - 1 / ((beta + 1) * (r_ce + design.r("rdeg", tt))))
         set_resistor("rin", shunt - r_cb)
         source = _parallel(PORT, design.r("rin", tt) + r_cb, design.r("rbb", tt))
@@ -1029,7 +1036,7 @@ def rule_table(found):
 
 
 def areas(design, targets):
-    """Drawn area of each resistor and capacitor array, as its units at the unit pitch, in um2."""
+    """Drawn area of each resistor and capacitor array with its copies, as its units at the unit pitch, in um2."""
     import klayout.db as klayout
     from bitrfcells.devices import resistor as resistor_device
     from bitrfcells.drawing import Drawing
@@ -1046,8 +1053,8 @@ def areas(design, targets):
         pitch[kind] = (drawn.outline.width() + rsil_array.UNIT_GAP) * drawn.outline.height()
     plan = cmim_array.Plan(cmim_array.Sizes(pattern=("A",), unit=_number(units.get("cmim"), "side", "targets [units.cmim]")))
     pitch["cmim"] = plan.pitch_x * plan.pitch_y
-    found = {name: found.units * pitch[found.kind] for name, found in design.resistors.items()}
-    found.update({name: found.units * pitch["cmim"] for name, found in design.capacitors.items()})
+    found = {name: COPIES.get(name, 1) * found.units * pitch[found.kind] for name, found in design.resistors.items()}
+    found.update({name: COPIES.get(name, 1) * found.units * pitch["cmim"] for name, found in design.capacitors.items()})
     return found
 
 
@@ -1108,18 +1115,21 @@ def run(targets_path=TARGETS, devices_path=DEVICES, limits_path=LIMITS):
 def report(design, targets, stacks, responses, found):
     """The sizes, areas, DC stacks, rules and predicted balance as Markdown tables."""
     tt = stacks[0].corner
-    lines = ["## Resistors", "", "| Name | Kind | Series | Parallel | Units | Ohm at tt | Use |", "|---|---|---|---|---|---|---|"]
+    lines = ["## Resistors", "", "| Name | Kind | Series | Parallel | Units | Copies | Ohm at tt | Use |",
+             "|---|---|---|---|---|---|---|---|"]
     lines += [f"| {name} | {found_resistor.kind} | {found_resistor.series} | {found_resistor.parallel} | "
-              f"{found_resistor.units} | {found_resistor.value(tt):.2f} | {RESISTORS[name]} |"
+              f"{found_resistor.units} | {COPIES.get(name, 1)} | {found_resistor.value(tt):.2f} | {RESISTORS[name]} |"
               for name, found_resistor in design.resistors.items()]
-    lines += ["", "## Capacitors", "", "| Name | cap_cmim units | pF at tt | Use |", "|---|---|---|---|"]
-    lines += [f"| {name} | {found_capacitor.units} | {found_capacitor.value(tt) * 1e12:.3f} | {CAPACITORS[name]} |"
-              for name, found_capacitor in design.capacitors.items()]
-    lines += ["", "## Transistors", "", "| Device | Role | Size |", "|---|---|---|"]
-    lines += [f"| npn13G2 | {name} | {transistor.instances} x Nx = {transistor.nx} |"
-              for name, transistor in design.transistors.items()]
-    lines += [f"| sg13_hv_nmos | {name} sink | {units} units |" for name, units in design.sinks.items()]
-    lines += [f"| sg13_hv_pmos | {name} | {units} units |" for name, units in design.pmos.items()]
+    lines += ["", "## Capacitors", "", "| Name | cap_cmim units | Copies | pF at tt | Use |", "|---|---|---|---|---|"]
+    lines += [f"| {name} | {found_capacitor.units} | {COPIES.get(name, 1)} | {found_capacitor.value(tt) * 1e12:.3f} | "
+              f"{CAPACITORS[name]} |" for name, found_capacitor in design.capacitors.items()]
+    lines += ["", "## Transistors", "", "| Device | Role | Size | Copies |", "|---|---|---|---|"]
+    lines += [f"| npn13G2 | {name} | {transistor.instances} x Nx = {transistor.nx} | "
+              f"{2 if name in ('follower', 'transconductor') else 1} |" for name, transistor in design.transistors.items()]
+    lines += [f"| sg13_hv_nmos | {name} sink | {units} units | {COPIES.get('sink_' + name, 1)} |"
+              for name, units in design.sinks.items()]
+    lines += [f"| sg13_hv_pmos | {name} | {units} units | {COPIES.get('pmos_' + name, 1)} |"
+              for name, units in design.pmos.items()]
     drawn = areas(design, targets)
     lines += ["", "## Drawn area of the arrays", "",
               "Units at the unit pitch of the array primitives, without dummies, rings or wiring.", "",

@@ -75,6 +75,10 @@ The hand resistance is the TopMetal2 sheet between the pad centres (11 mohm/sq o
 
 `make check-guard` runs `python -m bitrfcells.checks.guard GDS CELL` on every cell that holds an HBT, and `make` runs it before `signoff run`. It fails any npn13G2 (one TRANS shape) that does not lie inside one closed loop of contacted p+ tap (Activ with pSD, under Metal1) whose Metal1 is on the net labelled VSS. Every part of the device must also lie within 8.0 um of the loop's inner edge. The project sets this distance so that the pair's farthest devices (7.18 um) pass with a little room. The planted fault `tests/faults/guard_ring_removed.patch` draws the pair without its ring, and `signoff run` checks that the guard-ring check catches it.
 
+## Quasi-circulator sizing
+
+The quasi-circulator's sizes come from `python -m bitrfcells.blocks.qcirc.sizing`, which works from the bias currents, gains and unit devices in `bitrfcells/blocks/qcirc/targets.toml` and from a table of single kit devices at every corner. `make qcirc-sizes` writes `build/qcirc/sizes.spice`, `sizes.tcl` and `sizes.json`, and `make` runs it before signoff. The script stops when a headroom, junction or supply rule breaks at any corner, and prints the DC stacks and the predicted balance. [doc/qcirc_sizing.md](doc/qcirc_sizing.md) describes the block as sized, the rules and the results.
+
 ## Block benches
 
 The quasi-circulator is judged by seven ngspice decks in `benches/qcirc/`. Each deck instantiates the block as `XDUT p1 p2 p3 vdd 0 iref qcirc`, feeds it from `{vdd}` and a 100 uA reference current drawn from the supply, and writes its raw results into its run folder. The post script `python -m bitrfcells.rf BENCH` reduces them and prints the figures.

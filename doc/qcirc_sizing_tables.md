@@ -4,58 +4,59 @@
 
 ## Resistors
 
-| Name | Kind | Series | Parallel | Units | Ohm at tt | Use |
-|---|---|---|---|---|---|---|
-| rbb | rppd | 20 | 1 | 20 | 1011.78 | CE base bias from VDD |
-| rbf | rppd | 20 | 1 | 20 | 1011.78 | follower base bias from VDD |
-| rbg | rppd | 20 | 1 | 20 | 1011.78 | transconductor base bias from VDD |
-| rbo3 | rppd | 20 | 1 | 20 | 1011.78 | output follower base bias from VDD |
-| rd | rsil | 2 | 1 | 2 | 50.58 | dummy load, rsil |
-| rlo | rppd | 8 | 1 | 8 | 404.71 | sense divider, lower leg, behind clo |
-| r4 | rppd | 5 | 1 | 5 | 252.94 | combiner load |
-| rgu | rppd | 20 | 1 | 20 | 1011.78 | cascode gate bias, upper leg from VDD |
-| rgl | rppd | 42 | 1 | 42 | 2124.73 | cascode gate bias, lower leg to VSS |
-| rin | rppd | 3 | 4 | 12 | 37.94 | CB emitter resistor from the input node |
-| rdeg | rppd | 3 | 4 | 12 | 37.94 | CE emitter degeneration, behind cdeg |
-| rc | rppd | 7 | 4 | 28 | 88.53 | balun collector load, CB and CE |
-| rs2 | rppd | 1 | 2 | 2 | 25.29 | port 2 source resistor; rsd is its replica |
-| rbo | rppd | 9 | 4 | 36 | 113.82 | build-out from node 2 to G2's input |
-| reg | rppd | 10 | 9 | 90 | 56.21 | transconductor emitter degeneration, behind ceg |
-| re3 | rppd | 3 | 1 | 3 | 151.77 | output follower emitter resistor |
-| r5 | rppd | 2 | 3 | 6 | 33.73 | port 3 series resistor |
-| rup | rppd | 27 | 7 | 189 | 195.13 | sense divider, upper leg |
-| r2 | rppd | 13 | 3 | 39 | 219.22 | cross resistor between the transconductor emitters; r3 is its mirror |
+| Name | Kind | Series | Parallel | Units | Copies | Ohm at tt | Use |
+|---|---|---|---|---|---|---|---|
+| rbb | rppd | 20 | 1 | 20 | 1 | 1011.78 | CE base bias from VDD |
+| rbf | rppd | 20 | 1 | 20 | 2 | 1011.78 | follower base bias from VDD |
+| rbg | rppd | 20 | 1 | 20 | 2 | 1011.78 | transconductor base bias from VDD |
+| rbo3 | rppd | 20 | 1 | 20 | 1 | 1011.78 | output follower base bias from VDD |
+| rd | rsil | 2 | 1 | 2 | 1 | 50.58 | dummy load, rsil |
+| rlo | rppd | 8 | 1 | 8 | 1 | 404.71 | sense divider, lower leg, behind clo |
+| r4 | rppd | 5 | 1 | 5 | 1 | 252.94 | combiner load |
+| rgu | rppd | 20 | 1 | 20 | 1 | 1011.78 | cascode gate bias, upper leg from VDD |
+| rgl | rppd | 42 | 1 | 42 | 1 | 2124.73 | cascode gate bias, lower leg to VSS |
+| rin | rppd | 3 | 4 | 12 | 1 | 37.94 | CB emitter resistor from the input node |
+| rdeg | rppd | 3 | 4 | 12 | 1 | 37.94 | CE emitter degeneration, behind cdeg |
+| rc | rppd | 7 | 4 | 28 | 2 | 88.53 | balun collector load, CB and CE |
+| rs2 | rppd | 1 | 2 | 2 | 2 | 25.29 | port 2 source resistor; rsd is its replica |
+| rbo | rppd | 9 | 4 | 36 | 1 | 113.82 | build-out from node 2 to G2's input |
+| reg | rppd | 10 | 9 | 90 | 2 | 56.21 | transconductor emitter degeneration, behind ceg |
+| re3 | rppd | 3 | 1 | 3 | 1 | 151.77 | output follower emitter resistor |
+| r5 | rppd | 2 | 3 | 6 | 1 | 33.73 | port 3 series resistor |
+| rup | rppd | 27 | 7 | 189 | 1 | 195.13 | sense divider, upper leg |
+| r2 | rppd | 13 | 3 | 39 | 2 | 219.22 | cross resistor between the transconductor emitters; r3 is its mirror |
 
 ## Capacitors
 
-| Name | cap_cmim units | pF at tt | Use |
-|---|---|---|---|
-| cb1 | 6 | 14.438 | port 1 DC block |
-| cin | 1 | 2.406 | CE base coupling |
-| cdeg | 4 | 9.626 | CE degeneration return |
-| cc | 1 | 2.406 | balun collector to follower base, each side |
-| cb2 | 8 | 19.251 | port 2 DC block; cbd is its mirror image |
-| clo | 1 | 2.406 | sense divider, lower leg |
-| cg | 1 | 2.406 | transconductor input coupling, each |
-| ceg | 4 | 9.626 | transconductor degeneration return, each |
-| cc3 | 1 | 2.406 | combiner to output follower base |
-| cb3 | 6 | 14.438 | port 3 DC block |
+| Name | cap_cmim units | Copies | pF at tt | Use |
+|---|---|---|---|---|
+| cb1 | 6 | 1 | 14.438 | port 1 DC block |
+| cin | 1 | 1 | 2.406 | CE base coupling |
+| cdeg | 4 | 1 | 9.626 | CE degeneration return |
+| cc | 1 | 2 | 2.406 | balun collector to follower base, each side |
+| cb2 | 8 | 2 | 19.251 | port 2 DC block; cbd is its mirror image |
+| clo | 1 | 1 | 2.406 | sense divider, lower leg |
+| cg | 1 | 2 | 2.406 | transconductor input coupling, each |
+| ceg | 4 | 2 | 9.626 | transconductor degeneration return, each |
+| cc3 | 1 | 1 | 2.406 | combiner to output follower base |
+| cb3 | 6 | 1 | 14.438 | port 3 DC block |
 
 ## Transistors
 
-| Device | Role | Size |
-|---|---|---|
-| npn13G2 | balun | 1 x Nx = 5 |
-| npn13G2 | follower | 2 x Nx = 4 |
-| npn13G2 | transconductor | 2 x Nx = 5 |
-| npn13G2 | output | 1 x Nx = 4 |
-| sg13_hv_nmos | balun sink | 31 units |
-| sg13_hv_nmos | follower sink | 62 units |
-| sg13_hv_nmos | transconductor sink | 31 units |
-| sg13_hv_nmos | pmos_reference sink | 1 units |
-| sg13_hv_pmos | fold | 45 units |
-| sg13_hv_pmos | cascode | 10 units |
-| sg13_hv_pmos | replica | 2 units |
+| Device | Role | Size | Copies |
+|---|---|---|---|
+| npn13G2 | cb | 1 x Nx = 5 | 1 |
+| npn13G2 | ce | 1 x Nx = 5 | 1 |
+| npn13G2 | follower | 2 x Nx = 4 | 2 |
+| npn13G2 | transconductor | 2 x Nx = 5 | 2 |
+| npn13G2 | output | 1 x Nx = 4 | 1 |
+| sg13_hv_nmos | balun sink | 31 units | 2 |
+| sg13_hv_nmos | follower sink | 62 units | 2 |
+| sg13_hv_nmos | transconductor sink | 31 units | 2 |
+| sg13_hv_nmos | pmos_reference sink | 1 units | 1 |
+| sg13_hv_pmos | fold | 45 units | 2 |
+| sg13_hv_pmos | cascode | 10 units | 2 |
+| sg13_hv_pmos | replica | 2 units | 1 |
 
 ## Drawn area of the arrays
 
@@ -64,8 +65,8 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | Array | um2 |
 |---|---|
 | rbb | 314 |
-| rbf | 314 |
-| rbg | 314 |
+| rbf | 628 |
+| rbg | 628 |
 | rbo3 | 314 |
 | rd | 47 |
 | rlo | 126 |
@@ -74,25 +75,25 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | rgl | 659 |
 | rin | 188 |
 | rdeg | 188 |
-| rc | 439 |
-| rs2 | 31 |
+| rc | 879 |
+| rs2 | 63 |
 | rbo | 565 |
-| reg | 1412 |
+| reg | 2824 |
 | re3 | 47 |
 | r5 | 94 |
 | rup | 2965 |
-| r2 | 612 |
+| r2 | 1224 |
 | cb1 | 11716 |
 | cin | 1953 |
 | cdeg | 7811 |
-| cc | 1953 |
-| cb2 | 15621 |
+| cc | 3905 |
+| cb2 | 31242 |
 | clo | 1953 |
-| cg | 1953 |
-| ceg | 7811 |
+| cg | 3905 |
+| ceg | 15621 |
 | cc3 | 1953 |
 | cb3 | 11716 |
-| total | 73458 |
+| total | 103917 |
 
 ## DC stacks
 
