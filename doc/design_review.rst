@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. The later rows come from a second review of the plan (S1 to S3), a review of the revised balance (T1 to T4) and a review of the block layout (U4 so far), all made by reading, hand calculation and short simulations of single devices. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
+This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. The later rows come from a second review of the plan (S1 to S3), a review of the revised balance (T1 to T4) and a review of the block layout (U1 to U5), all made by reading, hand calculation and short simulations of single devices. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The residual at port 3 is S21 x S32 x e, not e alone. With both gains at +1.5 dB the 22 dB row needs e below 0.056, and the first bound of 0.08 gives only 21.9 dB even at 0 dB gains. Phase had no budget line, although 4.5 degrees alone uses the whole 22 dB. The npn13G2 emitter resistance (7.13 x 4 / Nx ohm) and the rppd spread leave e of 0.066 to 0.087 (21.2 to 23.6 dB) from the passives and followers alone at res_low_hbt_slow, fast_cold and slow_hot.
      - high
      - The budget is split into passives, followers, balun, transconductors and layout, and is written for eps = e / (1 + S22), so iso31 = -20 log10 \|eps\| - S21 - S32. The passives and followers are allowed eps of 0.066 (S1, T1). The schematic-level balance study before layout is accepted only when iso31, with every allowance and the S21, S32 and S22 of each corner, is at least 22 dB at every corner.
-     - A test of the predicted e of the sizing script against an ngspice run of the divider and followers at one corner, and the e, S21 + S32 and iso31 printed by the sp bench. Neither is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:iso31``).
+     - The sizing script predicts e at the transconductor inputs, eps = e / (1 + S22) and iso31 with the S21, S32 and S22 of each corner, worst over the band at every corner (``doc/qcirc_sizing_tables.md``). The passives and followers reach eps of 0.063 at worst (res_low_hbt_slow), and the least predicted iso31 is 23.4 dB (fast_cold). ``tests/test_sizing_balance.py`` compares the predicted e, S22 and eps at res_low_hbt_slow with an ngspice ac run of kit followers and the passives at 1.5 and 2.7 GHz, within 1.6 % and 2.4 degrees. The e, S21 + S32 and iso31 measured on the block are not built yet (``qcirc:spec:iso31``).
    * - R3, follower sinks run out of headroom at slow_cold
      - S21 of -3 dB into a back-matched port 2 needs a balun collector load of at least 74.5 ohm, which drops 0.30 V at 4 mA. At 1.425 V and -40 C (VBE 0.94 V) a DC-coupled follower emitter then rests at 0.19 V, where an sg13_hv sink carries 70 to 90 % of its current. At the trough of a -10 dBm input (0.04 to 0.12 V) it carries only 2.4 to 4.3 mA of 6 mA. At slow_hot no collector load reaches -3 dB with the follower DC-coupled, and slow_cold was not a CI corner.
      - high
      - Each follower base is AC-coupled from its balun collector and biased near VDD, alike on both sides, and the CB stage runs near 3 mA. Every sink keeps at least 0.4 V plus the signal peak. The sizing script computes every stack node at all six corners and the crossing and stops when a rule breaks. slow_cold is a corner of the locked specification.
-     - The tests of the sizing script (a case just past each headroom rule), and the dc and p1db benches at slow_cold. None of these is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:idd``, ``qcirc:spec:p1db``).
+     - The sizing script keeps each follower base AC-coupled and fed from VDD through rbf, and its sink_headroom and follower_headroom rules judge every sink at every corner and at the crossing, with the signal peak at -10 dBm and the rail drops. ``tests/test_sizing.py`` holds a case just past and just inside each rule. The committed targets pass, worst at the CE emitter at slow_cold with 9.4 mV to spare. The dc and p1db benches at slow_cold need the block (``qcirc:spec:idd``, ``qcirc:spec:p1db``).
    * - R4, a stacked HBT cascode cannot be biased from 1.5 V
      - With the input emitter on a sink at 0.2 V and no base-collector junction forward-biased beyond 0.3 V, the cascode base must sit at 2 VBE - 0.1 V. That is 1.65 V at tt and 1.53 to 1.78 V over the corners, above VDD at every corner. A grounded input emitter still needs 1.58 V at res_low_hbt_slow.
      - high
      - Each transconductor has a degenerated npn13G2 input folded into an sg13_hv_pmos common-gate cascode, whose gate is driven by the feedforward path.
-     - The stack equations of the sizing script, the dc bench at slow_cold, and the iso23 and s32 rows. None of these is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:iso23``, ``qcirc:spec:s32_min``, ``qcirc:spec:s32_max``).
+     - The sizing script's stack of each transconductor: a degenerated npn13G2 on a sink, folded into an sg13_hv_pmos cascode whose gate is biased by a pmos replica between rgu and rgl. Every corner has an operating point, the fold sits at 1.19 to 1.33 V, and the forward_bias rule holds the input's base-collector junction within 0.3 V. The dc bench at slow_cold and the iso23, s32_min and s32_max rows need the block (``qcirc:spec:iso23``, ``qcirc:spec:s32_min``, ``qcirc:spec:s32_max``).
    * - R5, primitive rows are refused because their benches ignore the corner supply
      - The corners use three supplies (1.425, 1.5 and 1.575 V), and signoff then accepts a bench that never uses ``{vdd}`` only when its row gives a reason. The pair bench holds VCE at 1.0 V and the rsil, cmim and route cells have no supply, so every binding primitive row was refused with "the deck of bench route never uses {vdd}". The rows are locked, so the project cannot add the reason.
      - high
@@ -56,22 +56,22 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The mirror row held the output at 0.75 V. An sg13_hv_nmos set to 6 mA loses 7 to 31 % of its current at 0.2 V and still 7 to 10 % at 0.4 V with L = 0.45 um, so the row could pass while every current in the budget is wrong.
      - medium
      - The locked mirror row is measured at 0.4, 0.8 and 1.2 V, the range of the sinks in the block, with a limit of 5 %. The sizing script takes each sink current at its own drain voltage.
-     - The mirror bench holds the output of the extracted hv_mirror (1:4, units of 40 um / 3 um) at 0.4, 0.8 and 1.2 V with a 100 uA reference. In ``signoff run signoff/primitives.toml`` the mirror_error row passed at all six corners and all three voltages, worst 2.86 % at slow_hot and 0.4 V. The sizing script, which must take each sink current at its own drain voltage, is not built yet (``unbuilt:sizing:qcirc``).
+     - The mirror bench holds the output of the extracted hv_mirror (1:4, units of 40 um / 3 um) at 0.4, 0.8 and 1.2 V with a 100 uA reference. In ``signoff run signoff/primitives.toml`` the mirror_error row passed at all six corners and all three voltages, worst 2.86 % at slow_hot and 0.4 V. The sizing script takes each sink's and pmos source's current at its own drain voltage and corner from the single-device table (``bitrfcells/blocks/qcirc/devices.toml``), and sets each unit count on that current at tt.
    * - R10, the collector-emitter row at 1.6 V cannot fail
      - VDD is at most 1.575 V and the block has no inductors, so no DC collector-emitter voltage can reach 1.6 V and the row judged nothing.
      - medium
      - The binding row is set at 1.4 V, the minimum BVceo of npn13G2 (SG13G2 Process Specification, section 3.1).
-     - The dc bench at fast_cold, where VDD is highest and VBE largest. It is not built yet (``qcirc:spec:vce_max``).
+     - The sizing script's collector_emitter rule at every corner and the crossing: the largest collector-emitter voltage is 0.945 V, at the port 3 follower at res_low_hbt_slow. ``tests/test_sizing.py`` has a case just past and just inside 1.4 V. The dc bench at fast_cold needs the block (``qcirc:spec:vce_max``).
    * - S1, the isolation formula leaves out the port 2 match
      - Driven from port 2, node 2 carries 1 + S22 times the incident wave, a factor that the port 1 path does not have, so S31 = S21 x S32 x e / (1 + S22). With the follower and Rs2 at 32 ohm (S22 = -0.22) the isolation is 2.2 dB below the first formula, and 3.3 dB below it at 26 ohm. At the full allowance of 0.07 a predicted 23.1 dB becomes 20.9 or 19.8 dB, which would show only after the study was closed.
      - high
      - The formula, the sizing script and the sp bench carry the term 20 log10 \|1 + S22\|, and the budget is written for eps = e / (1 + S22). With a fixed sense ratio eps = dRs / (2 Rs) whatever the size of Rs, so the rppd spread sets a floor (T1). The balance study is accepted only when iso31 with every allowance and the S21, S32 and S22 of each corner is at least 22 dB at every corner.
-     - A test of the iso31 predicted by the sizing script against an sp run of the divider and followers at one corner, with S22 well away from 0, and the iso31 row. Neither is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:iso31``).
+     - The iso31 of the sizing script carries the 1 + S22 term. ``tests/test_sizing_balance.py`` compares eps with an ngspice ac run at res_low_hbt_slow, where abs(1 + S22) is 0.79, within 1.4 % and 1.8 degrees, and checks that dropping the term (27 to 29 % in magnitude) would fail. The iso31 row on the block is not built yet (``qcirc:spec:iso31``).
    * - S2, the balance relies on rsil and rppd moving together
      - The corner files of the kit move rsil, rppd and rhigh together, but its statistical model varies each one alone (4.67 %, 3.3 % and 8.33 % one sigma). A divider of mixed rsil and rppd trimmed at tt gives e of 0.045 at slow_cold, but 0.064 with rsil at +14 % and rppd at -10 % at 85 C. With the other allowances that is 0.084 (21.5 dB), while every earlier locked corner passes.
      - high
      - The locked specification holds two more corners, res_crossed_hot (rsil wcs, rppd and rhigh bcs, 85 C) and res_crossed_cold (rsil bcs, rppd and rhigh wcs, -40 C), set through the corner params over the res section of the kit. The second review's probe with signoff sim found rppd at its low value while rsil stayed at wcs. The project has not run that probe again. The balance study and every row are judged at both.
-     - Every qcirc row at the two crossed corners. The corners are in the specification, but no row is run there yet, so the finding stays open under ``qcirc:spec:iso31`` and ``unbuilt:sizing:qcirc``.
+     - The sizing script judges every rule and predicts iso31 at both crossed corners. Its device table holds the rppd unit at 46.4 ohm at res_crossed_hot while rsil is at 33.3 ohm, its wcs value, as the corner's params ask. The predicted iso31 is 33.2 dB at res_crossed_hot and 31.0 dB at res_crossed_cold. The rows on the block are not run there yet (``qcirc:spec:iso31``).
    * - S3, the S-parameter check case holds only zeros and ones
      - The S-matrix of the ideal three-port is a permutation matrix, so a reduction that squares \|S\| before taking 20 log10, or that reads S23 for both iso12 and iso23, still passes on it. On the block a true port 2 return loss of 5 dB would then print as 10 dB and meet rl22.
      - medium
@@ -81,24 +81,44 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - At fast_cold rppd is at its low corner and cold (Rs2 of 36.46 ohm against 40.45 ohm at tt, -9.9 %), the HBT emitter resistance moves on its own (3.57 to 2.89 ohm), and a low Rs makes dRs / (2 Rs) larger. A fixed ratio then gives eps of 0.056 to 0.062, which is 21.7 to 22.4 dB at 0 dB gains with the 0.020 of the other stages.
      - high
      - The floor is budgeted corner by corner, and the emitter resistance is counted as a term that does not track rppd. The sizing script aims S21 + S32 at -1.5 dB or lower at res_low_hbt_slow and fast_cold, where the floor peaks.
-     - The iso31 predicted by the sizing script at every corner, compared with the sp bench, and the iso31 row. Neither is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:iso31``).
+     - The sizing script predicts the floor at every corner: eps 0.063 at res_low_hbt_slow and 0.054 at fast_cold. The targets put S21 at -1.0 dB and S32 at -0.5 dB at tt, which gives S21 + S32 of -2.0 dB at res_low_hbt_slow but only -0.8 dB at fast_cold, above the plan's aim of -1.5 dB. The predicted iso31 there is 23.4 dB. The measured rows need the block (``qcirc:spec:iso31``).
    * - T2, a divider of resistors cannot copy the phase of node 2
      - Cb2 makes the ratio at node 2 complex (20 pF is -j5.3 ohm at 1.5 GHz). The best real trim of a resistor divider leaves eps of 0.048 at tt and 0.081 at res_low_hbt_slow and fast_cold, about 20 dB with the other stages. Most of the 0.042 of the first look came from this term.
      - high
      - The lower leg of the dummy-side divider holds a MIM from the Cb2 array (C = Cb2 x 50 / R_lower), or the sense is taken after the replica Cbd.
-     - The balance error e in amplitude and phase, predicted by the sizing script and printed by the sp bench at every corner. Neither is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:iso31``).
+     - The sizing script puts clo, one unit of the cb2 array's cap_cmim unit, under rlo = 50 ohm x cb2 / clo (8 units over 1, 404.7 ohm at tt), and trims rup for balance at tt. The predicted phase error at the transconductor inputs stays within 0.29 degrees at every corner (``doc/qcirc_sizing_tables.md``), and ``tests/test_sizing_balance.py`` checks e in amplitude and phase against ngspice at one corner. The sp bench on the block is not built yet (``qcirc:spec:iso31``).
    * - T3, the low-impedance sense still lets the rsil spread in
      - At res_low_hbt_slow the rsil load is 34.6 ohm and the follower output resistance 8.9 ohm, so the dummy emitter falls 3.4 % while node 2 rises 3.8 %. With the divider of T2 eps is 0.066, or 21.3 dB at 0 dB gains with the other stages. Followers doubled to 12 mA and Nx = 16 reach only 0.059 and raise Idd to 43 mA.
      - high
      - The passives and followers are budgeted at 0.066, and the shortfall is taken out of the gain at that corner. The output resistance of the followers is lowered by local feedback, not by more current.
-     - The iso31 row at res_low_hbt_slow and the idd row. Neither is built yet (``qcirc:spec:iso31``, ``qcirc:spec:idd``).
+     - The sizing script predicts eps of 0.063 at res_low_hbt_slow (iso31 23.7 dB with the other stages' 0.020) and the supply current at every corner, at most 31.4 mA. The followers run at 6 mA from 2 x Nx = 4 each, and their output resistance is not yet lowered by local feedback. The rows on the block stay open (``qcirc:spec:iso31``, ``qcirc:spec:idd``).
    * - T4, a port 2 source resistance near 50 ohm breaks the follower headroom
      - At slow_cold an Nx = 8 follower at 6 mA with its base at 1.425 V rests at 0.500 V (hbt wcs). With Rs2 near 42 ohm the emitter peak is 1.84 times the port 2 peak, 0.13 to 0.18 V at -10 dBm for S21 of -3 to 0 dB, and a sink that needs 0.4 V plus the peak is short by 0.03 to 0.08 V.
      - medium
      - Rs is kept near 32 to 35 ohm, because rl22 of 10 dB at fast_cold needs at least 29 ohm at tt. The follower sinks are drawn for low compliance and carry at least 95 % of their current at 0.3 V at slow_cold.
-     - The headroom rules of the sizing script, the p1db bench at slow_cold and the rl22 row at fast_cold. None of these is built yet (``unbuilt:sizing:qcirc``, ``qcirc:spec:p1db``, ``qcirc:spec:rl22``).
+     - The sizing script sets rs2 at 25.3 ohm (two rppd units in parallel), so the port 2 source resistance is about 35 ohm at tt with the follower, and S22 is predicted at -11.8 dB at worst (fast_cold). Its follower_headroom and follower_compliance rules pass at slow_cold with 28 mV and 96.3 % at 0.3 V, and ``tests/test_sizing.py`` has a case just past and just inside each. The p1db bench at slow_cold and the rl22 row need the block (``qcirc:spec:p1db``, ``qcirc:spec:rl22``).
+   * - U1, mirrored sense lines get equal capacitance but unequal phase
+     - The dummy-side divider's tap sits at about 240 ohm and node 2 at about 20 ohm. 10 fF on each mirrored sense line lags 0.041 rad at the tap and 0.003 rad at node 2 at 2.7 GHz, so abs(e) is 0.037 and eps 0.047, nine times the layout allowance of 0.005 (iso31 19.4 dB at res_low_hbt_slow). The transconductor inputs' own capacitance does the same on the schematic.
+     - not rated by the review
+     - Both transconductor inputs see equal source impedances, through a build-out resistor in rppd between node 2 and G2's input, or through buffers alike. The sizing script predicts e with the inputs' capacitance on both sense nodes, and each mirrored pair of lines is budgeted from the extraction.
+     - The sizing script sizes rbo (113.8 ohm at tt) from the source impedances of node 2 and of the tap, and predicts e at the transconductor inputs with their input resistance and capacitance. ``tests/test_sizing_balance.py`` checks that prediction against ngspice at one corner. Between node 2 and the tap the predicted error is about 0.10 by design, so the balance bench must probe the tap and the far end of rbo (``doc/qcirc_sizing.md``). The mirrored lines after extraction need the layout (``qcirc:pex``, ``qcirc:spec:iso31``).
+   * - U2, the pair primitive cannot hold the balun, nor its mis-size fault
+     - ``hbt_pair`` draws a cross-quad with one common emitter and one emitter count. The CB emitter sits on port 1 and the CE emitter on its degeneration, and G1 and G2 have separate degenerations, so drawing either pair from the primitive shorts the emitters. With one Nx, a patch that mis-sizes one side reaches the schematic but not the layout, and the fault is not caught.
+     - not rated by the review
+     - A pair variant with separate emitters and a size for each half. The balun_missized patch edits the CE size in the sizing targets, so that schematic and layout move together.
+     - The sizing targets hold the CE size (``ce_nx``) apart from the CB size (``cb_nx``), and the sizes files carry both. The pair variant and the fault are not built yet (``unbuilt:fault:balun_missized``, ``qcirc:faults``).
+   * - U3, no budget holds the supply and ground impedance
+     - Rd returns through VSS along the block's edges, and with node d sensed between Rsd and Cbd eps rises by about 0.010 per ohm of return. The follower sinks keep only 20 to 70 mV at slow_cold, and 15 mA through a 150 um long, 10 um wide Metal5 feed drops 23 mV on VDD and as much on VSS, so p1db would fail at slow_cold only after extraction.
+     - not rated by the review
+     - VDD and VSS run as top-metal rails, Rd returns to a VSS pin beside P2, the block is extracted with wire resistance, and the sizing script's headroom rules hold a rail-drop term per stage.
+     - The targets hold a drop on VDD and on VSS for each stage (10 mV, 5 mV for the bias tree), and every headroom rule of the sizing script counts them. ``tests/test_sizing.py`` breaks sink_headroom by raising the balun's VSS drop. The rails and the extraction with wire resistance need the layout (``qcirc:pex``, ``qcirc:spec:p1db``).
    * - U4, the balance figure voids the sp run under a layout fault
      - The sp bench printed e from node 2 and node d, but under a layout fault signoff can probe only nets labelled in the top cell. The block is built from primitive cells whose labels lie below the top cell, so the probe raises an ngspice error, the whole run is void and iso31 ends in error, which is no catch.
      - not rated by the review
      - e is printed by a bench of its own (balance), so the sp bench reads only the ports. Node 2 and node d are named in the top schematic and carry text-only labels in the top cell.
      - The sp bench (``benches/qcirc/sp.sp``) writes and reads the port S-parameters only, and the balance bench (``benches/qcirc/balance.sp``) probes ``v(xdut.node2)`` and ``v(xdut.noded)``, checked on the known three-port in ``tests/test_block_benches.py``. The labels in the top cell and the dummy_load_open fault that must fail iso31 are not built yet (``unbuilt:fault:dummy_load_open``, ``qcirc:faults``).
+   * - U5, an interleaved Cb2 and Cbd array uses up the area on dummies
+     - With the project's cmim_array (20 um units, a ring of dummies), 40 pF needs 68 units on 114 sites, about 0.077 mm2, and Cb1 and Cb3 add at least 0.027 mm2, past the stretch row's 0.1 mm2 before a transistor is placed. A 1 % mismatch between Cb2 and Cbd moves e by only about 0.0005 at 1.5 GHz, and interleaving makes node 2 and node d cross inside the array.
+     - not rated by the review
+     - Cb2 and Cbd are two plain mirror-image arrays of large units, one on each side of the axis, without a dummy ring.
+     - The sizing script builds cb2 and cbd from 8 units of 40 um each (19.25 pF at tt), about 0.031 mm2 for both at the array pitch without dummies. All its resistor and capacitor arrays together come to 0.104 mm2, so the core_area stretch row would be missed before a transistor is placed (``doc/qcirc_sizing_tables.md``). The arrays are not drawn yet (``qcirc:drc``).
