@@ -100,11 +100,17 @@ class Stage:
 
     @property
     def drop_vdd(self):
-        return self.number("rail_drop_vdd", positive=False)
+        return self._drop("rail_drop_vdd")
 
     @property
     def drop_vss(self):
-        return self.number("rail_drop_vss", positive=False)
+        return self._drop("rail_drop_vss")
+
+    def _drop(self, key):
+        value = self.number(key, positive=False)
+        if value < 0:
+            raise SizingError(f"targets [{self.name}]: {key} is {value}, below 0")
+        return value
 
 
 STAGES = ("signal", "gain", "balun", "followers", "transconductors", "output", "bias")
@@ -213,10 +219,10 @@ def load_corners(devices=DEVICES, limits=LIMITS, targets=None):
     if not isinstance(table, dict):
         raise SizingError(f"{devices}: no [corner.*] tables")
     corners = []
-    for entry in list(locked) + list(crossings):
+    for source, entry in [(limits, entry) for entry in locked] + [(targets.path, entry) for entry in crossings]:
         name = entry.get("name") if isinstance(entry, dict) else None
         if not isinstance(name, str):
-            raise SizingError(f"{limits}: a corner without a name")
+            raise SizingError(f"{source}: a corner or crossing without a name")
         if name not in table:
             raise SizingError(f"{devices}: no [corner.{name}]")
         corners.append(Corner(name, _number(entry, "vdd", f"corner {name}"),
@@ -263,11 +269,6 @@ class Capacitor:
 
     def value(self, corner):
         return corner.value("cmim_unit") * self.units
-
-
-def sink_units(corner, current, drain, reference):
-    """Units of a sink that carries `current` at `drain`, on the unit's own curve."""
-    return max(1, round(current / corner.sink(1, drain)))
 
 
 # Small-signal network
@@ -362,7 +363,7 @@ CAPACITORS = {
 
 
 # Resistors, capacitors and devices drawn more than once: a copy on each side, or one in each transconductor
-COPIES = {"rbf": 2, "rbg": 2, "rc": 2, "rs2": 2, "reg": 2, "r2": 2, "cc": 2, "cb2": 2, "cg": 2, "ceg": 2,
+COPIES = {"follower": 2, "transconductor": 2, "rbf": 2, "rbg": 2, "rc": 2, "rs2": 2, "reg": 2, "r2": 2, "cc": 2, "cb2": 2, "cg": 2, "ceg": 2,
           "sink_balun": 2, "sink_follower": 2, "sink_transconductor": 2, "pmos_fold": 2, "pmos_cascode": 2}
 
 
@@ -944,7 +945,7 @@ class Check:
 
     def message(self):
         return (f"rule {self.rule} broken at node {self.node}, corner {self.corner}: "
-                f"{self.value:.4g} against {self.limit:.4g}")
+                f"{self.value:.6g} against {self.limit:.6g}")
 
 
 def amplitude(input_dbm):
@@ -963,6 +964,8 @@ def checks(targets, stacks, responses):
         for sink in stack.sinks:
             floor = FOLLOWER_FLOOR if sink.low_compliance else SINK_FLOOR
             rule = "follower_headroom" if sink.low_compliance else "sink_headroom"
+            if sink.node not in peaks:
+                raise SizingError(f"{name}: no signal peak for the sink at {sink.node}")
             value = sink.drain - peaks[sink.node]
             found.append(Check(rule, sink.node, name, value, floor, value - floor))
             if sink.low_compliance and name == FOLLOWER_CORNER:
@@ -1083,7 +1086,7 @@ def write(folder, design, targets, stacks, responses):
                                         + "\n")
     (folder / "sizes.tcl").write_text("\n".join([f"# {HEADER}"] + [f"set {name} {value}" for name, value in values])
                                       + "\n")
-    tt = stacks[0].corner
+    tt = _typical(stacks)
     report = {
         "generated": HEADER,
         "sizes": dict(values),
@@ -1112,9 +1115,16 @@ def run(targets_path=TARGETS, devices_path=DEVICES, limits_path=LIMITS):
     return design, targets, stacks, responses, checks(targets, stacks, responses)
 
 
+def _typical(stacks):
+    try:
+        return next(stack.corner for stack in stacks if stack.corner.name == "tt")
+    except StopIteration:
+        raise SizingError("no tt corner") from None
+
+
 def report(design, targets, stacks, responses, found):
     """The sizes, areas, DC stacks, rules and predicted balance as Markdown tables."""
-    tt = stacks[0].corner
+    tt = _typical(stacks)
     lines = ["## Resistors", "", "| Name | Kind | Series | Parallel | Units | Copies | Ohm at tt | Use |",
              "|---|---|---|---|---|---|---|---|"]
     lines += [f"| {name} | {found_resistor.kind} | {found_resistor.series} | {found_resistor.parallel} | "
@@ -1125,7 +1135,7 @@ def report(design, targets, stacks, responses, found):
               f"{CAPACITORS[name]} |" for name, found_capacitor in design.capacitors.items()]
     lines += ["", "## Transistors", "", "| Device | Role | Size | Copies |", "|---|---|---|---|"]
     lines += [f"| npn13G2 | {name} | {transistor.instances} x Nx = {transistor.nx} | "
-              f"{2 if name in ('follower', 'transconductor') else 1} |" for name, transistor in design.transistors.items()]
+              f"{COPIES.get(name, 1)} |" for name, transistor in design.transistors.items()]
     lines += [f"| sg13_hv_nmos | {name} sink | {units} units | {COPIES.get('sink_' + name, 1)} |"
               for name, units in design.sinks.items()]
     lines += [f"| sg13_hv_pmos | {name} | {units} units | {COPIES.get('pmos_' + name, 1)} |"

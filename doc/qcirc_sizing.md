@@ -88,6 +88,16 @@ Every rule holds at every corner and at the crossing, with 9 to 28 mV of margin 
 | largest abs(eps) | 0.063 at res_low_hbt_slow, 2.7 GHz |
 | S21 at tt, 2.1 GHz | -1.0 dB |
 | S32 at tt, 2.1 GHz | -0.5 dB |
-| drawn area of the resistor and capacitor arrays | 0.073 mm2, of which 0.067 mm2 is cap_cmim |
+| drawn area of the resistor and capacitor arrays, every copy counted | 0.104 mm2, of which 0.092 mm2 is cap_cmim |
 
-The prediction is not a result of the block. `tests/test_sizing_balance.py` compares it with an ngspice ac run of kit followers and ideal passives at one corner, and the sp and balance benches on the schematic will measure it.
+The targets aim S21 + S32 at -1.5 dB at tt. The prediction puts it at -2.0 dB at res_low_hbt_slow but at -0.8 dB at fast_cold, where the plan asks for -1.5 dB or lower, because the HBTs are fast and cold there. The arrays alone already exceed the core_area stretch row of 0.1 mm2, mostly through the port DC blocks and the degeneration returns.
+
+The prediction is not a result of the block. `tests/test_sizing_balance.py` compares it with an ngspice ac run of kit followers (npn13G2 from the kit's models, ideal sinks and ideal passives at their corner values) at res_low_hbt_slow, the corner of largest predicted error, where abs(1 + S22) is 0.79:
+
+| Figure at 2.7 GHz | ngspice | Prediction |
+|---|---|---|
+| abs(e) at the inputs | 0.0502 at 5.2 degrees | 0.0494 at 2.9 degrees |
+| abs(eps) | 0.0639 at 8.9 degrees | 0.0630 at 7.2 degrees |
+| abs(1 + S22) | 0.786 | 0.784 |
+
+The test holds eps within 3 % and 2.5 degrees, while dropping the 1 + S22 term would move it by 27 %. Most of the remaining difference is the followers' base-emitter capacitance, which the model leaves out: with it cancelled in the deck, the two agree within 0.2 % and 0.3 degrees. The sp and balance benches on the schematic will measure the block itself.
