@@ -1018,7 +1018,7 @@ def balance_table(responses):
 
 NODES = ("iref", "pref", "gate_bias", "cb_base", "cb_emitter", "cb_collector", "ce_base", "ce_emitter", "ce_collector",
          "port_follower_base", "port_follower_emitter", "dummy_follower_base", "dummy_follower_emitter", "g1_base",
-         "g1_emitter", "g1_fold", "combiner", "output_base", "output_emitter")
+         "g1_emitter", "g1_fold", "g2_base", "g2_emitter", "g2_fold", "combiner", "output_base", "output_emitter")
 
 
 def stack_table(stacks):
