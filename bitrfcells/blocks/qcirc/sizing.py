@@ -53,10 +53,6 @@ class SizingError(Exception):
     pass
 
 
-class RuleError(SizingError):
-    pass
-
-
 # Inputs
 
 def _load(path, what):
