@@ -1145,6 +1145,11 @@ def report(design, targets, stacks, responses, found):
     lines += ["", "## DC stacks", ""] + stack_table(stacks)
     lines += ["", "## Rules, worst case of each", ""] + rule_table(found)
     lines += ["", "## Predicted balance, worst point of the band at each corner", ""] + balance_table(responses)
+    typical = response(design, next(stack for stack in stacks if stack.corner is tt), CENTRE)
+    lines += ["", f"## Predicted S-parameters at tt and {CENTRE / 1e9:g} GHz", "", "| S11 | S21 | S22 | S32 | S33 |",
+              "|---|---|---|---|---|",
+              "| " + " | ".join(f"{db(value):.2f} dB" for value in (typical.s11, typical.s21, typical.s22, typical.s32,
+                                                                    typical.s33)) + " |"]
     return lines
 
 

@@ -88,7 +88,7 @@ Every rule holds at every corner and at the crossing, with 9 to 28 mV of margin 
 | largest abs(eps) | 0.063 at res_low_hbt_slow, 2.7 GHz |
 | S21 at tt, 2.1 GHz (target -1.0 dB) | -1.10 dB, after rounding rc to whole units |
 | S32 at tt, 2.1 GHz (target -0.5 dB) | -0.47 dB |
-| S11, S22 and S33 at tt, 2.1 GHz | -25.3, -13.7 and -25.0 dB |
+| S11, S22 and S33 at tt, 2.1 GHz | -25.29, -13.75 and -25.05 dB |
 | drawn area of the resistor and capacitor arrays, every copy counted | 0.104 mm2, of which 0.092 mm2 is cap_cmim |
 
 The targets aim S21 + S32 at -1.5 dB at tt. The prediction puts it at -2.0 dB at res_low_hbt_slow but at -0.8 dB at fast_cold, where the plan asks for -1.5 dB or lower, because the HBTs are fast and cold there. The arrays alone already exceed the core_area stretch row of 0.1 mm2, mostly through the port DC blocks and the degeneration returns.

@@ -147,3 +147,9 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | res_crossed_hot | 2.7 | -0.063 | 0.05 | 0.1226 | 0.0073 | -13.11 | -1.63 | -0.89 | 0.0093 | 33.19 |
 | res_crossed_cold | 1.5 | 0.064 | 0.29 | 0.0979 | 0.0090 | -14.27 | -0.64 | -0.11 | 0.0109 | 30.95 |
 | fast_hot_low_supply | 2.7 | -0.207 | -0.02 | 0.1320 | 0.0236 | -12.59 | -1.39 | -0.75 | 0.0304 | 28.09 |
+
+## Predicted S-parameters at tt and 2.1 GHz
+
+| S11 | S21 | S22 | S32 | S33 |
+|---|---|---|---|---|
+| -25.29 dB | -1.10 dB | -13.75 dB | -0.47 dB | -25.05 dB |
