@@ -8,10 +8,16 @@ from pathlib import Path
 
 import pytest
 
-from bitrfcells.blocks.qcirc import characterise
+from bitrfcells.blocks.qcirc import characterise, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def typical(key):
+    """One figure of the committed table at tt, read as the sizing script reads it."""
+    corners = sizing.load_corners(targets=sizing.load_targets())
+    return next(corner for corner in corners if corner.name == "tt").value(key)
 
 
 def run(*arguments):
@@ -53,7 +59,7 @@ def test_rppd_unit_against_the_kit_formula():
 
     # Add one head resistance rzspec / w at each end to the body rsh * leff / weff
     hand = sheet * length / (width + offset) + 2 * head / width
-    found = characterise.corner(characterise.load(), "tt")["rppd_unit"]
+    found = typical("rppd_unit")
     print(f"rppd unit at tt: {found:.4f} ohm by ngspice, {hand:.4f} ohm by hand", flush=True)
     assert found == pytest.approx(hand, rel=0.02)
 
@@ -68,7 +74,7 @@ def test_cmim_unit_against_the_kit_area_and_perimeter():
     perimeter = float(re.search(r"CJSW=(\S+)", card)[1])
 
     hand = area * side ** 2 + perimeter * 4 * side
-    found = characterise.corner(characterise.load(), "tt")["cmim_unit"]
+    found = typical("cmim_unit")
     print(f"cmim unit at tt: {found * 1e12:.5f} pF by ngspice, {hand * 1e12:.5f} pF by hand", flush=True)
     assert found == pytest.approx(hand, rel=0.02)
 
@@ -105,8 +111,9 @@ def test_refuses_bad_inputs(tmp_path, case):
     assert not output.exists()
 
 
-def test_refuses_an_unknown_corner():
-    table = characterise.load()
-    with pytest.raises(LookupError, match="nokit"):
-        characterise.corner(table, "nokit")
-    print(f"corner lookup knows {len(table)} corners and refuses 'nokit'", flush=True)
+def test_refuses_an_unknown_corner(tmp_path):
+    limits = tmp_path / "qcirc.limits.toml"
+    limits.write_text(sizing.LIMITS.read_text() + NOKIT_CROSSING.replace("[[crossing]]", "[[corner]]"))
+    with pytest.raises(sizing.SizingError, match="nokit"):
+        sizing.load_corners(limits=limits, targets=sizing.load_targets())
+    print("the device table reader refuses a locked corner that the table does not hold (nokit_corner)", flush=True)

@@ -460,19 +460,6 @@ def table_text(corners, figures):
     return "\n".join(lines) + "\n"
 
 
-# Reader
-
-def load(path=DEVICES):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)["corner"]
-
-
-def corner(table, name):
-    if name not in table:
-        raise LookupError(f"corner {name!r} is not in the device table (it holds {', '.join(table)})")
-    return table[name]
-
-
 # Entry point
 
 def fail(failure):
