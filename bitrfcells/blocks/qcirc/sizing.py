@@ -340,6 +340,7 @@ RESISTORS = {
     "r4": "combiner load",
     "rgu": "cascode gate bias, upper leg from VDD",
     "rgl": "cascode gate bias, lower leg to VSS",
+    "rff": "cascode gate feed from the gate bias, each",
     "rbo3": "output follower base bias from VDD",
     "re3": "output follower emitter resistor",
     "r5": "port 3 series resistor",
@@ -353,13 +354,14 @@ CAPACITORS = {
     "clo": "sense divider, lower leg",
     "cg": "transconductor input coupling, each",
     "ceg": "transconductor degeneration return, each",
+    "cff": "feedforward from the transconductor base to its cascode gate, each",
     "cc3": "combiner to output follower base",
     "cb3": "port 3 DC block",
 }
 
 
 # Resistors, capacitors and devices drawn more than once: a copy on each side, or one in each transconductor
-COPIES = {"follower": 2, "transconductor": 2, "rbf": 2, "rbg": 2, "rc": 2, "rs2": 2, "reg": 2, "r2": 2, "cc": 2, "cb2": 2, "cg": 2, "ceg": 2,
+COPIES = {"follower": 2, "transconductor": 2, "rbf": 2, "rbg": 2, "rc": 2, "rs2": 2, "reg": 2, "r2": 2, "cc": 2, "cb2": 2, "cg": 2, "ceg": 2, "rff": 2, "cff": 2,
           "sink_balun": 2, "sink_follower": 2, "sink_transconductor": 2, "pmos_fold": 2, "pmos_cascode": 2}
 
 
@@ -469,8 +471,17 @@ def operating_point(design, targets, corner):
     # Bias tree
     vdd, vss = rails["bias"]
     nodes["iref"] = vss + corner.value("nmos_gate")
-    nodes["pref"] = vdd - corner.value("pmos_gate")
-    reference = corner.sink(design.sinks["pmos_reference"], nodes["pref"] - vss)
+    # The pmos reference carries what its sink gives at the reference's own drain, so its gate moves off the
+    # table's value, and every pmos source mirrors that current rather than the table's.
+    table_current = targets.number("pmos_reference_current")
+
+    def reference_gate(current):
+        return corner.value("pmos_gate") + corner.source_gate(1, current) - corner.source_gate(1, table_current)
+
+    reference = _settle(lambda current: corner.sink(design.sinks["pmos_reference"], vdd - reference_gate(current) - vss),
+                        table_current, "the pmos reference current", corner)
+    nodes["pref"] = vdd - reference_gate(reference)
+    mirror = reference / table_current
     sinks.append(Sink("pmos_reference", "pref", nodes["pref"] - vss, reference, design.sinks["pmos_reference"]))
     replica = design.pmos["replica"]
     grid = corner._curve("pmos_source_gate", "pmos_source_current")[0]
@@ -505,13 +516,13 @@ def operating_point(design, targets, corner):
         collected = current * (1 - 1 / (corner.beta(current, emitters) + 1))
 
         def surplus(fold):
-            source = corner.source(design.pmos["fold"], vdd - fold)
+            source = mirror * corner.source(design.pmos["fold"], vdd - fold)
             return source - collected - corner.source_current(design.pmos["cascode"], fold - nodes["gate_bias"])
 
         low = nodes["gate_bias"] + grid[0]
         fold = _bisect(surplus, low, vdd - 0.05, f"fold_{name}", corner)
         nodes[f"{name}_fold"] = fold
-        currents[f"{name}_cascode"] = corner.source(design.pmos["fold"], vdd - fold) - collected
+        currents[f"{name}_cascode"] = mirror * corner.source(design.pmos["fold"], vdd - fold) - collected
         junctions.append(Junction(name, f"{name}_fold", nodes[f"{name}_base"] - fold, fold - emitter))
     nodes["combiner"] = vss + resistance["r4"] * (currents["g1_cascode"] + currents["g2_cascode"])
     nodes["cascode_drop"] = min(nodes["g1_fold"], nodes["g2_fold"]) - nodes["combiner"]
@@ -809,6 +820,7 @@ def size(targets, corners):
         "cb2": Capacitor(followers.count("block_units")), "clo": Capacitor(followers.count("divider_units")),
         "cg": Capacitor(transconductors.count("coupling_units")),
         "ceg": Capacitor(transconductors.count("degeneration_units")),
+        "cff": Capacitor(transconductors.count("feedforward_units")),
         "cc3": Capacitor(output.count("coupling_units")), "cb3": Capacitor(output.count("port_units"))}
 
     # Bias resistors, dummy load, divider lower leg and the cascode gate bias
@@ -816,6 +828,7 @@ def size(targets, corners):
     set_resistor("rbf", followers.number("base_resistance"))
     set_resistor("rbg", transconductors.number("base_resistance"))
     set_resistor("rbo3", output.number("base_resistance"))
+    set_resistor("rff", transconductors.number("gate_feed_resistance"))
     set_resistor("rd", PORT, "rsil")
     set_resistor("rlo", PORT * followers.count("block_units") / followers.count("divider_units"))
     set_resistor("r4", transconductors.number("combiner_voltage") / (2 * fold_current))
@@ -840,8 +853,9 @@ def size(targets, corners):
             design.sinks[name] = max(1, round(stage.number("current") / tt.sink(1, stack.nodes[node] - stage.drop_vss)))
         collected = transconductors.number("current")
         vdd = tt.vdd - transconductors.drop_vdd
-        design.pmos["fold"] = max(1, round((collected + fold_current)
-                                           / tt.source(1, vdd - stack.nodes["g1_fold"])))
+        reference = next(sink.current for sink in stack.sinks if sink.name == "pmos_reference")
+        mirror = reference / targets.number("pmos_reference_current")
+        design.pmos["fold"] = max(1, round((collected + fold_current) / (mirror * tt.source(1, vdd - stack.nodes["g1_fold"]))))
         return operating_point(design, targets, tt)
 
     def centre():
@@ -1070,6 +1084,33 @@ def parameters(design, targets):
         values += [(f"{name}_series", found.series), (f"{name}_parallel", found.parallel)]
     values += [(f"{name}_units", found.units) for name, found in design.capacitors.items()]
     return values
+
+
+def design_from(report):
+    """The design that `write` put into a sizes.json report."""
+    try:
+        values, resistors, capacitors = report["sizes"], report["resistors"], report["capacitors"]
+        transistors = {name: Transistor(values[f"{name}_nx"], values[f"{name}_instances"])
+                       for name in ("cb", "ce", "follower", "transconductor", "output")}
+        sinks = {name: values[f"sink_{name}_units"] for name in ("balun", "follower", "transconductor", "pmos_reference")}
+        pmos = {name: values[f"pmos_{name}_units"] for name in ("fold", "cascode", "replica")}
+        design = Design(transistors, sinks, pmos,
+                        {name: Resistor(found["kind"], found["series"], found["parallel"])
+                         for name, found in resistors.items()},
+                        {name: Capacitor(found["units"]) for name, found in capacitors.items()})
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"sizes report: no {error}") from None
+    counts = [(f"{name} nx", found.nx) for name, found in transistors.items()]
+    counts += [(f"{name} instances", found.instances) for name, found in transistors.items()]
+    counts += [(f"sink {name}", found) for name, found in sinks.items()]
+    counts += [(f"pmos {name}", found) for name, found in pmos.items()]
+    counts += [(f"{name} series", found.series) for name, found in design.resistors.items()]
+    counts += [(f"{name} parallel", found.parallel) for name, found in design.resistors.items()]
+    counts += [(f"{name} units", found.units) for name, found in design.capacitors.items()]
+    for what, count in counts:
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise SizingError(f"sizes report: {what} is {count!r}, not a whole number of at least 1")
+    return design
 
 
 HEADER = "Generated by python -m bitrfcells.blocks.qcirc.sizing from targets.toml and devices.toml; do not edit"
