@@ -10,10 +10,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array cmim_array rf_route
 HBT_CELLS := guard_ring hbt_pair
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/qcirc.toml
 SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')
 
-.PHONY: all venv layouts netlists check-guard qcirc-sizes qcirc-devices signoff test clean
+.PHONY: all venv layouts netlists check-guard qcirc-sizes qcirc-devices qcirc-schematics qcirc-operating signoff test clean
 
 all: check-guard qcirc-sizes signoff
 
@@ -39,6 +39,30 @@ build/qcirc/sizes.json: $(QCIRC)/sizing.py $(QCIRC)/targets.toml $(QCIRC)/device
 	$(VENV_PYTHON) -m bitrfcells.blocks.qcirc.sizing --output build/qcirc
 
 qcirc-sizes: build/qcirc/sizes.json
+
+# Write the quasi-circulator's schematics and symbols, whose series units follow the sizes
+QCIRC_CELLS := qcirc qcirc_bias qcirc_balun qcirc_branch qcirc_sense qcirc_transconductor qcirc_output
+QCIRC_SCHEMATICS := $(foreach cell,$(QCIRC_CELLS),xschem/$(cell).sch xschem/$(cell).sym)
+.PRECIOUS: $(QCIRC_SCHEMATICS)
+$(QCIRC_SCHEMATICS) &: build/qcirc/sizes.json $(QCIRC)/schematic.py
+	@echo "make: writing the quasi-circulator's schematics"
+	$(VENV_PYTHON) -m bitrfcells.blocks.qcirc.schematic --sizes build/qcirc/sizes.json --output xschem
+	@touch $(QCIRC_SCHEMATICS)
+
+qcirc-schematics: $(QCIRC_SCHEMATICS)
+
+# Netlist the quasi-circulator with its own sizes and symbols
+build/netlist/qcirc.spice: $(QCIRC_SCHEMATICS) build/qcirc/sizes.json
+	@echo "make: netlisting qcirc"
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; source build/qcirc/sizes.tcl; append XSCHEM_LIBRARY_PATH :[pwd]/xschem' \
+	  -o build/netlist -N qcirc.spice xschem/qcirc.sch
+	@test -s $@ || { echo "make: xschem wrote no netlist for qcirc"; exit 1; }
+
+# Compare the sizing's DC stacks with the schematic's operating point
+qcirc-operating: build/netlist/qcirc.spice
+	$(VENV_PYTHON) -m bitrfcells.blocks.qcirc.operating
 
 # Write the single-device table again, after a change of kit or unit sizes
 qcirc-devices: $(VENV)/.installed
@@ -77,7 +101,7 @@ build/netlist/%.spice: xschem/%.sch build/sizes.tcl
 netlists: $(CELLS:%=build/netlist/%.spice)
 
 # Judge every configuration
-signoff: layouts netlists build/sizes.spice
+signoff: layouts netlists build/sizes.spice build/netlist/qcirc.spice
 	@for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
 	  signoff run $$config || exit 1; \
