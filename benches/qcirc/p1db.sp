@@ -4,6 +4,9 @@
 
 XDUT p1 p2 p3 vdd 0 iref qcirc
 
+* Integrate by Gear, as the trapezoidal rule stops on a too small timestep at +8 dBm at res_high_hbt_fast
+.option method=gear
+
 * Feed the block
 VDD vdd 0 DC {vdd}
 IREF vdd iref DC {iref}
