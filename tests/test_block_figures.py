@@ -426,6 +426,8 @@ def refusal_cases():
     yield "sp", "sweep 1.6 to 2.7 GHz", "does not cover"
     yield "stab", "sweep 0.1 to 19.5 GHz", "does not cover"
     yield "stab", "sweep 0.2 to 20.9 GHz", "does not cover"
+    yield "sp", "repeated frequency", "the frequencies must rise"
+    yield "stab", "falling sweep", "the frequencies must rise"
     yield "p1db", "never compressing", "ends below the compression point"
     yield "p1db", "compressed at the lowest powers", "does not start in the small-signal range"
     yield "balance", "node 2 at zero", "node 2 carries no signal"
@@ -464,6 +466,12 @@ def damage(folder, bench, case):
         freq = np.linspace(low, high, 49) if bench == "sp" else np.geomspace(low, high, 117)
         matrix = sp_matrix(freq) if bench == "sp" else stab_matrix(freq, 1.5, 2.0)
         write_sp(folder / f"{bench}.raw", freq, matrix)
+    elif case == "repeated frequency":
+        freq = np.insert(BAND, len(BAND) // 2, BAND[len(BAND) // 2])
+        write_sp(folder / "sp.raw", freq, sp_matrix(freq))
+    elif case == "falling sweep":
+        freq = STABILITY_SWEEP[::-1]
+        write_sp(folder / "stab.raw", freq, stab_matrix(freq, 1.5, 2.0))
     elif case == "never compressing":
         write_p1db(folder, POWERS, compressing_gains(POWERS, 10.0))
     elif case == "compressed at the lowest powers":
@@ -519,6 +527,54 @@ def test_sp_zero_transfer_prints_the_rest(tmp_path, capsys):
     assert "iso31_db came out infinite" in err
     assert set(figures) == set(SP_FIGURES) - {"iso31_db"}
     assert figures["s21_min_db"] == pytest.approx(0.0, abs=TOLERANCE)
+
+
+# Sweep order and the noise frequency
+
+MIDDLE = len(BAND) // 2
+
+# Sweeps to refuse: frequencies that do not rise throughout, or not one row of two points or more
+REFUSED_SWEEPS = {
+    "falling": BAND[::-1],
+    "one pair swapped": np.concatenate([BAND[:MIDDLE], BAND[[MIDDLE + 1, MIDDLE]], BAND[MIDDLE + 2:]]),
+    "one point repeated": np.insert(BAND, MIDDLE, BAND[MIDDLE]),
+    "one point": np.array([2e9]),
+    "two rows": np.reshape(BAND, (7, 7)),
+}
+
+
+def test_check_sweep_takes_a_rising_sweep():
+    freq = rf.check_sweep(BAND, rf.BAND, "sp")
+    print(f"check_sweep: {len(freq)} rising points from {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz taken", flush=True)
+    assert np.array_equal(freq, BAND)
+
+
+@pytest.mark.parametrize("case", REFUSED_SWEEPS)
+def test_check_sweep_refuses(case):
+    with pytest.raises(ValueError, match="the frequencies must rise") as error:
+        rf.check_sweep(REFUSED_SWEEPS[case], rf.BAND, "sp")
+    print(f"check_sweep, {case}: {error.value}", flush=True)
+
+
+# Offset of the noise run from 2 GHz, in Hz, and whether it is taken
+NOISE_OFFSETS = [pytest.param(1.0, True, id="1 Hz above"), pytest.param(-1.0, True, id="1 Hz below"),
+                 pytest.param(1.001, False, id="1.001 Hz above"), pytest.param(-1.001, False, id="1.001 Hz below")]
+
+
+@pytest.mark.parametrize("offset, taken", NOISE_OFFSETS)
+def test_noise_frequency_tolerance(tmp_path, capsys, offset, taken):
+    write_noise(tmp_path, 6.0, 7.0, freq=(rf.NOISE_FREQUENCY + offset,))
+    read = rf.read_plot(tmp_path / "noise21.raw", "Noise Spectral Density Curves").vector("frequency")[0].real
+    status, figures, err = run("noise", tmp_path, capsys)
+    print(f"noise run at 2 GHz {offset:+g} Hz, read back {read - rf.NOISE_FREQUENCY:+.6f} Hz off: returned {status}",
+          flush=True)
+    assert abs(read - rf.NOISE_FREQUENCY) == pytest.approx(abs(offset), abs=1e-5)
+    if taken:
+        assert status == 0
+        assert figures == pytest.approx({"nf21_db": 6.0, "nf32_db": 7.0}, abs=TOLERANCE)
+    else:
+        assert status == 1
+        assert "noise: failed" in err and "not at 2 GHz alone" in err
 
 
 # Hand values
