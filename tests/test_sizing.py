@@ -1,6 +1,7 @@
 # Quasi-circulator sizing
 
 import contextlib
+import copy
 import io
 import json
 import math
@@ -11,6 +12,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from bitrfcells import rf
 from bitrfcells.blocks.qcirc import sizing
 from bitrfcells.blocks.qcirc.sizing import Corner, Junction, Network, Response, Sink, Stack, Targets
 
@@ -133,6 +135,11 @@ def short_vbe(text):
     return re.sub(r"^(npn_vbe = \[.*), [^,\]]+\]$", r"\1]", text, count=1, flags=re.MULTILINE)
 
 
+def repeated_drain(text):
+    """The device table with the first nmos_drain list, that of tt, holding its second voltage twice."""
+    return re.sub(r"^(nmos_drain = \[[^,]+, ([^,]+)), [^,]+,", r"\1, \2,", text, count=1, flags=re.MULTILINE)
+
+
 TARGETS_TEXT = sizing.TARGETS.read_text()
 DEVICES_TEXT = sizing.DEVICES.read_text()
 
@@ -146,6 +153,8 @@ REFUSED = [
     ("missing_devices", "--devices", None, "unreadable device table"),
     ("devices_without_slow_cold", "--devices", without_slow_cold(DEVICES_TEXT), "no [corner.slow_cold]"),
     ("vbe_shorter_than_current", "--devices", short_vbe(DEVICES_TEXT), "npn_vbe"),
+    ("repeated_drain_voltage", "--devices", repeated_drain(DEVICES_TEXT),
+     "nmos_drain and nmos_current are not one rising curve"),
 ]
 
 
@@ -156,6 +165,9 @@ def test_refused_inputs_are_what_they_claim():
     tt = tomllib.loads(short_vbe(DEVICES_TEXT))["corner"]["tt"]
     say(f"tt of the short copy: {len(tt['npn_vbe'])} npn_vbe against {len(tt['npn_current'])} npn_current")
     assert len(tt["npn_vbe"]) == len(tt["npn_current"]) - 1
+    drain = tomllib.loads(repeated_drain(DEVICES_TEXT))["corner"]["tt"]["nmos_drain"]
+    say(f"tt of the repeated copy: nmos_drain starts {drain[:4]}")
+    assert drain[1] == drain[2] and len(drain) == len(tomllib.loads(DEVICES_TEXT)["corner"]["tt"]["nmos_drain"])
     assert "balun" not in tomllib.loads(balun(TARGETS_TEXT))
     assert tomllib.loads(balun(TARGETS_TEXT, "current", '"three"'))["balun"]["current"] == "three"
 
@@ -169,6 +181,25 @@ def test_main_refuses(tmp_path, name, option, text, word):
     say(f"{name}: exit {code}, stderr {error.strip()!r}")
     assert code == 1
     assert "sizing: failed:" in error and word in error
+
+
+# Sink curve of one unit: drain voltages, whether they rise
+DRAIN_CURVES = [pytest.param([0.05, 0.3, 0.31, 1.6], True, id="rising"),
+                pytest.param([0.05, 0.3, 0.3, 1.6], False, id="repeated"),
+                pytest.param([0.05, 0.3, 0.29, 1.6], False, id="falling")]
+
+
+@pytest.mark.parametrize("drain, rising", DRAIN_CURVES)
+def test_curve_must_rise(drain, rising):
+    corner = Corner("tt", 1.5, 27.0, {"nmos_drain": drain, "nmos_current": [10e-6, 90e-6, 95e-6, 100e-6]})
+    if rising:
+        current = corner.sink(1, 1.0)
+        say(f"nmos_drain {drain}: taken, {current * 1e6:.3f} uA at 1 V")
+        assert current == pytest.approx(95e-6 + 5e-6 * 0.69 / 1.29, rel=1e-9)
+        return
+    with pytest.raises(sizing.SizingError, match="nmos_drain and nmos_current are not one rising curve") as error:
+        corner.sink(1, 1.0)
+    say(f"nmos_drain {drain}: {error.value}")
 
 
 # Rule broken in a full run
@@ -254,28 +285,56 @@ def test_sizes_are_whole_units(passing):
     assert set(passing.design.capacitors) == set(sizing.CAPACITORS)
 
 
-# Hand checks at tt
+# Hand checks
 
-def test_cb_emitter_by_hand(passing):
+def device_table(corner):
     with open(sizing.DEVICES, "rb") as stream:
-        table = tomllib.load(stream)["corner"]["tt"]
-    with open(sizing.TARGETS, "rb") as stream:
-        balun_targets = tomllib.load(stream)["balun"]
-    emitters = passing.design.transistors["cb"].emitters
-    per_emitter = passing.tt.currents["cb"] / emitters
+        return tomllib.load(stream)["corner"][corner]
 
-    # Interpolate VBE in log current between the two table points around the current
-    currents, vbe = table["npn_current"], table["npn_vbe"]
+
+def balun_targets():
+    with open(sizing.TARGETS, "rb") as stream:
+        return tomllib.load(stream)["balun"]
+
+
+def npn_at(table, key, per_emitter):
+    """Interpolate an npn figure in log current between the two table points around the current."""
+    currents, values = table["npn_current"], table[key]
     index = next(index for index in range(len(currents) - 1) if currents[index] <= per_emitter <= currents[index + 1])
     fraction = math.log(per_emitter / currents[index]) / math.log(currents[index + 1] / currents[index])
-    base_emitter = vbe[index] + fraction * (vbe[index + 1] - vbe[index])
+    return values[index] + fraction * (values[index + 1] - values[index])
 
-    hand = 1.5 - balun_targets["rail_drop_vdd"] - base_emitter
+
+def test_cb_emitter_by_hand(passing):
+    table, drop = device_table("tt"), balun_targets()["rail_drop_vdd"]
+    emitters = passing.design.transistors["cb"].emitters
+    per_emitter = passing.tt.currents["cb"] / emitters
+    base_emitter = npn_at(table, "npn_vbe", per_emitter)
+
+    hand = 1.5 - drop - base_emitter
     found = passing.tt.nodes["cb_emitter"]
     say(f"CB: {emitters} emitters, {per_emitter * 1e3:.4f} mA per emitter, VBE {base_emitter:.5f} V, emitter {hand:.5f} V by hand, "
         f"{found:.5f} V by sizing")
     assert passing.tt.corner.vdd == 1.5
     assert found == pytest.approx(hand, abs=1e-3)
+
+
+def test_balun_collectors_by_hand(passing):
+    # Check at slow_hot, where beta is least, so the base current moves each collector by more than the tolerance
+    table, drop = device_table("slow_hot"), balun_targets()["rail_drop_vdd"]
+    stack = next(item for item in passing.stacks if item.corner.name == "slow_hot")
+    rc = passing.design.resistors["rc"]
+    load = table["rppd_unit"] * rc.series / rc.parallel
+    assert stack.corner.vdd == 1.425
+    for name in ("cb", "ce"):
+        sink = stack.currents[name]
+        beta = npn_at(table, "npn_beta", sink / passing.design.transistors[name].emitters)
+        hand = 1.425 - drop - load * beta / (beta + 1) * sink
+        found = stack.nodes[f"{name}_collector"]
+        say(f"{name.upper()} at slow_hot: sink {sink * 1e3:.4f} mA, beta {beta:.1f}, rc {load:.3f} ohm, collector "
+            f"{hand:.5f} V by hand, {found:.5f} V by sizing, base current term {load * sink / (beta + 1) * 1e3:.3f} mV")
+        assert load * sink / (beta + 1) > 0.5e-3
+        assert found == pytest.approx(hand, abs=0.5e-3)
 
 
 # Every branch from VDD to VSS at tt, besides the pmos reference sink
@@ -314,3 +373,72 @@ def test_amplitude_at_minus_10_dbm():
     found = sizing.amplitude(-10.0)
     say(f"amplitude at -10 dBm: {found!r} V")
     assert abs(found - 0.1) <= 1e-12
+
+
+# Predicted balance over the band
+
+def test_prediction_covers_the_band(passing):
+    low, high = rf.BAND
+    for stack in passing.stacks:
+        name = stack.corner.name
+        found = passing.responses[name]
+        frequencies = sorted(item.frequency for item in found)
+        worst = sizing.prediction(found)
+        say(f"{name}: predicted at {', '.join(f'{frequency / 1e9:g}' for frequency in frequencies)} GHz, least iso31 "
+            f"{worst.iso31:.3f} dB at {worst.frequency / 1e9:g} GHz")
+        assert frequencies[0] == low and frequencies[-1] == high
+        assert all(low <= frequency <= high for frequency in frequencies)
+
+        # Compute each edge afresh, so its balance error cannot be missed
+        for edge in rf.BAND:
+            response = sizing.response(passing.design, stack, edge)
+            say(f"  {edge / 1e9:g} GHz: abs(e) {abs(response.e_input):.5f}, iso31 {response.iso31:.3f} dB")
+            assert worst.iso31 <= response.iso31
+            assert max(abs(item.e_input) for item in found) >= abs(response.e_input)
+
+
+# Unit-count limits of one resistor: strings in parallel and units in a string
+STRINGS_MAX = 16
+STRING_UNITS_MAX = 64
+
+# Build-out resistor in units of rppd, and whether it can be drawn. 65 units lie within the 2 % rounding of 64,
+# so 66 is the first value past the unit limit.
+BUILD_OUT = [
+    pytest.param(1 / STRINGS_MAX, True, id="at the string limit"),
+    pytest.param(STRING_UNITS_MAX, True, id="at the unit limit"),
+    pytest.param(1 / (STRINGS_MAX + 1), False, id="past the string limit"),
+    pytest.param(STRING_UNITS_MAX + 2, False, id="past the unit limit"),
+]
+
+
+@pytest.mark.parametrize("units, drawn", BUILD_OUT)
+def test_resistor_limits(passing, units, drawn):
+    # Round rbo alone, which carries no DC, so the trim of rup sees the passing operating point
+    design = copy.deepcopy(passing.design)
+    unit = passing.tt.corner.value("rppd_unit")
+    design.resistors["rbo"] = sizing.Ideal("rppd", unit * units, unit)
+    say(f"rbo of {units:.4g} rppd units, {unit * units:.3f} ohm")
+    if drawn:
+        sizing.round_to_units(design, passing.targets, passing.tt.corner)
+        found = design.resistors["rbo"]
+        say(f"  taken as {found.series} in series, {found.parallel} in parallel")
+        assert found.series / found.parallel == pytest.approx(units, rel=1e-12)
+        return
+    with pytest.raises(sizing.SizingError, match=r"\brbo\b") as error:
+        sizing.round_to_units(design, passing.targets, passing.tt.corner)
+    say(f"  refused: {error.value}")
+
+
+def test_no_count_past_the_limits(passing):
+    # Past a limit the search may stop, but it never hands back a count beyond it
+    unit = passing.tt.corner.value("rppd_unit")
+    for units in (1 / (STRINGS_MAX + 1), 1 / (2 * STRINGS_MAX), STRING_UNITS_MAX + 2, 2 * STRING_UNITS_MAX):
+        try:
+            found = sizing.resistor("rppd", unit * units, passing.tt.corner)
+        except sizing.SizingError as error:
+            say(f"{units:.4g} rppd units: refused, {error}")
+            continue
+        say(f"{units:.4g} rppd units: {found.series} in series, {found.parallel} in parallel")
+        assert found.parallel <= STRINGS_MAX and found.series <= STRING_UNITS_MAX
+    for name, found in passing.design.resistors.items():
+        assert found.parallel <= STRINGS_MAX and found.series <= STRING_UNITS_MAX, name

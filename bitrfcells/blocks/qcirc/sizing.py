@@ -245,8 +245,10 @@ class Resistor:
         return corner.value(f"{self.kind}_unit") * self.series / self.parallel
 
 
-def resistor(kind, target, corner, tolerance=None):
-    """The fewest units in series and parallel within `tolerance` of `target` ohm at `corner`, else the closest."""
+def resistor(kind, target, corner, tolerance=None, name=None):
+    """The fewest units in series and parallel within `tolerance` of `target` ohm at `corner`, else the closest.
+
+    A resistor with a `name` stops the sizing where no count within the search limits comes within `tolerance`."""
     unit = corner.value(f"{kind}_unit")
     choices = []
     for parallel in range(1, PARALLEL_MAX + 1):
@@ -256,6 +258,9 @@ def resistor(kind, target, corner, tolerance=None):
     within = [choice for choice in choices if choice[0] <= limit]
     if within:
         return min(within, key=lambda choice: (choice[1].units, choice[0]))[1]
+    if name is not None:
+        raise SizingError(f"{corner.name}: resistor {name} of {target:.6g} ohm needs more than {PARALLEL_MAX} strings "
+                          f"or {SERIES_MAX} units in a string of {kind}")
     return min(choices, key=lambda choice: (choice[0], choice[1].units))[1]
 
 
@@ -809,7 +814,7 @@ def size(targets, corners):
 
     def set_resistor(name, ohm, kind="rppd"):
         if name in COARSE:
-            design.resistors[name] = resistor(kind, ohm, tt, COARSE[name])
+            design.resistors[name] = resistor(kind, ohm, tt, COARSE[name], name=name)
         else:
             design.resistors[name] = ideal(kind, ohm)
 
@@ -923,7 +928,7 @@ def round_to_units(design, targets, tt):
     """Replace every resistor by whole units, then trim the divider's upper leg among its neighbours."""
     for name, found in list(design.resistors.items()):
         if isinstance(found, Ideal):
-            design.resistors[name] = resistor(found.kind, found.value(tt), tt)
+            design.resistors[name] = resistor(found.kind, found.value(tt), tt, name=name)
 
     def balance_error(candidate):
         design.resistors["rup"] = candidate
