@@ -46,12 +46,12 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - With the dummy load opened, signoff refuses the own extraction as an error (CannotRun) and the spec rows also end in error. Only a change from pass to fail counts as a catch, so an own-variant entry with ``fails = "pex"`` would fail the faults check itself.
      - medium
      - In the own variant the dummy-load fault lists LVS only. The Magic variant lists LVS and iso31, because Magic writes its netlist even where LVS fails.
-     - The ``[[fault]]`` entries of both variants. They are not written yet (``unbuilt:fault:dummy_load_open``, ``qcirc:faults``).
+     - The ``[[fault]]`` entries of both variants. They are not written yet (``unbuilt:fault:dummy_load_open``).
    * - R8, one Verilog-A model is judged against two extractions
      - A model fitted to the own extraction was compared in both variants against the 0.02 limit. A difference of 12 fF at a 100 ohm balun collector already moves S21 by 0.02, and signoff accepts an own extraction with half the capacitance that Magic finds. A numerically fitted file must also rebuild to the same text for ``[[rebuilt]]``.
      - medium
      - Each variant fits its own model from its own netlist, and ``$pex`` chooses the compiled model. The hand-over Verilog-A view is the one of the own variant, written with rounded coefficients and checked by ``[[rebuilt]]`` in the own variant only.
-     - The model_tracking row in both variants and the rebuilt check. Neither is built yet (``qcirc:spec:model_tracking``, ``unbuilt:view:verilog_a``, ``qcirc:rebuilt``).
+     - The model_tracking row in both variants and the rebuilt check. Neither is built yet (``qcirc:spec:model_tracking``, ``unbuilt:view:verilog_a``).
    * - R9, the mirror row is measured where the block never operates
      - The mirror row held the output at 0.75 V. An sg13_hv_nmos set to 6 mA loses 7 to 31 % of its current at 0.2 V and still 7 to 10 % at 0.4 V with L = 0.45 um, so the row could pass while every current in the budget is wrong.
      - medium
@@ -91,7 +91,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - At res_low_hbt_slow the rsil load is 34.6 ohm and the follower output resistance 8.9 ohm, so the dummy emitter falls 3.4 % while node 2 rises 3.8 %. With the divider of T2 eps is 0.066, or 21.3 dB at 0 dB gains with the other stages. Followers doubled to 12 mA and Nx = 16 reach only 0.059 and raise Idd to 43 mA.
      - high
      - The passives and followers are budgeted at 0.066, and the shortfall is taken out of the gain at that corner. The output resistance of the followers is lowered by local feedback, not by more current.
-     - The sizing script predicts eps of 0.063 at res_low_hbt_slow (iso31 23.7 dB with the other stages' 0.020) and the supply current at every corner, at most 31.4 mA. The followers run at 6 mA from 2 x Nx = 4 each, and their output resistance is not yet lowered by local feedback. The rows on the block stay open (``qcirc:spec:iso31``, ``qcirc:spec:idd``).
+     - The sizing script predicts eps of 0.063 at res_low_hbt_slow (iso31 23.7 dB with the other stages' 0.020) and the supply current at every corner, at most 31.5 mA. The followers run at 6 mA from 2 x Nx = 4 each, and their output resistance is not yet lowered by local feedback. The rows on the block stay open (``qcirc:spec:iso31``, ``qcirc:spec:idd``).
    * - T4, a port 2 source resistance near 50 ohm breaks the follower headroom
      - At slow_cold an Nx = 8 follower at 6 mA with its base at 1.425 V rests at 0.500 V (hbt wcs). With Rs2 near 42 ohm the emitter peak is 1.84 times the port 2 peak, 0.13 to 0.18 V at -10 dBm for S21 of -3 to 0 dB, and a sink that needs 0.4 V plus the peak is short by 0.03 to 0.08 V.
      - medium
@@ -101,24 +101,24 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The dummy-side divider's tap sits at about 240 ohm and node 2 at about 20 ohm. 10 fF on each mirrored sense line lags 0.041 rad at the tap and 0.003 rad at node 2 at 2.7 GHz, so abs(e) is 0.037 and eps 0.047, nine times the layout allowance of 0.005 (iso31 19.4 dB at res_low_hbt_slow). The transconductor inputs' own capacitance does the same on the schematic.
      - not rated by the review
      - Both transconductor inputs see equal source impedances, through a build-out resistor in rppd between node 2 and G2's input, or through buffers alike. The sizing script predicts e with the inputs' capacitance on both sense nodes, and each mirrored pair of lines is budgeted from the extraction.
-     - The sizing script sizes rbo (113.8 ohm at tt) from the source impedances of node 2 and of the tap, and predicts e at the transconductor inputs with their input resistance and capacitance. ``tests/test_sizing_balance.py`` checks that prediction against ngspice at one corner. Between node 2 and the tap the predicted error is about 0.10 by design, so the balance bench must probe the tap and the far end of rbo (``doc/qcirc_sizing.md``). The mirrored lines after extraction need the layout (``qcirc:pex``, ``qcirc:spec:iso31``).
+     - The sizing script sizes rbo (113.8 ohm at tt) from the source impedances of node 2 and of the tap, and predicts e at the transconductor inputs with their input resistance and capacitance. ``tests/test_sizing_balance.py`` checks that prediction against ngspice at one corner. Between node 2 and the tap the predicted error is about 0.10 by design, so the balance bench must probe the tap and the far end of rbo (``doc/qcirc_sizing.md``). The mirrored lines after extraction need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:iso31``).
    * - U2, the pair primitive cannot hold the balun, nor its mis-size fault
      - ``hbt_pair`` draws a cross-quad with one common emitter and one emitter count. The CB emitter sits on port 1 and the CE emitter on its degeneration, and G1 and G2 have separate degenerations, so drawing either pair from the primitive shorts the emitters. With one Nx, a patch that mis-sizes one side reaches the schematic but not the layout, and the fault is not caught.
      - not rated by the review
      - A pair variant with separate emitters and a size for each half. The balun_missized patch edits the CE size in the sizing targets, so that schematic and layout move together.
-     - The sizing targets hold the CE size (``ce_nx``) apart from the CB size (``cb_nx``), and the sizes files carry both. The pair variant and the fault are not built yet (``unbuilt:fault:balun_missized``, ``qcirc:faults``).
+     - The sizing targets hold the CE size (``ce_nx``) apart from the CB size (``cb_nx``), and the sizes files carry both. The pair variant and the fault are not built yet (``unbuilt:fault:balun_missized``).
    * - U3, no budget holds the supply and ground impedance
      - Rd returns through VSS along the block's edges, and with node d sensed between Rsd and Cbd eps rises by about 0.010 per ohm of return. The follower sinks keep only 20 to 70 mV at slow_cold, and 15 mA through a 150 um long, 10 um wide Metal5 feed drops 23 mV on VDD and as much on VSS, so p1db would fail at slow_cold only after extraction.
      - not rated by the review
      - VDD and VSS run as top-metal rails, Rd returns to a VSS pin beside P2, the block is extracted with wire resistance, and the sizing script's headroom rules hold a rail-drop term per stage.
-     - The targets hold a drop on VDD and on VSS for each stage (10 mV, 5 mV for the bias tree), and every headroom rule of the sizing script counts them. ``tests/test_sizing.py`` breaks sink_headroom by raising the balun's VSS drop. The rails and the extraction with wire resistance need the layout (``qcirc:pex``, ``qcirc:spec:p1db``).
+     - The targets hold a drop on VDD and on VSS for each stage (10 mV, 5 mV for the bias tree), and every headroom rule of the sizing script counts them. ``tests/test_sizing.py`` breaks sink_headroom by raising the balun's VSS drop. The rails and the extraction with wire resistance need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:p1db``).
    * - U4, the balance figure voids the sp run under a layout fault
      - The sp bench printed e from node 2 and node d, but under a layout fault signoff can probe only nets labelled in the top cell. The block is built from primitive cells whose labels lie below the top cell, so the probe raises an ngspice error, the whole run is void and iso31 ends in error, which is no catch.
      - not rated by the review
      - e is printed by a bench of its own (balance), so the sp bench reads only the ports. Node 2 and node d are named in the top schematic and carry text-only labels in the top cell.
-     - The sp bench (``benches/qcirc/sp.sp``) writes and reads the port S-parameters only, and the balance bench (``benches/qcirc/balance.sp``) probes ``v(xdut.node2)`` and ``v(xdut.noded)``, checked on the known three-port in ``tests/test_block_benches.py``. The labels in the top cell and the dummy_load_open fault that must fail iso31 are not built yet (``unbuilt:fault:dummy_load_open``, ``qcirc:faults``).
+     - The sp bench (``benches/qcirc/sp.sp``) writes and reads the port S-parameters only, and the balance bench (``benches/qcirc/balance.sp``) probes ``v(xdut.node2)`` and ``v(xdut.noded)``, checked on the known three-port in ``tests/test_block_benches.py``. The labels in the top cell and the dummy_load_open fault that must fail iso31 are not built yet (``unbuilt:fault:dummy_load_open``).
    * - U5, an interleaved Cb2 and Cbd array uses up the area on dummies
      - With the project's cmim_array (20 um units, a ring of dummies), 40 pF needs 68 units on 114 sites, about 0.077 mm2, and Cb1 and Cb3 add at least 0.027 mm2, past the stretch row's 0.1 mm2 before a transistor is placed. A 1 % mismatch between Cb2 and Cbd moves e by only about 0.0005 at 1.5 GHz, and interleaving makes node 2 and node d cross inside the array.
      - not rated by the review
      - Cb2 and Cbd are two plain mirror-image arrays of large units, one on each side of the axis, without a dummy ring.
-     - The sizing script builds cb2 and cbd from 8 units of 40 um each (19.25 pF at tt), about 0.031 mm2 for both at the array pitch without dummies. All its resistor and capacitor arrays together come to 0.104 mm2, so the core_area stretch row would be missed before a transistor is placed (``doc/qcirc_sizing_tables.md``). The arrays are not drawn yet (``qcirc:drc``).
+     - The sizing script builds cb2 and cbd from 8 units of 40 um each (19.25 pF at tt), about 0.031 mm2 for both at the array pitch without dummies. All its resistor and capacitor arrays together come to 0.108 mm2, so the core_area stretch row would be missed before a transistor is placed (``doc/qcirc_sizing_tables.md``). The arrays are not drawn yet (``qcirc:spec:*``, which fail while the block has no layout).

@@ -10,6 +10,7 @@
 | rbf | rppd | 20 | 1 | 20 | 2 | 1011.78 | follower base bias from VDD |
 | rbg | rppd | 20 | 1 | 20 | 2 | 1011.78 | transconductor base bias from VDD |
 | rbo3 | rppd | 20 | 1 | 20 | 1 | 1011.78 | output follower base bias from VDD |
+| rff | rppd | 20 | 1 | 20 | 2 | 1011.78 | cascode gate feed from the gate bias, each |
 | rd | rsil | 2 | 1 | 2 | 1 | 50.58 | dummy load, rsil |
 | rlo | rppd | 8 | 1 | 8 | 1 | 404.71 | sense divider, lower leg, behind clo |
 | r4 | rppd | 5 | 1 | 5 | 1 | 252.94 | combiner load |
@@ -38,6 +39,7 @@
 | clo | 1 | 1 | 2.406 | sense divider, lower leg |
 | cg | 1 | 2 | 2.406 | transconductor input coupling, each |
 | ceg | 4 | 2 | 9.626 | transconductor degeneration return, each |
+| cff | 1 | 2 | 2.406 | feedforward from the transconductor base to its cascode gate, each |
 | cc3 | 1 | 1 | 2.406 | combiner to output follower base |
 | cb3 | 6 | 1 | 14.438 | port 3 DC block |
 
@@ -54,7 +56,7 @@
 | sg13_hv_nmos | follower sink | 62 units | 2 |
 | sg13_hv_nmos | transconductor sink | 31 units | 2 |
 | sg13_hv_nmos | pmos_reference sink | 1 units | 1 |
-| sg13_hv_pmos | fold | 45 units | 2 |
+| sg13_hv_pmos | fold | 46 units | 2 |
 | sg13_hv_pmos | cascode | 10 units | 2 |
 | sg13_hv_pmos | replica | 2 units | 1 |
 
@@ -68,6 +70,7 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | rbf | 628 |
 | rbg | 628 |
 | rbo3 | 314 |
+| rff | 628 |
 | rd | 47 |
 | rlo | 126 |
 | r4 | 78 |
@@ -91,16 +94,17 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | clo | 1953 |
 | cg | 3905 |
 | ceg | 15621 |
+| cff | 3905 |
 | cc3 | 1953 |
 | cb3 | 11716 |
-| total | 103917 |
+| total | 108450 |
 
 ## DC stacks
 
 | Node, V | tt | slow_hot | slow_cold | fast_cold | res_high_hbt_fast | res_low_hbt_slow | res_crossed_hot | res_crossed_cold | fast_hot_low_supply |
 |---|---|---|---|---|---|---|---|---|---|
 | iref | 0.936 | 0.973 | 1.004 | 0.898 | 0.866 | 1.004 | 0.921 | 0.952 | 0.866 |
-| pref | 0.633 | 0.533 | 0.448 | 0.736 | 0.744 | 0.523 | 0.676 | 0.592 | 0.669 |
+| pref | 0.636 | 0.539 | 0.455 | 0.738 | 0.745 | 0.529 | 0.679 | 0.596 | 0.671 |
 | gate_bias | 0.428 | 0.380 | 0.332 | 0.482 | 0.496 | 0.363 | 0.444 | 0.411 | 0.441 |
 | cb_base | 1.490 | 1.415 | 1.415 | 1.565 | 1.490 | 1.490 | 1.490 | 1.490 | 1.415 |
 | cb_emitter | 0.637 | 0.597 | 0.499 | 0.669 | 0.697 | 0.574 | 0.685 | 0.585 | 0.622 |
@@ -114,14 +118,14 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | dummy_follower_emitter | 0.618 | 0.560 | 0.480 | 0.659 | 0.679 | 0.556 | 0.662 | 0.571 | 0.606 |
 | g1_base | 1.486 | 1.404 | 1.411 | 1.564 | 1.487 | 1.487 | 1.485 | 1.488 | 1.412 |
 | g1_emitter | 0.660 | 0.619 | 0.521 | 0.689 | 0.723 | 0.596 | 0.711 | 0.606 | 0.648 |
-| g1_fold | 1.287 | 1.231 | 1.267 | 1.331 | 1.253 | 1.318 | 1.263 | 1.307 | 1.193 |
+| g1_fold | 1.286 | 1.227 | 1.259 | 1.334 | 1.258 | 1.311 | 1.264 | 1.304 | 1.195 |
 | g2_base | 1.486 | 1.404 | 1.411 | 1.564 | 1.487 | 1.487 | 1.485 | 1.488 | 1.412 |
 | g2_emitter | 0.660 | 0.619 | 0.521 | 0.689 | 0.723 | 0.596 | 0.711 | 0.606 | 0.648 |
-| g2_fold | 1.287 | 1.231 | 1.267 | 1.331 | 1.253 | 1.318 | 1.263 | 1.307 | 1.193 |
-| combiner | 0.492 | 0.429 | 0.409 | 0.528 | 0.565 | 0.412 | 0.463 | 0.516 | 0.469 |
+| g2_fold | 1.286 | 1.227 | 1.259 | 1.334 | 1.258 | 1.311 | 1.264 | 1.304 | 1.195 |
+| combiner | 0.489 | 0.416 | 0.381 | 0.541 | 0.583 | 0.393 | 0.468 | 0.505 | 0.476 |
 | output_base | 1.484 | 1.401 | 1.411 | 1.563 | 1.485 | 1.485 | 1.480 | 1.487 | 1.410 |
 | output_emitter | 0.607 | 0.563 | 0.486 | 0.644 | 0.667 | 0.546 | 0.641 | 0.567 | 0.591 |
-| Idd, mA | 30.42 | 29.32 | 28.34 | 31.42 | 30.95 | 29.75 | 31.24 | 29.60 | 30.85 |
+| Idd, mA | 30.41 | 29.27 | 28.23 | 31.48 | 31.02 | 29.67 | 31.26 | 29.56 | 30.88 |
 
 ## Rules, worst case of each
 
@@ -131,7 +135,7 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | follower_headroom | port_follower_emitter | slow_cold | 0.328 | 0.3 | 0.02802 |
 | forward_bias | cb base to cb_collector | res_high_hbt_fast | 0.2904 | 0.3 | 0.009621 |
 | collector_emitter | output collector to emitter | res_low_hbt_slow | 0.9445 | 1.4 | 0.4555 |
-| supply_current | VDD | fast_cold | 0.03142 | 0.04 | 0.008576 |
+| supply_current | VDD | fast_cold | 0.03148 | 0.04 | 0.008523 |
 | follower_compliance | port_follower_emitter | slow_cold | 0.9634 | 0.95 | 0.01342 |
 
 ## Predicted balance, worst point of the band at each corner
