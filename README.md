@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` sets up the virtual environment in `.venv`, draws every layout into `build/gds`, netlists every xschem schematic into `build/netlist` and runs `signoff run` on each configuration in `signoff/`. `make test` runs the pytest suite.
+`make` sets up the virtual environment in `.venv`, draws every layout into `build/gds`, sizes the quasi-circulator, netlists every xschem schematic into `build/netlist` and runs `signoff run` on each configuration in `signoff/` (`primitives.toml` and `qcirc.toml`). `make test` runs the pytest suite.
 
 The project needs these tools, which come installed with the machine: ngspice 45, KLayout, Magic, netgen, xschem, OpenVAF, and `signoff`, the sign-off command (read `signoff help`). The kit is found under `$PDK_ROOT/ihp-sg13g2`. Every Python package named in `pyproject.toml` is installed from PyPI into `.venv`.
 
@@ -78,6 +78,10 @@ The hand resistance is the TopMetal2 sheet between the pad centres (11 mohm/sq o
 ## Quasi-circulator sizing
 
 The quasi-circulator's sizes come from `python -m bitrfcells.blocks.qcirc.sizing`, which works from the bias currents, gains and unit devices in `bitrfcells/blocks/qcirc/targets.toml` and from a table of single kit devices at every corner. `make qcirc-sizes` writes `build/qcirc/sizes.spice`, `sizes.tcl` and `sizes.json`, and `make` runs it before signoff. The script stops when a headroom, junction or supply rule breaks at any corner, and prints the DC stacks and the predicted balance. [doc/qcirc_sizing.md](doc/qcirc_sizing.md) describes the block as sized, the rules and the results.
+
+## Quasi-circulator schematic
+
+The block is drawn in xschem as the top cell `qcirc` with the pins P1, P2, P3, VDD, VSS and IREF, and six stage cells: the bias tree, the balun with its two followers, the port 2 branch (drawn once and placed twice, for port 2 and for the dummy side), the dummy load with the sense divider and the build-out, the transconductor (placed twice) and the port 3 follower. `make` writes the stage schematics from the sizes with `python -m bitrfcells.blocks.qcirc.schematic`, netlists the block into `build/netlist/qcirc.spice` and runs `signoff run signoff/qcirc.toml`, which judges every row on the schematic at all 8 corners until the layout exists. `make qcirc-operating` compares the sizing's DC stacks with the schematic's operating point. [doc/qcirc_schematic.md](doc/qcirc_schematic.md) describes the cells and gives the results, met or not.
 
 ## Block benches
 
@@ -163,9 +167,9 @@ The sheet resistance, line width delta and metal-to-body resistance of rsil are 
 | Folder | Contents |
 |---|---|
 | `bitrfcells/` | devices, primitives, the layout build and the bench post scripts |
-| `xschem/` | schematics of the test cells |
+| `xschem/` | schematics of the test cells, and the quasi-circulator's generated schematics and symbols |
 | `benches/` | ngspice decks, those of the quasi-circulator in `benches/qcirc/` |
 | `signoff/` | sign-off configurations, the locked specification copies and the pending list |
 | `tests/` | pytest suite, with own inputs in `tests/cases/` |
-| `doc/` | the design review table |
+| `doc/` | the design review table, and the quasi-circulator's sizing and schematic guides |
 | `tests/faults/` | planted faults that `signoff run` applies to a copy |
