@@ -101,7 +101,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The dummy-side divider's tap sits at about 240 ohm and node 2 at about 20 ohm. 10 fF on each mirrored sense line lags 0.041 rad at the tap and 0.003 rad at node 2 at 2.7 GHz, so abs(e) is 0.037 and eps 0.047, nine times the layout allowance of 0.005 (iso31 19.4 dB at res_low_hbt_slow). The transconductor inputs' own capacitance does the same on the schematic.
      - not rated by the review
      - Both transconductor inputs see equal source impedances, through a build-out resistor in rppd between node 2 and G2's input, or through buffers alike. The sizing script predicts e with the inputs' capacitance on both sense nodes, and each mirrored pair of lines is budgeted from the extraction.
-     - The sizing script sizes rbo (113.8 ohm at tt) from the source impedances of node 2 and of the tap, and predicts e at the transconductor inputs with their input resistance and capacitance. ``tests/test_sizing_balance.py`` checks that prediction against ngspice at one corner. Between node 2 and the tap the predicted error is about 0.10 by design, so the balance bench must probe the tap and the far end of rbo (``doc/qcirc_sizing.md``). The mirrored lines after extraction need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:iso31``).
+     - The sizing script sizes rbo (113.8 ohm at tt) from the source impedances of node 2 and of the tap, and predicts e at the transconductor inputs with their input resistance and capacitance. ``tests/test_sizing_balance.py`` checks that prediction against ngspice at one corner. Between node 2 and the tap the predicted error is about 0.10 by design, so the balance bench must probe the tap and the far end of rbo (``doc/qcirc_sizing.md``). On the schematic the bench gives 0.220 between those two points at tt against the predicted 0.004 (``doc/qcirc_schematic.md``), so the model misses a large term. The mirrored lines after extraction need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:iso31``).
    * - U2, the pair primitive cannot hold the balun, nor its mis-size fault
      - ``hbt_pair`` draws a cross-quad with one common emitter and one emitter count. The CB emitter sits on port 1 and the CE emitter on its degeneration, and G1 and G2 have separate degenerations, so drawing either pair from the primitive shorts the emitters. With one Nx, a patch that mis-sizes one side reaches the schematic but not the layout, and the fault is not caught.
      - not rated by the review
@@ -116,7 +116,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The sp bench printed e from node 2 and node d, but under a layout fault signoff can probe only nets labelled in the top cell. The block is built from primitive cells whose labels lie below the top cell, so the probe raises an ngspice error, the whole run is void and iso31 ends in error, which is no catch.
      - not rated by the review
      - e is printed by a bench of its own (balance), so the sp bench reads only the ports. Node 2 and node d are named in the top schematic and carry text-only labels in the top cell.
-     - The sp bench (``benches/qcirc/sp.sp``) writes and reads the port S-parameters only, and the balance bench (``benches/qcirc/balance.sp``) probes ``v(xdut.node2)`` and ``v(xdut.noded)``, checked on the known three-port in ``tests/test_block_benches.py``. The labels in the top cell and the dummy_load_open fault that must fail iso31 are not built yet (``unbuilt:fault:dummy_load_open``).
+     - The sp bench (``benches/qcirc/sp.sp``) writes and reads the port S-parameters only, and the balance bench (``benches/qcirc/balance.sp``) probes ``v(xdut.node2)`` and ``v(xdut.noded)``, checked on the known three-port in ``tests/test_block_benches.py``. The top schematic names ``node2`` (the far end of rbo) and ``noded`` (the divider tap) as nets of its own, which ``tests/test_qcirc_schematic.py`` checks, and the balance bench runs on the schematic (0.220 at tt, ``doc/qcirc_schematic.md``). The labels in the top cell and the dummy_load_open fault that must fail iso31 are not built yet (``unbuilt:fault:dummy_load_open``).
    * - U5, an interleaved Cb2 and Cbd array uses up the area on dummies
      - With the project's cmim_array (20 um units, a ring of dummies), 40 pF needs 68 units on 114 sites, about 0.077 mm2, and Cb1 and Cb3 add at least 0.027 mm2, past the stretch row's 0.1 mm2 before a transistor is placed. A 1 % mismatch between Cb2 and Cbd moves e by only about 0.0005 at 1.5 GHz, and interleaving makes node 2 and node d cross inside the array.
      - not rated by the review
