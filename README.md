@@ -103,7 +103,7 @@ The balance bench probes the two sense nodes, which the block's top schematic na
 
 The dc bench takes each HBT's collector-emitter voltage at its device terminals, from the expanded listing and the operating point, so the drop on the collector and emitter resistances of the model is counted.
 
-The p1db bench takes the fundamental at 2 GHz of the source and of port 2 by an FFT over the last 9 periods of each transient. It extrapolates the small-signal gain to zero power along the line through the two lowest powers, because a cubic compression takes off gain in dB in proportion to the input power in watts, and it interpolates the 1 dB point the same way. It stops when the gain moves more than 0.2 dB between the two lowest powers or never falls by 1 dB. The twotone bench keeps one whole 200 ns window, takes the mean output tone against the larger third-order product, and extrapolates from the one input power.
+The p1db bench integrates by Gear, because the trapezoidal rule stopped on a too small timestep at +8 dBm at res_high_hbt_fast on the block's schematic, and it takes the fundamental at 2 GHz of the source and of port 2 by an FFT over the last 9 periods of each transient. It extrapolates the small-signal gain to zero power along the line through the two lowest powers, because a cubic compression takes off gain in dB in proportion to the input power in watts, and it interpolates the 1 dB point the same way. It stops when the gain moves more than 0.2 dB between the two lowest powers or never falls by 1 dB. The twotone bench keeps one whole 200 ns window, takes the mean output tone against the larger third-order product, and extrapolates from the one input power.
 
 The noise bench drives from a noiseless 50 ohm source and ends the output in a noiseless load, while the third port is ended in a 50 ohm resistor at the circuit temperature. The noise figure is 1 + vn^2 / (4 k T0 50 ohm) with T0 = 290 K, where vn is the input-referred noise density. The stab bench takes the Edwards-Sinsky mu of port 1 to port 2 and of port 2 to port 3, the third port in 50 ohm, and prints the least from 0.1 to 20 GHz. Its log sweep runs on to 20.9 GHz, so that it covers 20 GHz, and the post script drops that last point.
 
