@@ -158,10 +158,10 @@ def test_design_from_refuses(built, change, word):
 def test_operating_point_matches_the_sizing(built, corner):
     targets = built["targets"]
     corners = {found.name: found for found in sizing.load_corners(targets=targets)}
-    expected = operating.predicted(built["design"], targets, corners[corner])
+    stack = operating.predicted(built["design"], targets, corners[corner])
     measured, idd = operating.simulate(operating.settings()[corner], built["netlist"])
-    rows, misses = operating.compare(expected, measured)
-    say("\n".join(operating.table(corner, rows, 0.0, idd)))
+    rows, misses = operating.compare(stack.nodes, measured)
+    say("\n".join(operating.table(corner, rows, stack.idd, idd)))
     assert not misses, f"past {operating.TOLERANCE * 1e3:g} mV at {corner}: {misses}"
 
 

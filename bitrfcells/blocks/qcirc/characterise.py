@@ -391,11 +391,8 @@ def ngspice_environment():
     return {**os.environ, "PDK": KIT, "PDK_ROOT": str(pdk_root()), "OMP_NUM_THREADS": "1"}
 
 
-def run_corner(setting, units, models):
-    name = setting["name"]
-    start = time.monotonic()
-    report(f"characterise: {name} started")
-    deck, expected = deck_text(setting, units, models)
+def run_deck(name, deck, expected, models):
+    """Values that `deck` printed into the results file, by one ngspice run in a folder of its own."""
     with tempfile.TemporaryDirectory(prefix=f"characterise_{name}_") as folder:
         folder = Path(folder)
         shutil.copy(models / ".spiceinit", folder / ".spiceinit")
@@ -419,8 +416,15 @@ def run_corner(setting, units, models):
         results = folder / RESULTS
         if not results.exists():
             raise Failure(name, f"ngspice wrote no {RESULTS}")
-        values = parse_results(results.read_text(), expected, name)
-    figures = figures_of(values, name)
+        return parse_results(results.read_text(), expected, name)
+
+
+def run_corner(setting, units, models):
+    name = setting["name"]
+    start = time.monotonic()
+    report(f"characterise: {name} started")
+    deck, expected = deck_text(setting, units, models)
+    figures = figures_of(run_deck(name, deck, expected, models), name)
     report(f"characterise: {name} finished in {time.monotonic() - start:.1f} s")
     return figures
 

@@ -3,10 +3,7 @@
 import argparse
 import copy
 import json
-import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from bitrfcells.blocks.qcirc import characterise, sizing
@@ -18,7 +15,6 @@ CORNERS = ("slow_cold", "fast_cold")
 TOLERANCE = 0.020
 REFERENCE_CURRENT = 100e-6
 PORT = 50.0
-TIMEOUT = 120
 
 # Stack nodes of the sizing, and the ngspice vector of each in the deck below
 NODES = {
@@ -69,8 +65,8 @@ def without_rail_drops(targets):
 
 
 def predicted(design, targets, corner):
-    """Node voltages of the sizing's DC stack at `corner`, rails without drops."""
-    return sizing.operating_point(design, without_rail_drops(targets), corner).nodes
+    """The sizing's DC stack at `corner`, rails without drops."""
+    return sizing.operating_point(design, without_rail_drops(targets), corner)
 
 
 # Simulation
@@ -101,7 +97,6 @@ def deck_text(setting, netlist, models):
 
 def simulate(setting, netlist):
     """Node voltages and supply current of the netlist's qcirc at one corner, by ngspice."""
-    name = setting["name"]
     models = characterise.models_folder()
     if not (models / ".spiceinit").exists():
         raise OperatingError(f"no .spiceinit in {models}")
@@ -109,30 +104,11 @@ def simulate(setting, netlist):
     if not netlist.exists():
         raise OperatingError(f"no netlist {netlist}")
     deck, expected, names = deck_text(setting, netlist, models)
-    with tempfile.TemporaryDirectory(prefix=f"qcirc_op_{name}_") as folder:
-        folder = Path(folder)
-        shutil.copy(models / ".spiceinit", folder / ".spiceinit")
-        (folder / "deck.sp").write_text(deck)
-        try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=characterise.ngspice_environment(),
-                                    capture_output=True, text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise OperatingError(f"{name}: ngspice ran past {TIMEOUT} s") from None
-        except FileNotFoundError:
-            raise OperatingError("ngspice is not on the PATH") from None
-        errors = [line.strip() for line in (result.stderr + result.stdout).splitlines()
-                  if line.lstrip().startswith("Error") or "aborted" in line]
-        if result.returncode != 0 or errors:
-            raise OperatingError(f"{name}: ngspice failed (exit {result.returncode})" + (f": {errors[0]}" if errors else ""))
-        results = folder / characterise.RESULTS
-        if not results.exists():
-            raise OperatingError(f"{name}: ngspice wrote no {characterise.RESULTS}")
-        try:
-            values = characterise.parse_results(results.read_text(), expected, name)
-        except characterise.Failure as failure:
-            raise OperatingError(str(failure)) from None
-    measured = {node: values[names[node]][0] for node in NODES}
-    return measured, values["idd"][0]
+    try:
+        values = characterise.run_deck(f"qcirc_op_{setting['name']}", deck, expected, models)
+    except characterise.Failure as failure:
+        raise OperatingError(str(failure)) from None
+    return {node: values[names[node]][0] for node in NODES}, values["idd"][0]
 
 
 # Comparison
@@ -187,11 +163,10 @@ def main(argv=None):
             if name not in corners or name not in found:
                 raise OperatingError(f"no corner {name}")
             report(f"operating: {name}")
-            expected = predicted(design, targets, corners[name])
+            stack = predicted(design, targets, corners[name])
             measured, idd = simulate(found[name], arguments.netlist)
-            rows, misses = compare(expected, measured)
-            idd_predicted = sizing.operating_point(design, without_rail_drops(targets), corners[name]).idd
-            report("\n".join(table(name, rows, idd_predicted, idd)))
+            rows, misses = compare(stack.nodes, measured)
+            report("\n".join(table(name, rows, stack.idd, idd)))
             for node in misses:
                 report(f"operating: {node} at {name} differs by more than {1e3 * TOLERANCE:g} mV")
             missed += len(misses)
