@@ -11,7 +11,7 @@ import pytest
 from bitrfcells.blocks.qcirc import operating, schematic, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_MODELS = ("npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "cap_cmim")
+KIT_MODELS = ("npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")
 XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 
 

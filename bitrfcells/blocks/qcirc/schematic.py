@@ -17,6 +17,7 @@ PINS = {
     "npn13G2": {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)},
     "sg13_hv_nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "sg13_hv_pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "sg13_lv_pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     "rppd": {"P": (0, -30), "M": (0, 30)},
     "rsil": {"P": (0, -30), "M": (0, 30)},
     "cap_cmim": {"P": (0, -30), "M": (0, 30)},
@@ -148,16 +149,19 @@ def npn(sheet, sizes, role, name, collector, base, emitter):
                   {"C": collector, "B": base, "E": emitter, "S": "VSS"})
 
 
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "lv_pmos": "sg13_lv_pmos"}
+
+
 def mos(sheet, sizes, kind, units_key, name, drain, gate, source, bulk):
-    """One sg13_hv device of whole units, its fingers side by side; one unit where `units_key` is None."""
+    """One MOS device of whole units, its fingers side by side; one unit where `units_key` is None."""
     units = "1"
     if units_key is not None:
         sizes.count(units_key)
         units = f"${units_key}"
     attributes = (f'l="tcleval([set {kind}_length]u)" '
                   f'w="tcleval([expr {units}*${kind}_fingers*${kind}_finger_width]u)" '
-                  f'ng="tcleval([expr {units}*${kind}_fingers])" m=1 model=sg13_hv_{kind} spiceprefix=X')
-    sheet.kit(f"sg13_hv_{kind}", name, attributes, {"D": drain, "G": gate, "S": source, "B": bulk})
+                  f'ng="tcleval([expr {units}*${kind}_fingers])" m=1 model={MODELS[kind]} spiceprefix=X')
+    sheet.kit(MODELS[kind], name, attributes, {"D": drain, "G": gate, "S": source, "B": bulk})
 
 
 # Cells
@@ -174,7 +178,7 @@ def bias(sizes):
 
     # Draw the cascode gate replica between rgu and rgl
     resistor(sheet, sizes, "rgu", "VDD", "replica_source")
-    mos(sheet, sizes, "pmos", "pmos_replica_units", "MREPLICA", "CBIAS", "CBIAS", "replica_source", "replica_source")
+    mos(sheet, sizes, "lv_pmos", "pmos_replica_units", "MREPLICA", "CBIAS", "CBIAS", "replica_source", "replica_source")
     resistor(sheet, sizes, "rgl", "CBIAS", "VSS")
     return sheet
 
@@ -245,11 +249,11 @@ def transconductor(sizes):
     capacitor(sheet, sizes, "ceg", "degeneration", "VSS")
     resistor(sheet, sizes, "r2", "EMITTER", "CROSS")
 
-    # Draw the fold source and the cascode, its gate fed forward from the base
+    # Draw the fold source and the cascode, its gate fed forward from the emitter
     mos(sheet, sizes, "pmos", "pmos_fold_units", "MFOLD", "fold", "PBIAS", "VDD", "VDD")
-    mos(sheet, sizes, "pmos", "pmos_cascode_units", "MCASCODE", "OUT", "gate", "fold", "fold")
+    mos(sheet, sizes, "lv_pmos", "pmos_cascode_units", "MCASCODE", "OUT", "gate", "fold", "fold")
     resistor(sheet, sizes, "rff", "CBIAS", "gate")
-    capacitor(sheet, sizes, "cff", "base", "gate")
+    capacitor(sheet, sizes, "cff", "EMITTER", "gate")
     return sheet
 
 

@@ -26,6 +26,9 @@ FORWARD_BIAS_MAX = 0.3
 COLLECTOR_EMITTER_MAX = 1.4
 SUPPLY_CURRENT_MAX = 40e-3
 
+# Device kind of the cascodes and their gate replica
+CASCODE = "lv_pmos"
+
 # Ports, band and the allowances of the balun, transconductors and layout added to eps
 PORT = 50.0
 BAND = (1.5e9, 2.1e9, 2.7e9)
@@ -191,20 +194,20 @@ class Corner:
     def source(self, units, drain):
         return units * self._at("pmos_drain", "pmos_current", drain, "pmos source drain voltage")
 
-    def source_gate(self, units, current):
-        """Source-gate voltage of a pmos of `units` units carrying `current`, drain held 0.5 V below its source."""
-        gate, flowing = self._curve("pmos_source_gate", "pmos_source_current")
+    def source_gate(self, units, current, kind="pmos"):
+        """Source-gate voltage of a `kind` device of `units` units carrying `current`, drain 0.5 V below its source."""
+        gate, flowing = self._curve(f"{kind}_source_gate", f"{kind}_source_current")
         per_unit = current / units
         if not flowing[0] <= per_unit <= flowing[-1] or np.any(np.diff(flowing) <= 0):
-            raise SizingError(f"{self.name}: pmos current per unit of {per_unit:.4g} A is outside the device table")
+            raise SizingError(f"{self.name}: {kind} current per unit of {per_unit:.4g} A is outside the device table")
         return float(np.interp(per_unit, flowing, gate))
 
-    def source_current(self, units, gate):
-        """Current of a pmos of `units` units at source-gate voltage `gate`, none below the table."""
-        grid, _ = self._curve("pmos_source_gate", "pmos_source_current")
+    def source_current(self, units, gate, kind="pmos"):
+        """Current of a `kind` device of `units` units at source-gate voltage `gate`, none below the table."""
+        grid, _ = self._curve(f"{kind}_source_gate", f"{kind}_source_current")
         if gate < grid[0]:
             return 0.0
-        return units * self._at("pmos_source_gate", "pmos_source_current", gate, "pmos source-gate voltage")
+        return units * self._at(f"{kind}_source_gate", f"{kind}_source_current", gate, f"{kind} source-gate voltage")
 
 
 def load_corners(devices=DEVICES, limits=LIMITS, targets=None):
@@ -359,7 +362,7 @@ CAPACITORS = {
     "clo": "sense divider, lower leg",
     "cg": "transconductor input coupling, each",
     "ceg": "transconductor degeneration return, each",
-    "cff": "feedforward from the transconductor base to its cascode gate, each",
+    "cff": "feedforward from the transconductor emitter to its cascode gate, each",
     "cc3": "combiner to output follower base",
     "cb3": "port 3 DC block",
 }
@@ -489,10 +492,11 @@ def operating_point(design, targets, corner):
     mirror = reference / table_current
     sinks.append(Sink("pmos_reference", "pref", nodes["pref"] - vss, reference, design.sinks["pmos_reference"]))
     replica = design.pmos["replica"]
-    grid = corner._curve("pmos_source_gate", "pmos_source_current")[0]
-    replica_gate = _bisect(lambda gate: vdd - corner.source_current(replica, gate) * (resistance["rgu"] + resistance["rgl"])
-                           - gate - vss, grid[0], grid[-1], "the cascode gate bias", corner)
-    gate_current = corner.source_current(replica, replica_gate)
+    grid = corner._curve(f"{CASCODE}_source_gate", f"{CASCODE}_source_current")[0]
+    replica_gate = _bisect(lambda gate: vdd - corner.source_current(replica, gate, CASCODE)
+                           * (resistance["rgu"] + resistance["rgl"]) - gate - vss,
+                           grid[0], grid[-1], "the cascode gate bias", corner)
+    gate_current = corner.source_current(replica, replica_gate, CASCODE)
     nodes["gate_bias"] = vss + gate_current * resistance["rgl"]
     currents["gate_bias"] = gate_current
 
@@ -522,7 +526,7 @@ def operating_point(design, targets, corner):
 
         def surplus(fold):
             source = mirror * corner.source(design.pmos["fold"], vdd - fold)
-            return source - collected - corner.source_current(design.pmos["cascode"], fold - nodes["gate_bias"])
+            return source - collected - corner.source_current(design.pmos["cascode"], fold - nodes["gate_bias"], CASCODE)
 
         low = nodes["gate_bias"] + grid[0]
         fold = _bisect(surplus, low, vdd - 0.05, f"fold_{name}", corner)
@@ -839,7 +843,7 @@ def size(targets, corners):
     set_resistor("r4", transconductors.number("combiner_voltage") / (2 * fold_current))
     bias = targets.stage("bias")
     upper = transconductors.number("fold_headroom") / gate_current
-    gate = tt.vdd - bias.drop_vdd - gate_current * upper - tt.source_gate(pmos["replica"], gate_current)
+    gate = tt.vdd - bias.drop_vdd - gate_current * upper - tt.source_gate(pmos["replica"], gate_current, CASCODE)
     set_resistor("rgu", upper)
     set_resistor("rgl", (gate - bias.drop_vss) / gate_current)
 
@@ -1079,7 +1083,7 @@ def areas(design, targets):
 def parameters(design, targets):
     """Every size as (name, value), for SPICE, Tcl and JSON alike."""
     units = targets.table["units"]
-    values = [(f"{name}_{key}", value) for name in ("nmos", "pmos", "rppd", "rsil", "cmim")
+    values = [(f"{name}_{key}", value) for name in ("nmos", "pmos", "lv_pmos", "rppd", "rsil", "cmim")
               for key, value in units[name].items()]
     for name, transistor in design.transistors.items():
         values += [(f"{name}_nx", transistor.nx), (f"{name}_instances", transistor.instances)]

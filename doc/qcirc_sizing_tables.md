@@ -13,19 +13,19 @@
 | rff | rppd | 20 | 1 | 20 | 2 | 1011.78 | cascode gate feed from the gate bias, each |
 | rd | rsil | 2 | 1 | 2 | 1 | 50.58 | dummy load, rsil |
 | rlo | rppd | 8 | 1 | 8 | 1 | 404.71 | sense divider, lower leg, behind clo |
-| r4 | rppd | 5 | 1 | 5 | 1 | 252.94 | combiner load |
-| rgu | rppd | 20 | 1 | 20 | 1 | 1011.78 | cascode gate bias, upper leg from VDD |
-| rgl | rppd | 42 | 1 | 42 | 1 | 2124.73 | cascode gate bias, lower leg to VSS |
+| r4 | rppd | 6 | 1 | 6 | 1 | 303.53 | combiner load |
+| rgu | rppd | 17 | 1 | 17 | 1 | 860.01 | cascode gate bias, upper leg from VDD |
+| rgl | rppd | 47 | 1 | 47 | 1 | 2377.67 | cascode gate bias, lower leg to VSS |
 | rin | rppd | 3 | 4 | 12 | 1 | 37.94 | CB emitter resistor from the input node |
 | rdeg | rppd | 3 | 4 | 12 | 1 | 37.94 | CE emitter degeneration, behind cdeg |
 | rc | rppd | 7 | 4 | 28 | 2 | 88.53 | balun collector load, CB and CE |
 | rs2 | rppd | 1 | 2 | 2 | 2 | 25.29 | port 2 source resistor; rsd is its replica |
 | rbo | rppd | 9 | 4 | 36 | 1 | 113.82 | build-out from node 2 to G2's input |
-| reg | rppd | 10 | 9 | 90 | 2 | 56.21 | transconductor emitter degeneration, behind ceg |
+| reg | rppd | 14 | 13 | 182 | 2 | 54.48 | transconductor emitter degeneration, behind ceg |
 | re3 | rppd | 3 | 1 | 3 | 1 | 151.77 | output follower emitter resistor |
 | r5 | rppd | 2 | 3 | 6 | 1 | 33.73 | port 3 series resistor |
 | rup | rppd | 27 | 7 | 189 | 1 | 195.13 | sense divider, upper leg |
-| r2 | rppd | 13 | 3 | 39 | 2 | 219.22 | cross resistor between the transconductor emitters; r3 is its mirror |
+| r2 | rppd | 17 | 4 | 68 | 2 | 215.00 | cross resistor between the transconductor emitters; r3 is its mirror |
 
 ## Capacitors
 
@@ -39,7 +39,7 @@
 | clo | 1 | 1 | 2.406 | sense divider, lower leg |
 | cg | 1 | 2 | 2.406 | transconductor input coupling, each |
 | ceg | 4 | 2 | 9.626 | transconductor degeneration return, each |
-| cff | 1 | 2 | 2.406 | feedforward from the transconductor base to its cascode gate, each |
+| cff | 3 | 2 | 7.219 | feedforward from the transconductor emitter to its cascode gate, each |
 | cc3 | 1 | 1 | 2.406 | combiner to output follower base |
 | cb3 | 6 | 1 | 14.438 | port 3 DC block |
 
@@ -56,9 +56,9 @@
 | sg13_hv_nmos | follower sink | 62 units | 2 |
 | sg13_hv_nmos | transconductor sink | 31 units | 2 |
 | sg13_hv_nmos | pmos_reference sink | 1 units | 1 |
-| sg13_hv_pmos | fold | 46 units | 2 |
+| sg13_hv_pmos | fold | 44 units | 2 |
 | sg13_hv_pmos | cascode | 10 units | 2 |
-| sg13_hv_pmos | replica | 2 units | 1 |
+| sg13_hv_pmos | replica | 3 units | 1 |
 
 ## Drawn area of the arrays
 
@@ -73,19 +73,19 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | rff | 628 |
 | rd | 47 |
 | rlo | 126 |
-| r4 | 78 |
-| rgu | 314 |
-| rgl | 659 |
+| r4 | 94 |
+| rgu | 267 |
+| rgl | 737 |
 | rin | 188 |
 | rdeg | 188 |
 | rc | 879 |
 | rs2 | 63 |
 | rbo | 565 |
-| reg | 2824 |
+| reg | 5710 |
 | re3 | 47 |
 | r5 | 94 |
 | rup | 2965 |
-| r2 | 1224 |
+| r2 | 2134 |
 | cb1 | 11716 |
 | cin | 1953 |
 | cdeg | 7811 |
@@ -94,10 +94,10 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | clo | 1953 |
 | cg | 3905 |
 | ceg | 15621 |
-| cff | 3905 |
+| cff | 11716 |
 | cc3 | 1953 |
 | cb3 | 11716 |
-| total | 108450 |
+| total | 120104 |
 
 ## DC stacks
 
@@ -105,7 +105,7 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 |---|---|---|---|---|---|---|---|---|---|
 | iref | 0.936 | 0.973 | 1.004 | 0.898 | 0.866 | 1.004 | 0.921 | 0.952 | 0.866 |
 | pref | 0.636 | 0.539 | 0.455 | 0.738 | 0.745 | 0.529 | 0.679 | 0.596 | 0.671 |
-| gate_bias | 0.428 | 0.380 | 0.332 | 0.482 | 0.496 | 0.363 | 0.444 | 0.411 | 0.441 |
+| gate_bias | 0.720 | 0.647 | 0.601 | 0.788 | 0.796 | 0.646 | 0.740 | 0.700 | 0.736 |
 | cb_base | 1.490 | 1.415 | 1.415 | 1.565 | 1.490 | 1.490 | 1.490 | 1.490 | 1.415 |
 | cb_emitter | 0.637 | 0.597 | 0.499 | 0.669 | 0.697 | 0.574 | 0.685 | 0.585 | 0.622 |
 | cb_collector | 1.223 | 1.130 | 1.132 | 1.315 | 1.200 | 1.244 | 1.243 | 1.203 | 1.168 |
@@ -118,14 +118,14 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | dummy_follower_emitter | 0.618 | 0.560 | 0.480 | 0.659 | 0.679 | 0.556 | 0.662 | 0.571 | 0.606 |
 | g1_base | 1.486 | 1.404 | 1.411 | 1.564 | 1.487 | 1.487 | 1.485 | 1.488 | 1.412 |
 | g1_emitter | 0.660 | 0.619 | 0.521 | 0.689 | 0.723 | 0.596 | 0.711 | 0.606 | 0.648 |
-| g1_fold | 1.286 | 1.227 | 1.259 | 1.334 | 1.258 | 1.311 | 1.264 | 1.304 | 1.195 |
+| g1_fold | 1.231 | 1.182 | 1.205 | 1.278 | 1.207 | 1.255 | 1.215 | 1.246 | 1.144 |
 | g2_base | 1.486 | 1.404 | 1.411 | 1.564 | 1.487 | 1.487 | 1.485 | 1.488 | 1.412 |
 | g2_emitter | 0.660 | 0.619 | 0.521 | 0.689 | 0.723 | 0.596 | 0.711 | 0.606 | 0.648 |
-| g2_fold | 1.286 | 1.227 | 1.259 | 1.334 | 1.258 | 1.311 | 1.264 | 1.304 | 1.195 |
-| combiner | 0.489 | 0.416 | 0.381 | 0.541 | 0.583 | 0.393 | 0.468 | 0.505 | 0.476 |
+| g2_fold | 1.231 | 1.182 | 1.205 | 1.278 | 1.207 | 1.255 | 1.215 | 1.246 | 1.144 |
+| combiner | 0.579 | 0.521 | 0.520 | 0.604 | 0.669 | 0.493 | 0.540 | 0.620 | 0.556 |
 | output_base | 1.484 | 1.401 | 1.411 | 1.563 | 1.485 | 1.485 | 1.480 | 1.487 | 1.410 |
 | output_emitter | 0.607 | 0.563 | 0.486 | 0.644 | 0.667 | 0.546 | 0.641 | 0.567 | 0.591 |
-| Idd, mA | 30.41 | 29.27 | 28.23 | 31.48 | 31.02 | 29.67 | 31.26 | 29.56 | 30.88 |
+| Idd, mA | 30.49 | 29.43 | 28.52 | 31.44 | 31.02 | 29.86 | 31.30 | 29.70 | 30.95 |
 
 ## Rules, worst case of each
 
@@ -135,25 +135,25 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | follower_headroom | port_follower_emitter | slow_cold | 0.328 | 0.3 | 0.02802 |
 | forward_bias | cb base to cb_collector | res_high_hbt_fast | 0.2904 | 0.3 | 0.009621 |
 | collector_emitter | output collector to emitter | res_low_hbt_slow | 0.9445 | 1.4 | 0.4555 |
-| supply_current | VDD | fast_cold | 0.03148 | 0.04 | 0.008523 |
+| supply_current | VDD | fast_cold | 0.03144 | 0.04 | 0.008561 |
 | follower_compliance | port_follower_emitter | slow_cold | 0.9634 | 0.95 | 0.01342 |
 
 ## Predicted balance, worst point of the band at each corner
 
 | Corner | GHz | Amplitude error, dB | Phase error, deg | abs(e), node 2 against the tap | abs(e) at the inputs | S22, dB | S21, dB | S32, dB | abs(eps) | iso31, dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5 | 0.006 | 0.23 | 0.1050 | 0.0041 | -13.54 | -1.13 | -0.54 | 0.0050 | 33.70 |
-| slow_hot | 2.7 | 0.388 | 0.26 | 0.0934 | 0.0459 | -16.24 | -1.38 | -0.91 | 0.0537 | 24.95 |
-| slow_cold | 2.7 | 0.176 | 0.18 | 0.1029 | 0.0207 | -15.34 | -0.89 | -0.37 | 0.0247 | 28.24 |
-| fast_cold | 2.7 | -0.360 | -0.12 | 0.1441 | 0.0407 | -11.80 | -0.78 | -0.05 | 0.0541 | 23.44 |
-| res_high_hbt_fast | 2.7 | 0.380 | 0.26 | 0.0810 | 0.0449 | -14.94 | -0.88 | -0.22 | 0.0543 | 23.68 |
-| res_low_hbt_slow | 2.7 | -0.440 | -0.15 | 0.1565 | 0.0494 | -12.93 | -1.36 | -0.68 | 0.0630 | 23.65 |
-| res_crossed_hot | 2.7 | -0.063 | 0.05 | 0.1226 | 0.0073 | -13.11 | -1.63 | -0.89 | 0.0093 | 33.19 |
-| res_crossed_cold | 1.5 | 0.064 | 0.29 | 0.0979 | 0.0090 | -14.27 | -0.64 | -0.11 | 0.0109 | 30.95 |
-| fast_hot_low_supply | 2.7 | -0.207 | -0.02 | 0.1320 | 0.0236 | -12.59 | -1.39 | -0.75 | 0.0304 | 28.09 |
+| tt | 1.5 | 0.006 | 0.23 | 0.1051 | 0.0041 | -13.54 | -1.13 | 0.91 | 0.0050 | 32.25 |
+| slow_hot | 2.7 | 0.388 | 0.26 | 0.0939 | 0.0459 | -16.24 | -1.38 | 0.53 | 0.0537 | 23.51 |
+| slow_cold | 2.7 | 0.176 | 0.18 | 0.1032 | 0.0207 | -15.33 | -0.89 | 1.09 | 0.0247 | 26.78 |
+| fast_cold | 2.7 | -0.360 | -0.12 | 0.1442 | 0.0407 | -11.80 | -0.78 | 1.42 | 0.0541 | 21.97 |
+| res_high_hbt_fast | 2.7 | 0.380 | 0.26 | 0.0812 | 0.0449 | -14.94 | -0.88 | 1.24 | 0.0543 | 22.23 |
+| res_low_hbt_slow | 2.7 | -0.440 | -0.15 | 0.1566 | 0.0494 | -12.93 | -1.36 | 0.78 | 0.0630 | 22.19 |
+| res_crossed_hot | 2.7 | -0.063 | 0.05 | 0.1228 | 0.0073 | -13.10 | -1.63 | 0.56 | 0.0093 | 31.74 |
+| res_crossed_cold | 1.5 | 0.064 | 0.29 | 0.0979 | 0.0090 | -14.27 | -0.64 | 1.36 | 0.0109 | 29.49 |
+| fast_hot_low_supply | 2.7 | -0.207 | -0.02 | 0.1321 | 0.0236 | -12.59 | -1.39 | 0.70 | 0.0304 | 26.64 |
 
 ## Predicted S-parameters at tt and 2.1 GHz
 
 | S11 | S21 | S22 | S32 | S33 |
 |---|---|---|---|---|
-| -25.29 dB | -1.10 dB | -13.75 dB | -0.47 dB | -25.05 dB |
+| -25.29 dB | -1.10 dB | -13.75 dB | 0.99 dB | -25.07 dB |
