@@ -13,7 +13,7 @@ HBT_CELLS := guard_ring hbt_pair
 CONFIGS := signoff/primitives.toml signoff/qcirc.toml
 SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')
 
-.PHONY: all venv layouts netlists check-guard qcirc-sizes qcirc-devices qcirc-schematics qcirc-operating signoff test clean
+.PHONY: all venv layouts netlists check-guard qcirc-sizes qcirc-devices qcirc-schematics qcirc-operating qcirc-signal-path signoff test clean
 
 all: check-guard qcirc-sizes signoff
 
@@ -63,6 +63,10 @@ build/netlist/qcirc.spice: $(QCIRC_SCHEMATICS) build/qcirc/sizes.json
 # Compare the sizing's DC stacks with the schematic's operating point
 qcirc-operating: build/netlist/qcirc.spice
 	$(VENV_PYTHON) -m bitrfcells.blocks.qcirc.operating
+
+# Measure the signal path at every locked corner, and write its tables into the docs
+qcirc-signal-path: build/netlist/qcirc.spice
+	$(VENV_PYTHON) -m bitrfcells.blocks.qcirc.signal_path --report doc/qcirc_signal_path_tables.md
 
 # Write the single-device table again, after a change of kit or unit sizes
 qcirc-devices: $(VENV)/.installed
