@@ -14,7 +14,7 @@ import pytest
 
 from bitrfcells import rf
 from bitrfcells.blocks.qcirc import sizing
-from bitrfcells.blocks.qcirc.sizing import Corner, Junction, Network, Response, Sink, Stack, Targets
+from bitrfcells.blocks.qcirc.sizing import Cascode, Corner, Junction, Mos, Network, Response, Sink, Stack, Targets
 
 TARGETS = Targets(Path("synthetic.toml"), {"signal": {"input_dbm": -10.0}})
 
@@ -37,13 +37,17 @@ def call_main(argv):
 # Synthetic stacks
 
 def stack(corner="slow_cold", sink_drain=0.8, follower_drain=1.0, share=0.99, base_collector=0.0,
-          collector_emitter=0.8, idd=30e-3):
-    """One plain sink, one follower sink and one transistor; the follower's unit carries `share` at 0.3 V."""
+          collector_emitter=0.8, base_emitter=0.8, idd=30e-3, mos_top=1.2, cascode_gate=0.7, cascode_drain=0.5,
+          cascode_current=1e-3, density=0.5e-3, vdd=1.425):
+    """One plain sink, one follower sink, one transistor, one cascode and one resistor string; the follower's unit
+    carries `share` at 0.3 V."""
     table = {"nmos_drain": [0.05, 0.3, 1.0, 1.6], "nmos_current": [10e-6, share * 100e-6, 100e-6, 100e-6]}
-    return Stack(Corner(corner, 1.425, -40.0, table), {}, {},
+    return Stack(Corner(corner, vdd, -40.0, table), {}, {},
                  [Sink("cb", "cb_emitter", sink_drain, 3e-3, 30),
                   Sink("port_follower", "port_follower_emitter", follower_drain, 6e-3, 60, low_compliance=True)],
-                 [Junction("cb", "cb_collector", base_collector, collector_emitter)], idd)
+                 [Junction("cb", "cb_collector", base_collector, collector_emitter, base_emitter)], idd,
+                 [Mos("g1 fold", 1.2, 0.6, mos_top, mos_top)], [Cascode("g1", cascode_gate, cascode_drain, cascode_current)],
+                 {"r4": density})
 
 
 def responses(*corners):
@@ -60,6 +64,13 @@ RULES = {
     "forward_bias": ("cb base to cb_collector", 0.3, lambda margin: {"base_collector": 0.3 - margin}),
     "collector_emitter": ("cb collector to emitter", 1.4, lambda margin: {"collector_emitter": 1.4 - margin}),
     "supply_current": ("VDD", 40e-3, lambda margin: {"idd": 40e-3 - margin}),
+    "collector_base": ("cb collector to base", 3.8, lambda margin: {"base_collector": -3.8 + margin}),
+    "emitter_base": ("cb emitter to base", 1.0, lambda margin: {"base_emitter": -1.0 + margin}),
+    "mos_rating": ("g1 fold terminals", 1.6, lambda margin: {"mos_top": 2.2 - margin}),
+    "cascode_saturation": ("g1 cascode gate to drain", 0.0, lambda margin: {"cascode_gate": 0.5 + margin}),
+    "cascode_current": ("g1 cascode", 0.5e-3, lambda margin: {"cascode_current": 0.5e-3 + margin}),
+    "resistor_current": ("r4 per um of width", 1.2e-3, lambda margin: {"density": 1.2e-3 - margin}),
+    "mim_voltage": ("every cap_cmim", 15.0, lambda margin: {"vdd": 15.0 - margin}),
 }
 
 
@@ -96,11 +107,13 @@ def test_checks_need_slow_cold():
 
 @pytest.mark.parametrize("order", ["tt_first", "tt_last"])
 def test_worst_finds_the_worse_corner(order):
-    stacks = [stack("tt", sink_drain=0.55, idd=35e-3), stack("slow_cold", sink_drain=0.52, idd=31e-3)]
+    stacks = [stack("tt", sink_drain=0.55, idd=35e-3, cascode_current=0.8e-3, density=0.9e-3),
+              stack("slow_cold", sink_drain=0.52, idd=31e-3, cascode_current=0.6e-3, density=0.7e-3)]
     if order == "tt_last":
         stacks.reverse()
     chosen = sizing.worst(sizing.checks(TARGETS, stacks, responses("tt", "slow_cold")))
-    for rule, corner in (("sink_headroom", "slow_cold"), ("supply_current", "tt")):
+    for rule, corner in (("sink_headroom", "slow_cold"), ("supply_current", "tt"), ("cascode_current", "slow_cold"),
+                         ("resistor_current", "tt")):
         say(f"{order}: worst {rule} at {chosen[rule].corner}, margin {chosen[rule].margin:.4g}, expected {corner}")
         assert chosen[rule].corner == corner
 
@@ -442,3 +455,12 @@ def test_no_count_past_the_limits(passing):
         assert found.parallel <= STRINGS_MAX and found.series <= STRING_UNITS_MAX
     for name, found in passing.design.resistors.items():
         assert found.parallel <= STRINGS_MAX and found.series <= STRING_UNITS_MAX, name
+
+
+@pytest.mark.parametrize("part", ["devices", "cascodes", "densities"])
+def test_checks_need_every_part_of_the_stack(part):
+    say(f"checks of a stack without its {part} must be refused")
+    missing = stack()
+    setattr(missing, part, type(getattr(missing, part))())
+    with pytest.raises(sizing.SizingError, match="no MOS terminals, cascodes or resistor currents"):
+        sizing.checks(TARGETS, [missing], responses("slow_cold"))

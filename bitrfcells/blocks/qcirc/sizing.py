@@ -25,6 +25,17 @@ FOLLOWER_CORNER = "slow_cold"
 FORWARD_BIAS_MAX = 0.3
 COLLECTOR_EMITTER_MAX = 1.4
 SUPPLY_CURRENT_MAX = 40e-3
+CASCODE_CURRENT_MIN = 0.5e-3
+
+# Voltage and current ratings of the kit's devices
+# The sg13_lv models warn past 1.6 V on every terminal pair and the sg13_hv models past 1.6 V from drain or source to
+# body, below the SG13G2 Process Specification's gate limits of 1.65 V (section 2.2) and 3.3 V (sections 2.4, 2.5).
+MOS_PAIR_MAX = 1.6
+# npn13G2 BVCBO and BVEBO minimums (section 3.1), cap_cmim BVMIM minimum (section 2.12), rppd IMRPPD (section 2.8)
+COLLECTOR_BASE_MAX = 3.8
+EMITTER_BASE_MAX = 1.0
+MIM_VOLTAGE_MAX = 15.0
+RPPD_DENSITY_MAX = 1.2e-3
 
 # Device kind of the cascodes and their gate replica
 CASCODE = "lv_pmos"
@@ -411,11 +422,35 @@ class Sink:
 
 @dataclass
 class Junction:
-    """An npn13G2's base-collector and collector-emitter voltages."""
+    """An npn13G2's base-collector, collector-emitter and base-emitter voltages."""
     transistor: str
     collector: str
     base_collector: float
     collector_emitter: float
+    base_emitter: float
+
+
+@dataclass
+class Mos:
+    """A MOS device's terminal voltages."""
+    name: str
+    drain: float
+    gate: float
+    source: float
+    bulk: float
+
+    def largest_pair(self):
+        terminals = (self.drain, self.gate, self.source, self.bulk)
+        return max(terminals) - min(terminals)
+
+
+@dataclass
+class Cascode:
+    """A transconductor's cascode: its gate and drain voltages and its current."""
+    name: str
+    gate: float
+    drain: float
+    current: float
 
 
 @dataclass
@@ -427,6 +462,9 @@ class Stack:
     sinks: list
     junctions: list
     idd: float
+    devices: list = field(default_factory=list)
+    cascodes: list = field(default_factory=list)
+    densities: dict = field(default_factory=dict)
 
 
 def _settle(update, start, what, corner):
@@ -504,17 +542,19 @@ def operating_point(design, targets, corner):
     vdd, vss = rails["balun"]
     emitter, current = on_sink("balun", "cb", "cb", design.sinks["balun"], 0.0)
     nodes["cb_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["cb"].emitters) + 1))
-    junctions.append(Junction("cb", "cb_collector", nodes["cb_base"] - nodes["cb_collector"], nodes["cb_collector"] - emitter))
+    junctions.append(Junction("cb", "cb_collector", nodes["cb_base"] - nodes["cb_collector"], nodes["cb_collector"] - emitter,
+                              nodes["cb_base"] - emitter))
     emitter, current = on_sink("balun", "ce", "ce", design.sinks["balun"], resistance["rbb"])
     nodes["ce_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["ce"].emitters) + 1))
-    junctions.append(Junction("ce", "ce_collector", nodes["ce_base"] - nodes["ce_collector"], nodes["ce_collector"] - emitter))
+    junctions.append(Junction("ce", "ce_collector", nodes["ce_base"] - nodes["ce_collector"], nodes["ce_collector"] - emitter,
+                              nodes["ce_base"] - emitter))
 
     # Followers, collectors on VDD
     vdd, vss = rails["followers"]
     for name in ("port_follower", "dummy_follower"):
         emitter, current = on_sink("followers", name, "follower", design.sinks["follower"], resistance["rbf"],
                                    low_compliance=True)
-        junctions.append(Junction(name, "vdd", nodes[f"{name}_base"] - vdd, vdd - emitter))
+        junctions.append(Junction(name, "vdd", nodes[f"{name}_base"] - vdd, vdd - emitter, nodes[f"{name}_base"] - emitter))
 
     # Transconductors, folded into the cascodes
     vdd, vss = rails["transconductors"]
@@ -532,7 +572,8 @@ def operating_point(design, targets, corner):
         fold = _bisect(surplus, low, vdd - 0.05, f"fold_{name}", corner)
         nodes[f"{name}_fold"] = fold
         currents[f"{name}_cascode"] = mirror * corner.source(design.pmos["fold"], vdd - fold) - collected
-        junctions.append(Junction(name, f"{name}_fold", nodes[f"{name}_base"] - fold, fold - emitter))
+        junctions.append(Junction(name, f"{name}_fold", nodes[f"{name}_base"] - fold, fold - emitter,
+                                  nodes[f"{name}_base"] - emitter))
     nodes["combiner"] = vss + resistance["r4"] * (currents["g1_cascode"] + currents["g2_cascode"])
     nodes["cascode_drop"] = min(nodes["g1_fold"], nodes["g2_fold"]) - nodes["combiner"]
 
@@ -549,13 +590,43 @@ def operating_point(design, targets, corner):
     nodes["output_emitter"] = output_emitter(current)
     nodes["output_base"] = output_emitter(current) + corner.vbe(current, emitters)
     currents["output"] = current
-    junctions.append(Junction("output", "vdd", nodes["output_base"] - vdd, vdd - nodes["output_emitter"]))
+    junctions.append(Junction("output", "vdd", nodes["output_base"] - vdd, vdd - nodes["output_emitter"],
+                              nodes["output_base"] - nodes["output_emitter"]))
 
     # Supply current: every branch ends on VSS
     idd = (targets.number("reference_current") + reference + gate_current + currents["cb"] + currents["ce"]
            + currents["port_follower"] + currents["dummy_follower"] + currents["g1"] + currents["g2"]
            + currents["g1_cascode"] + currents["g2_cascode"] + currents["output"])
-    return Stack(corner, nodes, currents, sinks, junctions, idd)
+
+    # Terminal voltages of every MOS device
+    bias_vdd, bias_vss = rails["bias"]
+    vdd = rails["transconductors"][0]
+    replica_source = bias_vdd - gate_current * resistance["rgu"]
+    devices = [Mos("reference diode", nodes["iref"], nodes["iref"], bias_vss, bias_vss),
+               Mos("pmos reference", nodes["pref"], nodes["pref"], bias_vdd, bias_vdd),
+               Mos("cascode gate replica", nodes["gate_bias"], nodes["gate_bias"], replica_source, replica_source)]
+    for sink in sinks:
+        ground = nodes[sink.node] - sink.drain
+        devices.append(Mos(f"{sink.name} sink", nodes[sink.node], nodes["iref"], ground, ground))
+    cascodes = []
+    for name in ("g1", "g2"):
+        fold = nodes[f"{name}_fold"]
+        devices.append(Mos(f"{name} fold", fold, nodes["pref"], vdd, vdd))
+        devices.append(Mos(f"{name} cascode", nodes["combiner"], nodes["gate_bias"], fold, fold))
+        cascodes.append(Cascode(name, nodes["gate_bias"], nodes["combiner"], currents[f"{name}_cascode"]))
+
+    # Bias current of each rppd string, per um of width
+    def base_current(name, transistor):
+        return currents[name] / (corner.beta(currents[name], design.transistors[transistor].emitters) + 1)
+
+    flowing = {"r4": currents["g1_cascode"] + currents["g2_cascode"], "rc": max(currents["cb"], currents["ce"]),
+               "re3": currents["output"], "rgu": gate_current, "rgl": gate_current,
+               "rbb": base_current("ce", "ce"), "rbf": base_current("port_follower", "follower"),
+               "rbg": base_current("g1", "transconductor"), "rbo3": base_current("output", "output")}
+    width = _number(targets.table.get("units", {}).get("rppd"), "width", "targets [units.rppd]")
+    densities = {name: current / (design.resistors[name].parallel * width) for name, current in flowing.items()
+                 if isinstance(design.resistors.get(name), Resistor)}
+    return Stack(corner, nodes, currents, sinks, junctions, idd, devices, cascodes, densities)
 
 
 # Small-signal response
@@ -997,7 +1068,30 @@ def checks(targets, stacks, responses):
             found.append(Check("collector_emitter", f"{junction.transistor} collector to emitter", name,
                                junction.collector_emitter, COLLECTOR_EMITTER_MAX,
                                COLLECTOR_EMITTER_MAX - junction.collector_emitter))
+            found.append(Check("collector_base", f"{junction.transistor} collector to base", name,
+                               -junction.base_collector, COLLECTOR_BASE_MAX,
+                               COLLECTOR_BASE_MAX + junction.base_collector))
+            found.append(Check("emitter_base", f"{junction.transistor} emitter to base", name,
+                               -junction.base_emitter, EMITTER_BASE_MAX, EMITTER_BASE_MAX + junction.base_emitter))
         found.append(Check("supply_current", "VDD", name, stack.idd, SUPPLY_CURRENT_MAX, SUPPLY_CURRENT_MAX - stack.idd))
+
+        # Signal-path MOS and device ratings
+        if not stack.devices or not stack.cascodes or not stack.densities:
+            raise SizingError(f"{name}: the stack holds no MOS terminals, cascodes or resistor currents to check")
+        for device in stack.devices:
+            pair = device.largest_pair()
+            found.append(Check("mos_rating", f"{device.name} terminals", name, pair, MOS_PAIR_MAX, MOS_PAIR_MAX - pair))
+        for cascode in stack.cascodes:
+            saturation = cascode.gate - cascode.drain
+            found.append(Check("cascode_saturation", f"{cascode.name} cascode gate to drain", name, saturation, 0.0,
+                               saturation))
+            found.append(Check("cascode_current", f"{cascode.name} cascode", name, cascode.current,
+                               CASCODE_CURRENT_MIN, cascode.current - CASCODE_CURRENT_MIN))
+        for resistor_name, density in stack.densities.items():
+            found.append(Check("resistor_current", f"{resistor_name} per um of width", name, density,
+                               RPPD_DENSITY_MAX, RPPD_DENSITY_MAX - density))
+        found.append(Check("mim_voltage", "every cap_cmim", name, stack.corner.vdd, MIM_VOLTAGE_MAX,
+                           MIM_VOLTAGE_MAX - stack.corner.vdd))
     if FOLLOWER_CORNER not in {stack.corner.name for stack in stacks}:
         raise SizingError(f"no {FOLLOWER_CORNER} corner for the follower compliance rule")
     return found

@@ -135,7 +135,14 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | follower_headroom | port_follower_emitter | slow_cold | 0.328 | 0.3 | 0.02802 |
 | forward_bias | cb base to cb_collector | res_high_hbt_fast | 0.2904 | 0.3 | 0.009621 |
 | collector_emitter | output collector to emitter | res_low_hbt_slow | 0.9445 | 1.4 | 0.4555 |
+| collector_base | port_follower collector to base | slow_hot | 0.02441 | 3.8 | 3.776 |
+| emitter_base | g1 emitter to base | fast_hot_low_supply | -0.7638 | 1 | 1.764 |
 | supply_current | VDD | fast_cold | 0.03144 | 0.04 | 0.008561 |
+| mos_rating | reference diode terminals | slow_cold | 0.9993 | 1.6 | 0.6007 |
+| cascode_saturation | g1 cascode gate to drain | res_crossed_cold | 0.07963 | 0 | 0.07963 |
+| cascode_current | g1 cascode | slow_cold | 0.0007761 | 0.0005 | 0.0002761 |
+| resistor_current | re3 per um of width | res_crossed_hot | 0.0007544 | 0.0012 | 0.0004456 |
+| mim_voltage | every cap_cmim | fast_cold | 1.575 | 15 | 13.43 |
 | follower_compliance | port_follower_emitter | slow_cold | 0.9634 | 0.95 | 0.01342 |
 
 ## Predicted balance, worst point of the band at each corner
