@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. The later rows come from a second review of the plan (S1 to S3), a review of the revised balance (T1 to T4) and a review of the block layout (U1 to U5), all made by reading, hand calculation and short simulations of single devices. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
+This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. The later rows come from a second review of the plan (S1 to S3), a review of the revised balance (T1 to T4) and a review of the block layout (U1 to U5), all made by reading, hand calculation and short simulations of single devices. Rows W1 to W4 come from a review of the signal path at 2.7 GHz, made with probes of the kit's models on a netlist of the first sizing. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - Rd returns through VSS along the block's edges, and with node d sensed between Rsd and Cbd eps rises by about 0.010 per ohm of return. The follower sinks keep only 20 to 70 mV at slow_cold, and 15 mA through a 150 um long, 10 um wide Metal5 feed drops 23 mV on VDD and as much on VSS, so p1db would fail at slow_cold only after extraction.
      - not rated by the review
      - VDD and VSS run as top-metal rails, Rd returns to a VSS pin beside P2, the block is extracted with wire resistance, and the sizing script's headroom rules hold a rail-drop term per stage.
-     - The targets hold a drop on VDD and on VSS for each stage (10 mV, 5 mV for the bias tree), and every headroom rule of the sizing script counts them. ``tests/test_sizing.py`` breaks sink_headroom by raising the balun's VSS drop. The rails and the extraction with wire resistance need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:p1db``).
+     - The targets hold a drop on VDD and on VSS for each stage (10 mV, 5 mV for the bias tree), and every headroom rule of the sizing script counts them. ``tests/test_sizing.py`` breaks sink_headroom by raising the transconductors' VSS drop (the balun's sinks are now resistors, ``doc/qcirc_signal_path.md``). The rails and the extraction with wire resistance need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:p1db``).
    * - U4, the balance figure voids the sp run under a layout fault
      - The sp bench printed e from node 2 and node d, but under a layout fault signoff can probe only nets labelled in the top cell. The block is built from primitive cells whose labels lie below the top cell, so the probe raises an ngspice error, the whole run is void and iso31 ends in error, which is no catch.
      - not rated by the review
@@ -122,3 +122,23 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - not rated by the review
      - Cb2 and Cbd are two plain mirror-image arrays of large units, one on each side of the axis, without a dummy ring.
      - The sizing script builds cb2 and cbd from 8 units of 40 um each (19.25 pF at tt), about 0.031 mm2 for both at the array pitch without dummies. All its resistor and capacitor arrays together come to 0.108 mm2, so the core_area stretch row would be missed before a transistor is placed (``doc/qcirc_sizing_tables.md``). The arrays are not drawn yet (``qcirc:spec:*``, which fail while the block has no layout).
+   * - W1, the sinks unbalance the balun, and the first fixes did not touch them
+     - With a copy of cdeg in series with rin the error between the balun collectors stayed at 0.135 to 0.218 over the corners. Each 31-unit sg13_hv_nmos sink puts about 0.24 pF and 2.2 mS on its emitter, which bypasses rdeg on the CE side and shunts the CB input, about 0.6 of error a pF at 2.7 GHz.
+     - not rated by the review
+     - The sinks join the equal-network rule, and the balun's share of e is measured on the schematic with its real sinks at every corner.
+     - The balun's sinks are rppd resistors (rsink) and rbb copies them at each base, so both stages see the same networks at both terminals (``doc/qcirc_signal_path.md``). ``make qcirc-signal-path`` measures e_b = 1 + v(cb_collector) / v(ce_collector) at all 8 corners: 0.0018 to 0.0031, against the allowance of 0.010. ``tests/test_signal_path.py`` checks the measurement against hand values on a stand-in.
+   * - W2, the CE base network leads by 2 to 2.8 degrees
+     - At 1.5 GHz the CE base led the balun input by 2.02 to 2.81 degrees over four corners (cin 2.4 pF against rbb and the base's input impedance), an error of 0.035 to 0.049. rbb could not absorb it, because the CE sink had 9.4 mV of headroom at slow_cold.
+     - not rated by the review
+     - cin and rbb join the equal-network rule.
+     - cin (4 units, 9.6 pF) and rbase (33.7 ohm) feed the CE base, and their copies cbase and rreturn return the CB base, with rbb on both bases. The measured balun share is the one in W1. The CE sink's headroom rule no longer applies, because the sink is a resistor.
+   * - W3, only a fold that is no longer a current source reaches 11 GHz
+     - The forward-bias rule leaves the fold source at most 0.30 V. A thick-oxide fold put the pole at 1.48 to 1.75 GHz, and a thin-oxide fold carried only 0.77 of its current at 0.25 V, so its conductance took 32 to 39 % of the signal current and the cascode current moved 10 % for 20 mV of fold voltage.
+     - not rated by the review
+     - No pole target. The share of the signal current that reaches the combiner must leave S32 within its row with 0.5 dB of margin at every corner, and the cascode current is forced or its spread enters the DC rules at every corner.
+     - The fold stays a thick-oxide source, and its current at its own source-drain voltage enters the sizing's stack at every corner, with the rules cascode_current (at least 0.5 mA, 0.28 mA of margin at slow_cold) and cascode_saturation (0.080 V of margin). The cascode is sg13_lv_pmos with its gate fed forward from the emitter. ``make qcirc-signal-path`` gives G2's current share at -2.80 to -2.17 dB at slow_hot, its worst corner, and S32 of -2.26 to +0.99 dB over the 8 corners, 0.74 dB inside the row at worst. ``signoff run signoff/qcirc.toml`` holds s32_min and s32_max on the schematic at every corner. The fold is not a forced current source, which the guide states.
+   * - W4, predicted and measured iso31 cannot agree within 1 dB
+     - The sizing adds an allowance of 0.020 for the balun, transconductors and layout to eps, while the bench measures the residual itself, so two correct figures can differ by 9 dB at a well-balanced corner.
+     - not rated by the review
+     - The model is compared with the benches in the terms each computes: S21 and S32 within 1 dB and the complex eps within 0.005. iso31 is not compared.
+     - Not covered yet. ``doc/qcirc_signal_path.md`` sets the measured eps beside the prediction at every corner (0.32 to 0.34 against 0.005 to 0.063), and S32 is aimed 1.5 dB above the schematic's in the targets, because the model does not carry the fold, the cascode gate network or the transconductor inputs' new network. The comparison test is not written (``qcirc:spec:iso31/schematic``).

@@ -128,14 +128,14 @@ def test_worst_takes_the_first_on_a_tie(order):
 
 # Refused inputs
 
-def balun(text, key=None, value=None):
-    """The targets text with the [balun] section dropped, or with one of its keys set to `value`."""
-    section = re.search(r"^\[balun\]\n(?:[^\[\n].*\n)*", text, re.MULTILINE)
+def balun(text, key=None, value=None, name="balun"):
+    """The targets text with the [`name`] section dropped, or with one of its keys set to `value`."""
+    section = re.search(rf"^\[{name}\]\n(?:[^\[\n].*\n)*", text, re.MULTILINE)
     if key is None:
         changed = ""
     else:
         changed = re.sub(rf"^{key} = .*$", f"{key} = {value}", section[0], flags=re.MULTILINE)
-        assert changed != section[0], f"no {key} in [balun]"
+        assert changed != section[0], f"no {key} in [{name}]"
     return text[:section.start()] + changed + text[section.end():]
 
 
@@ -217,14 +217,14 @@ def test_curve_must_rise(drain, rising):
 
 # Rule broken in a full run
 
-def test_balun_rail_drop_breaks_sink_headroom(tmp_path):
+def test_transconductor_rail_drop_breaks_sink_headroom(tmp_path):
     path = tmp_path / "targets.toml"
-    path.write_text(balun(TARGETS_TEXT, "rail_drop_vss", "0.025"))
+    path.write_text(balun(TARGETS_TEXT, "rail_drop_vss", "0.070", name="transconductors"))
     code, error = call_main(["--targets", path])
     broken = re.findall(r"^sizing: rule sink_headroom broken at node (\S+), corner (\S+):", error, re.MULTILINE)
-    say(f"balun rail_drop_vss 0.025: exit {code}, sink_headroom broken at {broken}")
+    say(f"transconductors rail_drop_vss 0.070: exit {code}, sink_headroom broken at {broken}")
     assert code == 1
-    assert broken and "sizing: failed" not in error
+    assert ("g1_emitter", "slow_cold") in broken and "sizing: failed" not in error
 
 
 # Passing run

@@ -21,7 +21,7 @@ NODES = {
     "iref": "v(iref)",
     "pref": "v(xdut.pbias)",
     "gate_bias": "v(xdut.cbias)",
-    "cb_base": "v(vdd)",
+    "cb_base": "v(xdut.xbalun.cb_base)",
     "cb_emitter": "v(xdut.xbalun.cb_emitter)",
     "cb_collector": "v(xdut.xbalun.cb_collector)",
     "ce_base": "v(xdut.xbalun.ce_base)",

@@ -186,20 +186,22 @@ def bias(sizes):
 def balun(sizes):
     sheet = Sheet("qcirc_balun")
 
-    # Block port 1
-    capacitor(sheet, sizes, "cb1", "P1", "input")
-
-    # Draw the common-base stage
-    resistor(sheet, sizes, "rin", "input", "cb_emitter")
-    npn(sheet, sizes, "cb", "CB", "cb_collector", "VDD", "cb_emitter")
-    mos(sheet, sizes, "nmos", "sink_balun_units", "MCBSINK", "cb_emitter", "NBIAS", "VSS", "VSS")
+    # Draw the common-base stage, its emitter fed from port 1 and its base returned to VSS
+    capacitor(sheet, sizes, "cine", "P1", "cb_input")
+    resistor(sheet, sizes, "rin", "cb_input", "cb_emitter")
+    npn(sheet, sizes, "cb", "CB", "cb_collector", "cb_base", "cb_emitter")
+    resistor(sheet, sizes, "rsink", "cb_emitter", "VSS", suffix="cb")
+    resistor(sheet, sizes, "rbb", "VDD", "cb_base", suffix="cb")
+    resistor(sheet, sizes, "rreturn", "cb_base", "cb_return")
+    capacitor(sheet, sizes, "cbase", "cb_return", "VSS")
     resistor(sheet, sizes, "rc", "VDD", "cb_collector", suffix="cb")
 
-    # Draw the common-emitter stage
-    capacitor(sheet, sizes, "cin", "input", "ce_base")
-    resistor(sheet, sizes, "rbb", "VDD", "ce_base")
+    # Draw the common-emitter stage, its base fed from port 1 and its emitter returned to VSS
+    capacitor(sheet, sizes, "cin", "P1", "ce_input")
+    resistor(sheet, sizes, "rbase", "ce_input", "ce_base")
     npn(sheet, sizes, "ce", "CE", "ce_collector", "ce_base", "ce_emitter")
-    mos(sheet, sizes, "nmos", "sink_balun_units", "MCESINK", "ce_emitter", "NBIAS", "VSS", "VSS")
+    resistor(sheet, sizes, "rbb", "VDD", "ce_base", suffix="ce")
+    resistor(sheet, sizes, "rsink", "ce_emitter", "VSS", suffix="ce")
     resistor(sheet, sizes, "rdeg", "ce_emitter", "degeneration")
     capacitor(sheet, sizes, "cdeg", "degeneration", "VSS")
     resistor(sheet, sizes, "rc", "VDD", "ce_collector", suffix="ce")

@@ -54,7 +54,7 @@ PARALLEL_MAX = 16
 RESOLUTION = 0.02
 
 # Resistors whose rounding the later steps follow, so they take few units, with their tolerance
-COARSE = {"rs2": 0.08, "rin": 0.06, "rdeg": 0.06, "r5": 0.06}
+COARSE = {"rs2": 0.08, "rin": 0.06, "rreturn": 0.06, "rsink": 0.04, "r5": 0.06}
 
 # Span of the divider trim around its settled value, relative
 TRIM = 0.03
@@ -343,10 +343,13 @@ def db(value):
 
 # Designators of the resistors and capacitors, with what each is
 RESISTORS = {
-    "rin": "CB emitter resistor from the input node",
-    "rdeg": "CE emitter degeneration, behind cdeg",
+    "rin": "CB emitter series resistor from port 1, behind cine",
+    "rdeg": "CE emitter degeneration, behind cdeg; a copy of rin",
+    "rbase": "CE base series resistor from port 1, behind cin; a copy of rin",
+    "rreturn": "CB base return, behind cbase; rbase and the return trim",
+    "rsink": "CB and CE emitter sink to VSS, each",
     "rc": "balun collector load, CB and CE",
-    "rbb": "CE base bias from VDD",
+    "rbb": "CB and CE base bias from VDD, each; a copy of rsink",
     "rbf": "follower base bias from VDD",
     "rs2": "port 2 source resistor; rsd is its replica",
     "rd": "dummy load, rsil",
@@ -365,8 +368,9 @@ RESISTORS = {
     "r5": "port 3 series resistor",
 }
 CAPACITORS = {
-    "cb1": "port 1 DC block",
-    "cin": "CE base coupling",
+    "cin": "port 1 to the CE base",
+    "cine": "port 1 to the CB emitter; a copy of cdeg",
+    "cbase": "CB base return; a copy of cin",
     "cdeg": "CE degeneration return",
     "cc": "balun collector to follower base, each side",
     "cb2": "port 2 DC block; cbd is its mirror image",
@@ -380,7 +384,7 @@ CAPACITORS = {
 
 
 # Resistors, capacitors and devices drawn more than once: a copy on each side, or one in each transconductor
-COPIES = {"follower": 2, "transconductor": 2, "rbf": 2, "rbg": 2, "rc": 2, "rs2": 2, "reg": 2, "r2": 2, "cc": 2, "cb2": 2, "cg": 2, "ceg": 2, "rff": 2, "cff": 2,
+COPIES = {"follower": 2, "transconductor": 2, "rbb": 2, "rsink": 2, "rbf": 2, "rbg": 2, "rc": 2, "rs2": 2, "reg": 2, "r2": 2, "cc": 2, "cb2": 2, "cg": 2, "ceg": 2, "rff": 2, "cff": 2,
           "sink_balun": 2, "sink_follower": 2, "sink_transconductor": 2, "pmos_fold": 2, "pmos_cascode": 2}
 
 
@@ -538,16 +542,24 @@ def operating_point(design, targets, corner):
     nodes["gate_bias"] = vss + gate_current * resistance["rgl"]
     currents["gate_bias"] = gate_current
 
-    # Balun
+    # Balun, each emitter on its rppd sink and each base on rbb from VDD
     vdd, vss = rails["balun"]
-    emitter, current = on_sink("balun", "cb", "cb", design.sinks["balun"], 0.0)
-    nodes["cb_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["cb"].emitters) + 1))
-    junctions.append(Junction("cb", "cb_collector", nodes["cb_base"] - nodes["cb_collector"], nodes["cb_collector"] - emitter,
-                              nodes["cb_base"] - emitter))
-    emitter, current = on_sink("balun", "ce", "ce", design.sinks["balun"], resistance["rbb"])
-    nodes["ce_collector"] = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, design.transistors["ce"].emitters) + 1))
-    junctions.append(Junction("ce", "ce_collector", nodes["ce_base"] - nodes["ce_collector"], nodes["ce_collector"] - emitter,
-                              nodes["ce_base"] - emitter))
+    for name in ("cb", "ce"):
+        emitters = design.transistors[name].emitters
+
+        def balun_emitter(current, emitters=emitters):
+            beta = corner.beta(current, emitters)
+            return vdd - resistance["rbb"] * current / (beta + 1) - corner.vbe(current, emitters)
+
+        current = _settle(lambda current: (balun_emitter(current) - vss) / resistance["rsink"], 3e-3,
+                          f"the {name} sink current", corner)
+        emitter = balun_emitter(current)
+        nodes[f"{name}_emitter"], nodes[f"{name}_base"] = emitter, emitter + corner.vbe(current, emitters)
+        currents[name] = current
+        collector = vdd - resistance["rc"] * current * (1 - 1 / (corner.beta(current, emitters) + 1))
+        nodes[f"{name}_collector"] = collector
+        junctions.append(Junction(name, f"{name}_collector", nodes[f"{name}_base"] - collector, collector - emitter,
+                                  nodes[f"{name}_base"] - emitter))
 
     # Followers, collectors on VDD
     vdd, vss = rails["followers"]
@@ -620,8 +632,9 @@ def operating_point(design, targets, corner):
         return currents[name] / (corner.beta(currents[name], design.transistors[transistor].emitters) + 1)
 
     flowing = {"r4": currents["g1_cascode"] + currents["g2_cascode"], "rc": max(currents["cb"], currents["ce"]),
+               "rsink": max(currents["cb"], currents["ce"]),
                "re3": currents["output"], "rgu": gate_current, "rgl": gate_current,
-               "rbb": base_current("ce", "ce"), "rbf": base_current("port_follower", "follower"),
+               "rbb": max(base_current("cb", "cb"), base_current("ce", "ce")), "rbf": base_current("port_follower", "follower"),
                "rbg": base_current("g1", "transconductor"), "rbo3": base_current("output", "output")}
     width = _number(targets.table.get("units", {}).get("rppd"), "width", "targets [units.rppd]")
     densities = {name: current / (design.resistors[name].parallel * width) for name, current in flowing.items()
@@ -714,19 +727,23 @@ def response(design, stack, frequency):
         network.inject(node, 1.0)
         loads[node] = network.solve()[node]
 
-    # Input and balun
+    # Input and balun, each stage seen through its base or emitter return
     z_ce = r["rdeg"] + capacitor("cdeg")
+    z_cb = r_cb + _parallel(r["rbb"], r["rreturn"] + capacitor("cbase")) / (beta_cb + 1)
     network = Network()
     network.source("p1", 2.0, PORT)
-    network.capacitor("p1", "x", c["cb1"], omega)
-    network.resistor("x", "ecb", r["rin"])
-    network.resistor("ecb", "0", r_cb)
-    network.capacitor("x", "bce", c["cin"], omega)
+    network.capacitor("p1", "xe", c["cine"], omega)
+    network.resistor("xe", "ecb", r["rin"])
+    network.resistor("ecb", "0", r["rsink"])
+    network.admittance("ecb", "0", 1 / z_cb)
+    network.capacitor("p1", "xb", c["cin"], omega)
+    network.resistor("xb", "bce", r["rbase"])
     network.resistor("bce", "0", r["rbb"])
-    network.admittance("bce", "0", 1 / ((beta_ce + 1) * (r_ce + z_ce)))
+    network.admittance("bce", "0", 1 / ((beta_ce + 1) * (r_ce + _parallel(z_ce, r["rsink"]))))
     balun = network.solve()
     alpha_cb, alpha_ce = beta_cb / (beta_cb + 1), beta_ce / (beta_ce + 1)
-    injected = {"e2": alpha_cb * balun["ecb"] / r_cb, "ed": -alpha_ce * balun["bce"] / (r_ce + z_ce)}
+    ce_emitter = balun["bce"] * _parallel(z_ce, r["rsink"]) / (r_ce + _parallel(z_ce, r["rsink"]))
+    injected = {"e2": alpha_cb * balun["ecb"] / z_cb, "ed": -alpha_ce * (balun["bce"] - ce_emitter) / r_ce}
 
     # Collector to follower base, each side
     bases, sources = {}, {}
@@ -808,7 +825,7 @@ def response(design, stack, frequency):
 
     # Signal at each sink's node, per volt of incident wave at port 1
     emitter_share = z_differential / (r_g + z_differential)
-    peaks = {"cb_emitter": abs(balun["ecb"]), "ce_emitter": abs(balun["bce"] * z_ce / (r_ce + z_ce)),
+    peaks = {"cb_emitter": abs(balun["ecb"]), "ce_emitter": abs(ce_emitter),
              "port_follower_emitter": abs(forward["e2"]), "dummy_follower_emitter": abs(forward["ed"]),
              "g1_emitter": abs(forward["b1"] * emitter_share), "g2_emitter": abs(forward["b2"] * emitter_share),
              "pref": 0.0}
@@ -874,8 +891,7 @@ def size(targets, corners):
     for name, transistor in transistors.items():
         if transistor.nx > 10:
             raise SizingError(f"targets: {name} nx is {transistor.nx}, more than the 10 emitters of one npn13G2")
-    sinks = {"balun": round(balun.number("current") / reference),
-             "follower": round(followers.number("current") / reference),
+    sinks = {"follower": round(followers.number("current") / reference),
              "transconductor": round(transconductors.number("current") / reference),
              "pmos_reference": max(1, round(targets.number("pmos_reference_current") / reference))}
     fold_current, gate_current = transconductors.number("fold_current"), transconductors.number("gate_current")
@@ -893,10 +909,26 @@ def size(targets, corners):
         else:
             design.resistors[name] = ideal(kind, ohm)
 
+    # The CB and CE stages see equal networks: rbb copies rsink, rdeg and rbase copy rin, cine copies cdeg and cbase
+    # copies cin. Only the CB base return holds a trim, for the CE stage's base-collector feedthrough.
+    def set_balun_sinks(current):
+        vdd, vss = tt.vdd - balun.drop_vdd, balun.drop_vss
+        emitters = transistors["cb"].emitters
+        for _ in range(3):
+            base_drop = design.r("rbb", tt) * current / (tt.beta(current, emitters) + 1) if "rbb" in design.resistors else 0.0
+            set_resistor("rsink", (vdd - base_drop - tt.vbe(current, emitters) - vss) / current)
+            design.resistors["rbb"] = design.resistors["rsink"]
+
+    def set_balun_inputs(ohm):
+        set_resistor("rin", ohm)
+        design.resistors["rdeg"] = design.resistors["rbase"] = design.resistors["rin"]
+        set_resistor("rreturn", design.r("rin", tt) + balun.number("return_trim"))
+
     # Capacitors
     design.capacitors = {
-        "cb1": Capacitor(balun.count("port_units")), "cin": Capacitor(balun.count("input_units")),
-        "cdeg": Capacitor(balun.count("degeneration_units")), "cc": Capacitor(balun.count("coupling_units")),
+        "cin": Capacitor(balun.count("input_units")), "cbase": Capacitor(balun.count("input_units")),
+        "cdeg": Capacitor(balun.count("degeneration_units")), "cine": Capacitor(balun.count("degeneration_units")),
+        "cc": Capacitor(balun.count("coupling_units")),
         "cb2": Capacitor(followers.count("block_units")), "clo": Capacitor(followers.count("divider_units")),
         "cg": Capacitor(transconductors.count("coupling_units")),
         "ceg": Capacitor(transconductors.count("degeneration_units")),
@@ -904,7 +936,7 @@ def size(targets, corners):
         "cc3": Capacitor(output.count("coupling_units")), "cb3": Capacitor(output.count("port_units"))}
 
     # Bias resistors, dummy load, divider lower leg and the cascode gate bias
-    set_resistor("rbb", balun.number("base_resistance"))
+    set_balun_sinks(balun.number("current"))
     set_resistor("rbf", followers.number("base_resistance"))
     set_resistor("rbg", transconductors.number("base_resistance"))
     set_resistor("rbo3", output.number("base_resistance"))
@@ -919,7 +951,8 @@ def size(targets, corners):
     set_resistor("rgl", (gate - bias.drop_vss) / gate_current)
 
     # Starting values of the rest
-    for name, ohm in (("rin", 40.0), ("rdeg", 40.0), ("rc", 60.0), ("rs2", 25.0), ("rbo", 200.0), ("reg", 100.0),
+    set_balun_inputs(balun.number("input_resistance"))
+    for name, ohm in (("rc", 60.0), ("rs2", 25.0), ("rbo", 200.0), ("reg", 100.0),
                       ("re3", 120.0), ("r5", 40.0)):
         set_resistor(name, ohm)
     set_resistor("rup", 25.0 * design.r("rlo", tt) / PORT)
@@ -928,7 +961,7 @@ def size(targets, corners):
     # Settle the sink and source counts on their own drain voltages
     def settle_counts():
         stack = operating_point(design, targets, tt)
-        for name, stage, node in (("balun", balun, "cb_emitter"), ("follower", followers, "port_follower_emitter"),
+        for name, stage, node in (("follower", followers, "port_follower_emitter"),
                                   ("transconductor", transconductors, "g1_emitter")):
             design.sinks[name] = max(1, round(stage.number("current") / tt.sink(1, stack.nodes[node] - stage.drop_vss)))
         collected = transconductors.number("current")
@@ -953,15 +986,10 @@ def size(targets, corners):
         match = centre().s33
         set_resistor("r5", design.r("r5", tt) - (PORT * (1 + match) / (1 - match)).real + PORT)
 
-        # Port 1 match and equal CB and CE transconductance
+        # Balun sinks at their current, behind equal CB and CE networks
+        set_balun_sinks(balun.number("current"))
+        set_balun_inputs(balun.number("input_resistance"))
         stack = operating_point(design, targets, tt)
-        beta = tt.beta(stack.currents["ce"], transistors["ce"].emitters)
-        r_cb = tt.emitter_resistance(stack.currents["cb"], transistors["cb"].emitters)
-        r_ce = tt.emitter_resistance(stack.currents["ce"], transistors["ce"].emitters)
-        shunt = 1 / (1 / PORT - 1 / design.r("rbb", tt) - 1 / ((beta + 1) * (r_ce + design.r("rdeg", tt))))
-        set_resistor("rin", shunt - r_cb)
-        source = _parallel(PORT, design.r("rin", tt) + r_cb, design.r("rbb", tt))
-        set_resistor("rdeg", design.r("rin", tt) + r_cb - r_ce - source / (beta + 1))
 
         # Port 2 source resistance
         r_follower = tt.emitter_resistance(stack.currents["port_follower"], transistors["follower"].emitters)
@@ -1195,7 +1223,7 @@ def design_from(report):
         values, resistors, capacitors = report["sizes"], report["resistors"], report["capacitors"]
         transistors = {name: Transistor(values[f"{name}_nx"], values[f"{name}_instances"])
                        for name in ("cb", "ce", "follower", "transconductor", "output")}
-        sinks = {name: values[f"sink_{name}_units"] for name in ("balun", "follower", "transconductor", "pmos_reference")}
+        sinks = {name: values[f"sink_{name}_units"] for name in ("follower", "transconductor", "pmos_reference")}
         pmos = {name: values[f"pmos_{name}_units"] for name in ("fold", "cascode", "replica")}
         design = Design(transistors, sinks, pmos,
                         {name: Resistor(found["kind"], found["series"], found["parallel"])

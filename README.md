@@ -83,6 +83,10 @@ The quasi-circulator's sizes come from `python -m bitrfcells.blocks.qcirc.sizing
 
 The block is drawn in xschem as the top cell `qcirc` with the pins P1, P2, P3, VDD, VSS and IREF, and six stage cells: the bias tree, the balun with its two followers, the port 2 branch (drawn once and placed twice, for port 2 and for the dummy side), the dummy load with the sense divider and the build-out, the transconductor (placed twice) and the port 3 follower. `make` writes the stage schematics from the sizes with `python -m bitrfcells.blocks.qcirc.schematic`, netlists the block into `build/netlist/qcirc.spice` and runs `signoff run signoff/qcirc.toml`, which judges every row on the schematic at all 8 corners until the layout exists. `make qcirc-operating` compares the sizing's DC stacks with the schematic's operating point. [doc/qcirc_schematic.md](doc/qcirc_schematic.md) describes the cells and gives the results, met or not.
 
+## Quasi-circulator signal path
+
+Each transconductor folds into an sg13_lv_pmos cascode whose gate is fed forward from its emitter, and the balun's two stages sit on rppd sinks behind equal networks. `make qcirc-signal-path` runs `python -m bitrfcells.blocks.qcirc.signal_path` on the netlist at the 8 locked corners and writes `doc/qcirc_signal_path_tables.md`: S21 and S32 with their margins, the current share of one transconductor, the balance beside the sizing's prediction, and the balun's share of e. [doc/qcirc_signal_path.md](doc/qcirc_signal_path.md) describes the design and its results.
+
 ## Block benches
 
 The quasi-circulator is judged by seven ngspice decks in `benches/qcirc/`. Each deck instantiates the block as `XDUT p1 p2 p3 vdd 0 iref qcirc`, feeds it from `{vdd}` and a 100 uA reference current drawn from the supply, and writes its raw results into its run folder. The post script `python -m bitrfcells.rf BENCH` reduces them and prints the figures.
@@ -171,5 +175,5 @@ The sheet resistance, line width delta and metal-to-body resistance of rsil are 
 | `benches/` | ngspice decks, those of the quasi-circulator in `benches/qcirc/` |
 | `signoff/` | sign-off configurations, the locked specification copies and the pending list |
 | `tests/` | pytest suite, with own inputs in `tests/cases/` |
-| `doc/` | the design review table, and the quasi-circulator's sizing and schematic guides |
+| `doc/` | the design review table, and the quasi-circulator's sizing, schematic and signal path guides |
 | `tests/faults/` | planted faults that `signoff run` applies to a copy |

@@ -6,7 +6,8 @@
 
 | Name | Kind | Series | Parallel | Units | Copies | Ohm at tt | Use |
 |---|---|---|---|---|---|---|---|
-| rbb | rppd | 20 | 1 | 20 | 1 | 1011.78 | CE base bias from VDD |
+| rsink | rppd | 5 | 1 | 5 | 2 | 252.94 | CB and CE emitter sink to VSS, each |
+| rbb | rppd | 5 | 1 | 5 | 2 | 252.94 | CB and CE base bias from VDD, each; a copy of rsink |
 | rbf | rppd | 20 | 1 | 20 | 2 | 1011.78 | follower base bias from VDD |
 | rbg | rppd | 20 | 1 | 20 | 2 | 1011.78 | transconductor base bias from VDD |
 | rbo3 | rppd | 20 | 1 | 20 | 1 | 1011.78 | output follower base bias from VDD |
@@ -16,9 +17,11 @@
 | r4 | rppd | 6 | 1 | 6 | 1 | 303.53 | combiner load |
 | rgu | rppd | 17 | 1 | 17 | 1 | 860.01 | cascode gate bias, upper leg from VDD |
 | rgl | rppd | 47 | 1 | 47 | 1 | 2377.67 | cascode gate bias, lower leg to VSS |
-| rin | rppd | 3 | 4 | 12 | 1 | 37.94 | CB emitter resistor from the input node |
-| rdeg | rppd | 3 | 4 | 12 | 1 | 37.94 | CE emitter degeneration, behind cdeg |
-| rc | rppd | 7 | 4 | 28 | 2 | 88.53 | balun collector load, CB and CE |
+| rin | rppd | 2 | 3 | 6 | 1 | 33.73 | CB emitter series resistor from port 1, behind cine |
+| rdeg | rppd | 2 | 3 | 6 | 1 | 33.73 | CE emitter degeneration, behind cdeg; a copy of rin |
+| rbase | rppd | 2 | 3 | 6 | 1 | 33.73 | CE base series resistor from port 1, behind cin; a copy of rin |
+| rreturn | rppd | 5 | 3 | 15 | 1 | 84.31 | CB base return, behind cbase; rbase and the return trim |
+| rc | rppd | 2 | 1 | 2 | 2 | 101.18 | balun collector load, CB and CE |
 | rs2 | rppd | 1 | 2 | 2 | 2 | 25.29 | port 2 source resistor; rsd is its replica |
 | rbo | rppd | 9 | 4 | 36 | 1 | 113.82 | build-out from node 2 to G2's input |
 | reg | rppd | 14 | 13 | 182 | 2 | 54.48 | transconductor emitter degeneration, behind ceg |
@@ -31,9 +34,10 @@
 
 | Name | cap_cmim units | Copies | pF at tt | Use |
 |---|---|---|---|---|
-| cb1 | 6 | 1 | 14.438 | port 1 DC block |
-| cin | 1 | 1 | 2.406 | CE base coupling |
+| cin | 4 | 1 | 9.626 | port 1 to the CE base |
+| cbase | 4 | 1 | 9.626 | CB base return; a copy of cin |
 | cdeg | 4 | 1 | 9.626 | CE degeneration return |
+| cine | 4 | 1 | 9.626 | port 1 to the CB emitter; a copy of cdeg |
 | cc | 1 | 2 | 2.406 | balun collector to follower base, each side |
 | cb2 | 8 | 2 | 19.251 | port 2 DC block; cbd is its mirror image |
 | clo | 1 | 1 | 2.406 | sense divider, lower leg |
@@ -52,7 +56,6 @@
 | npn13G2 | follower | 2 x Nx = 4 | 2 |
 | npn13G2 | transconductor | 2 x Nx = 5 | 2 |
 | npn13G2 | output | 1 x Nx = 4 | 1 |
-| sg13_hv_nmos | balun sink | 31 units | 2 |
 | sg13_hv_nmos | follower sink | 62 units | 2 |
 | sg13_hv_nmos | transconductor sink | 31 units | 2 |
 | sg13_hv_nmos | pmos_reference sink | 1 units | 1 |
@@ -66,7 +69,8 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 
 | Array | um2 |
 |---|---|
-| rbb | 314 |
+| rsink | 157 |
+| rbb | 157 |
 | rbf | 628 |
 | rbg | 628 |
 | rbo3 | 314 |
@@ -76,9 +80,11 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | r4 | 94 |
 | rgu | 267 |
 | rgl | 737 |
-| rin | 188 |
-| rdeg | 188 |
-| rc | 879 |
+| rin | 94 |
+| rdeg | 94 |
+| rbase | 94 |
+| rreturn | 235 |
+| rc | 63 |
 | rs2 | 63 |
 | rbo | 565 |
 | reg | 5710 |
@@ -86,9 +92,10 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | r5 | 94 |
 | rup | 2965 |
 | r2 | 2134 |
-| cb1 | 11716 |
-| cin | 1953 |
+| cin | 7811 |
+| cbase | 7811 |
 | cdeg | 7811 |
+| cine | 7811 |
 | cc | 3905 |
 | cb2 | 31242 |
 | clo | 1953 |
@@ -97,7 +104,7 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | cff | 11716 |
 | cc3 | 1953 |
 | cb3 | 11716 |
-| total | 120104 |
+| total | 129193 |
 
 ## DC stacks
 
@@ -106,12 +113,12 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | iref | 0.936 | 0.973 | 1.004 | 0.898 | 0.866 | 1.004 | 0.921 | 0.952 | 0.866 |
 | pref | 0.636 | 0.539 | 0.455 | 0.738 | 0.745 | 0.529 | 0.679 | 0.596 | 0.671 |
 | gate_bias | 0.720 | 0.647 | 0.601 | 0.788 | 0.796 | 0.646 | 0.740 | 0.700 | 0.736 |
-| cb_base | 1.490 | 1.415 | 1.415 | 1.565 | 1.490 | 1.490 | 1.490 | 1.490 | 1.415 |
-| cb_emitter | 0.637 | 0.597 | 0.499 | 0.669 | 0.697 | 0.574 | 0.685 | 0.585 | 0.622 |
-| cb_collector | 1.223 | 1.130 | 1.132 | 1.315 | 1.200 | 1.244 | 1.243 | 1.203 | 1.168 |
-| ce_base | 1.486 | 1.403 | 1.411 | 1.564 | 1.486 | 1.486 | 1.484 | 1.488 | 1.412 |
-| ce_emitter | 0.633 | 0.585 | 0.495 | 0.668 | 0.693 | 0.570 | 0.680 | 0.582 | 0.619 |
-| ce_collector | 1.223 | 1.130 | 1.132 | 1.315 | 1.200 | 1.244 | 1.243 | 1.203 | 1.169 |
+| cb_base | 1.489 | 1.413 | 1.414 | 1.565 | 1.489 | 1.489 | 1.489 | 1.490 | 1.414 |
+| cb_emitter | 0.644 | 0.611 | 0.517 | 0.672 | 0.704 | 0.582 | 0.686 | 0.596 | 0.628 |
+| cb_collector | 1.237 | 1.176 | 1.213 | 1.300 | 1.213 | 1.262 | 1.220 | 1.256 | 1.168 |
+| ce_base | 1.489 | 1.413 | 1.414 | 1.565 | 1.489 | 1.489 | 1.489 | 1.490 | 1.414 |
+| ce_emitter | 0.644 | 0.611 | 0.517 | 0.672 | 0.704 | 0.582 | 0.686 | 0.596 | 0.628 |
+| ce_collector | 1.237 | 1.176 | 1.213 | 1.300 | 1.213 | 1.262 | 1.220 | 1.256 | 1.168 |
 | port_follower_base | 1.481 | 1.391 | 1.406 | 1.563 | 1.482 | 1.482 | 1.478 | 1.485 | 1.409 |
 | port_follower_emitter | 0.618 | 0.560 | 0.480 | 0.659 | 0.679 | 0.556 | 0.662 | 0.571 | 0.606 |
 | dummy_follower_base | 1.481 | 1.391 | 1.406 | 1.563 | 1.482 | 1.482 | 1.478 | 1.485 | 1.409 |
@@ -125,19 +132,19 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | combiner | 0.579 | 0.521 | 0.520 | 0.604 | 0.669 | 0.493 | 0.540 | 0.620 | 0.556 |
 | output_base | 1.484 | 1.401 | 1.411 | 1.563 | 1.485 | 1.485 | 1.480 | 1.487 | 1.410 |
 | output_emitter | 0.607 | 0.563 | 0.486 | 0.644 | 0.667 | 0.546 | 0.641 | 0.567 | 0.591 |
-| Idd, mA | 30.49 | 29.43 | 28.52 | 31.44 | 31.02 | 29.86 | 31.30 | 29.70 | 30.95 |
+| Idd, mA | 29.46 | 27.84 | 26.30 | 30.98 | 30.02 | 28.74 | 31.04 | 27.98 | 30.19 |
 
 ## Rules, worst case of each
 
 | Rule | Worst node | Corner | Value | Limit | Margin |
 |---|---|---|---|---|---|
-| sink_headroom | ce_emitter | slow_cold | 0.4094 | 0.4 | 0.009395 |
-| follower_headroom | port_follower_emitter | slow_cold | 0.328 | 0.3 | 0.02802 |
-| forward_bias | cb base to cb_collector | res_high_hbt_fast | 0.2904 | 0.3 | 0.009621 |
+| sink_headroom | pref | slow_cold | 0.4504 | 0.4 | 0.05037 |
+| follower_headroom | port_follower_emitter | slow_cold | 0.3272 | 0.3 | 0.02717 |
+| forward_bias | g1 base to g1_fold | fast_cold | 0.2857 | 0.3 | 0.01428 |
 | collector_emitter | output collector to emitter | res_low_hbt_slow | 0.9445 | 1.4 | 0.4555 |
 | collector_base | port_follower collector to base | slow_hot | 0.02441 | 3.8 | 3.776 |
 | emitter_base | g1 emitter to base | fast_hot_low_supply | -0.7638 | 1 | 1.764 |
-| supply_current | VDD | fast_cold | 0.03144 | 0.04 | 0.008561 |
+| supply_current | VDD | res_crossed_hot | 0.03104 | 0.04 | 0.008959 |
 | mos_rating | reference diode terminals | slow_cold | 0.9993 | 1.6 | 0.6007 |
 | cascode_saturation | g1 cascode gate to drain | res_crossed_cold | 0.07963 | 0 | 0.07963 |
 | cascode_current | g1 cascode | slow_cold | 0.0007761 | 0.0005 | 0.0002761 |
@@ -149,18 +156,18 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 
 | Corner | GHz | Amplitude error, dB | Phase error, deg | abs(e), node 2 against the tap | abs(e) at the inputs | S22, dB | S21, dB | S32, dB | abs(eps) | iso31, dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5 | 0.006 | 0.23 | 0.1051 | 0.0041 | -13.54 | -1.13 | 0.91 | 0.0050 | 32.25 |
-| slow_hot | 2.7 | 0.388 | 0.26 | 0.0939 | 0.0459 | -16.24 | -1.38 | 0.53 | 0.0537 | 23.51 |
-| slow_cold | 2.7 | 0.176 | 0.18 | 0.1032 | 0.0207 | -15.33 | -0.89 | 1.09 | 0.0247 | 26.78 |
-| fast_cold | 2.7 | -0.360 | -0.12 | 0.1442 | 0.0407 | -11.80 | -0.78 | 1.42 | 0.0541 | 21.97 |
-| res_high_hbt_fast | 2.7 | 0.380 | 0.26 | 0.0812 | 0.0449 | -14.94 | -0.88 | 1.24 | 0.0543 | 22.23 |
-| res_low_hbt_slow | 2.7 | -0.440 | -0.15 | 0.1566 | 0.0494 | -12.93 | -1.36 | 0.78 | 0.0630 | 22.19 |
-| res_crossed_hot | 2.7 | -0.063 | 0.05 | 0.1228 | 0.0073 | -13.10 | -1.63 | 0.56 | 0.0093 | 31.74 |
-| res_crossed_cold | 1.5 | 0.064 | 0.29 | 0.0979 | 0.0090 | -14.27 | -0.64 | 1.36 | 0.0109 | 29.49 |
-| fast_hot_low_supply | 2.7 | -0.207 | -0.02 | 0.1321 | 0.0236 | -12.59 | -1.39 | 0.70 | 0.0304 | 26.64 |
+| tt | 1.5 | 0.006 | 0.23 | 0.1051 | 0.0041 | -13.55 | -0.92 | 0.91 | 0.0050 | 32.05 |
+| slow_hot | 2.7 | 0.388 | 0.26 | 0.0939 | 0.0459 | -16.26 | -1.40 | 0.54 | 0.0537 | 23.51 |
+| slow_cold | 2.7 | 0.176 | 0.18 | 0.1032 | 0.0207 | -15.34 | -0.83 | 1.09 | 0.0247 | 26.73 |
+| fast_cold | 2.7 | -0.360 | -0.12 | 0.1442 | 0.0407 | -11.80 | -0.36 | 1.42 | 0.0541 | 21.55 |
+| res_high_hbt_fast | 2.7 | 0.380 | 0.26 | 0.0812 | 0.0449 | -14.95 | -0.60 | 1.24 | 0.0543 | 21.95 |
+| res_low_hbt_slow | 2.7 | -0.440 | -0.15 | 0.1567 | 0.0495 | -12.93 | -1.18 | 0.78 | 0.0631 | 22.01 |
+| res_crossed_hot | 2.7 | -0.063 | 0.05 | 0.1228 | 0.0073 | -13.12 | -1.39 | 0.56 | 0.0093 | 31.50 |
+| res_crossed_cold | 1.5 | 0.064 | 0.29 | 0.0979 | 0.0090 | -14.28 | -0.41 | 1.36 | 0.0108 | 29.27 |
+| fast_hot_low_supply | 2.7 | -0.207 | -0.02 | 0.1321 | 0.0236 | -12.60 | -1.23 | 0.70 | 0.0304 | 26.47 |
 
 ## Predicted S-parameters at tt and 2.1 GHz
 
 | S11 | S21 | S22 | S32 | S33 |
 |---|---|---|---|---|
-| -25.29 dB | -1.10 dB | -13.75 dB | 0.99 dB | -25.07 dB |
+| -20.30 dB | -0.88 dB | -13.76 dB | 0.99 dB | -25.07 dB |
