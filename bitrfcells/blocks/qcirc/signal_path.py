@@ -298,33 +298,36 @@ def prediction_of(sizes_path):
         raise SignalPathError(f"{sizes_path}: no prediction ({error})") from None
 
 
+def _section(title, header, rows):
+    return ["", f"## {title}", "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + [
+        "| " + " | ".join(row) + " |" for row in rows]
+
+
 def tables(found, predicted):
-    lines = [f"<!-- {HEADER} -->", "", "# Quasi-circulator signal path tables", "",
-             "## Gains over 1.5 to 2.7 GHz", "",
-             "| Corner | S21 min, dB | S21 max, dB | S21 margin, dB | S32 min, dB | S32 max, dB | S32 margin, dB |",
-             "|---|---|---|---|---|---|---|"]
-    for name, row in found.items():
-        lines.append(f"| {name} | {row['s21_min_db']:.2f} | {row['s21_max_db']:.2f} | {row['s21_margin_db']:.2f} | "
-                     f"{row['s32_min_db']:.2f} | {row['s32_max_db']:.2f} | {row['s32_margin_db']:.2f} |")
-    lines += ["", "## Transconductor G2 current share", "",
-              "| Corner | Least, dB | Greatest, dB | Phase from, deg | Phase to, deg |", "|---|---|---|---|---|"]
-    for name, row in found.items():
-        lines.append(f"| {name} | {row['share_min_db']:.2f} | {row['share_max_db']:.2f} | "
-                     f"{row['share_min_deg']:.1f} | {row['share_max_deg']:.1f} |")
-    lines += ["", "## Balance beside the sizing's prediction", "",
-              "| Corner | abs(e) | Amplitude, dB | Phase, deg | abs(eps) | Predicted abs(eps) | iso31, dB | at GHz "
-              "| Predicted iso31, dB |", "|---|---|---|---|---|---|---|---|---|"]
-    for name, row in found.items():
-        guess = predicted.get(name, {})
-        eps = f"{guess['eps']:.4f}" if "eps" in guess else "none"
-        iso31 = f"{guess['iso31_db']:.2f}" if "iso31_db" in guess else "none"
-        lines.append(f"| {name} | {row['e_max']:.4f} | {row['e_amplitude_db']:.3f} | {row['e_phase_deg']:.2f} | "
-                     f"{row['eps_max']:.4f} | {eps} | {row['iso31_db']:.2f} | {row['iso31_ghz']:.3g} | {iso31} |")
-    lines += ["", "## Balun share of e", "",
-              "| Corner | abs(e_b) | at GHz | Amplitude, dB | Phase, deg |", "|---|---|---|---|---|"]
-    for name, row in found.items():
-        lines.append(f"| {name} | {row['balun_e_max']:.4f} | {row['balun_ghz']:.3g} | "
-                     f"{row['balun_amplitude_db']:.3f} | {row['balun_phase_deg']:.2f} |")
+    def guess(name, key, form):
+        value = predicted.get(name, {}).get(key)
+        return "none" if value is None else format(value, form)
+
+    lines = [f"<!-- {HEADER} -->", "", "# Quasi-circulator signal path tables"]
+    lines += _section("Gains over 1.5 to 2.7 GHz",
+                      ("Corner", "S21 min, dB", "S21 max, dB", "S21 margin, dB", "S32 min, dB", "S32 max, dB",
+                       "S32 margin, dB"),
+                      [(name, *(f"{row[key]:.2f}" for key in ("s21_min_db", "s21_max_db", "s21_margin_db",
+                                                               "s32_min_db", "s32_max_db", "s32_margin_db")))
+                       for name, row in found.items()])
+    lines += _section("Transconductor G2 current share",
+                      ("Corner", "Least, dB", "Greatest, dB", "Phase from, deg", "Phase to, deg"),
+                      [(name, f"{row['share_min_db']:.2f}", f"{row['share_max_db']:.2f}", f"{row['share_min_deg']:.1f}",
+                        f"{row['share_max_deg']:.1f}") for name, row in found.items()])
+    lines += _section("Balance beside the sizing's prediction",
+                      ("Corner", "abs(e)", "Amplitude, dB", "Phase, deg", "abs(eps)", "Predicted abs(eps)", "iso31, dB",
+                       "at GHz", "Predicted iso31, dB"),
+                      [(name, f"{row['e_max']:.4f}", f"{row['e_amplitude_db']:.3f}", f"{row['e_phase_deg']:.2f}",
+                        f"{row['eps_max']:.4f}", guess(name, "eps", ".4f"), f"{row['iso31_db']:.2f}",
+                        f"{row['iso31_ghz']:.3g}", guess(name, "iso31_db", ".2f")) for name, row in found.items()])
+    lines += _section("Balun share of e", ("Corner", "abs(e_b)", "at GHz", "Amplitude, dB", "Phase, deg"),
+                      [(name, f"{row['balun_e_max']:.4f}", f"{row['balun_ghz']:.3g}", f"{row['balun_amplitude_db']:.3f}",
+                        f"{row['balun_phase_deg']:.2f}") for name, row in found.items()])
     return "\n".join(lines) + "\n"
 
 

@@ -87,5 +87,5 @@ The figures at tt are from the same `signoff run signoff/qcirc.toml`, and the ba
 
 S21 and S32 hold their rows at every corner since the signal path was designed (`doc/qcirc_signal_path.md`), and every other binding row but the two isolation rows is met on the schematic.
 
-- The balance error between `node2` and `noded` is 0.25 to 0.28 over the corners, with about -15 degrees of phase, against the predicted 0.005 to 0.063 at the transconductor inputs. The balun itself is within 0.0031, so the error lies in the sense network and the transconductor inputs, which the sizing's model does not carry as drawn. iso31 is 9.4 to 14.0 dB.
+- The balance error between `node2` and `noded` is 0.25 to 0.28 over the corners, with about -15 degrees of phase, against the predicted 0.005 to 0.063 at the transconductor inputs. The balun itself is within 0.0031. The error lies in the sense network, whose rppd arrays (rup of 189 units, rbo of 36) carry capacitance to the substrate that the sizing's model leaves out. iso31 is 9.4 to 14.0 dB.
 - The sizing's DC stacks hold on the schematic within 19 mV, the combiner at slow_cold being the closest to the 20 mV bound, so the bias and the headroom rules stand.

@@ -61,7 +61,7 @@ These figures are from `make qcirc-signal-path` on the committed schematic.
 
 S21 and S32 hold the -3 to +3 dB rows at every corner, the least margin being S32 at slow_hot (0.74 dB). The transconductor's share is lowest at slow_hot, where the hot thin-oxide cascode has the least gm against the fold source. The G2 share lags by 11 to 24 degrees over the band. The balun's share of e stays within 0.0031 at every corner, against its allowance of 0.010.
 
-The sense nodes are not balanced. Between node 2 and the tap, e is 0.25 to 0.28 with about -15 degrees of phase, so eps is 0.32 to 0.34 and iso31 only 9.4 to 14.0 dB. The sizing's model predicts 0.005 to 0.063, because it does not yet carry the transconductor inputs' network (cg, rbg, the emitter's sink and cff). The iso31 and iso31_mc rows stay on the pending list.
+The sense nodes are not balanced. Between node 2 and the tap, e is 0.25 to 0.28 with about -15 degrees of phase, so eps is 0.32 to 0.34 and iso31 only 9.4 to 14.0 dB. The sizing's model predicts 0.005 to 0.063. The error arises in the sense network: at tt and 2.7 GHz the balun collectors are 0.0008 apart, the follower emitters 0.024 and the branch junctions 0.009, but node 2 and the tap 0.264, and 0.283 with both transconductor inputs taken off. It comes from the rppd arrays' own capacitance to the substrate, which the model leaves out. The divider's upper leg rup is 189 units (27 in series, 7 in parallel) and the build-out rbo 36 units. With rup, rlo and rbo replaced by ideal resistors of the same value, e falls to 0.0043 to 0.0055 at tt, close to the predicted 0.0041. The model must therefore carry the rppd unit's capacitance, and the divider and build-out must be drawn from few units alike on both sides. The iso31 and iso31_mc rows stay on the pending list.
 
 ## Sizing rules of the signal path
 
