@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from bitrfcells.blocks.qcirc import operating, schematic, sizing
+from bitrfcells.blocks.qcirc import operating, schematic, signal_path, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = ("npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")
@@ -206,3 +206,32 @@ def test_simulate_refuses_a_broken_netlist(tmp_path):
     say("simulating a netlist with an unknown device")
     with pytest.raises(operating.OperatingError):
         operating.simulate(setting, garbled)
+
+
+# Sizing model against the schematic
+
+MODEL_CORNERS = ("tt", "slow_hot")
+
+# Comparisons that the model misses today, each a listed miss that does not fail CI. The model takes the fold as an
+# ideal current buffer, so its S32 stands 1.2 to 2.8 dB above the schematic's, and it leaves out the rppd arrays'
+# capacitance to the substrate, so its eps is 0.19 to 0.35 away from the schematic's.
+MODEL_MISSES = {("tt", "s32"), ("tt", "eps"), ("slow_hot", "s32"), ("slow_hot", "eps")}
+
+
+def test_sizing_model_tracks_the_schematic(built):
+    settings = {corner.name: corner for corner in sizing.load_corners(targets=built["targets"])}
+    measured = signal_path.simulate(built["netlist"], list(MODEL_CORNERS))
+    failures = set()
+    for name in MODEL_CORNERS:
+        stack = operating.predicted(built["design"], built["targets"], settings[name])
+        responses = [sizing.response(built["design"], stack, frequency) for frequency in sizing.BAND]
+        for row in signal_path.tracking(responses, measured[name]):
+            say(f"{name} {row.figure} at {row.frequency / 1e9:g} GHz: model {row.model:.4g}, schematic {row.bench:.4g}, "
+                f"difference {row.difference:.4g} against {row.limit:g}{'' if row.within else ', missed'}")
+            if not row.within:
+                failures.add((name, row.figure))
+    for miss in sorted(MODEL_MISSES - failures):
+        say(f"listed miss {miss} now holds; take it off the list")
+    for miss in sorted(failures & MODEL_MISSES):
+        say(f"listed miss {miss}")
+    assert not failures - MODEL_MISSES, f"misses that are not listed: {sorted(failures - MODEL_MISSES)}"

@@ -146,3 +146,51 @@ def test_tables_name_a_missing_prediction():
     text = signal_path.tables({"tt": row}, {})
     assert "| tt | 0.0000 | 0.000 | 0.00 | 0.0000 | none |" in text
     assert text.startswith(f"<!-- {signal_path.HEADER} -->")
+
+
+# Model tracking
+
+def corner_of(s21=0.8, s32=1.1, e=0.05, s22=0.2):
+    frequency = np.array([1.5e9, 2.1e9, 2.7e9])
+    ones = np.ones(3, complex)
+    return signal_path.Corner("tt", frequency, s21 * ones, s32 * ones, 0 * ones, s22 * ones, ones, (e - 1) * ones,
+                              ones, -ones, ones, ones, ones, ones)
+
+
+def response_of(frequency, s21=0.8, s32=1.1, e=0.05, s22=0.2):
+    from bitrfcells.blocks.qcirc.sizing import Response
+    return Response(frequency, 0j, s21, s22, s32, 0j, 0j, e, {}, (0j, 0j))
+
+
+@pytest.mark.parametrize("figure, shift, within", [
+    ("s21", 1.001, False), ("s21", 0.999, True), ("s32", -1.001, False), ("s32", -0.999, True),
+    ("eps", 0.0051, False), ("eps", -0.0049, True),
+])
+def test_tracking_just_past_and_inside_each_limit(figure, shift, within):
+    model = {"s21": 0.8, "s32": 1.1, "e": 0.05}
+    if figure == "eps":
+        model["e"] = 0.05 + shift * 1.2
+    else:
+        model[figure] *= 10 ** (shift / 20)
+    rows = signal_path.tracking([response_of(2.1e9, **model)], corner_of())
+    found = {row.figure: row for row in rows}
+    report(f"{figure} shifted by {shift}: difference {found[figure].difference:.6g}, within {found[figure].within}")
+    assert found[figure].within is within
+    assert all(row.within for row in rows if row.figure != figure)
+
+
+def test_tracking_takes_every_model_frequency_in_either_order():
+    responses = [response_of(2.7e9, s21=0.8 * 10 ** (1.5 / 20)), response_of(1.5e9)]
+    for ordered in (responses, responses[::-1]):
+        rows = signal_path.tracking(ordered, corner_of())
+        missed = [(row.figure, row.frequency) for row in rows if not row.within]
+        assert missed == [("s21", 2.7e9)]
+
+
+def test_tracking_refuses_a_frequency_off_the_grid_and_no_model():
+    with pytest.raises(SignalPathError, match="no point at 2.2 GHz"):
+        signal_path.tracking([response_of(2.2e9)], corner_of())
+    with pytest.raises(SignalPathError, match="no model response"):
+        signal_path.tracking([], corner_of())
+    with pytest.raises(SignalPathError, match="carries no signal"):
+        signal_path.tracking([response_of(2.1e9, s32=0.0)], corner_of())

@@ -221,6 +221,53 @@ def figures(corner):
     }
 
 
+# Sizing model against the schematic
+
+# Largest difference of each figure: S21 and S32 in dB, eps as the magnitude of the complex difference
+TRACKING = {"s21": 1.0, "s32": 1.0, "eps": 0.005}
+
+
+@dataclass
+class Tracking:
+    figure: str
+    frequency: float
+    model: complex
+    bench: complex
+    difference: float
+    limit: float
+
+    @property
+    def within(self):
+        return self.difference <= self.limit
+
+
+def tracking(responses, corner):
+    """The sizing model's S21, S32 and eps against the schematic's at each of the model's frequencies."""
+    if not responses:
+        raise SignalPathError(f"{corner.name}: no model response to compare")
+    rows = []
+    e = ratio_error(corner.noded, corner.node2)
+    for response in responses:
+        index = np.flatnonzero(np.isclose(corner.frequency, response.frequency, rtol=1e-9, atol=0))
+        if len(index) != 1:
+            raise SignalPathError(f"{corner.name}: the bench has no point at {response.frequency / 1e9:g} GHz")
+        point = int(index[0])
+        if 1 + corner.s22[point] == 0:
+            raise SignalPathError(f"{corner.name}: 1 + S22 is zero at {response.frequency / 1e9:g} GHz")
+        pairs = (("s21", response.s21, corner.s21[point]), ("s32", response.s32, corner.s32[point]),
+                 ("eps", response.eps, e[point] / (1 + corner.s22[point])))
+        for figure, model, bench in pairs:
+            if figure == "eps":
+                difference = abs(model - bench)
+            else:
+                difference = abs(rf.magnitude_db(model) - rf.magnitude_db(bench))
+            if not math.isfinite(difference):
+                raise SignalPathError(f"{corner.name}: {figure} carries no signal at {response.frequency / 1e9:g} GHz")
+            rows.append(Tracking(figure, response.frequency, complex(model), complex(bench), float(difference),
+                                 TRACKING[figure]))
+    return rows
+
+
 # Runs
 
 def _same_grid(frequency, other, where):
@@ -255,13 +302,17 @@ def run_corner(setting, netlist, models, folder):
             port2.vector(f"i(v.xdut.{TWIN}.vcross)"))
     except (rf.RawError, ValueError) as error:
         raise SignalPathError(f"{name}: {error}") from None
-    found = figures(corner)
     report(f"signal_path: {name} finished in {time.monotonic() - start:.1f} s")
-    return found
+    return corner
 
 
 def measure(netlist=NETLIST, corners=None, workers=None):
     """Figures of every locked corner (or of the named ones), by ngspice on the schematic's netlist."""
+    return {name: figures(corner) for name, corner in simulate(netlist, corners, workers).items()}
+
+
+def simulate(netlist=NETLIST, corners=None, workers=None):
+    """The signals of every locked corner (or of the named ones) over the band, as a Corner each."""
     netlist = Path(netlist)
     if not netlist.exists():
         raise SignalPathError(f"no netlist {netlist}")

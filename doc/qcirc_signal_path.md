@@ -63,6 +63,17 @@ S21 and S32 hold the -3 to +3 dB rows at every corner, the least margin being S3
 
 The sense nodes are not balanced. Between node 2 and the tap, e is 0.25 to 0.28 with about -15 degrees of phase, so eps is 0.32 to 0.34 and iso31 only 9.4 to 14.0 dB. The sizing's model predicts 0.005 to 0.063. The error arises in the sense network: at tt and 2.7 GHz the balun collectors are 0.0008 apart, the follower emitters 0.024 and the branch junctions 0.009, but node 2 and the tap 0.264, and 0.283 with both transconductor inputs taken off. It comes from the rppd arrays' own capacitance to the substrate, which the model leaves out. The divider's upper leg rup is 189 units (27 in series, 7 in parallel) and the build-out rbo 36 units. With rup, rlo and rbo replaced by ideal resistors of the same value, e falls to 0.0043 to 0.0055 at tt, close to the predicted 0.0041. The model must therefore carry the rppd unit's capacitance, and the divider and build-out must be drawn from few units alike on both sides. The iso31 and iso31_mc rows stay on the pending list.
 
+## Model against the schematic
+
+`tests/test_qcirc_schematic.py` compares the sizing's small-signal model with the schematic at tt and at slow_hot, the corner of least S32 margin, at 1.5, 2.1 and 2.7 GHz: S21 and S32 within 1 dB, and the complex eps within 0.005. iso31 is not compared, because the model adds the allowance of the other stages. The comparisons that fail today are listed misses, which the test prints and which do not fail CI; a miss that is not listed fails it. The largest differences from `.venv/bin/python -m pytest -s tests/test_qcirc_schematic.py -k tracks`:
+
+| Corner | S21, dB | S32, dB | eps |
+|---|---|---|---|
+| tt | 0.58, within | 1.50, listed miss | 0.331, listed miss |
+| slow_hot | 0.69, within | 2.83, listed miss | 0.350, listed miss |
+
+The model does not yet carry the fold node with the fold source's conductance, the cascode gate network, the balun's new input networks or the rppd arrays' capacitance, and its S32 has the opposite sign to the schematic's, which the magnitudes compared here do not see.
+
 ## Sizing rules of the signal path
 
 Each rule is checked at every corner and the crossing, and `tests/test_sizing.py` holds a case just past and just inside each. The worst margins are from `python -m bitrfcells.blocks.qcirc.sizing --report doc/qcirc_sizing_tables.md`.
