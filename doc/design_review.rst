@@ -141,4 +141,4 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The sizing adds an allowance of 0.020 for the balun, transconductors and layout to eps, while the bench measures the residual itself, so two correct figures can differ by 9 dB at a well-balanced corner.
      - not rated by the review
      - The model is compared with the benches in the terms each computes: S21 and S32 within 1 dB and the complex eps within 0.005. iso31 is not compared.
-     - ``tests/test_qcirc_schematic.py`` compares the model with the schematic at tt and slow_hot at three frequencies. S21 holds within 0.69 dB, while S32 (1.50 and 2.83 dB) and eps (0.331 and 0.350) are listed misses, so the finding is not covered yet. ``doc/qcirc_signal_path.md`` sets the measured eps beside the prediction at every corner (0.32 to 0.34 against 0.005 to 0.063), and S32 is aimed 1.5 dB above the schematic's in the targets, because the model does not carry the fold or the cascode gate network. The eps gap comes from the rppd arrays' substrate capacitance in the sense network, which the model leaves out: with rup, rlo and rbo ideal the schematic gives 0.0043 to 0.0055 at tt against the predicted 0.0041. The misses stay until the model carries the fold, the cascode gate network and the arrays' capacitance (``qcirc:spec:iso31/schematic``).
+     - ``tests/test_qcirc_schematic.py`` compares the model with the schematic at tt and slow_hot at three frequencies. S21 holds within 0.69 dB, while S32 (1.50 and 2.83 dB) and eps (0.331 and 0.350) are listed misses, so the finding is not covered yet. ``doc/qcirc_signal_path.md`` sets the measured eps beside the prediction at every corner (0.32 to 0.34 against 0.005 to 0.063), and S32 is aimed above the schematic's in the targets (the model stands 1.2 to 1.5 dB higher at tt), because the model does not carry the fold or the cascode gate network. The eps gap comes from the rppd arrays' substrate capacitance in the sense network, which the model leaves out: with rup, rlo and rbo ideal the schematic gives 0.0043 to 0.0055 at tt against the predicted 0.0041. The misses stay until the model carries the fold, the cascode gate network and the arrays' capacitance (``qcirc:spec:iso31/schematic``).

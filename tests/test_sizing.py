@@ -128,15 +128,15 @@ def test_worst_takes_the_first_on_a_tie(order):
 
 # Refused inputs
 
-def balun(text, key=None, value=None, name="balun"):
+def section(text, key=None, value=None, name="balun"):
     """The targets text with the [`name`] section dropped, or with one of its keys set to `value`."""
-    section = re.search(rf"^\[{name}\]\n(?:[^\[\n].*\n)*", text, re.MULTILINE)
+    found = re.search(rf"^\[{name}\]\n(?:[^\[\n].*\n)*", text, re.MULTILINE)
     if key is None:
         changed = ""
     else:
-        changed = re.sub(rf"^{key} = .*$", f"{key} = {value}", section[0], flags=re.MULTILINE)
-        assert changed != section[0], f"no {key} in [{name}]"
-    return text[:section.start()] + changed + text[section.end():]
+        changed = re.sub(rf"^{key} = .*$", f"{key} = {value}", found[0], flags=re.MULTILINE)
+        assert changed != found[0], f"no {key} in [{name}]"
+    return text[:found.start()] + changed + text[found.end():]
 
 
 def without_slow_cold(text):
@@ -160,9 +160,9 @@ DEVICES_TEXT = sizing.DEVICES.read_text()
 REFUSED = [
     ("missing_targets", "--targets", None, "unreadable targets table"),
     ("garbled_targets", "--targets", TARGETS_TEXT.replace("[balun]", "[balun", 1), "unreadable targets table"),
-    ("targets_without_balun", "--targets", balun(TARGETS_TEXT), "no [balun]"),
-    ("current_not_a_number", "--targets", balun(TARGETS_TEXT, "current", '"three"'), "'three', not a number"),
-    ("negative_rail_drop", "--targets", balun(TARGETS_TEXT, "rail_drop_vdd", "-0.001"), "below 0"),
+    ("targets_without_balun", "--targets", section(TARGETS_TEXT), "no [balun]"),
+    ("current_not_a_number", "--targets", section(TARGETS_TEXT, "current", '"three"'), "'three', not a number"),
+    ("negative_rail_drop", "--targets", section(TARGETS_TEXT, "rail_drop_vdd", "-0.001"), "below 0"),
     ("missing_devices", "--devices", None, "unreadable device table"),
     ("devices_without_slow_cold", "--devices", without_slow_cold(DEVICES_TEXT), "no [corner.slow_cold]"),
     ("vbe_shorter_than_current", "--devices", short_vbe(DEVICES_TEXT), "npn_vbe"),
@@ -181,8 +181,8 @@ def test_refused_inputs_are_what_they_claim():
     drain = tomllib.loads(repeated_drain(DEVICES_TEXT))["corner"]["tt"]["nmos_drain"]
     say(f"tt of the repeated copy: nmos_drain starts {drain[:4]}")
     assert drain[1] == drain[2] and len(drain) == len(tomllib.loads(DEVICES_TEXT)["corner"]["tt"]["nmos_drain"])
-    assert "balun" not in tomllib.loads(balun(TARGETS_TEXT))
-    assert tomllib.loads(balun(TARGETS_TEXT, "current", '"three"'))["balun"]["current"] == "three"
+    assert "balun" not in tomllib.loads(section(TARGETS_TEXT))
+    assert tomllib.loads(section(TARGETS_TEXT, "current", '"three"'))["balun"]["current"] == "three"
 
 
 @pytest.mark.parametrize("name, option, text, word", REFUSED, ids=[case[0] for case in REFUSED])
@@ -219,7 +219,7 @@ def test_curve_must_rise(drain, rising):
 
 def test_transconductor_rail_drop_breaks_sink_headroom(tmp_path):
     path = tmp_path / "targets.toml"
-    path.write_text(balun(TARGETS_TEXT, "rail_drop_vss", "0.070", name="transconductors"))
+    path.write_text(section(TARGETS_TEXT, "rail_drop_vss", "0.070", name="transconductors"))
     code, error = call_main(["--targets", path])
     broken = re.findall(r"^sizing: rule sink_headroom broken at node (\S+), corner (\S+):", error, re.MULTILINE)
     say(f"transconductors rail_drop_vss 0.070: exit {code}, sink_headroom broken at {broken}")

@@ -71,17 +71,24 @@ def predicted(design, targets, corner):
 
 # Simulation
 
-def deck_text(setting, netlist, models):
-    lines = [f"* qcirc operating point at corner {setting['name']}"]
+def block_lines(setting, netlist, models, title):
+    """A deck's title, the corner's models, and the block fed from VDD and IREF as the benches feed it."""
+    lines = [f"* qcirc {title} at corner {setting['name']}"]
     lines += characterise.library_lines(setting, models)
     lines += [f".param {key}={characterise.number(value)}" for key, value in setting.get("params", {}).items()]
-    lines += [
+    return lines + [
         f".temp {characterise.number(setting['temp'])}",
         f".include {netlist}",
         "",
         "XDUT p1 p2 p3 vdd 0 iref qcirc",
         f"VDD vdd 0 dc {characterise.number(setting['vdd'])}",
         f"IREF vdd iref dc {characterise.number(REFERENCE_CURRENT)}",
+    ]
+
+
+def deck_text(setting, netlist, models):
+    lines = block_lines(setting, netlist, models, "operating point")
+    lines += [
         f"RP1 p1 0 {PORT:g}",
         f"RP2 p2 0 {PORT:g}",
         f"RP3 p3 0 {PORT:g}",

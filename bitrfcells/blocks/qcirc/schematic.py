@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from bitrfcells.blocks.qcirc import characterise
+
 ROOT = Path(__file__).resolve().parents[3]
 SIZES = ROOT / "build" / "qcirc" / "sizes.json"
 FOLDER = ROOT / "xschem"
@@ -149,9 +151,6 @@ def npn(sheet, sizes, role, name, collector, base, emitter):
                   {"C": collector, "B": base, "E": emitter, "S": "VSS"})
 
 
-MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "lv_pmos": "sg13_lv_pmos"}
-
-
 def mos(sheet, sizes, kind, units_key, name, drain, gate, source, bulk):
     """One MOS device of whole units, its fingers side by side; one unit where `units_key` is None."""
     units = "1"
@@ -160,8 +159,8 @@ def mos(sheet, sizes, kind, units_key, name, drain, gate, source, bulk):
         units = f"${units_key}"
     attributes = (f'l="tcleval([set {kind}_length]u)" '
                   f'w="tcleval([expr {units}*${kind}_fingers*${kind}_finger_width]u)" '
-                  f'ng="tcleval([expr {units}*${kind}_fingers])" m=1 model={MODELS[kind]} spiceprefix=X')
-    sheet.kit(MODELS[kind], name, attributes, {"D": drain, "G": gate, "S": source, "B": bulk})
+                  f'ng="tcleval([expr {units}*${kind}_fingers])" m=1 model={characterise.MODELS[kind]} spiceprefix=X')
+    sheet.kit(characterise.MODELS[kind], name, attributes, {"D": drain, "G": gate, "S": source, "B": bulk})
 
 
 # Cells

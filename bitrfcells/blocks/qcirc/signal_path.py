@@ -15,19 +15,16 @@ from pathlib import Path
 import numpy as np
 
 from bitrfcells import rf
-from bitrfcells.blocks.qcirc import characterise
+from bitrfcells.blocks.qcirc import characterise, operating
 
 ROOT = Path(__file__).resolve().parents[3]
 NETLIST = ROOT / "build" / "netlist" / "qcirc.spice"
 SIZES = ROOT / "build" / "qcirc" / "sizes.json"
-REPORT = ROOT / "doc" / "qcirc_signal_path_tables.md"
 LIMITS = characterise.LIMITS
 
-REFERENCE_CURRENT = 100e-6
-PORT = 50.0
+PORT = operating.PORT
 POINTS = 49
 GAIN_LIMITS = (-3.0, 3.0)
-GAIN_MARGIN = 0.5
 
 # The transconductor whose current share is measured, its twin across the cross resistors, and their probe copy
 PROBED = "xg2"
@@ -91,19 +88,8 @@ def probe_netlist(text):
 
 # Decks
 
-def _header(setting, models, netlist, title):
-    lines = [f"* qcirc signal path: {title} at corner {setting['name']}"]
-    lines += characterise.library_lines(setting, models)
-    lines += [f".param {key}={characterise.number(value)}" for key, value in setting.get("params", {}).items()]
-    lines += [f".temp {characterise.number(setting['temp'])}", f".include {netlist}", "",
-              "XDUT p1 p2 p3 vdd 0 iref qcirc",
-              f"VDD vdd 0 dc {characterise.number(setting['vdd'])}",
-              f"IREF vdd iref dc {characterise.number(REFERENCE_CURRENT)}"]
-    return lines
-
-
 def sp_deck(setting, models, netlist):
-    lines = _header(setting, models, netlist, "S-parameters")
+    lines = operating.block_lines(setting, netlist, models, "signal path S-parameters")
     lines += [f"VP{port} p{port} 0 dc 0 ac 1 portnum {port} z0 {PORT:g}" for port in (1, 2, 3)]
     lines += [".control", "set num_threads=1", "set filetype=ascii",
               f"sp lin {POINTS} {rf.BAND[0]:g} {rf.BAND[1]:g}",
@@ -113,7 +99,7 @@ def sp_deck(setting, models, netlist):
 
 def ac_deck(setting, models, netlist):
     """Port 1 driven, then port 2, each by a 1 V incident wave from 50 ohm."""
-    lines = _header(setting, models, netlist, "node voltages and currents")
+    lines = operating.block_lines(setting, netlist, models, "signal path node voltages and currents")
     lines += [f"VS1 s1 0 dc 0 ac 2", f"RS1 s1 p1 {PORT:g}", "VS2 s2 0 dc 0 ac 0", f"RS2 s2 p2 {PORT:g}",
               f"RS3 p3 0 {PORT:g}"]
     sensors = [f"i(v.xdut.{PROBED}.{name})" for name in ("vdrain", "vdegeneration", "vcross")]
@@ -198,11 +184,10 @@ def current_share(drain, degeneration, cross, twin_cross):
 def figures(corner):
     s21_min, s21_max, s21_margin = gain_figures(corner.s21)
     s32_min, s32_max, s32_margin = gain_figures(corner.s32)
-    e = ratio_error(corner.noded, corner.node2)
-    if np.any(1 + corner.s22 == 0):
-        raise SignalPathError(f"{corner.name}: 1 + S22 is zero at some point, so eps is undefined")
-    e_max, e_amplitude, e_phase, _ = error_figures(e)
-    eps = e / (1 + corner.s22)
+    try:
+        balance = rf.balance_figures(corner.node2, corner.noded, corner.s22)
+    except ValueError as error:
+        raise SignalPathError(f"{corner.name}: {error}") from None
     balun_max, balun_amplitude, balun_phase, balun_index = error_figures(
         ratio_error(corner.cb_collector, corner.ce_collector))
     share = current_share(corner.drain, corner.degeneration, corner.cross, corner.twin_cross)
@@ -212,8 +197,8 @@ def figures(corner):
         "s21_min_db": s21_min, "s21_max_db": s21_max, "s21_margin_db": s21_margin,
         "s32_min_db": s32_min, "s32_max_db": s32_max, "s32_margin_db": s32_margin,
         "iso31_db": float(iso31.min()), "iso31_ghz": float(corner.frequency[int(np.argmin(iso31))] / 1e9),
-        "e_max": e_max, "e_amplitude_db": e_amplitude, "e_phase_deg": e_phase,
-        "eps_max": float(np.abs(eps).max()),
+        "e_max": balance["e_max"], "e_amplitude_db": balance["amplitude_error_db"],
+        "e_phase_deg": balance["phase_error_deg"], "eps_max": balance["eps_max"],
         "balun_e_max": balun_max, "balun_amplitude_db": balun_amplitude, "balun_phase_deg": balun_phase,
         "balun_ghz": float(corner.frequency[balun_index] / 1e9),
         "share_min_db": float(share_db.min()), "share_max_db": float(share_db.max()),

@@ -986,9 +986,6 @@ def size(targets, corners):
         match = centre().s33
         set_resistor("r5", design.r("r5", tt) - (PORT * (1 + match) / (1 - match)).real + PORT)
 
-        # Balun sinks at their current, behind equal CB and CE networks
-        set_balun_sinks(balun.number("current"))
-        set_balun_inputs(balun.number("input_resistance"))
         stack = operating_point(design, targets, tt)
 
         # Port 2 source resistance

@@ -38,7 +38,7 @@ A MOS sink could not be copied on the other stage, because its capacitance and c
 | Figure | How it is measured |
 |---|---|
 | S21, S32, iso31 | sp analysis of the three ports in 50 ohm, 49 points over the band |
-| e, eps | port 1 driven, e = 1 + v(noded) / v(node2), eps = e / (1 + S22) |
+| e, eps | port 1 driven, e = 1 + v(noded) / v(node2), eps = e / (1 + S22), reduced as the balance bench reduces them |
 | Balun share of e | port 1 driven, e_b = 1 + v(cb_collector) / v(ce_collector) |
 | Current share of G2 | port 2 driven, the cascode's drain current against G2's signal current |
 

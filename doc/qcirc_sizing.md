@@ -31,7 +31,7 @@ Gain-setting currents are forced by sinks or set by rppd emitter resistors (the 
 
 The sizes are found at tt in this order: the sink and source counts at each device's own drain voltage, re3 and r5 for the port 3 current and match, rsink for the balun current and rin from the targets' input_resistance (set for rl11 on the schematic, which the model does not predict), rs2 for the port 2 source resistance, rc for S21, reg and r2 for S32, then rbo from the two sense impedances and rup by trimming the balance at the transconductor inputs over the band. rs2, rin, rreturn, rsink and r5 are rounded to few units as soon as they are found, so that the later steps follow their real values. The trim of rup keeps the fewest units whose balance error lies within 0.001 of the best over all series-parallel counts within 3 % of its settled value.
 
-The feedforward path (cff and rff) carries no DC, and the sizing's small-signal model leaves it out, as it takes the fold's pmos as an ideal current buffer. On the schematic the transconductor passes only 0.72 to 0.94 of its signal current to the combiner (`doc/qcirc_signal_path.md`), so S32 is aimed 1.5 dB above the schematic's (targets `s32_db = 1.0`), which puts the schematic near the middle of its row over the corners.
+The feedforward path (cff and rff) carries no DC, and the sizing's small-signal model leaves it out, as it takes the fold's pmos as an ideal current buffer. On the schematic the transconductor passes only 0.72 to 0.94 of its signal current to the combiner (`doc/qcirc_signal_path.md`), so S32 is aimed above the schematic's (targets `s32_db = 1.0`, the model standing 1.2 to 1.5 dB higher at tt), which puts the schematic near the middle of its row over the corners.
 
 ## Device table
 
@@ -98,7 +98,7 @@ Every rule holds at every corner and at the crossing, with 14 to 50 mV of margin
 | S11, S22 and S33 at tt, 2.1 GHz | -20.30, -13.76 and -25.07 dB |
 | drawn area of the resistor and capacitor arrays, every copy counted | 0.129 mm2, of which 0.113 mm2 is cap_cmim |
 
-The model's S32 stands 1.5 dB above the schematic's, so the targets aim the model's S21 + S32 at 0 dB at tt, and the schematic's sum is -4.3 dB (slow_hot) to +0.2 dB (fast_cold) over the corners and the band (`doc/qcirc_signal_path.md`). The arrays alone exceed the core_area stretch row of 0.1 mm2, mostly through the port DC blocks, the balun's four equal networks and the degeneration returns.
+The model's S32 stands 1.2 to 1.5 dB above the schematic's at tt, so the targets aim the model's S21 + S32 at 0 dB at tt, and the schematic's sum is -4.3 dB (slow_hot) to +0.2 dB (fast_cold) over the corners and the band (`doc/qcirc_signal_path.md`). The arrays alone exceed the core_area stretch row of 0.1 mm2, mostly through the port DC blocks, the balun's four equal networks and the degeneration returns.
 
 The prediction is not a result of the block. `tests/test_sizing_balance.py` compares it with an ngspice ac run of kit followers (npn13G2 from the kit's models, ideal sinks and ideal passives at their corner values) at res_low_hbt_slow, the corner of largest predicted error, where abs(1 + S22) is 0.79:
 
