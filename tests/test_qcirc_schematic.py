@@ -102,7 +102,7 @@ def test_netlist_counts_follow_the_sizes(built):
     assert len(followers) == 2 * sizes["follower_instances"]
     assert all(f"Nx={sizes['follower_nx']}" in words for words in followers)
     sink = next(words for words in devices if words[0] == "XMPORTSINK")
-    assert f"ng={sizes['sink_follower_units'] * sizes['nmos_fingers']}" in sink
+    assert f"ng={sizes['nmos_fingers']}" in sink and f"m={sizes['sink_follower_units']}" in sink
 
 
 def test_top_names_the_sense_nodes(built):
@@ -212,10 +212,9 @@ def test_simulate_refuses_a_broken_netlist(tmp_path):
 
 MODEL_CORNERS = ("tt", "slow_hot")
 
-# Comparisons that the model misses today, each a listed miss that does not fail CI. The model takes the fold as an
-# ideal current buffer, so its S32 stands 1.2 to 2.8 dB above the schematic's, and it leaves out the rppd arrays'
-# capacitance to the substrate, so its eps is 0.19 to 0.35 away from the schematic's.
-MODEL_MISSES = {("tt", "s32"), ("tt", "eps"), ("slow_hot", "s32"), ("slow_hot", "eps")}
+# Comparisons that the model misses today, each a listed miss that does not fail CI; none since the model carries
+# every element of the schematic with the kit's admittances
+MODEL_MISSES = set()
 
 
 def test_sizing_model_tracks_the_schematic(built):

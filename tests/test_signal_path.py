@@ -159,7 +159,7 @@ def corner_of(s21=0.8, s32=1.1, e=0.05, s22=0.2):
 
 def response_of(frequency, s21=0.8, s32=1.1, e=0.05, s22=0.2):
     from bitrfcells.blocks.qcirc.sizing import Response
-    return Response(frequency, 0j, s21, s22, s32, 0j, 0j, e, {}, (0j, 0j))
+    return Response(frequency, 0j, s21, s22, s32, 0j, e, 0j, {}, (0j, 0j))
 
 
 @pytest.mark.parametrize("figure, shift, within", [

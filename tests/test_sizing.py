@@ -405,9 +405,9 @@ def test_prediction_covers_the_band(passing):
         # Compute each edge afresh, so its balance error cannot be missed
         for edge in rf.BAND:
             response = sizing.response(passing.design, stack, edge)
-            say(f"  {edge / 1e9:g} GHz: abs(e) {abs(response.e_input):.5f}, iso31 {response.iso31:.3f} dB")
+            say(f"  {edge / 1e9:g} GHz: abs(e) {abs(response.e_nodes):.5f}, iso31 {response.iso31:.3f} dB")
             assert worst.iso31 <= response.iso31
-            assert max(abs(item.e_input) for item in found) >= abs(response.e_input)
+            assert max(abs(item.e_nodes) for item in found) >= abs(response.e_nodes)
 
 
 # Unit-count limits of one resistor: strings in parallel and units in a string

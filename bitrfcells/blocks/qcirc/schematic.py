@@ -152,14 +152,18 @@ def npn(sheet, sizes, role, name, collector, base, emitter):
 
 
 def mos(sheet, sizes, kind, units_key, name, drain, gate, source, bulk):
-    """One MOS device of whole units, its fingers side by side; one unit where `units_key` is None."""
+    """One MOS device of whole units in parallel, each unit as characterised; one unit where `units_key` is None.
+
+    The units go in the kit device's multiplier, which its models scale exactly. One device of all the units' fingers
+    is not the same to them: at GHz its gate network makes a 62-unit sink's drain admittance several times that of
+    62 units."""
     units = "1"
     if units_key is not None:
         sizes.count(units_key)
-        units = f"${units_key}"
+        units = f"tcleval(${units_key})"
     attributes = (f'l="tcleval([set {kind}_length]u)" '
-                  f'w="tcleval([expr {units}*${kind}_fingers*${kind}_finger_width]u)" '
-                  f'ng="tcleval([expr {units}*${kind}_fingers])" m=1 model={characterise.MODELS[kind]} spiceprefix=X')
+                  f'w="tcleval([expr ${kind}_fingers*${kind}_finger_width]u)" '
+                  f'ng="tcleval(${kind}_fingers)" m="{units}" model={characterise.MODELS[kind]} spiceprefix=X')
     sheet.kit(characterise.MODELS[kind], name, attributes, {"D": drain, "G": gate, "S": source, "B": bulk})
 
 

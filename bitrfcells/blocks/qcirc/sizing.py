@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+from bitrfcells.blocks.qcirc import characterise, small_signal
+from bitrfcells.blocks.qcirc.small_signal import Network
+
 ROOT = Path(__file__).resolve().parents[3]
 HERE = Path(__file__).resolve().parent
 TARGETS = HERE / "targets.toml"
@@ -37,11 +40,12 @@ EMITTER_BASE_MAX = 1.0
 MIM_VOLTAGE_MAX = 15.0
 RPPD_DENSITY_MAX = 1.2e-3
 
-# Device kind of the cascodes and their gate replica
+# Device kind of the cascodes and their gate replica, and of each pmos role
 CASCODE = "lv_pmos"
+PMOS_KINDS = {"fold": "pmos", "cascode": CASCODE, "replica": CASCODE}
 
 # Ports, band and the allowances of the balun, transconductors and layout added to eps
-PORT = 50.0
+PORT = small_signal.PORT
 BAND = (1.5e9, 2.1e9, 2.7e9)
 CENTRE = 2.1e9
 OTHER_STAGES = 0.020
@@ -54,7 +58,7 @@ PARALLEL_MAX = 16
 RESOLUTION = 0.02
 
 # Resistors whose rounding the later steps follow, so they take few units, with their tolerance
-COARSE = {"rs2": 0.08, "rin": 0.06, "rreturn": 0.06, "rsink": 0.04, "r5": 0.06}
+COARSE = {"rs2": 0.08, "rin": 0.06, "rreturn": 0.06, "rsink": 0.04, "r5": 0.06, "reg": 0.08}
 
 # Span of the divider trim around its settled value, relative
 TRIM = 0.03
@@ -157,8 +161,14 @@ class Corner:
     vdd: float
     temp: float
     table: dict
+    curves: dict = field(default_factory=dict, repr=False, compare=False)
 
     def _curve(self, x_key, y_key):
+        if (x_key, y_key) not in self.curves:
+            self.curves[x_key, y_key] = self._read_curve(x_key, y_key)
+        return self.curves[x_key, y_key]
+
+    def _read_curve(self, x_key, y_key):
         try:
             x, y = np.asarray(self.table[x_key], float), np.asarray(self.table[y_key], float)
         except (KeyError, TypeError, ValueError):
@@ -198,6 +208,56 @@ class Corner:
                              log=True)
         return emitters * (total - collector), emitters * collector
 
+    def substrate_capacitance(self, current, emitters):
+        return emitters * self._at("npn_current", "npn_substrate_capacitance", current / emitters,
+                                   "npn13G2 current per emitter", log=True)
+
+    def _band(self, kind, pairs, axis, at, what, frequency, log=False, drain=None):
+        """Admittances y_<pair> of one unit of `kind` at `at` on `axis`, at `frequency` within the table's band.
+
+        Between the table's frequencies the conductances and the susceptances over frequency go linearly."""
+        frequencies = characterise.ADMITTANCE_FREQUENCIES
+        if not frequencies[0] * (1 - 1e-9) <= frequency <= frequencies[-1] * (1 + 1e-9):
+            raise SizingError(f"{self.name}: {frequency / 1e9:g} GHz is outside the admittance table "
+                              f"({frequencies[0] / 1e9:g} to {frequencies[-1] / 1e9:g} GHz)")
+        low, high, weight = _between(frequencies, frequency)
+
+        def value(pair, part, grid_frequency):
+            key = characterise.admittance_key(kind, pair, part, grid_frequency, drain)
+            return self._at(axis, key, at, what, log=log)
+
+        found = []
+        for pair in pairs:
+            real = (1 - weight) * value(pair, "real", low) + weight * value(pair, "real", high)
+            susceptance = ((1 - weight) * value(pair, "imaginary", low) / low
+                           + weight * value(pair, "imaginary", high) / high) * frequency
+            found.append(complex(real, susceptance))
+        return found
+
+    def npn_admittances(self, current, emitters, frequency):
+        """(ycc, ycb, ybc, ybb) of an npn13G2 of `emitters` emitters against its emitter, collector-substrate apart."""
+        return tuple(emitters * value for value in self._band("npn", ("cc", "cb", "bc", "bb"), "npn_current",
+                                                              current / emitters, "npn13G2 current per emitter",
+                                                              frequency, log=True))
+
+    def admittances(self, kind, units, at, frequency, drain=None):
+        """(ydd, ydg, ygd, ygg) of `units` units of `kind` against the source, bulk on source.
+
+        `at` is the drain-source voltage of an sg13_hv unit at its mirror's gate, or the source-gate voltage of an
+        sg13_lv_pmos unit, whose source-drain voltage `drain` goes linearly between the table's."""
+        pairs = ("dd", "dg", "gd", "gg")
+        if kind != CASCODE:
+            return tuple(units * value for value in self._band(kind, pairs, f"{kind}_admittance_drain", at,
+                                                               f"{kind} drain voltage", frequency))
+        drains = characterise.LV_ADMITTANCE_DRAINS
+        if drain is None or not drains[0] <= drain <= drains[-1]:
+            raise SizingError(f"{self.name}: {kind} source-drain voltage of {drain} is outside the admittance table "
+                              f"({drains[0]:g} to {drains[-1]:g} V)")
+        low, high, weight = _between(drains, drain)
+        lower, upper = (self._band(kind, pairs, "lv_pmos_admittance_gate", at, f"{kind} source-gate voltage", frequency,
+                                   drain=grid_drain) for grid_drain in (low, high))
+        return tuple(units * ((1 - weight) * first + weight * second) for first, second in zip(lower, upper))
+
     # sg13_hv units
     def sink(self, units, drain):
         return units * self._at("nmos_drain", "nmos_current", drain, "sink drain voltage")
@@ -219,6 +279,13 @@ class Corner:
         if gate < grid[0]:
             return 0.0
         return units * self._at(f"{kind}_source_gate", f"{kind}_source_current", gate, f"{kind} source-gate voltage")
+
+
+def _between(grid, value):
+    """The two grid points around `value` and its weight towards the upper one."""
+    upper = min(max(1, int(np.searchsorted(grid, value))), len(grid) - 1)
+    low, high = grid[upper - 1], grid[upper]
+    return low, high, min(max((value - low) / (high - low), 0.0), 1.0)
 
 
 def load_corners(devices=DEVICES, limits=LIMITS, targets=None):
@@ -258,12 +325,18 @@ class Resistor:
     def value(self, corner):
         return corner.value(f"{self.kind}_unit") * self.series / self.parallel
 
+    def strings(self):
+        return self.series, self.parallel
+
 
 def resistor(kind, target, corner, tolerance=None, name=None):
     """The fewest units in series and parallel within `tolerance` of `target` ohm at `corner`, else the closest.
 
     A resistor with a `name` stops the sizing where no count within the search limits comes within `tolerance`."""
-    unit = corner.value(f"{kind}_unit")
+    return _strings(kind, target, corner.value(f"{kind}_unit"), tolerance, name, corner.name)
+
+
+def _strings(kind, target, unit, tolerance, name, where):
     choices = []
     for parallel in range(1, PARALLEL_MAX + 1):
         series = max(1, min(SERIES_MAX, round(target * parallel / unit)))
@@ -273,7 +346,7 @@ def resistor(kind, target, corner, tolerance=None, name=None):
     if within:
         return min(within, key=lambda choice: (choice[1].units, choice[0]))[1]
     if name is not None:
-        raise SizingError(f"{corner.name}: resistor {name} of {target:.6g} ohm needs more than {PARALLEL_MAX} strings "
+        raise SizingError(f"{where}: resistor {name} of {target:.6g} ohm needs more than {PARALLEL_MAX} strings "
                           f"or {SERIES_MAX} units in a string of {kind}")
     return min(choices, key=lambda choice: (choice[0], choice[1].units))[1]
 
@@ -284,55 +357,6 @@ class Capacitor:
 
     def value(self, corner):
         return corner.value("cmim_unit") * self.units
-
-
-# Small-signal network
-
-class Network:
-    """Nodal admittance matrix; AC ground is named 0."""
-
-    def __init__(self):
-        self.nodes = {}
-        self.entries = []
-        self.injected = {}
-
-    def _index(self, node):
-        if node == "0":
-            return None
-        return self.nodes.setdefault(node, len(self.nodes))
-
-    def admittance(self, first, second, value):
-        self.entries.append((self._index(first), self._index(second), value))
-
-    def resistor(self, first, second, ohm):
-        self.admittance(first, second, 1 / ohm)
-
-    def capacitor(self, first, second, farad, omega):
-        self.admittance(first, second, 1j * omega * farad)
-
-    def inject(self, node, current):
-        index = self._index(node)
-        self.injected[index] = self.injected.get(index, 0) + current
-
-    def source(self, node, voltage, impedance):
-        """A voltage source behind `impedance`, as its Norton equivalent."""
-        self.admittance(node, "0", 1 / impedance)
-        self.inject(node, voltage / impedance)
-
-    def solve(self):
-        size = len(self.nodes)
-        matrix = np.zeros((size, size), complex)
-        for first, second, value in self.entries:
-            for one, other in ((first, second), (second, first)):
-                if one is not None:
-                    matrix[one, one] += value
-                    if other is not None:
-                        matrix[one, other] -= value
-        vector = np.zeros(size, complex)
-        for index, current in self.injected.items():
-            vector[index] += current
-        solution = np.linalg.solve(matrix, vector)
-        return {node: solution[index] for node, index in self.nodes.items()}
 
 
 def db(value):
@@ -646,7 +670,10 @@ def operating_point(design, targets, corner):
 
 @dataclass
 class Response:
-    """Port figures and sense-node voltages at one corner and frequency, for a unit incident wave."""
+    """Port figures and sense-node voltages at one corner and frequency, for a unit incident wave.
+
+    e_nodes is 1 + v(noded) / v(node2) and e_input the same at the transconductor bases, both with port 1 driven;
+    e_balun is 1 + v(cb_collector) / v(ce_collector)."""
     frequency: float
     s11: complex
     s21: complex
@@ -657,10 +684,12 @@ class Response:
     e_input: complex
     peaks: dict
     sense_impedances: tuple
+    s31: complex = 0j
+    e_balun: complex = 0j
 
     @property
     def eps(self):
-        return self.e_input / (1 + self.s22)
+        return self.e_nodes / (1 + self.s22)
 
     @property
     def iso31(self):
@@ -672,166 +701,13 @@ def _parallel(*impedances):
 
 
 def response(design, stack, frequency):
-    """Small-signal figures at `frequency` from the operating point `stack`."""
-    corner, omega = stack.corner, 2 * math.pi * frequency
-    r = {name: design.r(name, corner) for name in design.resistors}
-    c = {name: design.c(name, corner) for name in design.capacitors}
-
-    def capacitor(name):
-        return 1 / (1j * omega * c[name])
-
-    def device(name, transistor):
-        current, emitters = stack.currents[name], design.transistors[transistor].emitters
-        return (corner.emitter_resistance(current, emitters), corner.beta(current, emitters),
-                *corner.input_capacitances(current, emitters))
-
-    r_cb, beta_cb, _, _ = device("cb", "cb")
-    r_ce, beta_ce, _, _ = device("ce", "ce")
-    r_f2, beta_f2, _, _ = device("port_follower", "follower")
-    r_fd, beta_fd, _, _ = device("dummy_follower", "follower")
-    r_g, beta_g, c_pi, c_mu = device("g1", "transconductor")
-    r_3, beta_3, _, _ = device("output", "output")
-
-    # Transconductor input, driven differentially across the cross resistors
-    z_degeneration = r["reg"] + capacitor("ceg")
-    z_differential = _parallel(z_degeneration, r["r2"] / 4)
-    input_admittance = (1 / r["rbg"] + 1 / ((beta_g + 1) * (r_g + z_differential))
-                        + 1j * omega * (c_mu + c_pi * r_g / (r_g + z_differential)))
-
-    def port_side(network, inputs=True):
-        network.resistor("e2", "n2", r["rs2"])
-        network.capacitor("n2", "p2", c["cb2"], omega)
-        if inputs:
-            network.resistor("n2", "g2", r["rbo"])
-            network.capacitor("g2", "b2", c["cg"], omega)
-            network.admittance("b2", "0", input_admittance)
-
-    def dummy_side(network, inputs=True):
-        network.resistor("ed", "dl", r["rs2"])
-        network.capacitor("dl", "dr", c["cb2"], omega)
-        network.resistor("dr", "0", r["rd"])
-        network.resistor("ed", "nd", r["rup"])
-        network.resistor("nd", "dlo", r["rlo"])
-        network.capacitor("dlo", "0", c["clo"], omega)
-        if inputs:
-            network.capacitor("nd", "b1", c["cg"], omega)
-            network.admittance("b1", "0", input_admittance)
-
-    # Loads on the follower emitters
-    loads = {}
-    for side, node in ((port_side, "e2"), (dummy_side, "ed")):
-        network = Network()
-        side(network)
-        if side is port_side:
-            network.resistor("p2", "0", PORT)
-        network.inject(node, 1.0)
-        loads[node] = network.solve()[node]
-
-    # Input and balun, each stage seen through its base or emitter return
-    z_ce = r["rdeg"] + capacitor("cdeg")
-    z_cb = r_cb + _parallel(r["rbb"], r["rreturn"] + capacitor("cbase")) / (beta_cb + 1)
-    network = Network()
-    network.source("p1", 2.0, PORT)
-    network.capacitor("p1", "xe", c["cine"], omega)
-    network.resistor("xe", "ecb", r["rin"])
-    network.resistor("ecb", "0", r["rsink"])
-    network.admittance("ecb", "0", 1 / z_cb)
-    network.capacitor("p1", "xb", c["cin"], omega)
-    network.resistor("xb", "bce", r["rbase"])
-    network.resistor("bce", "0", r["rbb"])
-    network.admittance("bce", "0", 1 / ((beta_ce + 1) * (r_ce + _parallel(z_ce, r["rsink"]))))
-    balun = network.solve()
-    alpha_cb, alpha_ce = beta_cb / (beta_cb + 1), beta_ce / (beta_ce + 1)
-    ce_emitter = balun["bce"] * _parallel(z_ce, r["rsink"]) / (r_ce + _parallel(z_ce, r["rsink"]))
-    injected = {"e2": alpha_cb * balun["ecb"] / z_cb, "ed": -alpha_ce * (balun["bce"] - ce_emitter) / r_ce}
-
-    # Collector to follower base, each side
-    bases, sources = {}, {}
-    for node, (r_follower, beta) in (("e2", (r_f2, beta_f2)), ("ed", (r_fd, beta_fd))):
-        network = Network()
-        network.inject("c", injected[node])
-        network.resistor("c", "0", r["rc"])
-        network.capacitor("c", "b", c["cc"], omega)
-        network.resistor("b", "0", r["rbf"])
-        network.admittance("b", "0", 1 / ((beta + 1) * (r_follower + loads[node])))
-        bases[node] = network.solve()["b"]
-        sources[node] = r_follower + _parallel(r["rbf"], r["rc"] + capacitor("cc")) / (beta + 1)
-
-    # Source impedance of each sense node, the transconductor input taken off
-    network = Network()
-    port_side(network, inputs=False)
-    network.resistor("p2", "0", PORT)
-    network.admittance("e2", "0", 1 / sources["e2"])
-    network.inject("n2", 1.0)
-    node_2 = network.solve()["n2"]
-    network = Network()
-    dummy_side(network, inputs=False)
-    network.admittance("ed", "0", 1 / sources["ed"])
-    network.inject("nd", 1.0)
-    node_d = network.solve()["nd"]
-
-    # Balance from an exact antiphase drive at the balun collectors
-    network = Network()
-    port_side(network)
-    dummy_side(network)
-    network.resistor("p2", "0", PORT)
-    network.source("e2", 1.0, sources["e2"])
-    network.source("ed", -1.0, sources["ed"])
-    balance = network.solve()
-
-    # Port 1 to port 2 through the balun
-    network = Network()
-    port_side(network)
-    dummy_side(network)
-    network.resistor("p2", "0", PORT)
-    network.source("e2", bases["e2"], r_f2)
-    network.source("ed", bases["ed"], r_fd)
-    forward = network.solve()
-
-    # Port 2 match and its drive of the transconductors
-    network = Network()
-    port_side(network)
-    dummy_side(network)
-    network.source("p2", 2.0, PORT)
-    network.admittance("e2", "0", 1 / sources["e2"])
-    network.admittance("ed", "0", 1 / sources["ed"])
-    backward = network.solve()
-
-    # Combiner and port 3 follower
-    load_3 = _parallel(r["re3"], r["r5"] + capacitor("cb3") + PORT)
-    network = Network()
-    network.inject("o", beta_g / (beta_g + 1) * (backward["b1"] + backward["b2"]) / (r_g + z_degeneration))
-    network.resistor("o", "0", r["r4"])
-    network.capacitor("o", "b3", c["cc3"], omega)
-    network.resistor("b3", "0", r["rbo3"])
-    network.admittance("b3", "0", 1 / ((beta_3 + 1) * (r_3 + load_3)))
-    base_3 = network.solve()["b3"]
-    network = Network()
-    network.source("e3", base_3, r_3)
-    network.resistor("e3", "0", r["re3"])
-    network.resistor("e3", "q3", r["r5"])
-    network.capacitor("q3", "p3", c["cb3"], omega)
-    network.resistor("p3", "0", PORT)
-    s32 = network.solve()["p3"]
-
-    # Port 3 match
-    network = Network()
-    network.source("e3", 0.0, r_3 + _parallel(r["rbo3"], r["r4"] + capacitor("cc3")) / (beta_3 + 1))
-    network.resistor("e3", "0", r["re3"])
-    network.resistor("e3", "q3", r["r5"])
-    network.capacitor("q3", "p3", c["cb3"], omega)
-    network.source("p3", 2.0, PORT)
-    s33 = network.solve()["p3"] - 1
-
-    # Signal at each sink's node, per volt of incident wave at port 1
-    emitter_share = z_differential / (r_g + z_differential)
-    peaks = {"cb_emitter": abs(balun["ecb"]), "ce_emitter": abs(ce_emitter),
-             "port_follower_emitter": abs(forward["e2"]), "dummy_follower_emitter": abs(forward["ed"]),
-             "g1_emitter": abs(forward["b1"] * emitter_share), "g2_emitter": abs(forward["b2"] * emitter_share),
-             "pref": 0.0}
-    return Response(frequency, balun["p1"] - 1, forward["p2"], backward["p2"] - 1, s32, s33,
-                    1 + balance["nd"] / balance["n2"], 1 + balance["b1"] / balance["b2"], peaks,
-                    (node_2, node_d))
+    """Small-signal figures at `frequency` from the operating point `stack`, by the block's nodal model."""
+    try:
+        found = small_signal.solve(design, stack, frequency)
+    except small_signal.ModelError as error:
+        raise SizingError(f"{stack.corner.name}: {error}") from None
+    return Response(frequency, found.s11, found.s21, found.s22, found.s32, found.s33, found.e_nodes, found.e_input,
+                    found.peaks, found.sense_impedances, found.s31, found.e_balun)
 
 
 # Sizing at tt
@@ -846,20 +722,37 @@ class Ideal:
     def value(self, corner):
         return self.ohm * corner.value(f"{self.kind}_unit") / self.reference
 
+    def strings(self):
+        """None: the resistor is not whole units yet."""
+        return None
 
-def _secant(function, first, second, what):
-    """Value at which `function` crosses 0, from two starting points."""
-    low, high = function(first), function(second)
-    for _ in range(40):
-        if high == low:
-            break
-        first, second, low = second, second - high * (second - first) / (high - low), high
-        high = function(second)
-        if abs(high) < 1e-9:
-            return second
-    if abs(high) > 1e-4:
-        raise SizingError(f"tt: {what} does not converge")
-    return second
+    @property
+    def units(self):
+        """Units of its natural drawing, one string or strings of one unit, for its substrate capacitance."""
+        return max(self.ohm / self.reference, self.reference / self.ohm)
+
+
+def _log_bisect(function, low, high, what):
+    """Value between `low` and `high` (ohm) at which `function` crosses 0, by bisection in log scale.
+
+    The resistor's substrate capacitance makes the gains curve, so a secant can step out of range."""
+    first, last = function(low), function(high)
+    if first == 0:
+        return low
+    if last == 0 or first * last > 0:
+        if last == 0:
+            return high
+        raise SizingError(f"tt: {what} is out of reach between {low:g} and {high:g} ohm")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        found = function(middle)
+        if found == 0:
+            return middle
+        if (found > 0) == (first > 0):
+            low, first = middle, found
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 def _golden(function, low, high):
@@ -904,6 +797,8 @@ def size(targets, corners):
         return Ideal(kind, ohm, tt.value(f"{kind}_unit"))
 
     def set_resistor(name, ohm, kind="rppd"):
+        if not ohm > 0:
+            raise SizingError(f"tt: {name} would need {ohm:.4g} ohm; a target is out of reach")
         if name in COARSE:
             design.resistors[name] = resistor(kind, ohm, tt, COARSE[name], name=name)
         else:
@@ -999,14 +894,14 @@ def size(targets, corners):
             set_resistor("rc", ohm)
             return db(centre().s21) - gain.number("s21_db", positive=False)
 
-        set_resistor("rc", _secant(s21_error, 50.0, 70.0, "the S21 target"))
+        set_resistor("rc", _log_bisect(s21_error, 10.0, 1000.0, "the S21 target"))
 
         def s32_error(ohm):
             set_resistor("reg", ohm)
             set_resistor("r2", transconductors.number("cross_ratio") * ohm)
             return db(centre().s32) - gain.number("s32_db", positive=False)
 
-        s32_error(_secant(s32_error, 80.0, 120.0, "the S32 target"))
+        s32_error(_log_bisect(s32_error, 5.0, 2000.0, "the S32 target"))
 
         # Divider ratio and build-out
         for _ in range(2):
@@ -1016,7 +911,7 @@ def size(targets, corners):
             def balance_error(ohm):
                 set_resistor("rup", ohm)
                 stack = operating_point(design, targets, tt)
-                return max(abs(response(design, stack, frequency).e_input) for frequency in BAND)
+                return max(abs(response(design, stack, frequency).e_nodes) for frequency in BAND)
 
             start = design.r("rup", tt)
             set_resistor("rup", _golden(balance_error, 0.7 * start, 1.3 * start))
@@ -1033,7 +928,7 @@ def round_to_units(design, targets, tt):
     def balance_error(candidate):
         design.resistors["rup"] = candidate
         stack = operating_point(design, targets, tt)
-        return max(abs(response(design, stack, frequency).e_input) for frequency in BAND)
+        return max(abs(response(design, stack, frequency).e_nodes) for frequency in BAND)
 
     target = design.resistors["rup"].value(tt)
     unit = tt.value("rppd_unit")
@@ -1303,7 +1198,7 @@ def report(design, targets, stacks, responses, found):
               f"{COPIES.get(name, 1)} |" for name, transistor in design.transistors.items()]
     lines += [f"| sg13_hv_nmos | {name} sink | {units} units | {COPIES.get('sink_' + name, 1)} |"
               for name, units in design.sinks.items()]
-    lines += [f"| sg13_hv_pmos | {name} | {units} units | {COPIES.get('pmos_' + name, 1)} |"
+    lines += [f"| {characterise.MODELS[PMOS_KINDS[name]]} | {name} | {units} units | {COPIES.get('pmos_' + name, 1)} |"
               for name, units in design.pmos.items()]
     drawn = areas(design, targets)
     lines += ["", "## Drawn area of the arrays", "",
