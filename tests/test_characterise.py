@@ -1,5 +1,6 @@
 # Tests of the qcirc device characterisation
 
+import math
 import os
 import re
 import subprocess
@@ -117,3 +118,70 @@ def test_refuses_an_unknown_corner(tmp_path):
     with pytest.raises(sizing.SizingError, match="nokit"):
         sizing.load_corners(limits=limits, targets=sizing.load_targets())
     print("the device table reader refuses a locked corner that the table does not hold (nokit_corner)", flush=True)
+
+
+# Admittance tables against a second calculation
+
+def tt_corner():
+    return next(corner for corner in sizing.load_corners(targets=sizing.load_targets()) if corner.name == "tt")
+
+
+def slope(corner, x_key, y_key, at):
+    """dy/dx of a committed DC curve at `at`, by the two neighbouring grid points."""
+    x, y = (corner.table[key] for key in (x_key, y_key))
+    index = min(range(len(x)), key=lambda step: abs(x[step] - at))
+    return (y[index + 1] - y[index - 1]) / (x[index + 1] - x[index - 1]), x[index]
+
+
+@pytest.mark.parametrize("kind, drain", [("nmos", 0.6), ("pmos", 0.6), ("pmos", 0.3)])
+def test_hv_drain_conductance_against_the_dc_curve(kind, drain):
+    # The gate network adds a part that grows as the square of frequency, so take the two lowest frequencies to DC
+    corner = tt_corner()
+    low, high = (corner.admittances(kind, 1, drain, frequency)[0].real for frequency in (1.5e9, 2.1e9))
+    found = (low * 2.1 ** 2 - high * 1.5 ** 2) / (2.1 ** 2 - 1.5 ** 2)
+    hand, at = slope(corner, f"{kind}_drain", f"{kind}_current", drain)
+    print(f"{kind} at {at} V: drain conductance {low * 1e6:.3f} uS at 1.5 GHz, {found * 1e6:.3f} uS taken to DC, "
+          f"{hand * 1e6:.3f} uS from the DC curve", flush=True)
+    assert at == pytest.approx(drain)
+    assert found == pytest.approx(hand, rel=0.10)
+
+
+def test_lv_pmos_transconductance_against_the_dc_curve():
+    # The DC gate sweep holds the drain 0.5 V below the source, a drain voltage of the admittance table
+    corner = tt_corner()
+    found = corner.admittances("lv_pmos", 1, 0.5, 1.5e9, characterise.PMOS_SWEEP_DRAIN)[1].real
+    hand, at = slope(corner, "lv_pmos_source_gate", "lv_pmos_source_current", 0.5)
+    print(f"sg13_lv_pmos at {at} V: transconductance {found * 1e3:.4f} mS at 1.5 GHz, {hand * 1e3:.4f} mS from the DC "
+          f"curve", flush=True)
+    assert found == pytest.approx(hand, rel=0.10)
+
+
+def test_npn_admittances_against_the_hybrid_pi_figures():
+    corner, current, omega = tt_corner(), 1e-3, 2 * math.pi * 1.5e9
+    ycc, ycb, ybc, ybb = corner.npn_admittances(current, 1, 1.5e9)
+    beta, resistance = corner.beta(current, 1), corner.emitter_resistance(current, 1)
+    base_emitter, base_collector = corner.input_capacitances(current, 1)
+
+    # Compare the transconductance, the base's capacitance and the base-collector capacitance
+    pairs = {"transconductance": (ycb.real, beta / ((beta + 1) * resistance)),
+             "base capacitance": (ybb.imag / omega, base_emitter + base_collector),
+             "base-collector capacitance": (-ybc.imag / omega, base_collector)}
+    for name, (found, hand) in pairs.items():
+        print(f"npn13G2 at 1 mA: {name} {found:.5g} from the band table, {hand:.5g} from the 200 MHz and 1 GHz "
+              f"figures", flush=True)
+        assert found == pytest.approx(hand, rel=0.10)
+
+
+def test_rppd_capacitance_against_the_kit_formula():
+    units = characterise.read_toml(characterise.TARGETS)["units"]["rppd"]
+    width, length = units["width"], units["length"]
+
+    # Read the area and perimeter capacitances per um and the head length of the subckt, each end taking both
+    subckt = section((MODELS / "resistors_mod.lib").read_text(), r"\.subckt rppd 1 2 bn", r"\.ends rppd")
+    area, perimeter, head = (kit_value(subckt, name) for name in ("cax", "cpx", "lhead"))
+    assert re.search(r"^\+a0=0\.5\*\(leff\+lhead\)\*w", subckt, re.MULTILINE)
+    assert re.search(r"^\+p0=leff\+lhead\+w", subckt, re.MULTILINE)
+    hand = 2 * (area * 0.5 * (length + head * 1e6) * width + perimeter * (length + head * 1e6 + width))
+    found = typical("rppd_capacitance")
+    print(f"rppd unit at tt: {found * 1e15:.4f} fF to the substrate by ngspice, {hand * 1e15:.4f} fF by hand", flush=True)
+    assert found == pytest.approx(hand, rel=0.02)

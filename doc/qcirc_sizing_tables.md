@@ -24,11 +24,11 @@
 | rc | rppd | 2 | 1 | 2 | 2 | 101.18 | balun collector load, CB and CE |
 | rs2 | rppd | 1 | 2 | 2 | 2 | 25.29 | port 2 source resistor; rsd is its replica |
 | rbo | rppd | 9 | 4 | 36 | 1 | 113.82 | build-out from node 2 to G2's input |
-| reg | rppd | 14 | 13 | 182 | 2 | 54.48 | transconductor emitter degeneration, behind ceg |
+| reg | rppd | 8 | 7 | 56 | 2 | 57.82 | transconductor emitter degeneration, behind ceg |
 | re3 | rppd | 3 | 1 | 3 | 1 | 151.77 | output follower emitter resistor |
 | r5 | rppd | 2 | 3 | 6 | 1 | 33.73 | port 3 series resistor |
-| rup | rppd | 27 | 7 | 189 | 1 | 195.13 | sense divider, upper leg |
-| r2 | rppd | 17 | 4 | 68 | 2 | 215.00 | cross resistor between the transconductor emitters; r3 is its mirror |
+| rup | rppd | 11 | 3 | 33 | 1 | 185.49 | sense divider, upper leg |
+| r2 | rppd | 13 | 3 | 39 | 2 | 219.22 | cross resistor between the transconductor emitters; r3 is its mirror |
 
 ## Capacitors
 
@@ -60,8 +60,8 @@
 | sg13_hv_nmos | transconductor sink | 31 units | 2 |
 | sg13_hv_nmos | pmos_reference sink | 1 units | 1 |
 | sg13_hv_pmos | fold | 44 units | 2 |
-| sg13_hv_pmos | cascode | 10 units | 2 |
-| sg13_hv_pmos | replica | 3 units | 1 |
+| sg13_lv_pmos | cascode | 10 units | 2 |
+| sg13_lv_pmos | replica | 3 units | 1 |
 
 ## Drawn area of the arrays
 
@@ -87,11 +87,11 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | rc | 63 |
 | rs2 | 63 |
 | rbo | 565 |
-| reg | 5710 |
+| reg | 1757 |
 | re3 | 47 |
 | r5 | 94 |
-| rup | 2965 |
-| r2 | 2134 |
+| rup | 518 |
+| r2 | 1224 |
 | cin | 7811 |
 | cbase | 7811 |
 | cdeg | 7811 |
@@ -104,7 +104,7 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | cff | 11716 |
 | cc3 | 1953 |
 | cb3 | 11716 |
-| total | 129193 |
+| total | 121882 |
 
 ## DC stacks
 
@@ -139,7 +139,7 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | Rule | Worst node | Corner | Value | Limit | Margin |
 |---|---|---|---|---|---|
 | sink_headroom | pref | slow_cold | 0.4504 | 0.4 | 0.05037 |
-| follower_headroom | port_follower_emitter | slow_cold | 0.3272 | 0.3 | 0.02717 |
+| follower_headroom | port_follower_emitter | slow_cold | 0.3304 | 0.3 | 0.03038 |
 | forward_bias | g1 base to g1_fold | fast_cold | 0.2857 | 0.3 | 0.01428 |
 | collector_emitter | output collector to emitter | res_low_hbt_slow | 0.9445 | 1.4 | 0.4555 |
 | collector_base | port_follower collector to base | slow_hot | 0.02441 | 3.8 | 3.776 |
@@ -156,18 +156,18 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 
 | Corner | GHz | Amplitude error, dB | Phase error, deg | abs(e), node 2 against the tap | abs(e) at the inputs | S22, dB | S21, dB | S32, dB | abs(eps) | iso31, dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5 | 0.006 | 0.23 | 0.1051 | 0.0041 | -13.55 | -0.92 | 0.91 | 0.0050 | 32.05 |
-| slow_hot | 2.7 | 0.388 | 0.26 | 0.0939 | 0.0459 | -16.26 | -1.40 | 0.54 | 0.0537 | 23.51 |
-| slow_cold | 2.7 | 0.176 | 0.18 | 0.1032 | 0.0207 | -15.34 | -0.83 | 1.09 | 0.0247 | 26.73 |
-| fast_cold | 2.7 | -0.360 | -0.12 | 0.1442 | 0.0407 | -11.80 | -0.36 | 1.42 | 0.0541 | 21.55 |
-| res_high_hbt_fast | 2.7 | 0.380 | 0.26 | 0.0812 | 0.0449 | -14.95 | -0.60 | 1.24 | 0.0543 | 21.95 |
-| res_low_hbt_slow | 2.7 | -0.440 | -0.15 | 0.1567 | 0.0495 | -12.93 | -1.18 | 0.78 | 0.0631 | 22.01 |
-| res_crossed_hot | 2.7 | -0.063 | 0.05 | 0.1228 | 0.0073 | -13.12 | -1.39 | 0.56 | 0.0093 | 31.50 |
-| res_crossed_cold | 1.5 | 0.064 | 0.29 | 0.0979 | 0.0090 | -14.28 | -0.41 | 1.36 | 0.0108 | 29.27 |
-| fast_hot_low_supply | 2.7 | -0.207 | -0.02 | 0.1321 | 0.0236 | -12.60 | -1.23 | 0.70 | 0.0304 | 26.47 |
+| tt | 2.1 | 0.162 | 0.29 | 0.0195 | 0.0195 | -13.54 | -1.08 | -0.21 | 0.0241 | 28.40 |
+| slow_hot | 1.5 | 0.550 | 0.62 | 0.0661 | 0.0664 | -15.54 | -1.64 | -1.58 | 0.0769 | 23.50 |
+| slow_cold | 2.1 | 0.338 | 0.34 | 0.0401 | 0.0402 | -14.92 | -1.05 | -0.10 | 0.0479 | 24.52 |
+| fast_cold | 2.1 | -0.223 | 0.01 | 0.0253 | 0.0253 | -11.62 | -0.54 | 1.14 | 0.0335 | 24.84 |
+| res_high_hbt_fast | 2.1 | 0.541 | 0.45 | 0.0648 | 0.0648 | -14.61 | -0.79 | -0.06 | 0.0780 | 21.02 |
+| res_low_hbt_slow | 2.1 | -0.298 | -0.03 | 0.0337 | 0.0337 | -12.65 | -1.42 | -0.20 | 0.0428 | 25.66 |
+| res_crossed_hot | 2.1 | 0.090 | 0.20 | 0.0110 | 0.0110 | -12.84 | -1.61 | -1.03 | 0.0139 | 32.04 |
+| res_crossed_cold | 2.7 | 0.232 | 0.26 | 0.0274 | 0.0274 | -14.32 | -0.57 | 0.51 | 0.0333 | 25.52 |
+| fast_hot_low_supply | 1.5 | -0.071 | 0.10 | 0.0082 | 0.0083 | -12.18 | -1.48 | -0.96 | 0.0105 | 32.75 |
 
 ## Predicted S-parameters at tt and 2.1 GHz
 
 | S11 | S21 | S22 | S32 | S33 |
 |---|---|---|---|---|
-| -20.30 dB | -0.88 dB | -13.76 dB | 0.99 dB | -25.07 dB |
+| -20.07 dB | -1.08 dB | -13.54 dB | -0.21 dB | -26.22 dB |
