@@ -21,7 +21,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The residual at port 3 is S21 x S32 x e, not e alone. With both gains at +1.5 dB the 22 dB row needs e below 0.056, and the first bound of 0.08 gives only 21.9 dB even at 0 dB gains. Phase had no budget line, although 4.5 degrees alone uses the whole 22 dB. The npn13G2 emitter resistance (7.13 x 4 / Nx ohm) and the rppd spread leave e of 0.066 to 0.087 (21.2 to 23.6 dB) from the passives and followers alone at res_low_hbt_slow, fast_cold and slow_hot.
      - high
      - The budget is split into passives, followers, balun, transconductors and layout, and is written for eps = e / (1 + S22), so iso31 = -20 log10 \|eps\| - S21 - S32. The passives and followers are allowed eps of 0.066 (S1, T1). The schematic-level balance study before layout is accepted only when iso31, with every allowance and the S21, S32 and S22 of each corner, is at least 22 dB at every corner.
-     - The sizing script predicts e at the transconductor inputs, eps = e / (1 + S22) and iso31 with the S21, S32 and S22 of each corner, worst over the band at every corner (``doc/qcirc_sizing_tables.md``). The passives and followers reach eps of 0.063 at worst (res_low_hbt_slow), and the least predicted iso31 is 23.4 dB (fast_cold). ``tests/test_sizing_balance.py`` compares the predicted e, S22 and eps at res_low_hbt_slow with an ngspice ac run of kit followers and the passives at 1.5 and 2.7 GHz, within 1.6 % and 2.4 degrees. The e, S21 + S32 and iso31 measured on the block are not built yet (``qcirc:spec:iso31``).
+     - The sizing script's nodal model of the whole block predicts e, eps = e / (1 + S22) and the budget iso31 with the S21, S32 and S22 of each corner, worst over the band at every corner (``doc/qcirc_sizing_tables.md``): eps of 0.078 at worst (res_high_hbt_fast) and a least budget iso31 of 21.0 dB there. ``tests/test_qcirc_schematic.py`` holds the model's S21, S32 and complex eps against the schematic at tt and slow_hot (within 0.015 dB, 0.11 dB and 0.0008). ``make qcirc-signal-path`` measures e, S21, S32 and iso31 on the schematic at all 8 corners (``doc/qcirc_signal_path.md``), and ``signoff run signoff/qcirc.toml`` meets iso31 on the schematic (22.8 dB at worst). The balance study's Monte Carlo and tuning are issue work still open.
    * - R3, follower sinks run out of headroom at slow_cold
      - S21 of -3 dB into a back-matched port 2 needs a balun collector load of at least 74.5 ohm, which drops 0.30 V at 4 mA. At 1.425 V and -40 C (VBE 0.94 V) a DC-coupled follower emitter then rests at 0.19 V, where an sg13_hv sink carries 70 to 90 % of its current. At the trough of a -10 dBm input (0.04 to 0.12 V) it carries only 2.4 to 4.3 mA of 6 mA. At slow_hot no collector load reaches -3 dB with the follower DC-coupled, and slow_cold was not a CI corner.
      - high
@@ -66,7 +66,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - Driven from port 2, node 2 carries 1 + S22 times the incident wave, a factor that the port 1 path does not have, so S31 = S21 x S32 x e / (1 + S22). With the follower and Rs2 at 32 ohm (S22 = -0.22) the isolation is 2.2 dB below the first formula, and 3.3 dB below it at 26 ohm. At the full allowance of 0.07 a predicted 23.1 dB becomes 20.9 or 19.8 dB, which would show only after the study was closed.
      - high
      - The formula, the sizing script and the sp bench carry the term 20 log10 \|1 + S22\|, and the budget is written for eps = e / (1 + S22). With a fixed sense ratio eps = dRs / (2 Rs) whatever the size of Rs, so the rppd spread sets a floor (T1). The balance study is accepted only when iso31 with every allowance and the S21, S32 and S22 of each corner is at least 22 dB at every corner.
-     - The iso31 of the sizing script carries the 1 + S22 term. ``tests/test_sizing_balance.py`` compares eps with an ngspice ac run at res_low_hbt_slow, where abs(1 + S22) is 0.79, within 1.4 % and 1.8 degrees, and checks that dropping the term (27 to 29 % in magnitude) would fail. The iso31 row on the block is not built yet (``qcirc:spec:iso31``).
+     - The iso31 of the sizing script carries the 1 + S22 term, and ``tests/test_qcirc_schematic.py`` compares the model's eps with the schematic's e / (1 + S22) at tt and slow_hot within 0.005 (0.0008 at worst, where abs(1 + S22) is about 0.8). The iso31 row on the block needs the layout (``qcirc:spec:iso31``); on the schematic it is met.
    * - S2, the balance relies on rsil and rppd moving together
      - The corner files of the kit move rsil, rppd and rhigh together, but its statistical model varies each one alone (4.67 %, 3.3 % and 8.33 % one sigma). A divider of mixed rsil and rppd trimmed at tt gives e of 0.045 at slow_cold, but 0.064 with rsil at +14 % and rppd at -10 % at 85 C. With the other allowances that is 0.084 (21.5 dB), while every earlier locked corner passes.
      - high
@@ -81,12 +81,12 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - At fast_cold rppd is at its low corner and cold (Rs2 of 36.46 ohm against 40.45 ohm at tt, -9.9 %), the HBT emitter resistance moves on its own (3.57 to 2.89 ohm), and a low Rs makes dRs / (2 Rs) larger. A fixed ratio then gives eps of 0.056 to 0.062, which is 21.7 to 22.4 dB at 0 dB gains with the 0.020 of the other stages.
      - high
      - The floor is budgeted corner by corner, and the emitter resistance is counted as a term that does not track rppd. The sizing script aims S21 + S32 at -1.5 dB or lower at res_low_hbt_slow and fast_cold, where the floor peaks.
-     - The sizing script predicts the floor at every corner: eps 0.063 at res_low_hbt_slow and 0.054 at fast_cold. The targets put S21 at -1.0 dB and S32 at -0.5 dB at tt, which gives S21 + S32 of -2.0 dB at res_low_hbt_slow but only -0.8 dB at fast_cold, above the plan's aim of -1.5 dB. The predicted iso31 there is 23.4 dB. The measured rows need the block (``qcirc:spec:iso31``).
+     - The sizing script predicts the floor at every corner: eps 0.078 at res_high_hbt_fast and 0.077 at slow_hot. The targets put S21 at -1.0 dB and S32 at 0.0 dB at tt, which gives S21 + S32 of -0.85 dB at res_high_hbt_fast, above the plan's aim of -1.5 dB, and a budget iso31 of 21.0 dB there. On the schematic iso31 is 22.8 dB at that corner (``doc/qcirc_signal_path.md``). The measured rows on the layout need the block (``qcirc:spec:iso31``).
    * - T2, a divider of resistors cannot copy the phase of node 2
      - Cb2 makes the ratio at node 2 complex (20 pF is -j5.3 ohm at 1.5 GHz). The best real trim of a resistor divider leaves eps of 0.048 at tt and 0.081 at res_low_hbt_slow and fast_cold, about 20 dB with the other stages. Most of the 0.042 of the first look came from this term.
      - high
      - The lower leg of the dummy-side divider holds a MIM from the Cb2 array (C = Cb2 x 50 / R_lower), or the sense is taken after the replica Cbd.
-     - The sizing script puts clo, one unit of the cb2 array's cap_cmim unit, under rlo = 50 ohm x cb2 / clo (8 units over 1, 404.7 ohm at tt), and trims rup for balance at tt. The predicted phase error at the transconductor inputs stays within 0.29 degrees at every corner (``doc/qcirc_sizing_tables.md``), and ``tests/test_sizing_balance.py`` checks e in amplitude and phase against ngspice at one corner. The sp bench on the block is not built yet (``qcirc:spec:iso31``).
+     - The sizing script puts clo, one unit of the cb2 array's cap_cmim unit, under rlo = 50 ohm x cb2 / clo (8 units over 1, 404.7 ohm at tt), and trims rup for balance at tt. The predicted phase error between node 2 and the tap stays within 0.63 degrees at every corner (``doc/qcirc_sizing_tables.md``), and ``tests/test_qcirc_schematic.py`` checks the complex eps against the schematic at tt and slow_hot. The sp bench on the layout is not built yet (``qcirc:spec:iso31``).
    * - T3, the low-impedance sense still lets the rsil spread in
      - At res_low_hbt_slow the rsil load is 34.6 ohm and the follower output resistance 8.9 ohm, so the dummy emitter falls 3.4 % while node 2 rises 3.8 %. With the divider of T2 eps is 0.066, or 21.3 dB at 0 dB gains with the other stages. Followers doubled to 12 mA and Nx = 16 reach only 0.059 and raise Idd to 43 mA.
      - high
@@ -101,7 +101,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The dummy-side divider's tap sits at about 240 ohm and node 2 at about 20 ohm. 10 fF on each mirrored sense line lags 0.041 rad at the tap and 0.003 rad at node 2 at 2.7 GHz, so abs(e) is 0.037 and eps 0.047, nine times the layout allowance of 0.005 (iso31 19.4 dB at res_low_hbt_slow). The transconductor inputs' own capacitance does the same on the schematic.
      - not rated by the review
      - Both transconductor inputs see equal source impedances, through a build-out resistor in rppd between node 2 and G2's input, or through buffers alike. The sizing script predicts e with the inputs' capacitance on both sense nodes, and each mirrored pair of lines is budgeted from the extraction.
-     - The sizing script sizes rbo (113.8 ohm at tt) from the source impedances of node 2 and of the tap, and predicts e at the transconductor inputs with their input resistance and capacitance. ``tests/test_sizing_balance.py`` checks that prediction against ngspice at one corner. Between node 2 and the tap the predicted error is about 0.10 by design, so the balance bench must probe the tap and the far end of rbo (``doc/qcirc_sizing.md``). On the schematic the bench gives 0.220 between those two points at tt against the predicted 0.004 (``doc/qcirc_schematic.md``), so the model misses a large term. The mirrored lines after extraction need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:iso31``).
+     - The sizing script sizes rbo (113.8 ohm at tt) from the source impedances of node 2 and of the tap, and predicts e between the tap and the far end of rbo with the transconductor inputs and every array's substrate capacitance. The large term that the model first missed was that capacitance; with it the trim balances the 33 units of rup against the 36 of rbo, and the schematic's e is 0.012 to 0.069 over the corners, within 0.0008 of the model at tt and slow_hot (``doc/qcirc_signal_path.md``). The mirrored lines after extraction need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:iso31``).
    * - U2, the pair primitive cannot hold the balun, nor its mis-size fault
      - ``hbt_pair`` draws a cross-quad with one common emitter and one emitter count. The CB emitter sits on port 1 and the CE emitter on its degeneration, and G1 and G2 have separate degenerations, so drawing either pair from the primitive shorts the emitters. With one Nx, a patch that mis-sizes one side reaches the schematic but not the layout, and the fault is not caught.
      - not rated by the review
@@ -126,7 +126,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - With a copy of cdeg in series with rin the error between the balun collectors stayed at 0.135 to 0.218 over the corners. Each 31-unit sg13_hv_nmos sink puts about 0.24 pF and 2.2 mS on its emitter, which bypasses rdeg on the CE side and shunts the CB input, about 0.6 of error a pF at 2.7 GHz.
      - not rated by the review
      - The sinks join the equal-network rule, and the balun's share of e is measured on the schematic with its real sinks at every corner.
-     - The balun's sinks are rppd resistors (rsink) and rbb copies them at each base, so both stages see the same networks at both terminals (``doc/qcirc_signal_path.md``). ``make qcirc-signal-path`` measures e_b = 1 + v(cb_collector) / v(ce_collector) at all 8 corners: 0.0018 to 0.0031, against the allowance of 0.010. ``tests/test_signal_path.py`` checks the measurement against hand values on a stand-in.
+     - The balun's sinks are rppd resistors (rsink) and rbb copies them at each base, so both stages see the same networks at both terminals (``doc/qcirc_signal_path.md``). ``make qcirc-signal-path`` measures e_b = 1 + v(cb_collector) / v(ce_collector) at all 8 corners: 0.0022 to 0.0034, against the allowance of 0.010. ``tests/test_signal_path.py`` checks the measurement against hand values on a stand-in.
    * - W2, the CE base network leads by 2 to 2.8 degrees
      - At 1.5 GHz the CE base led the balun input by 2.02 to 2.81 degrees over four corners (cin 2.4 pF against rbb and the base's input impedance), an error of 0.035 to 0.049. rbb could not absorb it, because the CE sink had 9.4 mV of headroom at slow_cold.
      - not rated by the review
@@ -136,9 +136,9 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The forward-bias rule leaves the fold source at most 0.30 V. A thick-oxide fold put the pole at 1.48 to 1.75 GHz, and a thin-oxide fold carried only 0.77 of its current at 0.25 V, so its conductance took 32 to 39 % of the signal current and the cascode current moved 10 % for 20 mV of fold voltage.
      - not rated by the review
      - No pole target. The share of the signal current that reaches the combiner must leave S32 within its row with 0.5 dB of margin at every corner, and the cascode current is forced or its spread enters the DC rules at every corner.
-     - The fold stays a thick-oxide source, and its current at its own source-drain voltage enters the sizing's stack at every corner, with the rules cascode_current (at least 0.5 mA, 0.28 mA of margin at slow_cold) and cascode_saturation (0.080 V of margin). The cascode is sg13_lv_pmos with its gate fed forward from the emitter. ``make qcirc-signal-path`` gives G2's current share at -2.80 to -2.17 dB at slow_hot, its worst corner, and S32 of -2.26 to +0.99 dB over the 8 corners, 0.74 dB inside the row at worst. ``signoff run signoff/qcirc.toml`` holds s32_min and s32_max on the schematic at every corner. The fold is not a forced current source, which the guide states.
+     - The fold stays a thick-oxide source, and its current at its own source-drain voltage enters the sizing's stack at every corner, with the rules cascode_current (at least 0.5 mA, 0.28 mA of margin at slow_cold) and cascode_saturation (0.080 V of margin). The cascode is sg13_lv_pmos with its gate fed forward from the emitter. ``make qcirc-signal-path`` gives G2's current share at -2.37 to -1.47 dB at slow_hot, its worst corner, and S32 of -2.32 to +1.17 dB over the 8 corners, 0.68 dB inside the row at worst. ``signoff run signoff/qcirc.toml`` holds s32_min and s32_max on the schematic at every corner. The fold is not a forced current source, which the guide states.
    * - W4, predicted and measured iso31 cannot agree within 1 dB
      - The sizing adds an allowance of 0.020 for the balun, transconductors and layout to eps, while the bench measures the residual itself, so two correct figures can differ by 9 dB at a well-balanced corner.
      - not rated by the review
      - The model is compared with the benches in the terms each computes: S21 and S32 within 1 dB and the complex eps within 0.005. iso31 is not compared.
-     - ``tests/test_qcirc_schematic.py`` compares the model with the schematic at tt and slow_hot at three frequencies. S21 holds within 0.69 dB, while S32 (1.50 and 2.83 dB) and eps (0.331 and 0.350) are listed misses, so the finding is not covered yet. ``doc/qcirc_signal_path.md`` sets the measured eps beside the prediction at every corner (0.32 to 0.34 against 0.005 to 0.063), and S32 is aimed above the schematic's in the targets (the model stands 1.2 to 1.5 dB higher at tt), because the model does not carry the fold or the cascode gate network. The eps gap comes from the rppd arrays' substrate capacitance in the sense network, which the model leaves out: with rup, rlo and rbo ideal the schematic gives 0.0043 to 0.0055 at tt against the predicted 0.0041. The misses stay until the model carries the fold, the cascode gate network and the arrays' capacitance (``qcirc:spec:iso31/schematic``).
+     - ``tests/test_qcirc_schematic.py`` compares the model with the schematic at tt and slow_hot at 1.5, 2.1 and 2.7 GHz, with no listed miss: S21 within 0.015 dB, S32 within 0.11 dB and eps within 0.0008. The model carries every element of the schematic with the kit's admittances over the band: the fold node with the fold source's admittance, the cascode gate network, both balun input networks, the sinks and every array's substrate capacitance (``doc/qcirc_sizing.md``). Two causes of the earlier gap lay in the schematic itself: each MOS is now drawn as its units in the kit device's multiplier, because one device of all the units' fingers had several times the drain admittance of its units at GHz, and the model's S32 target offset is gone (``s32_db = 0.0``).

@@ -87,6 +87,8 @@ The block is drawn in xschem as the top cell `qcirc` with the pins P1, P2, P3, V
 
 Each transconductor folds into an sg13_lv_pmos cascode whose gate is fed forward from its emitter, and the balun's two stages sit on rppd sinks behind equal networks. `make qcirc-signal-path` runs `python -m bitrfcells.blocks.qcirc.signal_path` on the netlist at the 8 locked corners and writes `doc/qcirc_signal_path_tables.md`: S21 and S32 with their margins, the current share of one transconductor, the balance beside the sizing's prediction, and the balun's share of e. [doc/qcirc_signal_path.md](doc/qcirc_signal_path.md) describes the design and its results.
 
+The sizing's small-signal model (`bitrfcells/blocks/qcirc/small_signal.py`) draws the whole block as a nodal network from the kit's admittances over the band, which `make qcirc-devices` tabulates. It tracks the schematic at tt and slow_hot within 0.015 dB of S21, 0.11 dB of S32 and 0.0008 of eps (`.venv/bin/python -m pytest -s tests/test_qcirc_schematic.py -k tracks`). On the schematic `signoff run signoff/qcirc.toml` gives iso31 of 22.8 to 39.5 dB over the 8 corners and 18.2 dB at least over the 30 Monte Carlo runs at tt, against the rows' 22 and 18 dB.
+
 ## Block benches
 
 The quasi-circulator is judged by seven ngspice decks in `benches/qcirc/`. Each deck instantiates the block as `XDUT p1 p2 p3 vdd 0 iref qcirc`, feeds it from `{vdd}` and a 100 uA reference current drawn from the supply, and writes its raw results into its run folder. The post script `python -m bitrfcells.rf BENCH` reduces them and prints the figures.

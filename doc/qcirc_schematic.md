@@ -16,7 +16,7 @@ The quasi-circulator is drawn in xschem as a top cell `qcirc` and six stage cell
 
 G1 senses `noded`, the divider tap, and G2 senses `node2`, the far end of rbo, so that the balance bench probes the two points that feed the transconductors through equal networks (findings U1, U4 and V5). Each transconductor holds one cross resistor from its own emitter to the other's, so r2 and r3 are the two copies of one size.
 
-A resistor of S in series by P in parallel is drawn as S rppd or rsil instances in a chain, each with the kit's m = P. An npn13G2 of several instances is drawn as repeated instances of one Nx, and a sink or pmos of N units as one device of N times the unit's fingers. No own cell carries m=.
+A resistor of S in series by P in parallel is drawn as S rppd or rsil instances in a chain, each with the kit's m = P. An npn13G2 of several instances is drawn as repeated instances of one Nx, and a sink or pmos of N units as one unit device with the kit's m = N. No own cell carries m=. The kit's MOS models scale m exactly, while one device of all N units' fingers is not N units to them at GHz: its gate network gave a 62-unit sink six times the drain conductance of 62 units at 2.7 GHz, and the follower emitters 4 % less signal than the sizing's model.
 
 ## Build
 
@@ -47,27 +47,27 @@ Every row is judged on the schematic at all 8 corners by `signoff run signoff/qc
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | res_high_hbt_fast | res_low_hbt_slow | res_crossed_hot | res_crossed_cold | Met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s21_min, dB | -3 to 3 | -1.41 | -2.04 | -1.44 | -0.82 | -1.10 | -1.78 | -1.95 | -0.88 | yes |
-| s21_max, dB | -3 to 3 | -1.35 | -1.93 | -1.34 | -0.80 | -1.03 | -1.73 | -1.88 | -0.82 | yes |
-| s32_min, dB | -3 to 3 | -0.46 | -2.26 | -0.44 | 0.78 | -0.33 | -0.49 | -1.42 | 0.60 | yes |
-| s32_max, dB | -3 to 3 | -0.26 | -1.65 | -0.18 | 0.99 | -0.03 | -0.37 | -1.14 | 0.73 | yes |
-| iso31, dB | at least 22 | 11.65 | 14.01 | 11.41 | 9.37 | 10.95 | 11.96 | 13.47 | 9.71 | no |
-| iso12, dB | at least 20 | 82.29 | 77.84 | 81.48 | 86.89 | 82.18 | 82.96 | 81.46 | 83.26 | yes |
-| iso23, dB | at least 20 | 95.17 | 90.49 | 94.93 | 100.48 | 95.00 | 96.17 | 93.88 | 96.81 | yes |
-| iso13, dB | at least 20 | 168.46 | 159.72 | 167.45 | 177.92 | 168.16 | 170.13 | 166.37 | 171.10 | yes |
+| s21_min, dB | -3 to 3 | -1.07 | -1.66 | -1.05 | -0.56 | -0.78 | -1.42 | -1.61 | -0.54 | yes |
+| s21_max, dB | -3 to 3 | -1.05 | -1.60 | -1.01 | -0.52 | -0.75 | -1.39 | -1.58 | -0.52 | yes |
+| s32_min, dB | -3 to 3 | -0.37 | -2.32 | -0.37 | 0.89 | -0.27 | -0.36 | -1.37 | 0.71 | yes |
+| s32_max, dB | -3 to 3 | 0.02 | -1.31 | 0.05 | 1.17 | 0.25 | -0.11 | -0.80 | 0.94 | yes |
+| iso31, dB | at least 22 | 33.52 | 25.21 | 27.70 | 28.12 | 22.82 | 28.16 | 39.48 | 29.76 | yes |
+| iso12, dB | at least 20 | 82.28 | 77.80 | 81.47 | 86.90 | 82.17 | 82.93 | 81.41 | 83.27 | yes |
+| iso23, dB | at least 20 | 95.15 | 90.69 | 94.99 | 100.28 | 94.98 | 96.17 | 93.91 | 96.73 | yes |
+| iso13, dB | at least 20 | 168.33 | 159.89 | 167.26 | 177.53 | 167.81 | 170.20 | 166.43 | 170.79 | yes |
 | rl11, dB | at least 10 | 18.60 | 22.05 | 21.44 | 15.17 | 20.62 | 16.83 | 17.18 | 19.75 | yes |
-| rl22, dB | at least 10 | 13.31 | 15.43 | 14.67 | 11.43 | 14.39 | 12.39 | 12.63 | 14.02 | yes |
-| rl33, dB | at least 10 | 22.85 | 22.12 | 23.05 | 18.65 | 24.06 | 21.30 | 21.49 | 23.16 | yes |
+| rl22, dB | at least 10 | 13.37 | 15.52 | 14.75 | 11.47 | 14.44 | 12.46 | 12.70 | 14.07 | yes |
+| rl33, dB | at least 10 | 22.87 | 22.08 | 23.04 | 18.67 | 24.08 | 21.32 | 21.52 | 23.17 | yes |
 | idd, mA | at most 40 | 29.83 | 28.23 | 26.70 | 31.36 | 30.35 | 29.16 | 31.44 | 28.34 | yes |
 | vce_max, V | at most 1.4 | 0.88 | 0.85 | 0.93 | 0.92 | 0.82 | 0.95 | 0.85 | 0.92 | yes |
-| p1db, dBm | at least -10 | -4.32 | -4.83 | -6.21 | -3.91 | -4.26 | -4.50 | -3.40 | -5.43 | yes |
-| nf21, dB (stretch) | at most 12 | 11.16 | 12.35 | 10.41 | 9.72 | 11.66 | 10.45 | 12.02 | 10.02 | no |
-| nf32, dB (stretch) | at most 12 | 20.92 | 21.39 | 19.76 | 20.26 | 21.60 | 19.92 | 21.62 | 19.92 | no |
+| p1db, dBm | at least -10 | -4.14 | -4.71 | -6.12 | -3.70 | -4.07 | -4.38 | -3.25 | -5.30 | yes |
+| nf21, dB (stretch) | at most 12 | 11.00 | 12.18 | 10.24 | 9.59 | 11.51 | 10.29 | 11.86 | 9.87 | no |
+| nf32, dB (stretch) | at most 12 | 21.26 | 21.71 | 20.12 | 20.62 | 21.97 | 20.22 | 21.92 | 20.31 | no |
 | stability (stretch) | at least 1 | 1.34 | 1.44 | 1.43 | 1.25 | 1.41 | 1.27 | 1.32 | 1.35 | yes |
 
-The iso31_mc row holds 10.7 to 13.2 dB over its 30 samples at tt (at least 18 dB), and the iip3 stretch row gives 7.36 dBm at tt (at least 0 dBm). The model_tracking and core_area rows need the Verilog-A model and the layout. iso31 is missed because node 2 and the tap are out of balance, which `doc/qcirc_signal_path.md` describes.
+The iso31_mc row holds 18.2 to 41.2 dB over its 30 samples at tt (at least 18 dB; the least is sample 22), and the iip3 stretch row gives 7.56 dBm at tt (at least 0 dBm). The model_tracking and core_area rows need the Verilog-A model and the layout.
 
-The p1db bench integrates by Gear, because the trapezoidal rule stopped on a too small timestep at +8 dBm at res_high_hbt_fast. At tt both methods give -3.6079 dBm.
+The p1db bench integrates by Gear, because the trapezoidal rule stopped on a too small timestep at +8 dBm at res_high_hbt_fast. On the sizing before the nodal model, both methods gave -3.6079 dBm at tt.
 
 ## Benches at tt
 
@@ -76,16 +76,16 @@ The figures at tt are from the same `signoff run signoff/qcirc.toml`, and the ba
 | Bench | Figures |
 |---|---|
 | dc | idd 29.83 mA, vce_max 0.884 V |
-| sp | s21 -1.41 to -1.35 dB, s32 -0.46 to -0.26 dB, iso31 11.65 dB, iso12 82.29 dB, iso23 95.17 dB, iso13 168.46 dB, rl11 18.60 dB, rl22 13.31 dB, rl33 22.85 dB |
-| balance | e_max 0.264, amplitude error -0.443 dB, phase error -15.28 degrees, eps_max 0.329 |
-| p1db | p1db -4.32 dBm |
-| twotone | iip3 7.36 dBm |
-| noise | nf21 11.16 dB, nf32 20.92 dB |
+| sp | s21 -1.07 to -1.05 dB, s32 -0.37 to 0.02 dB, iso31 33.52 dB, iso12 82.28 dB, iso23 95.15 dB, iso13 168.33 dB, rl11 18.60 dB, rl22 13.37 dB, rl33 22.87 dB |
+| balance | e_max 0.0205, amplitude error 0.172 dB, phase error 0.36 degrees, eps_max 0.0255 |
+| p1db | p1db -4.14 dBm |
+| twotone | iip3 7.56 dBm |
+| noise | nf21 11.00 dB, nf32 21.26 dB |
 | stab | mu_min 1.338 |
 
 ## What the schematic shows
 
-S21 and S32 hold their rows at every corner since the signal path was designed (`doc/qcirc_signal_path.md`), and every other binding row but the two isolation rows is met on the schematic.
+S21 and S32 hold their rows at every corner since the signal path was designed (`doc/qcirc_signal_path.md`), and every binding row is met on the schematic.
 
-- The balance error between `node2` and `noded` is 0.25 to 0.28 over the corners, with about -15 degrees of phase, against the predicted 0.005 to 0.063 at the transconductor inputs. The balun itself is within 0.0031. The error lies in the sense network, whose rppd arrays (rup of 189 units, rbo of 36) carry capacitance to the substrate that the sizing's model leaves out. iso31 is 9.4 to 14.0 dB.
+- The balance error between `node2` and `noded` is 0.012 to 0.069 over the corners, within 0.0008 of the sizing's model at tt and slow_hot, since the model carries the arrays' substrate capacitance and the trim balances the 33 units of rup against the 36 of rbo. The balun itself is within 0.0034. iso31 is 22.8 dB at res_high_hbt_fast, 0.8 dB inside its row, and iso31_mc 0.2 dB inside its row at its least sample; the balance study tunes both further.
 - The sizing's DC stacks hold on the schematic within 19 mV, the combiner at slow_cold being the closest to the 20 mV bound, so the bias and the headroom rules stand.

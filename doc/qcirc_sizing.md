@@ -29,20 +29,21 @@ You run it through make, which writes the sizes for the schematics, the benches 
 
 Gain-setting currents are forced by sinks or set by rppd emitter resistors (the balun's rsink), and the gains are set by resistor ratios (rc against rin and rdeg, r4 against reg), as the HBT mismatch model asks. The balun's two stages see equal networks: rbb copies rsink, rdeg and rbase copy rin, cine copies cdeg and cbase copies cin, and rreturn is rbase plus the targets' return_trim. Matched transistors are repeated instances of one Nx, never m=. The port 3 follower and the transconductors' degeneration are resistive, because a sink at those emitters would have no headroom at slow_cold.
 
-The sizes are found at tt in this order: the sink and source counts at each device's own drain voltage, re3 and r5 for the port 3 current and match, rsink for the balun current and rin from the targets' input_resistance (set for rl11 on the schematic, which the model does not predict), rs2 for the port 2 source resistance, rc for S21, reg and r2 for S32, then rbo from the two sense impedances and rup by trimming the balance at the transconductor inputs over the band. rs2, rin, rreturn, rsink and r5 are rounded to few units as soon as they are found, so that the later steps follow their real values. The trim of rup keeps the fewest units whose balance error lies within 0.001 of the best over all series-parallel counts within 3 % of its settled value.
-
-The feedforward path (cff and rff) carries no DC, and the sizing's small-signal model leaves it out, as it takes the fold's pmos as an ideal current buffer. On the schematic the transconductor passes only 0.72 to 0.94 of its signal current to the combiner (`doc/qcirc_signal_path.md`), so S32 is aimed above the schematic's (targets `s32_db = 1.0`, the model standing 1.2 to 1.5 dB higher at tt), which puts the schematic near the middle of its row over the corners.
+The sizes are found at tt in this order: the sink and source counts at each device's own drain voltage, re3 and r5 for the port 3 current and match, rsink for the balun current and rin from the targets' input_resistance, rs2 for the port 2 source resistance, rc for S21, reg and r2 for S32, then rbo from the two sense impedances and rup by trimming the balance between node 2 and the tap over the band. rc and reg are found by bisection in log scale, because the arrays' own capacitance bends the gains. rs2, rin, rreturn, rsink, r5 and reg are rounded to few units as soon as they are found, so that the later steps follow their real values. The trim of rup keeps the fewest units whose balance error lies within 0.001 of the best over all series-parallel counts within 3 % of its settled value.
 
 ## Device table
 
-The DC stacks and the small-signal model take every device figure from `devices.toml`, written by `python -m bitrfcells.blocks.qcirc.characterise` from single kit devices at each corner, one ngspice run a corner. It holds, for each of the 8 locked corners and the crossing fast_hot_low_supply (ff, hbt bcs, res bcs, cap bcs, 1.425 V, 85 C):
+The DC stacks and the small-signal model take every device figure from `devices.toml`, written by `python -m bitrfcells.blocks.qcirc.characterise` from single kit devices at each corner, one ngspice run a corner (about 90 s for all 9 on 8 cores). It holds, for each of the 8 locked corners and the crossing fast_hot_low_supply (ff, hbt bcs, res bcs, cap bcs, 1.425 V, 85 C):
 
-| Device | Figures |
-|---|---|
-| npn13G2, Nx = 1, VCB = 0 | VBE, beta, small-signal emitter resistance at 200 MHz, base and base-collector capacitance at 1 GHz, over 0.05 to 3 mA an emitter |
-| sg13_hv_nmos unit | the IREF diode's VGS at 100 uA, and one unit's current from 0.05 to 1.6 V at that gate voltage |
-| sg13_hv_pmos unit | the reference diode's VSG at 100 uA, one unit's current over its drain voltage at that gate, and one unit's current over VSG at VSD = 0.5 V |
-| rppd, rsil, cap_cmim units | value of one unit |
+| Device | DC figures | Small-signal figures at 1.5, 2.1 and 2.7 GHz |
+|---|---|---|
+| npn13G2, Nx = 1, VCB = 0 | VBE, beta, emitter resistance at 200 MHz, base, base-collector and collector-substrate capacitance at 1 GHz, over 0.05 to 3 mA an emitter | the four admittances of base and collector against the emitter, the collector-substrate branch taken out |
+| sg13_hv_nmos unit | the IREF diode's VGS at 100 uA, one unit's current from 0.05 to 1.6 V at that gate | the four admittances of drain and gate against the source, gate held at the diode's voltage, drain 0.1 to 1.6 V |
+| sg13_hv_pmos unit | the reference diode's VSG at 100 uA, one unit's current over its drain voltage at that gate, and over VSG at VSD = 0.5 V | as the nmos unit |
+| sg13_lv_pmos unit | its current over VSG at VSD = 0.5 V | the four admittances over VSG 0.30 to 1.10 V at VSD of 0.3, 0.5, 0.7 and 0.9 V |
+| rppd, rsil, cap_cmim units | value of one unit, and the capacitance of an rppd or rsil unit to the substrate | |
+
+The MOS gates are held by a voltage source at the reference's voltage for the admittances. In the block every sink's and source's gate sits on a bias node that all of them load; on the diode-connected reference alone the drain signal came back through the gate-drain capacitance and added about 25 uS to each unit's drain conductance. The real parts of the MOS admittances grow with frequency through the gate network (the sg13_hv_pmos unit's drain conductance at 0.27 V goes from 46 to 54 uS over 0.5 to 2.75 GHz), which is why the tables hold the band's three frequencies rather than one capacitance. `tests/test_characterise.py` compares the tables with a second calculation: the drain conductances taken to DC against the slope of the DC curves (within 10 %), the thin-oxide transconductance against the slope of its gate sweep, the npn13G2's transconductance and capacitances against its 200 MHz and 1 GHz figures, and the rppd unit's capacitance against the kit's area and perimeter formula (1.3384 fF both).
 
 The pmos reference carries what its one-unit sink gives at the reference's own drain voltage, which is not exactly the table's 100 uA. The script settles that current, moves the reference's gate by the table's source-gate curve, and scales every pmos source's current by the same ratio, because the sources mirror the real reference. Without this step the combiner sat 41 mV above the schematic's operating point at slow_cold.
 
@@ -66,13 +67,24 @@ The script stops with an error that names the rule, the node, the corner and the
 
 Each stage sees VDD lowered and VSS raised by the rail drops of its section of the targets table (10 mV, and 5 mV for the bias tree), so every node voltage and sink drain includes them. The drops move each sink's drain and source, but their effect on the sinks' gate drive is not modelled. The signal peak at each sink's node comes from the small-signal model at the same corner, worst over the band.
 
-## Predicted balance
+## Small-signal model
 
-The prediction drives the two follower bases in exact antiphase through the balun collectors' impedance, so e holds the passives and followers only. It carries each follower as its emitter resistance plus its base impedance divided by beta + 1, the port 2 branch ended in 50 ohm, the dummy branch, the divider, the build-out and the transconductor inputs (rbg, the base input resistance, and Cbc plus Cbe scaled by the degeneration). The sinks' drain capacitance and the followers' own capacitances are left out. S21 runs through a low-frequency model of the balun, and S32 through the transconductors, the combiner and the port 3 follower, with the fold's pmos taken as an ideal current buffer.
+`bitrfcells.blocks.qcirc.small_signal` draws the whole block as a nodal network, every element where the schematic places it, at one corner and frequency:
 
-eps = e / (1 + S22), and iso31 = -20 log10 (|eps| + 0.020) - S21 - S32, where 0.020 is the allowance of the balun, the transconductors and the layout. The table gives the worst point of the band at each corner.
+| Element | In the model |
+|---|---|
+| npn13G2 | the table's four admittances at its current per emitter, times its emitters, and its collector-substrate capacitance |
+| MOS | the table's four admittances of one unit at its own bias from the DC stack, times its units, bulk on source |
+| rppd and rsil arrays | S sections of one unit's value over P, with half of P units' substrate capacitance at each end, entered as the two-port that the chain makes |
+| cap_cmim | its units' capacitance |
+| Bias nodes | IREF under the IREF diode and every sink's gate, PBIAS under the pmos reference and the fold sources' gates, CBIAS under the replica, rgl and both rff |
+| Ports | 50 ohm each |
 
-Note that e at the transconductor inputs and e between node 2 and the tap differ. The tap sits at about 130 ohm and node 2 at about 20 ohm, so the input resistance of each transconductor pulls the tap down by several percent more than node 2. The build-out rbo gives both inputs the same source impedance, and rup is trimmed for balance at the inputs, where the signals cancel. Between node 2 and the tap the error is then about 0.10 by design. A balance bench must therefore probe the two points that feed the transconductors through equal networks: the tap, and the far end of rbo.
+While the sizes settle, a resistor not yet in whole units is a uniform RC line of its natural unit count (one string, or strings of one unit). Port 1, 2 and 3 are each driven by a unit incident wave in one solve. The model gives S11, S21, S31, S22, S32 and S33, e = 1 + v(noded) / v(node2) and the same at the transconductor bases with port 1 driven (as the balance bench measures it), the balun's e_b = 1 + v(cb_collector) / v(ce_collector), the signal at each sink's node, and each sense node's source impedance with the transconductor inputs taken off. One response takes about 10 ms.
+
+eps = e / (1 + S22), and the table's iso31 = -20 log10 (|eps| + 0.020) - S21 - S32, where 0.020 is the allowance of the transconductors' mismatch and the layout. It is a budget, not a result: the model's own S31 is the block's.
+
+`tests/test_small_signal.py` checks the array two-port against the same chain solved with its inner nodes, the RC line against 400 sections, the three-terminal device against a degenerated stage by hand and its currents by Kirchhoff's law, and refuses a floating node, an unknown node, a frequency outside the table's band and a bias outside its grids.
 
 ## Results
 
@@ -81,31 +93,23 @@ These figures come from `python -m bitrfcells.blocks.qcirc.sizing --report doc/q
 | Rule | Worst node | Corner | Value | Limit |
 |---|---|---|---|---|
 | sink_headroom | pmos reference | slow_cold | 0.450 V | 0.4 V |
-| follower_headroom | port 2 follower emitter | slow_cold | 0.328 V | 0.3 V |
+| follower_headroom | port 2 follower emitter | slow_cold | 0.330 V | 0.3 V |
 | follower_compliance | port 2 follower emitter | slow_cold | 0.963 | 0.95 |
 | forward_bias | G1 base to fold | fast_cold | 0.286 V | 0.3 V |
 | collector_emitter | port 3 follower | res_low_hbt_slow | 0.945 V | 1.4 V |
-| supply_current | VDD | res_crossed_hot | 30.9 mA | 40 mA |
+| supply_current | VDD | res_crossed_hot | 31.0 mA | 40 mA |
 
 Every rule holds at every corner and at the crossing, with 14 to 50 mV of margin on the headroom and junction rules.
 
 | Prediction | Value |
 |---|---|
-| least iso31 | 21.6 dB at fast_cold, 2.7 GHz |
-| largest abs(eps) | 0.063 at res_low_hbt_slow, 2.7 GHz |
-| S21 at tt, 2.1 GHz (target -1.0 dB) | -0.88 dB, after rounding rc to whole units |
-| S32 at tt, 2.1 GHz (target 1.0 dB) | 0.99 dB |
-| S11, S22 and S33 at tt, 2.1 GHz | -20.30, -13.76 and -25.07 dB |
-| drawn area of the resistor and capacitor arrays, every copy counted | 0.129 mm2, of which 0.113 mm2 is cap_cmim |
+| least iso31 (budget, with the 0.020 allowance) | 21.0 dB at res_high_hbt_fast, 2.1 GHz |
+| largest abs(eps) | 0.078 at res_high_hbt_fast, 2.1 GHz |
+| S21 at tt, 2.1 GHz (target -1.0 dB) | -1.08 dB, after rounding rc to whole units |
+| S32 at tt, 2.1 GHz (target 0.0 dB) | -0.21 dB, after rounding reg to whole units |
+| S11, S22 and S33 at tt, 2.1 GHz | -20.07, -13.54 and -26.22 dB |
+| drawn area of the resistor and capacitor arrays, every copy counted | 0.122 mm2, of which 0.113 mm2 is cap_cmim |
 
-The model's S32 stands 1.2 to 1.5 dB above the schematic's at tt, so the targets aim the model's S21 + S32 at 0 dB at tt, and the schematic's sum is -4.3 dB (slow_hot) to +0.2 dB (fast_cold) over the corners and the band (`doc/qcirc_signal_path.md`). The arrays alone exceed the core_area stretch row of 0.1 mm2, mostly through the port DC blocks, the balun's four equal networks and the degeneration returns.
+With the arrays' capacitance in the model, the trim found a divider of 33 units (rup, 11 in series by 3 in parallel) against the build-out's 36 units, whose capacitances balance each other: e between node 2 and the tap fell from 0.25 to 0.28 on the schematic before to 0.012 to 0.069. The arrays alone exceed the core_area stretch row of 0.1 mm2, mostly through the port DC blocks, the balun's four equal networks and the degeneration returns.
 
-The prediction is not a result of the block. `tests/test_sizing_balance.py` compares it with an ngspice ac run of kit followers (npn13G2 from the kit's models, ideal sinks and ideal passives at their corner values) at res_low_hbt_slow, the corner of largest predicted error, where abs(1 + S22) is 0.79:
-
-| Figure at 2.7 GHz | ngspice | Prediction |
-|---|---|---|
-| abs(e) at the inputs | 0.0502 at 5.2 degrees | 0.0494 at 2.9 degrees |
-| abs(eps) | 0.0639 at 8.9 degrees | 0.0630 at 7.2 degrees |
-| abs(1 + S22) | 0.786 | 0.784 |
-
-The test holds eps within 3 % and 2.5 degrees, while dropping the 1 + S22 term would move it by 27 %. Most of the remaining difference is the followers' base-emitter capacitance, which the model leaves out: with it cancelled in the deck, the two agree within 0.2 % and 0.3 degrees. The sp and balance benches on the schematic will measure the block itself.
+The prediction is compared with the schematic in `doc/qcirc_signal_path.md` (Model against the schematic): at tt and slow_hot S21 agrees within 0.015 dB, S32 within 0.11 dB and eps within 0.0008.
