@@ -632,7 +632,7 @@ def main(arguments=None):
 
     # Run corners in parallel
     start = time.monotonic()
-    workers = min(os.cpu_count() or 1, len(corners))
+    workers = min(len(os.sched_getaffinity(0)), len(corners))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {entry["name"]: pool.submit(run_corner, entry, units, models) for entry in corners}
     figures, failures = {}, []
