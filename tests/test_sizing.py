@@ -14,7 +14,8 @@ import pytest
 
 from bitrfcells import rf
 from bitrfcells.blocks.qcirc import sizing
-from bitrfcells.blocks.qcirc.sizing import Cascode, Corner, Junction, Mos, Network, Response, Sink, Stack, Targets
+from bitrfcells.blocks.qcirc.sizing import Cascode, Corner, Junction, Mos, Response, Sink, Stack, Targets
+from bitrfcells.blocks.qcirc.small_signal import Network
 
 TARGETS = Targets(Path("synthetic.toml"), {"signal": {"input_dbm": -10.0}})
 

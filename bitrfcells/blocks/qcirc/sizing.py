@@ -12,7 +12,6 @@ from pathlib import Path
 import numpy as np
 
 from bitrfcells.blocks.qcirc import characterise, small_signal
-from bitrfcells.blocks.qcirc.small_signal import Network
 
 ROOT = Path(__file__).resolve().parents[3]
 HERE = Path(__file__).resolve().parent
@@ -333,10 +332,7 @@ def resistor(kind, target, corner, tolerance=None, name=None):
     """The fewest units in series and parallel within `tolerance` of `target` ohm at `corner`, else the closest.
 
     A resistor with a `name` stops the sizing where no count within the search limits comes within `tolerance`."""
-    return _strings(kind, target, corner.value(f"{kind}_unit"), tolerance, name, corner.name)
-
-
-def _strings(kind, target, unit, tolerance, name, where):
+    unit = corner.value(f"{kind}_unit")
     choices = []
     for parallel in range(1, PARALLEL_MAX + 1):
         series = max(1, min(SERIES_MAX, round(target * parallel / unit)))
@@ -346,7 +342,7 @@ def _strings(kind, target, unit, tolerance, name, where):
     if within:
         return min(within, key=lambda choice: (choice[1].units, choice[0]))[1]
     if name is not None:
-        raise SizingError(f"{where}: resistor {name} of {target:.6g} ohm needs more than {PARALLEL_MAX} strings "
+        raise SizingError(f"{corner.name}: resistor {name} of {target:.6g} ohm needs more than {PARALLEL_MAX} strings "
                           f"or {SERIES_MAX} units in a string of {kind}")
     return min(choices, key=lambda choice: (choice[0], choice[1].units))[1]
 

@@ -8,7 +8,7 @@ import numpy as np
 
 PORT = 50.0
 
-# Node names of the schematic's sense nodes and the block's ports
+# The block's ports, each ended in 50 ohm
 PORTS = ("p1", "p2", "p3")
 
 
