@@ -31,7 +31,7 @@ SOURCE_GATE_VOLTAGES = tuple(round(0.30 + 0.02 * step, 10) for step in range(61)
 # Above the thermal corner of the self-heating network (about 30 MHz), as the block runs at GHz
 EMITTER_FREQUENCY = 200e6
 CAPACITANCE_FREQUENCY = 1e9
-# The sizing's band, where the npn13G2 admittances are taken
+# The sizing's band, where the device admittances are taken and the sizing's model is solved
 ADMITTANCE_FREQUENCIES = (1.5e9, 2.1e9, 2.7e9)
 NPN_ADMITTANCES = ("bb", "bc", "cb", "cc")
 MOS_ADMITTANCES = ("dd", "gd", "dg", "gg")
@@ -72,13 +72,13 @@ FIGURE_ORDER = (
 )
 
 
-def frequency_label(frequency):
-    return f"{frequency / 1e9:g}".replace(".", "p")
+def label(value):
+    return f"{value:g}".replace(".", "p")
 
 
 def admittance_key(kind, pair, part, frequency, drain=None):
-    key = f"{kind}_y_{pair}_{part}_{frequency_label(frequency)}"
-    return key if drain is None else f"{key}_d{frequency_label(drain * 1e9)}"
+    key = f"{kind}_y_{pair}_{part}_{label(frequency / 1e9)}"
+    return key if drain is None else f"{key}_d{label(drain)}"
 
 
 def admittance_keys(kind, pairs, drain=None):
@@ -310,7 +310,7 @@ def deck_text(setting, units, models):
         "",
         "* nmos unit with its gate held at the reference's voltage, for its admittances",
         "Vnmos_held_gate nmos_held_gate 0 dc 0 ac 0",
-        f"Vnmos_held nmos_held 0 dc {number(DRAIN_VOLTAGES[0])} ac 1",
+        f"Vnmos_held nmos_held 0 dc {number(DRAIN_VOLTAGES[0])} ac 0",
         f"Xnmos_held nmos_held nmos_held_gate 0 0 {nmos}",
         "",
         "* pmos reference, unit and gate sweep",
@@ -320,7 +320,7 @@ def deck_text(setting, units, models):
         f"Vpmos_output pmos_output 0 dc {number(PMOS_RAIL - DRAIN_VOLTAGES[0])}",
         f"Xpmos_output pmos_output pmos_reference rail rail {pmos}",
         "Vpmos_held_gate pmos_held_gate 0 dc 0 ac 0",
-        f"Vpmos_held pmos_held 0 dc {number(PMOS_RAIL - DRAIN_VOLTAGES[0])} ac 1",
+        f"Vpmos_held pmos_held 0 dc {number(PMOS_RAIL - DRAIN_VOLTAGES[0])} ac 0",
         f"Xpmos_held pmos_held pmos_held_gate rail rail {pmos}",
         f"Vsweep_gate sweep_gate 0 dc {number(PMOS_RAIL - SOURCE_GATE_VOLTAGES[0])}",
         f"Vsweep_drain sweep_drain 0 dc {number(PMOS_RAIL - PMOS_SWEEP_DRAIN)}",

@@ -45,7 +45,7 @@ PMOS_KINDS = {"fold": "pmos", "cascode": CASCODE, "replica": CASCODE}
 
 # Ports, band and the allowances of the balun, transconductors and layout added to eps
 PORT = small_signal.PORT
-BAND = (1.5e9, 2.1e9, 2.7e9)
+BAND = characterise.ADMITTANCE_FREQUENCIES
 CENTRE = 2.1e9
 OTHER_STAGES = 0.020
 
@@ -405,7 +405,7 @@ CAPACITORS = {
 
 # Resistors, capacitors and devices drawn more than once: a copy on each side, or one in each transconductor
 COPIES = {"follower": 2, "transconductor": 2, "rbb": 2, "rsink": 2, "rbf": 2, "rbg": 2, "rc": 2, "rs2": 2, "reg": 2, "r2": 2, "cc": 2, "cb2": 2, "cg": 2, "ceg": 2, "rff": 2, "cff": 2,
-          "sink_balun": 2, "sink_follower": 2, "sink_transconductor": 2, "pmos_fold": 2, "pmos_cascode": 2}
+          "sink_follower": 2, "sink_transconductor": 2, "pmos_fold": 2, "pmos_cascode": 2}
 
 
 @dataclass
@@ -732,20 +732,13 @@ def _log_bisect(function, low, high, what):
     """Value between `low` and `high` (ohm) at which `function` crosses 0, by bisection in log scale.
 
     The resistor's substrate capacitance makes the gains curve, so a secant can step out of range."""
-    first, last = function(low), function(high)
-    if first == 0:
-        return low
-    if last == 0 or first * last > 0:
-        if last == 0:
-            return high
+    rising = function(low) < 0
+    if (function(high) < 0) == rising:
         raise SizingError(f"tt: {what} is out of reach between {low:g} and {high:g} ohm")
     for _ in range(60):
         middle = math.sqrt(low * high)
-        found = function(middle)
-        if found == 0:
-            return middle
-        if (found > 0) == (first > 0):
-            low, first = middle, found
+        if (function(middle) < 0) == rising:
+            low = middle
         else:
             high = middle
     return math.sqrt(low * high)

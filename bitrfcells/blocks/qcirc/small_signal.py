@@ -61,8 +61,9 @@ class Network:
                 self.stamp(source, source, value)
 
     def inject(self, node, current):
-        index = self._index(node)
-        self.injected[index] = self.injected.get(index, 0) + current
+        if node != "0":
+            self._index(node)
+            self.injected[node] = self.injected.get(node, 0) + current
 
     def source(self, node, voltage, impedance):
         """A voltage source behind `impedance`, as its Norton equivalent."""
@@ -78,11 +79,7 @@ class Network:
         return matrix
 
     def solve(self):
-        return self.solve_for([{node: current for node, current in self.injected_by_name().items()}])[0]
-
-    def injected_by_name(self):
-        names = {index: node for node, index in self.nodes.items()}
-        return {names[index]: current for index, current in self.injected.items() if index is not None}
+        return self.solve_for([self.injected])[0]
 
     def solve_for(self, drives):
         """Node voltages for each of `drives`, a current into each named node."""
