@@ -86,6 +86,79 @@ def probe_netlist(text):
     return text.rstrip("\n") + "\n\n" + "\n".join(copy) + "\n"
 
 
+# Study forms of the netlist
+
+def with_plates(text, folder):
+    """`text` with each cell's bottom-plate include of `folder` inserted before the cell's .ends."""
+    includes = sorted(Path(folder).glob("*.spice"))
+    if not includes:
+        raise SignalPathError(f"no bottom-plate includes in {folder}")
+    for include in includes:
+        pattern = rf"(^\.subckt {re.escape(include.stem)} .*?)(^\.ends\b)"
+        text, count = re.subn(pattern, lambda found: f"{found.group(1)}.include {include.resolve()}\n{found.group(2)}",
+                              text, flags=re.MULTILINE | re.DOTALL)
+        if count != 1:
+            raise SignalPathError(f"the netlist holds {count} subcircuits {include.stem}, not one")
+    return text
+
+
+# The kit's sg13_hv_pmos and sg13_lv_pmos defaults, m
+JUNCTION_Z1 = 0.34e-6
+JUNCTION_Z2 = 0.38e-6
+
+# Devices that Magic writes a finger each, by instance in qcirc_transconductor
+PER_FINGER = ("XMFOLD", "XMCASCODE")
+
+
+def unit_junctions(width, fingers):
+    """(as, ad, ps, pd) of one device of `fingers` fingers and `width` in all, m, by the kit's default formulas."""
+    finger, z1, z2 = width / fingers, JUNCTION_Z1, JUNCTION_Z2
+    if fingers % 2:
+        area = finger * (z1 + (fingers - 1) / 2 * z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+        return area, area, perimeter, perimeter
+    inner = max(0, (fingers - 2) / 2)
+    return (finger * (2 * z1 + inner * z2), finger * z2 / 2 * fingers,
+            2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * z1 + max(fingers - 2, 0) / 2 * z2),
+            (finger + z2) * fingers)
+
+
+def _micro(word, key):
+    found = re.fullmatch(rf"{key}=([0-9.eE+-]+)u", word)
+    if not found:
+        raise SignalPathError(f"{key} is written as {word}, not in um")
+    return float(found.group(1)) * 1e-6
+
+
+def per_finger(text):
+    """`text` with the fold sources and cascodes written a finger each, as Magic writes them.
+
+    Each finger takes its share of its unit's junction areas and perimeters, so the totals stay the unit form's."""
+    found = re.search(r"^\.subckt qcirc_transconductor .*?^\.ends\b", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise SignalPathError("the netlist holds no subcircuit qcirc_transconductor")
+    lines = found.group(0).splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0] not in PER_FINGER:
+            continue
+        keys = {word.split("=")[0]: position for position, word in enumerate(words) if "=" in word}
+        if not {"w", "ng", "m"} <= set(keys) or keys["w"] != 6:
+            raise SignalPathError(f"{words[0]} is not written as one device of w, ng and m: {line}")
+        width, fingers = _micro(words[keys["w"]], "w"), int(words[keys["ng"]].split("=")[1])
+        units = int(words[keys["m"]].split("=")[1])
+        junctions = [value / fingers for value in unit_junctions(width, fingers)]
+        words[keys["w"]] = f"w={width / fingers * 1e6:.6g}u"
+        words[keys["ng"]] = "ng=1"
+        words[keys["m"]] = f"m={units * fingers}"
+        words += [f"{key}={value:.6g}" for key, value in zip(("as", "ad", "ps", "pd"), junctions)]
+        lines[index] = " ".join(words)
+    written = "\n".join(lines)
+    if sum(line.split()[:1][0] in PER_FINGER for line in lines if line.split()) != len(PER_FINGER):
+        raise SignalPathError(f"qcirc_transconductor does not hold exactly one of each of {', '.join(PER_FINGER)}")
+    return text[:found.start()] + written + text[found.end():]
+
+
 # Decks
 
 def sp_deck(setting, models, netlist):
@@ -291,13 +364,16 @@ def run_corner(setting, netlist, models, folder):
     return corner
 
 
-def measure(netlist=NETLIST, corners=None, workers=None):
+def measure(netlist=NETLIST, corners=None, workers=None, plates=None, fingers=False):
     """Figures of every locked corner (or of the named ones), by ngspice on the schematic's netlist."""
-    return {name: figures(corner) for name, corner in simulate(netlist, corners, workers).items()}
+    return {name: figures(corner) for name, corner in simulate(netlist, corners, workers, plates, fingers).items()}
 
 
-def simulate(netlist=NETLIST, corners=None, workers=None):
-    """The signals of every locked corner (or of the named ones) over the band, as a Corner each."""
+def simulate(netlist=NETLIST, corners=None, workers=None, plates=None, fingers=False):
+    """The signals of every locked corner (or of the named ones) over the band, as a Corner each.
+
+    `plates` names the folder of bottom-plate includes to add, and `fingers` writes the fold sources and cascodes
+    a finger each."""
     netlist = Path(netlist)
     if not netlist.exists():
         raise SignalPathError(f"no netlist {netlist}")
@@ -316,8 +392,13 @@ def simulate(netlist=NETLIST, corners=None, workers=None):
 
     # Write the probe copy beside the runs
     with tempfile.TemporaryDirectory(prefix="signal_path_") as folder:
+        text = netlist.read_text()
+        if plates is not None:
+            text = with_plates(text, plates)
+        if fingers:
+            text = per_finger(text)
         probed = Path(folder) / "qcirc_probe.spice"
-        probed.write_text(probe_netlist(netlist.read_text()))
+        probed.write_text(probe_netlist(text))
         workers = workers or min(len(os.sched_getaffinity(0)), len(settings))
         with ThreadPoolExecutor(max_workers=workers) as pool:
             futures = {setting["name"]: pool.submit(run_corner, setting, probed, models, folder)
@@ -374,9 +455,11 @@ def main(arguments=None):
     parser.add_argument("--report", type=Path, help="markdown tables to write")
     parser.add_argument("--corner", action="append", help="one corner (repeat for more); all locked ones by default")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores given)")
+    parser.add_argument("--plates", type=Path, help="folder of bottom-plate includes to add (build/qcirc/plates)")
+    parser.add_argument("--per-finger", action="store_true", help="write the fold sources and cascodes a finger each")
     options = parser.parse_args(arguments)
     try:
-        found = measure(options.netlist, options.corner, options.workers)
+        found = measure(options.netlist, options.corner, options.workers, options.plates, options.per_finger)
         text = tables(found, prediction_of(options.sizes))
     except SignalPathError as error:
         print(f"signal_path: failed: {error}", file=sys.stderr)

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bitrfcells.blocks.qcirc import characterise, small_signal
+from bitrfcells import tech
+from bitrfcells.blocks.qcirc import characterise, schematic, small_signal
 
 ROOT = Path(__file__).resolve().parents[3]
 HERE = Path(__file__).resolve().parent
@@ -347,12 +348,31 @@ def resistor(kind, target, corner, tolerance=None, name=None):
     return min(choices, key=lambda choice: (choice[0], choice[1].units))[1]
 
 
+# Metal5 to substrate in the kit's Magic extraction rules (typical style), F/um2 and F/um
+PLATE_AREA = 7.136e-18
+PLATE_PERIMETER = 27.527e-18
+
+
+def plate_capacitance(side):
+    """Bottom plate of one cap_cmim unit of `side` um to the substrate.
+
+    The kit's model holds no such capacitance. The Metal5 plate reaches past the MIM by the MIM.c enclosure."""
+    plate = side + 2 * tech.rule("metal5_enclosure_mim")
+    return plate * plate * PLATE_AREA + 4 * plate * PLATE_PERIMETER
+
+
 @dataclass(frozen=True)
 class Capacitor:
+    """A cap_cmim array of `units` square units of `side` um."""
     units: int
+    side: float
 
     def value(self, corner):
         return corner.value("cmim_unit") * self.units
+
+    @property
+    def plate(self):
+        return self.units * plate_capacitance(self.side)
 
 
 def db(value):
@@ -431,6 +451,9 @@ class Design:
 
     def c(self, name, corner):
         return self.capacitors[name].value(corner)
+
+    def plate(self, name):
+        return self.capacitors[name].plate
 
 
 @dataclass
@@ -696,10 +719,12 @@ def _parallel(*impedances):
     return 1 / sum(1 / impedance for impedance in impedances)
 
 
-def response(design, stack, frequency):
-    """Small-signal figures at `frequency` from the operating point `stack`, by the block's nodal model."""
+def response(design, stack, frequency, plates=True):
+    """Small-signal figures at `frequency` from the operating point `stack`, by the block's nodal model.
+
+    With `plates` the bottom plate of every cap_cmim is carried, as the layout will hold it."""
     try:
-        found = small_signal.solve(design, stack, frequency)
+        found = small_signal.solve(design, stack, frequency, plates)
     except small_signal.ModelError as error:
         raise SizingError(f"{stack.corner.name}: {error}") from None
     return Response(frequency, found.s11, found.s21, found.s22, found.s32, found.s33, found.e_nodes, found.e_input,
@@ -809,15 +834,14 @@ def size(targets, corners):
         set_resistor("rreturn", design.r("rin", tt) + balun.number("return_trim"))
 
     # Capacitors
-    design.capacitors = {
-        "cin": Capacitor(balun.count("input_units")), "cbase": Capacitor(balun.count("input_units")),
-        "cdeg": Capacitor(balun.count("degeneration_units")), "cine": Capacitor(balun.count("degeneration_units")),
-        "cc": Capacitor(balun.count("coupling_units")),
-        "cb2": Capacitor(followers.count("block_units")), "clo": Capacitor(followers.count("divider_units")),
-        "cg": Capacitor(transconductors.count("coupling_units")),
-        "ceg": Capacitor(transconductors.count("degeneration_units")),
-        "cff": Capacitor(transconductors.count("feedforward_units")),
-        "cc3": Capacitor(output.count("coupling_units")), "cb3": Capacitor(output.count("port_units"))}
+    side = _number(targets.table.get("units", {}).get("cmim"), "side", "targets [units.cmim]")
+    counts = {"cin": balun.count("input_units"), "cbase": balun.count("input_units"),
+              "cdeg": balun.count("degeneration_units"), "cine": balun.count("degeneration_units"),
+              "cc": balun.count("coupling_units"), "cb2": followers.count("block_units"),
+              "clo": followers.count("divider_units"), "cg": transconductors.count("coupling_units"),
+              "ceg": transconductors.count("degeneration_units"), "cff": transconductors.count("feedforward_units"),
+              "cc3": output.count("coupling_units"), "cb3": output.count("port_units")}
+    design.capacitors = {name: Capacitor(units, side) for name, units in counts.items()}
 
     # Bias resistors, dummy load, divider lower leg and the cascode gate bias
     set_balun_sinks(balun.number("current"))
@@ -1109,7 +1133,7 @@ def design_from(report):
         design = Design(transistors, sinks, pmos,
                         {name: Resistor(found["kind"], found["series"], found["parallel"])
                          for name, found in resistors.items()},
-                        {name: Capacitor(found["units"]) for name, found in capacitors.items()})
+                        {name: Capacitor(found["units"], values["cmim_side"]) for name, found in capacitors.items()})
     except (KeyError, TypeError) as error:
         raise SizingError(f"sizes report: no {error}") from None
     counts = [(f"{name} nx", found.nx) for name, found in transistors.items()]
@@ -1152,6 +1176,13 @@ def write(folder, design, targets, stacks, responses):
                        for name, found in ((name, prediction(found)) for name, found in responses.items())},
     }
     (folder / "sizes.json").write_text(json.dumps(report, indent=1) + "\n")
+
+    # Write the bottom-plate estimate that the study's runs add to the schematic
+    plates = folder / "plates"
+    plates.mkdir(exist_ok=True)
+    side = _number(targets.table["units"]["cmim"], "side", "targets [units.cmim]")
+    for name, text in schematic.plate_includes(schematic.Sizes(dict(values)), plate_capacitance(side)).items():
+        (plates / name).write_text(text)
 
 
 def run(targets_path=TARGETS, devices_path=DEVICES, limits_path=LIMITS):

@@ -123,9 +123,10 @@ def line_admittances(ohm, capacitance, omega):
 class Block:
     """The block's small-signal network at one corner and frequency, each element as the schematic draws it."""
 
-    def __init__(self, design, stack, frequency, inputs=True):
+    def __init__(self, design, stack, frequency, inputs=True, plates=True):
         self.design, self.stack, self.corner = design, stack, stack.corner
         self.frequency, self.omega = frequency, 2 * math.pi * frequency
+        self.plates = plates
         self.network = Network()
         self.devices = {device.name: device for device in stack.devices}
         self._draw(inputs)
@@ -147,8 +148,11 @@ class Block:
             return line_admittances(ohm, unit * found.units, self.omega)
         return chain_admittances(ohm, *strings, unit, self.omega)
 
-    def capacitor(self, name, first, second):
-        self.network.capacitor(first, second, self.design.c(name, self.corner), self.omega)
+    def capacitor(self, name, top, bottom):
+        """A cap_cmim array from its top plate to its bottom plate, with the bottom plate's own capacitance."""
+        self.network.capacitor(top, bottom, self.design.c(name, self.corner), self.omega)
+        if self.plates:
+            self.network.capacitor(bottom, "0", self.design.plate(name), self.omega)
 
     # Active devices
     def npn(self, current_name, transistor, collector, base, emitter):
@@ -210,8 +214,8 @@ class Block:
         c("cb2", "dummy_junction", "dummy_load")
         r("rd", "dummy_load", "0")
         r("rup", "dummy_emitter", "noded")
-        r("rlo", "noded", "divider_low")
-        c("clo", "divider_low", "0")
+        c("clo", "noded", "divider_low")
+        r("rlo", "divider_low", "0")
         r("rbo", "port_junction", "node2")
 
         # Cascode gate bias, shared by both cascodes
@@ -269,14 +273,14 @@ class Solution:
     sense_impedances: tuple
 
 
-def solve(design, stack, frequency):
-    """The block's figures at `frequency` from the operating point `stack`."""
-    block = Block(design, stack, frequency)
+def solve(design, stack, frequency, plates=True):
+    """The block's figures at `frequency` from the operating point `stack`, with or without the bottom plates."""
+    block = Block(design, stack, frequency, plates=plates)
     drive = 2.0 / PORT
     first, second, third = block.network.solve_for([{port: drive} for port in PORTS])
 
     # Take the sense nodes' source impedances with the transconductor inputs off
-    bare = Block(design, stack, frequency, inputs=False)
+    bare = Block(design, stack, frequency, inputs=False, plates=plates)
     node_2, node_d = bare.network.solve_for([{"port_junction": 1.0}, {"noded": 1.0}])
 
     peaks = {name: abs(first[node]) for name, node in PEAK_NODES.items()}
