@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from bitrfcells.blocks.qcirc import operating, schematic, signal_path, sizing
+from bitrfcells.blocks.qcirc import characterise, operating, schematic, signal_path, sizing, small_signal
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = ("npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")
@@ -45,7 +45,7 @@ def built(tmp_path_factory):
         env={**os.environ, "HOME": str(home)}, capture_output=True, text=True, timeout=120)
     netlist = folder / "qcirc.spice"
     assert result.returncode == 0 and netlist.exists(), result.stderr
-    return {"design": design, "targets": targets, "written": written, "netlist": netlist,
+    return {"design": design, "targets": targets, "responses": responses, "written": written, "netlist": netlist,
             "sizes": json.loads((folder / "sizes" / "sizes.json").read_text())}
 
 
@@ -103,6 +103,34 @@ def test_netlist_counts_follow_the_sizes(built):
     assert all(f"Nx={sizes['follower_nx']}" in words for words in followers)
     sink = next(words for words in devices if words[0] == "XMPORTSINK")
     assert f"ng={sizes['nmos_fingers']}" in sink and f"m={sizes['sink_follower_units']}" in sink
+
+
+# Netlist instance of each MOS device that the model draws
+MOS_INSTANCES = {
+    "reference diode": ("qcirc_bias", "XMIREF"), "pmos reference": ("qcirc_bias", "XMPREF"),
+    "pmos_reference sink": ("qcirc_bias", "XMPSINK"), "cascode gate replica": ("qcirc_bias", "XMREPLICA"),
+    "port_follower sink": ("qcirc_balun", "XMPORTSINK"), "dummy_follower sink": ("qcirc_balun", "XMDUMMYSINK"),
+    **{f"{side} {role}": ("qcirc_transconductor", instance) for side in ("g1", "g2")
+       for role, instance in (("sink", "XMSINK"), ("fold", "XMFOLD"), ("cascode", "XMCASCODE"))},
+}
+
+
+def test_model_mos_units_follow_the_netlist(built):
+    cells = subcircuits(built["netlist"])
+    instances = {(cell, line.split()[0]): line.split() for cell, lines in cells.items() for line in lines
+                 if any(model in line.split() for model in characterise.MODELS.values())}
+    assert set(instances) == set(MOS_INSTANCES.values())
+
+    # Draw the model at tt and compare every MOS device with its instance
+    tt = next(corner for corner in sizing.load_corners(targets=built["targets"]) if corner.name == "tt")
+    stack = operating.predicted(built["design"], built["targets"], tt)
+    block = small_signal.Block(built["design"], stack, sizing.CENTRE)
+    assert sorted(device for device, _, _ in block.mos_units) == sorted(MOS_INSTANCES)
+    for device, kind, units in block.mos_units:
+        cell, instance = MOS_INSTANCES[device]
+        words = instances[(cell, instance)]
+        say(f"{device}: model {kind} m={units}, netlist {cell} {instance} {' '.join(words[5:])}")
+        assert characterise.MODELS[kind] in words and f"m={units}" in words, device
 
 
 def test_top_names_the_sense_nodes(built):
@@ -234,3 +262,11 @@ def test_sizing_model_tracks_the_schematic(built):
     for miss in sorted(failures & MODEL_MISSES):
         say(f"listed miss {miss}")
     assert not failures - MODEL_MISSES, f"misses that are not listed: {sorted(failures - MODEL_MISSES)}"
+
+
+def test_input_balance_follows_the_sense_nodes(built):
+    # The transconductor inputs sit behind equal couplings from the sense nodes, so their balance is that of the nodes
+    for corner, responses in built["responses"].items():
+        worst = max(abs(response.e_input - response.e_nodes) for response in responses)
+        say(f"{corner}: e at the inputs within {worst:.2g} of e at the sense nodes")
+        assert worst <= 0.002, corner

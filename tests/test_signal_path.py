@@ -150,24 +150,25 @@ def test_tables_name_a_missing_prediction():
 
 # Model tracking
 
-def corner_of(s21=0.8, s32=1.1, e=0.05, s22=0.2):
+def corner_of(s11=0.1, s21=0.8, s32=1.1, s22=0.2, s33=0.05, e=0.05):
     frequency = np.array([1.5e9, 2.1e9, 2.7e9])
     ones = np.ones(3, complex)
-    return signal_path.Corner("tt", frequency, s21 * ones, s32 * ones, 0 * ones, s22 * ones, ones, (e - 1) * ones,
-                              ones, -ones, ones, ones, ones, ones)
+    return signal_path.Corner("tt", frequency, s11 * ones, s21 * ones, s32 * ones, 0 * ones, s22 * ones, s33 * ones,
+                              ones, (e - 1) * ones, ones, -ones, ones, ones, ones, ones)
 
 
-def response_of(frequency, s21=0.8, s32=1.1, e=0.05, s22=0.2):
+def response_of(frequency, s11=0.1, s21=0.8, s32=1.1, s22=0.2, s33=0.05, e=0.05):
     from bitrfcells.blocks.qcirc.sizing import Response
-    return Response(frequency, 0j, s21, s22, s32, 0j, e, 0j, {}, (0j, 0j))
+    return Response(frequency, s11, s21, s22, s32, s33, e, 0j, {}, (0j, 0j))
 
 
 @pytest.mark.parametrize("figure, shift, within", [
-    ("s21", 1.001, False), ("s21", 0.999, True), ("s32", -1.001, False), ("s32", -0.999, True),
-    ("eps", 0.0051, False), ("eps", -0.0049, True),
+    ("s11", 1.001, False), ("s11", -0.999, True), ("s21", 1.001, False), ("s21", 0.999, True),
+    ("s22", -1.001, False), ("s22", 0.999, True), ("s32", -1.001, False), ("s32", -0.999, True),
+    ("s33", -1.001, False), ("s33", 0.999, True), ("eps", 0.0051, False), ("eps", -0.0049, True),
 ])
 def test_tracking_just_past_and_inside_each_limit(figure, shift, within):
-    model = {"s21": 0.8, "s32": 1.1, "e": 0.05}
+    model = {"s11": 0.1, "s21": 0.8, "s22": 0.2, "s32": 1.1, "s33": 0.05, "e": 0.05}
     if figure == "eps":
         model["e"] = 0.05 + shift * 1.2
     else:
@@ -194,3 +195,33 @@ def test_tracking_refuses_a_frequency_off_the_grid_and_no_model():
         signal_path.tracking([], corner_of())
     with pytest.raises(SignalPathError, match="carries no signal"):
         signal_path.tracking([response_of(2.1e9, s32=0.0)], corner_of())
+
+
+@pytest.mark.parametrize("figure", sorted(signal_path.TRACKING))
+def test_tracking_at_its_limit_is_within(figure):
+    limit = signal_path.TRACKING[figure]
+    at = signal_path.Tracking(figure, 2.1e9, 0j, 0j, limit, limit)
+    past = signal_path.Tracking(figure, 2.1e9, 0j, 0j, math.nextafter(limit, math.inf), limit)
+    report(f"{figure}: a difference of exactly {limit:g} is within {at.within}, the next float up {past.within}")
+    assert at.within and not past.within
+
+
+def test_tracking_refuses_an_s22_of_minus_one():
+    with pytest.raises(SignalPathError, match=r"1 \+ S22 is zero at 2.1 GHz"):
+        signal_path.tracking([response_of(2.1e9)], corner_of(s22=-1.0))
+
+    # Take any other S22, even past -1
+    rows = signal_path.tracking([response_of(2.1e9, s22=-2.0)], corner_of(s22=-2.0))
+    found = {row.figure: row for row in rows}
+    report(f"S22 of -2: eps {found['eps'].bench:.4g} on the bench, {found['eps'].model:.4g} by the model")
+    assert set(found) == set(signal_path.TRACKING) and all(row.within for row in rows)
+    assert found["eps"].bench == pytest.approx(-0.05)
+
+
+def test_a_grid_of_other_points_is_refused():
+    grid = np.array([1.5e9, 2.1e9, 2.7e9])
+    signal_path._same_grid(grid, grid.copy(), "tt: port1.raw")
+    for other in (np.array([1.5e9, 2.2e9, 2.7e9]), grid[:2]):
+        report(f"refusing {other / 1e9} GHz against {grid / 1e9} GHz")
+        with pytest.raises(SignalPathError, match="tt: port1.raw: not at the frequencies of the sp run"):
+            signal_path._same_grid(grid, other, "tt: port1.raw")

@@ -119,10 +119,12 @@ def ac_deck(setting, models, netlist):
 class Corner:
     name: str
     frequency: np.ndarray
+    s11: np.ndarray
     s21: np.ndarray
     s32: np.ndarray
     s31: np.ndarray
     s22: np.ndarray
+    s33: np.ndarray
     node2: np.ndarray
     noded: np.ndarray
     cb_collector: np.ndarray
@@ -208,8 +210,8 @@ def figures(corner):
 
 # Sizing model against the schematic
 
-# Largest difference of each figure: S21 and S32 in dB, eps as the magnitude of the complex difference
-TRACKING = {"s21": 1.0, "s32": 1.0, "eps": 0.005}
+# Largest difference of each figure: the S-parameters in dB, eps as the magnitude of the complex difference
+TRACKING = {"s11": 1.0, "s21": 1.0, "s22": 1.0, "s32": 1.0, "s33": 1.0, "eps": 0.005}
 
 
 @dataclass
@@ -227,7 +229,7 @@ class Tracking:
 
 
 def tracking(responses, corner):
-    """The sizing model's S21, S32 and eps against the schematic's at each of the model's frequencies."""
+    """The sizing model's S11, S21, S22, S32, S33 and eps against the schematic's at each of the model's frequencies."""
     if not responses:
         raise SignalPathError(f"{corner.name}: no model response to compare")
     rows = []
@@ -239,8 +241,9 @@ def tracking(responses, corner):
         point = int(index[0])
         if 1 + corner.s22[point] == 0:
             raise SignalPathError(f"{corner.name}: 1 + S22 is zero at {response.frequency / 1e9:g} GHz")
-        pairs = (("s21", response.s21, corner.s21[point]), ("s32", response.s32, corner.s32[point]),
-                 ("eps", response.eps, e[point] / (1 + corner.s22[point])))
+        pairs = [(figure, getattr(response, figure), getattr(corner, figure)[point])
+                 for figure in ("s11", "s21", "s22", "s32", "s33")]
+        pairs.append(("eps", response.eps, e[point] / (1 + corner.s22[point])))
         for figure, model, bench in pairs:
             if figure == "eps":
                 difference = abs(model - bench)
@@ -280,7 +283,8 @@ def run_corner(setting, netlist, models, folder):
         for plot in (port1, port2):
             _same_grid(frequency, plot.vector("frequency").real, f"{name}: {plot.path.name}")
         corner = Corner(
-            name, frequency, matrix[:, 1, 0], matrix[:, 2, 1], matrix[:, 2, 0], matrix[:, 1, 1],
+            name, frequency, matrix[:, 0, 0], matrix[:, 1, 0], matrix[:, 2, 1], matrix[:, 2, 0], matrix[:, 1, 1],
+            matrix[:, 2, 2],
             port1.vector("v(xdut.node2)"), port1.vector("v(xdut.noded)"),
             port1.vector("v(xdut.xbalun.cb_collector)"), port1.vector("v(xdut.xbalun.ce_collector)"),
             *(port2.vector(f"i(v.xdut.{PROBED}.{sensor})") for sensor in ("vdrain", "vdegeneration", "vcross")),

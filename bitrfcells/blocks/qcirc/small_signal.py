@@ -128,6 +128,7 @@ class Block:
         self.frequency, self.omega = frequency, 2 * math.pi * frequency
         self.network = Network()
         self.devices = {device.name: device for device in stack.devices}
+        self.mos_units = []
         self._draw(inputs)
 
     # Passive elements
@@ -160,6 +161,7 @@ class Block:
     def mos(self, kind, units, drain, gate, source, device):
         """A MOS device of whole units, its bulk on its source, at the stack's bias of `device`."""
         bias = self.devices[device]
+        self.mos_units.append((device, kind, units))
         if kind == "lv_pmos":
             found = self.corner.admittances(kind, units, bias.source - bias.gate, self.frequency,
                                             bias.source - bias.drain)

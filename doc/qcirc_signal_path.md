@@ -65,12 +65,14 @@ The sense nodes balance to 0.012 to 0.069 over the corners, and iso31 is 22.8 dB
 
 ## Model against the schematic
 
-`tests/test_qcirc_schematic.py` compares the sizing's small-signal model (`doc/qcirc_sizing.md`) with the schematic at tt and at slow_hot, the corner of least S32 margin, at 1.5, 2.1 and 2.7 GHz: S21 and S32 within 1 dB, and the complex eps within 0.005. iso31 is not compared, because the model's budget adds the allowance of the other stages. A miss would be listed; none is. The largest differences from `.venv/bin/python -m pytest -s tests/test_qcirc_schematic.py -k tracks`:
+`tests/test_qcirc_schematic.py` compares the sizing's small-signal model (`doc/qcirc_sizing.md`) with the schematic at tt and at slow_hot, the corner of least S32 margin, at 1.5, 2.1 and 2.7 GHz: S11, S21, S22, S32 and S33 within 1 dB, and the complex eps within 0.005. iso31 is not compared, because the model's budget adds the allowance of the other stages. A miss would be listed; none is. The largest differences from `.venv/bin/python -m pytest -s tests/test_qcirc_schematic.py -k tracks`:
 
-| Corner | S21, dB | S32, dB | eps |
-|---|---|---|---|
-| tt | 0.010 | 0.064 | 0.0003 |
-| slow_hot | 0.015 | 0.103 | 0.0008 |
+| Corner | S11, dB | S21, dB | S22, dB | S32, dB | S33, dB | eps |
+|---|---|---|---|---|---|---|
+| tt | 0.002 | 0.010 | 0.016 | 0.064 | 0.042 | 0.0003 |
+| slow_hot | 0.013 | 0.015 | 0.041 | 0.103 | 0.091 | 0.0008 |
+
+The same file checks that every MOS device of the model has the kit model and unit count of its instance in the netlist, and that the model's e at the transconductor bases stays within 0.002 of its e at the sense nodes at every corner and model frequency. They differ by 0.0005 at most.
 
 Over all 8 corners a probe of the same comparison put S21 within 0.02 dB, S32 within 0.17 dB, eps within 0.0008 and the model's own S31 within 0.4 dB of the sp bench's. Three steps brought the model there, each found by comparing node voltages with ngspice at tt and 2.7 GHz:
 

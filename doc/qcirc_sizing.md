@@ -112,4 +112,4 @@ Every rule holds at every corner and at the crossing, with 14 to 50 mV of margin
 
 With the arrays' capacitance in the model, the trim found a divider of 33 units (rup, 11 in series by 3 in parallel) against the build-out's 36 units, whose capacitances balance each other: e between node 2 and the tap fell from 0.25 to 0.28 on the schematic before to 0.012 to 0.069. The arrays alone exceed the core_area stretch row of 0.1 mm2, mostly through the port DC blocks, the balun's four equal networks and the degeneration returns.
 
-The prediction is compared with the schematic in `doc/qcirc_signal_path.md` (Model against the schematic): at tt and slow_hot S21 agrees within 0.015 dB, S32 within 0.11 dB and eps within 0.0008.
+The prediction is compared with the schematic in `doc/qcirc_signal_path.md` (Model against the schematic): at tt and slow_hot S21 agrees within 0.015 dB, S32 within 0.11 dB, S11, S22 and S33 within 0.1 dB, and eps within 0.0008.
