@@ -46,7 +46,7 @@ def built(tmp_path_factory):
     netlist = folder / "qcirc.spice"
     assert result.returncode == 0 and netlist.exists(), result.stderr
     return {"design": design, "targets": targets, "responses": responses, "written": written, "netlist": netlist,
-            "sizes": json.loads((folder / "sizes" / "sizes.json").read_text())}
+            "sizes": json.loads((folder / "sizes" / "sizes.json").read_text()), "plates": folder / "sizes" / "plates"}
 
 
 def subcircuits(netlist):
@@ -245,13 +245,16 @@ MODEL_CORNERS = ("tt", "slow_hot")
 MODEL_MISSES = set()
 
 
-def test_sizing_model_tracks_the_schematic(built):
+@pytest.mark.parametrize("plates", (False, True), ids=("as drawn", "with the plate estimate"))
+def test_sizing_model_tracks_the_schematic(built, plates):
     settings = {corner.name: corner for corner in sizing.load_corners(targets=built["targets"])}
-    measured = signal_path.simulate(built["netlist"], list(MODEL_CORNERS))
+    include = built["plates"] if plates else None
+    say(f"simulating the schematic {'with' if plates else 'without'} the bottom-plate estimate")
+    measured = signal_path.simulate(built["netlist"], list(MODEL_CORNERS), plates=include)
     failures = set()
     for name in MODEL_CORNERS:
         stack = operating.predicted(built["design"], built["targets"], settings[name])
-        responses = [sizing.response(built["design"], stack, frequency) for frequency in sizing.BAND]
+        responses = [sizing.response(built["design"], stack, frequency, plates) for frequency in sizing.BAND]
         for row in signal_path.tracking(responses, measured[name]):
             say(f"{name} {row.figure} at {row.frequency / 1e9:g} GHz: model {row.model:.4g}, schematic {row.bench:.4g}, "
                 f"difference {row.difference:.4g} against {row.limit:g}{'' if row.within else ', missed'}")
