@@ -433,13 +433,13 @@ def test_resistor_limits(passing, units, drawn):
     design.resistors["rbo"] = sizing.Ideal("rppd", unit * units, unit)
     say(f"rbo of {units:.4g} rppd units, {unit * units:.3f} ohm")
     if drawn:
-        sizing.round_to_units(design, passing.targets, passing.tt.corner)
+        sizing.round_to_units(design, passing.targets, [passing.tt.corner])
         found = design.resistors["rbo"]
         say(f"  taken as {found.series} in series, {found.parallel} in parallel")
         assert found.series / found.parallel == pytest.approx(units, rel=1e-12)
         return
     with pytest.raises(sizing.SizingError, match=r"\brbo\b") as error:
-        sizing.round_to_units(design, passing.targets, passing.tt.corner)
+        sizing.round_to_units(design, passing.targets, [passing.tt.corner])
     say(f"  refused: {error.value}")
 
 

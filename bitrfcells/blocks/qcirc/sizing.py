@@ -58,13 +58,13 @@ PARALLEL_MAX = 16
 RESOLUTION = 0.02
 
 # Resistors whose rounding the later steps follow, so they take few units, with their tolerance
-COARSE = {"rs2": 0.08, "rin": 0.06, "rreturn": 0.06, "rsink": 0.04, "r5": 0.06, "reg": 0.08}
+COARSE = {"rs2": 0.08, "rin": 0.06, "rreturn": 0.06, "rsink": 0.04, "r5": 0.06, "reg": 0.05}
 
 # Span of the divider trim around its settled value, relative
 TRIM = 0.03
 
-# Balance error, abs(e), that the trim gives up for fewer units
-TRIM_SLACK = 0.001
+# Share of the predicted leak that the trim gives up for fewer units
+TRIM_SLACK = 0.02
 
 
 class SizingError(Exception):
@@ -772,7 +772,7 @@ def _log_bisect(function, low, high, what):
 def _golden(function, low, high):
     """Minimum of `function` between `low` and `high`."""
     ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
+    for _ in range(30):
         first, second = high - ratio * (high - low), low + ratio * (high - low)
         if function(first) < function(second):
             high = second
@@ -921,27 +921,44 @@ def size(targets, corners):
             node_2, node_d = centre().sense_impedances
             set_resistor("rbo", max(node_d.real - node_2.real, 1.0))
 
+            stacks = [operating_point(design, targets, corner) for corner in corners]
+
             def balance_error(ohm):
                 set_resistor("rup", ohm)
-                stack = operating_point(design, targets, tt)
-                return max(abs(response(design, stack, frequency).e_nodes) for frequency in BAND)
+                return leak(design, stacks)
 
             start = design.r("rup", tt)
             set_resistor("rup", _golden(balance_error, 0.7 * start, 1.3 * start))
 
-    return round_to_units(design, targets, tt)
+    return round_to_units(design, targets, corners)
 
 
-def round_to_units(design, targets, tt):
+def leak(design, stacks):
+    """Largest predicted abs(S31) of the balance path, abs(eps S21 S32), over the corners and the band.
+
+    The divider is trimmed on it rather than on e at tt, so that the corners of highest and lowest rppd and rsil
+    share the floor."""
+    largest = 0.0
+    for stack in stacks:
+        for frequency in BAND:
+            found = response(design, stack, frequency)
+            largest = max(largest, abs(found.eps * found.s21 * found.s32))
+    return largest
+
+
+def round_to_units(design, targets, corners):
     """Replace every resistor by whole units, then trim the divider's upper leg among its neighbours."""
+    tt = next(corner for corner in corners if corner.name == "tt")
     for name, found in list(design.resistors.items()):
         if isinstance(found, Ideal):
             design.resistors[name] = resistor(found.kind, found.value(tt), tt, name=name)
 
+    # Take the stacks once, because the divider carries no DC
+    stacks = [operating_point(design, targets, corner) for corner in corners]
+
     def balance_error(candidate):
         design.resistors["rup"] = candidate
-        stack = operating_point(design, targets, tt)
-        return max(abs(response(design, stack, frequency).e_nodes) for frequency in BAND)
+        return leak(design, stacks)
 
     target = design.resistors["rup"].value(tt)
     unit = tt.value("rppd_unit")
@@ -949,7 +966,7 @@ def round_to_units(design, targets, tt):
                   for series in range(1, SERIES_MAX + 1) if abs(unit * series / parallel / target - 1) <= TRIM]
     errors = [(balance_error(found), found) for found in neighbours]
     best = min(error for error, _ in errors)
-    design.resistors["rup"] = min((found for error, found in errors if error <= best + TRIM_SLACK),
+    design.resistors["rup"] = min((found for error, found in errors if error <= best * (1 + TRIM_SLACK)),
                                   key=lambda found: (found.units, found.series))
     return design
 

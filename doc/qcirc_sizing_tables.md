@@ -14,21 +14,21 @@
 | rff | rppd | 20 | 1 | 20 | 2 | 1011.78 | cascode gate feed from the gate bias, each |
 | rd | rsil | 2 | 1 | 2 | 1 | 50.58 | dummy load, rsil |
 | rlo | rppd | 8 | 1 | 8 | 1 | 404.71 | sense divider, lower leg, behind clo |
-| r4 | rppd | 6 | 1 | 6 | 1 | 303.53 | combiner load |
+| r4 | rppd | 4 | 1 | 4 | 1 | 202.36 | combiner load |
 | rgu | rppd | 17 | 1 | 17 | 1 | 860.01 | cascode gate bias, upper leg from VDD |
-| rgl | rppd | 47 | 1 | 47 | 1 | 2377.67 | cascode gate bias, lower leg to VSS |
+| rgl | rppd | 45 | 1 | 45 | 1 | 2276.50 | cascode gate bias, lower leg to VSS |
 | rin | rppd | 2 | 3 | 6 | 1 | 33.73 | CB emitter series resistor from port 1, behind cine |
 | rdeg | rppd | 2 | 3 | 6 | 1 | 33.73 | CE emitter degeneration, behind cdeg; a copy of rin |
 | rbase | rppd | 2 | 3 | 6 | 1 | 33.73 | CE base series resistor from port 1, behind cin; a copy of rin |
 | rreturn | rppd | 5 | 3 | 15 | 1 | 84.31 | CB base return, behind cbase; rbase and the return trim |
-| rc | rppd | 2 | 1 | 2 | 2 | 101.18 | balun collector load, CB and CE |
+| rc | rppd | 23 | 11 | 253 | 2 | 105.78 | balun collector load, CB and CE |
 | rs2 | rppd | 1 | 2 | 2 | 2 | 25.29 | port 2 source resistor; rsd is its replica |
-| rbo | rppd | 9 | 4 | 36 | 1 | 113.82 | build-out from node 2 to G2's input |
-| reg | rppd | 8 | 7 | 56 | 2 | 57.82 | transconductor emitter degeneration, behind ceg |
+| rbo | rppd | 11 | 5 | 55 | 1 | 111.30 | build-out from node 2 to G2's input |
+| reg | rppd | 1 | 2 | 2 | 2 | 25.29 | transconductor emitter degeneration, behind ceg |
 | re3 | rppd | 3 | 1 | 3 | 1 | 151.77 | output follower emitter resistor |
-| r5 | rppd | 2 | 3 | 6 | 1 | 33.73 | port 3 series resistor |
-| rup | rppd | 11 | 3 | 33 | 1 | 185.49 | sense divider, upper leg |
-| r2 | rppd | 13 | 3 | 39 | 2 | 219.22 | cross resistor between the transconductor emitters; r3 is its mirror |
+| r5 | rppd | 3 | 4 | 12 | 1 | 37.94 | port 3 series resistor |
+| rup | rppd | 15 | 4 | 60 | 1 | 189.71 | sense divider, upper leg |
+| r2 | rppd | 15 | 8 | 120 | 2 | 94.85 | cross resistor between the transconductor emitters; r3 is its mirror |
 
 ## Capacitors
 
@@ -59,9 +59,9 @@
 | sg13_hv_nmos | follower sink | 62 units | 2 |
 | sg13_hv_nmos | transconductor sink | 31 units | 2 |
 | sg13_hv_nmos | pmos_reference sink | 1 units | 1 |
-| sg13_hv_pmos | fold | 44 units | 2 |
+| sg13_hv_pmos | fold | 50 units | 2 |
 | sg13_lv_pmos | cascode | 10 units | 2 |
-| sg13_lv_pmos | replica | 3 units | 1 |
+| sg13_lv_pmos | replica | 2 units | 1 |
 
 ## Drawn area of the arrays
 
@@ -77,21 +77,21 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | rff | 628 |
 | rd | 47 |
 | rlo | 126 |
-| r4 | 94 |
+| r4 | 63 |
 | rgu | 267 |
-| rgl | 737 |
+| rgl | 706 |
 | rin | 94 |
 | rdeg | 94 |
 | rbase | 94 |
 | rreturn | 235 |
-| rc | 63 |
+| rc | 7938 |
 | rs2 | 63 |
-| rbo | 565 |
-| reg | 1757 |
+| rbo | 863 |
+| reg | 63 |
 | re3 | 47 |
-| r5 | 94 |
-| rup | 518 |
-| r2 | 1224 |
+| r5 | 188 |
+| rup | 941 |
+| r2 | 3765 |
 | cin | 7811 |
 | cbase | 7811 |
 | cdeg | 7811 |
@@ -104,7 +104,7 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 | cff | 11716 |
 | cc3 | 1953 |
 | cb3 | 11716 |
-| total | 121882 |
+| total | 131357 |
 
 ## DC stacks
 
@@ -112,42 +112,42 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 |---|---|---|---|---|---|---|---|---|---|
 | iref | 0.936 | 0.973 | 1.004 | 0.898 | 0.866 | 1.004 | 0.921 | 0.952 | 0.866 |
 | pref | 0.636 | 0.539 | 0.455 | 0.738 | 0.745 | 0.529 | 0.679 | 0.596 | 0.671 |
-| gate_bias | 0.720 | 0.647 | 0.601 | 0.788 | 0.796 | 0.646 | 0.740 | 0.700 | 0.736 |
+| gate_bias | 0.687 | 0.615 | 0.575 | 0.756 | 0.761 | 0.617 | 0.704 | 0.671 | 0.701 |
 | cb_base | 1.489 | 1.413 | 1.414 | 1.565 | 1.489 | 1.489 | 1.489 | 1.490 | 1.414 |
 | cb_emitter | 0.644 | 0.611 | 0.517 | 0.672 | 0.704 | 0.582 | 0.686 | 0.596 | 0.628 |
-| cb_collector | 1.237 | 1.176 | 1.213 | 1.300 | 1.213 | 1.262 | 1.220 | 1.256 | 1.168 |
+| cb_collector | 1.225 | 1.165 | 1.203 | 1.288 | 1.200 | 1.251 | 1.208 | 1.245 | 1.157 |
 | ce_base | 1.489 | 1.413 | 1.414 | 1.565 | 1.489 | 1.489 | 1.489 | 1.490 | 1.414 |
 | ce_emitter | 0.644 | 0.611 | 0.517 | 0.672 | 0.704 | 0.582 | 0.686 | 0.596 | 0.628 |
-| ce_collector | 1.237 | 1.176 | 1.213 | 1.300 | 1.213 | 1.262 | 1.220 | 1.256 | 1.168 |
+| ce_collector | 1.225 | 1.165 | 1.203 | 1.288 | 1.200 | 1.251 | 1.208 | 1.245 | 1.157 |
 | port_follower_base | 1.481 | 1.391 | 1.406 | 1.563 | 1.482 | 1.482 | 1.478 | 1.485 | 1.409 |
 | port_follower_emitter | 0.618 | 0.560 | 0.480 | 0.659 | 0.679 | 0.556 | 0.662 | 0.571 | 0.606 |
 | dummy_follower_base | 1.481 | 1.391 | 1.406 | 1.563 | 1.482 | 1.482 | 1.478 | 1.485 | 1.409 |
 | dummy_follower_emitter | 0.618 | 0.560 | 0.480 | 0.659 | 0.679 | 0.556 | 0.662 | 0.571 | 0.606 |
 | g1_base | 1.486 | 1.404 | 1.411 | 1.564 | 1.487 | 1.487 | 1.485 | 1.488 | 1.412 |
 | g1_emitter | 0.660 | 0.619 | 0.521 | 0.689 | 0.723 | 0.596 | 0.711 | 0.606 | 0.648 |
-| g1_fold | 1.231 | 1.182 | 1.205 | 1.278 | 1.207 | 1.255 | 1.215 | 1.246 | 1.144 |
+| g1_fold | 1.235 | 1.191 | 1.212 | 1.278 | 1.210 | 1.260 | 1.219 | 1.249 | 1.148 |
 | g2_base | 1.486 | 1.404 | 1.411 | 1.564 | 1.487 | 1.487 | 1.485 | 1.488 | 1.412 |
 | g2_emitter | 0.660 | 0.619 | 0.521 | 0.689 | 0.723 | 0.596 | 0.711 | 0.606 | 0.648 |
-| g2_fold | 1.231 | 1.182 | 1.205 | 1.278 | 1.207 | 1.255 | 1.215 | 1.246 | 1.144 |
-| combiner | 0.579 | 0.521 | 0.520 | 0.604 | 0.669 | 0.493 | 0.540 | 0.620 | 0.556 |
+| g2_fold | 1.235 | 1.191 | 1.212 | 1.278 | 1.210 | 1.260 | 1.219 | 1.249 | 1.148 |
+| combiner | 0.605 | 0.560 | 0.565 | 0.616 | 0.687 | 0.524 | 0.562 | 0.647 | 0.574 |
 | output_base | 1.484 | 1.401 | 1.411 | 1.563 | 1.485 | 1.485 | 1.480 | 1.487 | 1.410 |
 | output_emitter | 0.607 | 0.563 | 0.486 | 0.644 | 0.667 | 0.546 | 0.641 | 0.567 | 0.591 |
-| Idd, mA | 29.46 | 27.84 | 26.30 | 30.98 | 30.02 | 28.74 | 31.04 | 27.98 | 30.19 |
+| Idd, mA | 30.52 | 28.80 | 27.28 | 32.10 | 31.11 | 29.76 | 32.11 | 29.03 | 31.27 |
 
 ## Rules, worst case of each
 
 | Rule | Worst node | Corner | Value | Limit | Margin |
 |---|---|---|---|---|---|
 | sink_headroom | pref | slow_cold | 0.4504 | 0.4 | 0.05037 |
-| follower_headroom | port_follower_emitter | slow_cold | 0.3304 | 0.3 | 0.03038 |
-| forward_bias | g1 base to g1_fold | fast_cold | 0.2857 | 0.3 | 0.01428 |
+| follower_headroom | port_follower_emitter | slow_cold | 0.3285 | 0.3 | 0.02846 |
+| forward_bias | cb base to cb_collector | res_high_hbt_fast | 0.2893 | 0.3 | 0.01072 |
 | collector_emitter | output collector to emitter | res_low_hbt_slow | 0.9445 | 1.4 | 0.4555 |
 | collector_base | port_follower collector to base | slow_hot | 0.02441 | 3.8 | 3.776 |
 | emitter_base | g1 emitter to base | fast_hot_low_supply | -0.7638 | 1 | 1.764 |
-| supply_current | VDD | res_crossed_hot | 0.03104 | 0.04 | 0.008959 |
+| supply_current | VDD | res_crossed_hot | 0.03211 | 0.04 | 0.00789 |
 | mos_rating | reference diode terminals | slow_cold | 0.9993 | 1.6 | 0.6007 |
-| cascode_saturation | g1 cascode gate to drain | res_crossed_cold | 0.07963 | 0 | 0.07963 |
-| cascode_current | g1 cascode | slow_cold | 0.0007761 | 0.0005 | 0.0002761 |
+| cascode_saturation | g1 cascode gate to drain | slow_cold | 0.01028 | 0 | 0.01028 |
+| cascode_current | g1 cascode | slow_hot | 0.001265 | 0.0005 | 0.0007648 |
 | resistor_current | re3 per um of width | res_crossed_hot | 0.0007544 | 0.0012 | 0.0004456 |
 | mim_voltage | every cap_cmim | fast_cold | 1.575 | 15 | 13.43 |
 | follower_compliance | port_follower_emitter | slow_cold | 0.9634 | 0.95 | 0.01342 |
@@ -156,18 +156,18 @@ Units at the unit pitch of the array primitives, without dummies, rings or wirin
 
 | Corner | GHz | Amplitude error, dB | Phase error, deg | abs(e), node 2 against the tap | abs(e) at the inputs | S22, dB | S21, dB | S32, dB | abs(eps) | iso31, dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.1 | 0.162 | 0.29 | 0.0195 | 0.0195 | -13.54 | -1.08 | -0.21 | 0.0241 | 28.40 |
-| slow_hot | 1.5 | 0.550 | 0.62 | 0.0661 | 0.0664 | -15.54 | -1.64 | -1.58 | 0.0769 | 23.50 |
-| slow_cold | 2.1 | 0.338 | 0.34 | 0.0401 | 0.0402 | -14.92 | -1.05 | -0.10 | 0.0479 | 24.52 |
-| fast_cold | 2.1 | -0.223 | 0.01 | 0.0253 | 0.0253 | -11.62 | -0.54 | 1.14 | 0.0335 | 24.84 |
-| res_high_hbt_fast | 2.1 | 0.541 | 0.45 | 0.0648 | 0.0648 | -14.61 | -0.79 | -0.06 | 0.0780 | 21.02 |
-| res_low_hbt_slow | 2.1 | -0.298 | -0.03 | 0.0337 | 0.0337 | -12.65 | -1.42 | -0.20 | 0.0428 | 25.66 |
-| res_crossed_hot | 2.1 | 0.090 | 0.20 | 0.0110 | 0.0110 | -12.84 | -1.61 | -1.03 | 0.0139 | 32.04 |
-| res_crossed_cold | 2.7 | 0.232 | 0.26 | 0.0274 | 0.0274 | -14.32 | -0.57 | 0.51 | 0.0333 | 25.52 |
-| fast_hot_low_supply | 1.5 | -0.071 | 0.10 | 0.0082 | 0.0083 | -12.18 | -1.48 | -0.96 | 0.0105 | 32.75 |
+| tt | 2.7 | 0.019 | -0.63 | 0.0112 | 0.0112 | -12.41 | -1.35 | -0.37 | 0.0140 | 31.11 |
+| slow_hot | 1.5 | 0.427 | -0.07 | 0.0502 | 0.0504 | -14.45 | -1.58 | -1.21 | 0.0585 | 24.89 |
+| slow_cold | 1.5 | 0.204 | -0.12 | 0.0237 | 0.0238 | -13.87 | -0.98 | 0.43 | 0.0282 | 26.89 |
+| fast_cold | 2.1 | -0.352 | -0.49 | 0.0404 | 0.0406 | -11.03 | -0.56 | 1.83 | 0.0537 | 21.38 |
+| res_high_hbt_fast | 1.5 | 0.409 | -0.02 | 0.0480 | 0.0482 | -13.64 | -0.71 | 0.65 | 0.0577 | 22.25 |
+| res_low_hbt_slow | 2.1 | -0.431 | -0.54 | 0.0492 | 0.0493 | -11.86 | -1.46 | 0.16 | 0.0626 | 22.95 |
+| res_crossed_hot | 2.7 | -0.046 | -0.69 | 0.0131 | 0.0131 | -11.85 | -1.83 | -1.34 | 0.0167 | 31.87 |
+| res_crossed_cold | 2.1 | 0.082 | -0.41 | 0.0117 | 0.0118 | -13.22 | -0.65 | 1.17 | 0.0143 | 28.77 |
+| fast_hot_low_supply | 2.1 | -0.193 | -0.48 | 0.0235 | 0.0235 | -11.62 | -1.47 | -0.61 | 0.0302 | 28.06 |
 
 ## Predicted S-parameters at tt and 2.1 GHz
 
 | S11 | S21 | S22 | S32 | S33 |
 |---|---|---|---|---|
-| -20.07 dB | -1.08 dB | -13.54 dB | -0.21 dB | -26.22 dB |
+| -17.83 dB | -1.14 dB | -12.63 dB | 0.16 dB | -21.29 dB |
