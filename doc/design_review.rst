@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. The later rows come from a second review of the plan (S1 to S3), a review of the revised balance (T1 to T4) and a review of the block layout (U1 to U5), all made by reading, hand calculation and short simulations of single devices. Rows W1 to W4 come from a review of the signal path at 2.7 GHz, made with probes of the kit's models on a netlist of the first sizing. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
+This table holds the result of the review of the plan for the quasi-circulator and its primitives, made before any design work started. The later rows come from a second review of the plan (S1 to S3), a review of the revised balance (T1 to T4) and a review of the block layout (U1 to U5), all made by reading, hand calculation and short simulations of single devices. Rows W1 to W4 come from a review of the signal path at 2.7 GHz, made with probes of the kit's models on a netlist of the first sizing. Rows X1 to X5 come from a review of the schematic on its way to layout, made with lumped elements added to copies of the block's netlist. Each row gives a fault that was shown with a concrete case, its severity, the change made to the plan, and the test or run that covers it. Where that test or run is not built yet, the row names the key that keeps it open on the pending list, and you can read its state in the list that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -81,27 +81,27 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - At fast_cold rppd is at its low corner and cold (Rs2 of 36.46 ohm against 40.45 ohm at tt, -9.9 %), the HBT emitter resistance moves on its own (3.57 to 2.89 ohm), and a low Rs makes dRs / (2 Rs) larger. A fixed ratio then gives eps of 0.056 to 0.062, which is 21.7 to 22.4 dB at 0 dB gains with the 0.020 of the other stages.
      - high
      - The floor is budgeted corner by corner, and the emitter resistance is counted as a term that does not track rppd. The sizing script aims S21 + S32 at -1.5 dB or lower at res_low_hbt_slow and fast_cold, where the floor peaks.
-     - The sizing script predicts the floor at every corner: eps 0.078 at res_high_hbt_fast and 0.077 at slow_hot. The targets put S21 at -1.0 dB and S32 at 0.0 dB at tt, which gives S21 + S32 of -0.85 dB at res_high_hbt_fast, above the plan's aim of -1.5 dB, and a budget iso31 of 21.0 dB there. On the schematic iso31 is 22.8 dB at that corner (``doc/qcirc_signal_path.md``). The measured rows on the layout need the block (``qcirc:spec:iso31``).
+     - The sizing script predicts the floor at every corner: eps 0.078 at res_high_hbt_fast and 0.077 at slow_hot. The targets put S21 at -1.0 dB and S32 at 0.0 dB at tt, which gives S21 + S32 of -0.85 dB at res_high_hbt_fast, above the plan's aim of -1.5 dB, and a budget iso31 of 21.0 dB there. On the schematic iso31 is 22.8 dB at that corner (``doc/qcirc_signal_path.md``). The measured rows on the layout need the block (``qcirc:spec:iso31``). The balance study (``doc/qcirc_balance_study.md``) trims rup on the worst predicted leak over all corners, so the floor is shared by res_high_hbt_fast, fast_cold and res_low_hbt_slow. On the schematic with the plate estimate iso31 is 23.73 dB at worst (fast_cold), and ``signoff run signoff/qcirc.toml`` gives 23.63 dB at res_high_hbt_fast as drawn.
    * - T2, a divider of resistors cannot copy the phase of node 2
      - Cb2 makes the ratio at node 2 complex (20 pF is -j5.3 ohm at 1.5 GHz). The best real trim of a resistor divider leaves eps of 0.048 at tt and 0.081 at res_low_hbt_slow and fast_cold, about 20 dB with the other stages. Most of the 0.042 of the first look came from this term.
      - high
      - The lower leg of the dummy-side divider holds a MIM from the Cb2 array (C = Cb2 x 50 / R_lower), or the sense is taken after the replica Cbd.
-     - The sizing script puts clo, one unit of the cb2 array's cap_cmim unit, under rlo = 50 ohm x cb2 / clo (8 units over 1, 404.7 ohm at tt), and trims rup for balance at tt. The predicted phase error between node 2 and the tap stays within 0.63 degrees at every corner (``doc/qcirc_sizing_tables.md``), and ``tests/test_qcirc_schematic.py`` checks the complex eps against the schematic at tt and slow_hot. The sp bench on the layout is not built yet (``qcirc:spec:iso31``).
+     - The sizing script puts clo, one unit of the cb2 array's cap_cmim unit, under rlo = 50 ohm x cb2 / clo (8 units over 1, 404.7 ohm at tt), and trims rup for balance at tt. The predicted phase error between node 2 and the tap stays within 0.63 degrees at every corner (``doc/qcirc_sizing_tables.md``), and ``tests/test_qcirc_schematic.py`` checks the complex eps against the schematic at tt and slow_hot. The sp bench on the layout is not built yet (``qcirc:spec:iso31``). With the lower leg ordered tap, clo, rlo (X1), the signal path at every corner with the plate estimate gives phase errors within 0.8 degrees (``doc/qcirc_balance_study.md``).
    * - T3, the low-impedance sense still lets the rsil spread in
      - At res_low_hbt_slow the rsil load is 34.6 ohm and the follower output resistance 8.9 ohm, so the dummy emitter falls 3.4 % while node 2 rises 3.8 %. With the divider of T2 eps is 0.066, or 21.3 dB at 0 dB gains with the other stages. Followers doubled to 12 mA and Nx = 16 reach only 0.059 and raise Idd to 43 mA.
      - high
      - The passives and followers are budgeted at 0.066, and the shortfall is taken out of the gain at that corner. The output resistance of the followers is lowered by local feedback, not by more current.
-     - The sizing script predicts eps of 0.063 at res_low_hbt_slow (iso31 23.7 dB with the other stages' 0.020) and the supply current at every corner, at most 31.5 mA. The followers run at 6 mA from 2 x Nx = 4 each, and their output resistance is not yet lowered by local feedback. The rows on the block stay open (``qcirc:spec:iso31``, ``qcirc:spec:idd``).
+     - The sizing script predicts eps of 0.063 at res_low_hbt_slow (iso31 23.7 dB with the other stages' 0.020) and the supply current at every corner, at most 31.5 mA. The followers run at 6 mA from 2 x Nx = 4 each, and their output resistance is not yet lowered by local feedback. The rows on the block stay open (``qcirc:spec:iso31``, ``qcirc:spec:idd``). In the balance study res_low_hbt_slow gives abs(eps) of 0.065 and iso31 of 24.73 dB with the plate estimate, and idd is 32.5 mA at worst (``signoff run signoff/qcirc.toml``). The followers' output resistance is still not lowered by local feedback.
    * - T4, a port 2 source resistance near 50 ohm breaks the follower headroom
      - At slow_cold an Nx = 8 follower at 6 mA with its base at 1.425 V rests at 0.500 V (hbt wcs). With Rs2 near 42 ohm the emitter peak is 1.84 times the port 2 peak, 0.13 to 0.18 V at -10 dBm for S21 of -3 to 0 dB, and a sink that needs 0.4 V plus the peak is short by 0.03 to 0.08 V.
      - medium
      - Rs is kept near 32 to 35 ohm, because rl22 of 10 dB at fast_cold needs at least 29 ohm at tt. The follower sinks are drawn for low compliance and carry at least 95 % of their current at 0.3 V at slow_cold.
-     - The sizing script sets rs2 at 25.3 ohm (two rppd units in parallel), so the port 2 source resistance is about 35 ohm at tt with the follower, and S22 is predicted at -11.8 dB at worst (fast_cold). Its follower_headroom and follower_compliance rules pass at slow_cold with 28 mV and 96.3 % at 0.3 V, and ``tests/test_sizing.py`` has a case just past and just inside each. The p1db bench at slow_cold and the rl22 row need the block (``qcirc:spec:p1db``, ``qcirc:spec:rl22``).
+     - The sizing script sets rs2 at 25.3 ohm (two rppd units in parallel), so the port 2 source resistance is about 35 ohm at tt with the follower, and S22 is predicted at -11.8 dB at worst (fast_cold). Its follower_headroom and follower_compliance rules pass at slow_cold with 28 mV and 96.3 % at 0.3 V, and ``tests/test_sizing.py`` has a case just past and just inside each. The p1db bench at slow_cold and the rl22 row need the block (``qcirc:spec:p1db``, ``qcirc:spec:rl22``). The balance study keeps rs2 and the follower rules unchanged, and the p1db bench in ``signoff run signoff/qcirc.toml`` gives -6.10 dBm at slow_cold on the schematic.
    * - U1, mirrored sense lines get equal capacitance but unequal phase
      - The dummy-side divider's tap sits at about 240 ohm and node 2 at about 20 ohm. 10 fF on each mirrored sense line lags 0.041 rad at the tap and 0.003 rad at node 2 at 2.7 GHz, so abs(e) is 0.037 and eps 0.047, nine times the layout allowance of 0.005 (iso31 19.4 dB at res_low_hbt_slow). The transconductor inputs' own capacitance does the same on the schematic.
      - not rated by the review
      - Both transconductor inputs see equal source impedances, through a build-out resistor in rppd between node 2 and G2's input, or through buffers alike. The sizing script predicts e with the inputs' capacitance on both sense nodes, and each mirrored pair of lines is budgeted from the extraction.
-     - The sizing script sizes rbo (113.8 ohm at tt) from the source impedances of node 2 and of the tap, and predicts e between the tap and the far end of rbo with the transconductor inputs and every array's substrate capacitance. The large term that the model first missed was that capacitance; with it the trim balances the 33 units of rup against the 36 of rbo, and the schematic's e is 0.012 to 0.069 over the corners, within 0.0008 of the model at tt and slow_hot (``doc/qcirc_signal_path.md``). The mirrored lines after extraction need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:iso31``).
+     - The sizing script sizes rbo (113.8 ohm at tt) from the source impedances of node 2 and of the tap, and predicts e between the tap and the far end of rbo with the transconductor inputs and every array's substrate capacitance. The large term that the model first missed was that capacitance; with it the trim balances the 33 units of rup against the 36 of rbo, and the schematic's e is 0.012 to 0.069 over the corners, within 0.0008 of the model at tt and slow_hot (``doc/qcirc_signal_path.md``). The mirrored lines after extraction need the layout (``unbuilt:extraction:own_rc``, ``qcirc:spec:iso31``). In the balance study the model with the plates tracks the schematic with the plate estimate within 0.0011 of eps at tt and slow_hot (``pytest -s tests/test_qcirc_schematic.py -k tracks``).
    * - U2, the pair primitive cannot hold the balun, nor its mis-size fault
      - ``hbt_pair`` draws a cross-quad with one common emitter and one emitter count. The CB emitter sits on port 1 and the CE emitter on its degeneration, and G1 and G2 have separate degenerations, so drawing either pair from the primitive shorts the emitters. With one Nx, a patch that mis-sizes one side reaches the schematic but not the layout, and the fault is not caught.
      - not rated by the review
@@ -142,3 +142,28 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - not rated by the review
      - The model is compared with the benches in the terms each computes: S21 and S32 within 1 dB and the complex eps within 0.005. iso31 is not compared.
      - ``tests/test_qcirc_schematic.py`` compares the model with the schematic at tt and slow_hot at 1.5, 2.1 and 2.7 GHz, with no listed miss: S21 within 0.015 dB, S32 within 0.11 dB and eps within 0.0008. The model carries every element of the schematic with the kit's admittances over the band: the fold node with the fold source's admittance, the cascode gate network, both balun input networks, the sinks and every array's substrate capacitance (``doc/qcirc_sizing.md``). Two causes of the earlier gap lay in the schematic itself: each MOS is now drawn as its units in the kit device's multiplier, because one device of all the units' fingers had several times the drain admittance of its units at GHz, and the model's S32 target offset is gone (``s32_db = 0.0``).
+   * - X1, the Cb2 bottom plate on P2 has no copy at the sense tap
+     - A 40 um unit's bottom plate is about 16.7 fF, so cb2 puts 133 fF on P2, which node 2 sees while the tap hardly sees cbd's. With both plates added iso31 at res_high_hbt_fast fell from 22.81 to 21.69 dB.
+     - not rated by the review
+     - Every plate is carried in the sizing model and in an estimate that the study's runs add to the schematic, and the lower leg is ordered tap, clo, rlo, VSS, so that clo's plate copies cb2's scaled by the divider.
+     - ``make qcirc-sizes`` writes ``build/qcirc/plates``, and ``signal_path --plates build/qcirc/plates`` gives iso31 of 23.73 dB at worst over the 8 corners with the estimate (``doc/qcirc_balance_study.md``). The block's extraction is not built yet (``qcirc:spec:iso31``).
+   * - X2, resistor heads can be counted twice or not at all
+     - Counted twice, iso31 at res_high_hbt_fast was 21.59 dB. Left out once, iso31 at fast_cold fell from 28.12 to 25.45 dB.
+     - not rated by the review
+     - Each extraction states where the heads are counted, and the own extraction writes postsim = 1 and extracts them.
+     - Not built yet: the series-parallel grid and its extraction (``unbuilt:extraction:own_rc``).
+   * - X3, Magic's per-finger devices break the MOS unit form, and LVS cannot see it
+     - The fold and cascode written as single fingers with each unit's areas split gave S32 of -2.55 dB at slow_hot, 0.45 dB inside the row.
+     - not rated by the review
+     - The fold and cascode are sized so that S32 keeps 0.5 dB of margin in both forms, and each extraction's devices are compared with the schematic's.
+     - ``signal_path --per-finger`` gives S32 of -1.94 dB at slow_hot, and -2.34 dB with the plate estimate as well, 0.66 dB inside the row (``doc/qcirc_balance_study.md``). The grouping check and the strips are not built yet (``unbuilt:extraction:own_rc``).
+   * - X4, the balun's collector lines are not mirror pairs
+     - 10 fF on cb_collector took the balun's share of e from 0.0034 to 0.0194 and iso31 at res_high_hbt_fast to 22.20 dB.
+     - not rated by the review
+     - CB and CE are single devices placed as mirror images, and each collector line is routed as a mirror pair.
+     - The block layout is not built yet (``qcirc:spec:iso31``).
+   * - X5, the sense nodes cannot be mirrored and take about 2 fF for the whole allowance
+     - 5 fF on node2 took iso31 at res_high_hbt_fast to 22.48 dB.
+     - not rated by the review
+     - rup is trimmed on the extraction of the drawn sense stage, and node2 carries a dummy stub equal to the tap's link to rlo.
+     - The sense stage's layout is not built yet (``qcirc:spec:iso31``). The balance study leaves 1.52 dB of iso31 at res_high_hbt_fast and 0.73 dB at fast_cold with the plate estimate for it.
