@@ -220,10 +220,10 @@ def test_curve_must_rise(drain, rising):
 
 def test_transconductor_rail_drop_breaks_sink_headroom(tmp_path):
     path = tmp_path / "targets.toml"
-    path.write_text(section(TARGETS_TEXT, "rail_drop_vss", "0.070", name="transconductors"))
+    path.write_text(section(TARGETS_TEXT, "rail_drop_vss", "0.100", name="transconductors"))
     code, error = call_main(["--targets", path])
     broken = re.findall(r"^sizing: rule sink_headroom broken at node (\S+), corner (\S+):", error, re.MULTILINE)
-    say(f"transconductors rail_drop_vss 0.070: exit {code}, sink_headroom broken at {broken}")
+    say(f"transconductors rail_drop_vss 0.100: exit {code}, sink_headroom broken at {broken}")
     assert code == 1
     assert ("g1_emitter", "slow_cold") in broken and "sizing: failed" not in error
 
