@@ -47,25 +47,25 @@ Every row is judged on the schematic at all 8 corners by `signoff run signoff/qc
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | res_high_hbt_fast | res_low_hbt_slow | res_crossed_hot | res_crossed_cold | Met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s21_min, dB | -3 to 3 | -1.07 | -1.66 | -1.05 | -0.56 | -0.78 | -1.42 | -1.61 | -0.54 | yes |
-| s21_max, dB | -3 to 3 | -1.05 | -1.60 | -1.01 | -0.52 | -0.75 | -1.39 | -1.58 | -0.52 | yes |
-| s32_min, dB | -3 to 3 | -0.37 | -2.32 | -0.37 | 0.89 | -0.27 | -0.36 | -1.37 | 0.71 | yes |
-| s32_max, dB | -3 to 3 | 0.02 | -1.31 | 0.05 | 1.17 | 0.25 | -0.11 | -0.80 | 0.94 | yes |
-| iso31, dB | at least 22 | 33.52 | 25.21 | 27.70 | 28.12 | 22.82 | 28.16 | 39.48 | 29.76 | yes |
-| iso12, dB | at least 20 | 82.28 | 77.80 | 81.47 | 86.90 | 82.17 | 82.93 | 81.41 | 83.27 | yes |
-| iso23, dB | at least 20 | 95.15 | 90.69 | 94.99 | 100.28 | 94.98 | 96.17 | 93.91 | 96.73 | yes |
-| iso13, dB | at least 20 | 168.33 | 159.89 | 167.26 | 177.53 | 167.81 | 170.20 | 166.43 | 170.79 | yes |
-| rl11, dB | at least 10 | 18.60 | 22.05 | 21.44 | 15.17 | 20.62 | 16.83 | 17.18 | 19.75 | yes |
-| rl22, dB | at least 10 | 13.37 | 15.52 | 14.75 | 11.47 | 14.44 | 12.46 | 12.70 | 14.07 | yes |
-| rl33, dB | at least 10 | 22.87 | 22.08 | 23.04 | 18.67 | 24.08 | 21.32 | 21.52 | 23.17 | yes |
-| idd, mA | at most 40 | 29.83 | 28.23 | 26.70 | 31.36 | 30.35 | 29.16 | 31.44 | 28.34 | yes |
+| s21_min, dB | -3 to 3 | -1.11 | -1.78 | -1.15 | -0.50 | -0.87 | -1.41 | -1.60 | -0.63 | yes |
+| s21_max, dB | -3 to 3 | -0.84 | -1.41 | -0.81 | -0.32 | -0.55 | -1.18 | -1.36 | -0.32 | yes |
+| s32_min, dB | -3 to 3 | 0.24 | -1.82 | 0.18 | 1.97 | 0.33 | 0.25 | -0.83 | 1.39 | yes |
+| s32_max, dB | -3 to 3 | 0.87 | -0.67 | 0.82 | 2.16 | 1.11 | 0.70 | -0.03 | 1.83 | yes |
+| iso31, dB | at least 22 | 33.71 | 26.19 | 28.92 | 23.85 | 23.63 | 24.80 | 35.68 | 30.75 | yes |
+| iso12, dB | at least 20 | 82.23 | 77.81 | 81.51 | 86.80 | 82.12 | 82.86 | 81.27 | 83.29 | yes |
+| iso23, dB | at least 20 | 100.08 | 95.70 | 99.81 | 104.98 | 99.96 | 100.97 | 99.01 | 101.45 | yes |
+| iso13, dB | at least 20 | 173.66 | 165.29 | 172.51 | 182.62 | 173.16 | 175.42 | 171.84 | 175.97 | yes |
+| rl11, dB | at least 10 | 18.61 | 22.06 | 21.45 | 15.17 | 20.63 | 16.83 | 17.18 | 19.76 | yes |
+| rl22, dB | at least 10 | 13.30 | 15.32 | 14.63 | 11.44 | 14.34 | 12.41 | 12.64 | 13.99 | yes |
+| rl33, dB | at least 10 | 22.55 | 19.52 | 20.28 | 20.82 | 22.20 | 21.96 | 22.81 | 21.33 | yes |
+| idd, mA | at most 40 | 30.90 | 29.21 | 27.68 | 32.49 | 31.45 | 30.20 | 32.52 | 29.40 | yes |
 | vce_max, V | at most 1.4 | 0.88 | 0.85 | 0.93 | 0.92 | 0.82 | 0.95 | 0.85 | 0.92 | yes |
-| p1db, dBm | at least -10 | -4.14 | -4.71 | -6.12 | -3.70 | -4.07 | -4.38 | -3.25 | -5.30 | yes |
-| nf21, dB (stretch) | at most 12 | 11.00 | 12.18 | 10.24 | 9.59 | 11.51 | 10.29 | 11.86 | 9.87 | no |
-| nf32, dB (stretch) | at most 12 | 21.26 | 21.71 | 20.12 | 20.62 | 21.97 | 20.22 | 21.92 | 20.31 | no |
-| stability (stretch) | at least 1 | 1.34 | 1.44 | 1.43 | 1.25 | 1.41 | 1.27 | 1.32 | 1.35 | yes |
+| p1db, dBm | at least -10 | -4.12 | -4.70 | -6.10 | -3.70 | -4.10 | -4.36 | -3.28 | -5.29 | yes |
+| nf21, dB (stretch) | at most 12 | 10.97 | 12.15 | 10.21 | 9.55 | 11.48 | 10.25 | 11.82 | 9.85 | no |
+| nf32, dB (stretch) | at most 12 | 20.52 | 21.01 | 19.42 | 19.85 | 21.22 | 19.50 | 21.19 | 19.56 | no |
+| stability (stretch) | at least 1 | 1.36 | 1.46 | 1.46 | 1.27 | 1.44 | 1.29 | 1.34 | 1.38 | yes |
 
-The iso31_mc row holds 18.2 to 41.2 dB over its 30 samples at tt (at least 18 dB; the least is sample 22), and the iip3 stretch row gives 7.56 dBm at tt (at least 0 dBm). The model_tracking and core_area rows need the Verilog-A model and the layout.
+The iso31_mc row holds 20.6 to 41.5 dB over its 30 samples at tt (at least 18 dB; the least is sample 11), and the iip3 stretch row gives 7.40 dBm at tt (at least 0 dBm). The model_tracking and core_area rows need the Verilog-A model and the layout.
 
 The p1db bench integrates by Gear, because the trapezoidal rule stopped on a too small timestep at +8 dBm at res_high_hbt_fast. On the sizing before the nodal model, both methods gave -3.6079 dBm at tt.
 
@@ -75,17 +75,17 @@ The figures at tt are from the same `signoff run signoff/qcirc.toml`, and the ba
 
 | Bench | Figures |
 |---|---|
-| dc | idd 29.83 mA, vce_max 0.884 V |
-| sp | s21 -1.07 to -1.05 dB, s32 -0.37 to 0.02 dB, iso31 33.52 dB, iso12 82.28 dB, iso23 95.15 dB, iso13 168.33 dB, rl11 18.60 dB, rl22 13.37 dB, rl33 22.87 dB |
-| balance | e_max 0.0205, amplitude error 0.172 dB, phase error 0.36 degrees, eps_max 0.0255 |
-| p1db | p1db -4.14 dBm |
-| twotone | iip3 7.56 dBm |
-| noise | nf21 11.00 dB, nf32 21.26 dB |
-| stab | mu_min 1.338 |
+| dc | idd 30.90 mA, vce_max 0.884 V |
+| sp | s21 -1.11 to -0.84 dB, s32 0.24 to 0.87 dB, iso31 33.71 dB, iso12 82.23 dB, iso23 100.08 dB, iso13 173.66 dB, rl11 18.61 dB, rl22 13.30 dB, rl33 22.55 dB |
+| balance | e_max 0.0192, amplitude error 0.074 dB, phase error -0.98 degrees, eps_max 0.0238 |
+| p1db | p1db -4.12 dBm |
+| twotone | iip3 7.40 dBm |
+| noise | nf21 10.97 dB, nf32 20.52 dB |
+| stab | mu_min 1.362 |
 
 ## What the schematic shows
 
 S21 and S32 hold their rows at every corner since the signal path was designed (`doc/qcirc_signal_path.md`), and every binding row is met on the schematic.
 
-- The balance error between `node2` and `noded` is 0.012 to 0.069 over the corners, within 0.0008 of the sizing's model at tt and slow_hot, since the model carries the arrays' substrate capacitance and the trim balances the 33 units of rup against the 36 of rbo. The balun itself is within 0.0034. iso31 is 22.8 dB at res_high_hbt_fast, 0.8 dB inside its row, and iso31_mc 0.2 dB inside its row at its least sample; the balance study tunes both further.
+- The balance study (`doc/qcirc_balance_study.md`) trims the divider over all corners with the bottom plates in the model. As drawn, iso31 is 23.6 dB at worst (res_high_hbt_fast) and iso31_mc 20.6 dB at its least sample. The balun's own share of e is in `doc/qcirc_signal_path_tables.md`.
 - The sizing's DC stacks hold on the schematic within 19 mV, the combiner at slow_cold being the closest to the 20 mV bound, so the bias and the headroom rules stand.

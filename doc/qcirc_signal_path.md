@@ -50,27 +50,31 @@ These figures are from `make qcirc-signal-path` on the committed schematic; iso3
 
 | Corner | S21, dB | S32, dB | Least margin, dB | G2 share, dB | Balun abs(e_b) | abs(eps) | Predicted abs(eps) | iso31, dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | -1.07 to -1.05 | -0.37 to 0.02 | 1.93 | -1.12 to -0.60 | 0.0025 | 0.0255 | 0.0241 | 33.52 |
-| slow_hot | -1.66 to -1.60 | -2.32 to -1.31 | 0.68 | -2.37 to -1.47 | 0.0023 | 0.0813 | 0.0769 | 25.21 |
-| slow_cold | -1.05 to -1.01 | -0.37 to 0.05 | 1.95 | -1.18 to -0.70 | 0.0022 | 0.0496 | 0.0479 | 27.70 |
-| fast_cold | -0.56 to -0.52 | 0.89 to 1.17 | 1.83 | -0.24 to -0.05 | 0.0032 | 0.0339 | 0.0335 | 28.12 |
-| res_high_hbt_fast | -0.78 to -0.75 | -0.27 to 0.25 | 2.22 | -1.14 to -0.59 | 0.0027 | 0.0796 | 0.0780 | 22.81 |
-| res_low_hbt_slow | -1.42 to -1.39 | -0.36 to -0.11 | 1.58 | -0.94 to -0.50 | 0.0034 | 0.0432 | 0.0428 | 28.16 |
-| res_crossed_hot | -1.61 to -1.58 | -1.37 to -0.80 | 1.39 | -1.59 to -0.89 | 0.0022 | 0.0150 | 0.0139 | 39.48 |
-| res_crossed_cold | -0.54 to -0.52 | 0.71 to 0.94 | 2.06 | -0.55 to -0.25 | 0.0028 | 0.0333 | 0.0333 | 29.76 |
+| tt | -1.11 to -0.84 | 0.24 to 0.87 | 1.89 | -1.86 to -1.16 | 0.0020 | 0.0238 | 0.0140 | 33.71 |
+| slow_hot | -1.78 to -1.41 | -1.82 to -0.67 | 1.18 | -3.16 to -2.12 | 0.0043 | 0.0709 | 0.0585 | 26.19 |
+| slow_cold | -1.15 to -0.81 | 0.18 to 0.82 | 1.85 | -2.19 to -1.49 | 0.0016 | 0.0420 | 0.0282 | 28.92 |
+| fast_cold | -0.50 to -0.32 | 1.97 to 2.16 | 0.84 | -0.98 to -0.54 | 0.0028 | 0.0530 | 0.0537 | 23.85 |
+| res_high_hbt_fast | -0.87 to -0.55 | 0.33 to 1.11 | 1.89 | -1.88 to -1.16 | 0.0030 | 0.0687 | 0.0577 | 23.63 |
+| res_low_hbt_slow | -1.41 to -1.18 | 0.25 to 0.70 | 1.59 | -1.71 to -1.06 | 0.0029 | 0.0615 | 0.0626 | 24.80 |
+| res_crossed_hot | -1.60 to -1.36 | -0.83 to -0.03 | 1.40 | -2.16 to -1.32 | 0.0021 | 0.0217 | 0.0167 | 35.68 |
+| res_crossed_cold | -0.63 to -0.32 | 1.39 to 1.83 | 1.17 | -1.49 to -0.93 | 0.0022 | 0.0292 | 0.0143 | 30.75 |
 
-S21 and S32 hold the -3 to +3 dB rows at every corner, the least margin being S32 at slow_hot (0.68 dB). The transconductor's share is lowest at slow_hot, where the hot thin-oxide cascode has the least gm against the fold source; it lags by 11 to 28 degrees over the band. The balun's share of e stays within 0.0034 at every corner, against its allowance of 0.010. The predicted eps is the model's worst of 1.5, 2.1 and 2.7 GHz, the measured one the worst of 49 points.
+S21 and S32 hold the -3 to +3 dB rows at every corner, the least margin being S32 at fast_cold (0.84 dB). The transconductor's share is lowest at slow_hot, where the hot thin-oxide cascode has the least gm against the fold source; it lags by 11 to 28 degrees over the band. The balun's share of e stays within 0.0034 at every corner, against its allowance of 0.010. The predicted eps is the model's worst of 1.5, 2.1 and 2.7 GHz with the bottom plates that the layout will add, the measured one the worst of 49 points on the schematic as drawn, so the two differ by the plates as well.
 
-The sense nodes balance to 0.012 to 0.069 over the corners, and iso31 is 22.8 dB at worst (res_high_hbt_fast), against its row of 22 dB. Before the model carried the rppd arrays' substrate capacitance, the divider's upper leg rup was 189 units and the build-out rbo 36, and node 2 and the tap were 0.25 to 0.28 apart at about -15 degrees (iso31 9.4 to 14.0 dB). With that capacitance in the model, the trim of rup found 33 units (11 in series by 3 in parallel), whose capacitance balances that of rbo.
+The sense nodes balance to 0.017 to 0.061 over the corners as drawn, and iso31 is 23.6 dB at worst (res_high_hbt_fast), against its row of 22 dB. The balance study (`doc/qcirc_balance_study.md`) gives the figures with the plate estimate. Before the model carried the rppd arrays' substrate capacitance, the divider's upper leg rup was 189 units and the build-out rbo 36, and node 2 and the tap were 0.25 to 0.28 apart at about -15 degrees (iso31 9.4 to 14.0 dB). With that capacitance in the model, the trim of rup found 33 units (11 in series by 3 in parallel), whose capacitance balances that of rbo.
 
 ## Model against the schematic
 
-`tests/test_qcirc_schematic.py` compares the sizing's small-signal model (`doc/qcirc_sizing.md`) with the schematic at tt and at slow_hot, the corner of least S32 margin, at 1.5, 2.1 and 2.7 GHz: S11, S21, S22, S32 and S33 within 1 dB, and the complex eps within 0.005. iso31 is not compared, because the model's budget adds the allowance of the other stages. A miss would be listed; none is. The largest differences from `.venv/bin/python -m pytest -s tests/test_qcirc_schematic.py -k tracks`:
+`tests/test_qcirc_schematic.py` compares the sizing's small-signal model (`doc/qcirc_sizing.md`) with the schematic at tt and at slow_hot, the corner of lowest S32, at 1.5, 2.1 and 2.7 GHz: S11, S21, S22, S32 and S33 within 1 dB, and the complex eps within 0.005. iso31 is not compared, because the model's budget adds the allowance of the other stages. A miss would be listed; none is. The largest differences from `.venv/bin/python -m pytest -s tests/test_qcirc_schematic.py -k tracks`:
+
+It does so twice: the model without plates against the schematic as drawn, and the model with plates against the schematic with the plate estimate.
 
 | Corner | S11, dB | S21, dB | S22, dB | S32, dB | S33, dB | eps |
 |---|---|---|---|---|---|---|
-| tt | 0.002 | 0.010 | 0.016 | 0.064 | 0.042 | 0.0003 |
-| slow_hot | 0.013 | 0.015 | 0.041 | 0.103 | 0.091 | 0.0008 |
+| tt, as drawn | 0.002 | 0.006 | 0.022 | 0.159 | 0.074 | 0.0004 |
+| slow_hot, as drawn | 0.014 | 0.009 | 0.044 | 0.183 | 0.042 | 0.0010 |
+| tt, plates in both | 0.001 | 0.006 | 0.024 | 0.159 | 0.034 | 0.0005 |
+| slow_hot, plates in both | 0.011 | 0.009 | 0.041 | 0.183 | 0.038 | 0.0008 |
 
 The same file checks that every MOS device of the model has the kit model and unit count of its instance in the netlist, and that the model's e at the transconductor bases stays within 0.002 of its e at the sense nodes at every corner and model frequency. They differ by 0.0005 at most.
 

@@ -110,6 +110,6 @@ Every rule holds at every corner and at the crossing, with 14 to 50 mV of margin
 | S11, S22 and S33 at tt, 2.1 GHz | -20.07, -13.54 and -26.22 dB |
 | drawn area of the resistor and capacitor arrays, every copy counted | 0.122 mm2, of which 0.113 mm2 is cap_cmim |
 
-With the arrays' capacitance in the model, the trim found a divider of 33 units (rup, 11 in series by 3 in parallel) against the build-out's 36 units, whose capacitances balance each other: e between node 2 and the tap fell from 0.25 to 0.28 on the schematic before to 0.012 to 0.069. The arrays alone exceed the core_area stretch row of 0.1 mm2, mostly through the port DC blocks, the balun's four equal networks and the degeneration returns.
+With the arrays' capacitance in the model, the trim found a divider of 33 units (rup, 11 in series by 3 in parallel) against the build-out's 36 units, whose capacitances balance each other: e between node 2 and the tap fell from 0.25 to 0.28 on the schematic before to 0.012 to 0.069. The balance study (`doc/qcirc_balance_study.md`) then trimmed rup over all corners with the bottom plates in the model, which gives rup of 15 in series by 4 in parallel against rbo of 11 by 5. The arrays alone exceed the core_area stretch row of 0.1 mm2, mostly through the port DC blocks, the balun's four equal networks and the degeneration returns.
 
-The prediction is compared with the schematic in `doc/qcirc_signal_path.md` (Model against the schematic): at tt and slow_hot S21 agrees within 0.015 dB, S32 within 0.11 dB, S11, S22 and S33 within 0.1 dB, and eps within 0.0008.
+The prediction is compared with the schematic in `doc/qcirc_signal_path.md` (Model against the schematic): at tt and slow_hot S21 agrees within 0.01 dB, S32 within 0.19 dB, S11, S22 and S33 within 0.08 dB, and eps within 0.0011, as drawn and with the plates in both.
