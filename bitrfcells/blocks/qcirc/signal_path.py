@@ -138,12 +138,13 @@ def per_finger(text):
     if not found:
         raise SignalPathError("the netlist holds no subcircuit qcirc_transconductor")
     lines = found.group(0).splitlines()
+    rewritten = []
     for index, line in enumerate(lines):
         words = line.split()
         if not words or words[0] not in PER_FINGER:
             continue
         keys = {word.split("=")[0]: position for position, word in enumerate(words) if "=" in word}
-        if not {"w", "ng", "m"} <= set(keys) or keys["w"] != 6:
+        if not {"w", "ng", "m"} <= set(keys):
             raise SignalPathError(f"{words[0]} is not written as one device of w, ng and m: {line}")
         width, fingers = _micro(words[keys["w"]], "w"), int(words[keys["ng"]].split("=")[1])
         units = int(words[keys["m"]].split("=")[1])
@@ -153,9 +154,10 @@ def per_finger(text):
         words[keys["m"]] = f"m={units * fingers}"
         words += [f"{key}={value:.6g}" for key, value in zip(("as", "ad", "ps", "pd"), junctions)]
         lines[index] = " ".join(words)
-    written = "\n".join(lines)
-    if sum(line.split()[:1][0] in PER_FINGER for line in lines if line.split()) != len(PER_FINGER):
+        rewritten.append(words[0])
+    if sorted(rewritten) != sorted(PER_FINGER):
         raise SignalPathError(f"qcirc_transconductor does not hold exactly one of each of {', '.join(PER_FINGER)}")
+    written = "\n".join(lines)
     return text[:found.start()] + written + text[found.end():]
 
 

@@ -1197,8 +1197,8 @@ def write(folder, design, targets, stacks, responses):
     # Write the bottom-plate estimate that the study's runs add to the schematic
     plates = folder / "plates"
     plates.mkdir(exist_ok=True)
-    side = _number(targets.table["units"]["cmim"], "side", "targets [units.cmim]")
-    for name, text in schematic.plate_includes(schematic.Sizes(dict(values)), plate_capacitance(side)).items():
+    unit_plate = plate_capacitance(design.capacitors["cb2"].side)
+    for name, text in schematic.plate_includes(schematic.Sizes(dict(values)), unit_plate).items():
         (plates / name).write_text(text)
 
 

@@ -13,7 +13,7 @@ The corners are defined in `signoff/crossings/qcirc.toml`. A corner with typical
 | mos_fast_hbt_slow | ff | wcs | typ | typ | 1.5 V | 27 C |
 | mos_slow_hbt_fast | ss | bcs | typ | typ | 1.5 V | 27 C |
 
-The file includes the locked limits and holds the same library, cell and bench entries as `signoff/qcirc.toml`, and adds the four corners. Its name gives it the configuration name `qcirc`, so it includes the locked `qcirc.limits.toml` of that name and `signoff lock` still passes. It is not listed in the Makefile's `CONFIGS`, so `make` and CI never run it.
+The file includes `signoff/qcirc.toml`, and with it the locked limits, the library, the cell and the benches, and adds the four corners. Its name gives it the configuration name `qcirc`, which matches the locked limits that it includes. The Makefile does not list it, so neither `make` nor CI runs it.
 
 ## Results
 
