@@ -88,4 +88,4 @@ The figures at tt are from the same `signoff run signoff/qcirc.toml`, and the ba
 S21 and S32 hold their rows at every corner since the signal path was designed (`doc/qcirc_signal_path.md`), and every binding row is met on the schematic.
 
 - The balance study (`doc/qcirc_balance_study.md`) trims the divider over all corners with the bottom plates in the model. As drawn, iso31 is 23.6 dB at worst (res_high_hbt_fast) and iso31_mc 20.6 dB at its least sample. The balun's own share of e is in `doc/qcirc_signal_path_tables.md`.
-- The sizing's DC stacks hold on the schematic within 19 mV, the combiner at slow_cold being the closest to the 20 mV bound, so the bias and the headroom rules stand.
+- The sizing's DC stacks hold on the schematic within 12.3 mV (`make qcirc-operating`), the combiner at slow_cold being the closest to the 20 mV bound, so the bias and the headroom rules stand.
