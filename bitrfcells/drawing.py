@@ -74,6 +74,34 @@ class Drawing:
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
+def token(value):
+    """A size as it reads in a cell name: 0.9 as 0p9, 6.0 as 6."""
+    return f"{value:g}".replace(".", "p").replace("-", "m")
+
+
+def device(drawing, name, draw, x, y):
+    """Place the device cell `name` with its origin at (x, y), drawn at the origin by `draw(drawing)` once.
+
+    Returns what `draw` returns for the cell at the origin; a cell already drawn is drawn again into a scratch
+    layout for that, so every instance of one name has one set of shapes.
+    """
+    layout = drawing.layout
+    if layout.has_cell(name):
+        cell = layout.cell(name)
+        scratch = db.Layout()
+        scratch.dbu = layout.dbu
+        found = draw(Drawing(scratch, scratch.create_cell(name)))
+    else:
+        cell = layout.create_cell(name)
+        found = draw(Drawing(layout, cell))
+    drawing.instance(cell, x, y)
+    return found
+
+
+def moved(box, x, y):
+    return box.moved(db.DVector(snap(x), snap(y)))
+
+
 def ring_region(outer, inner, dbu=0.001):
     return db.Region(outer.to_itype(dbu)) - db.Region(inner.to_itype(dbu))
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from bitrfcells.drawing import device, moved, token
 from bitrfcells.tech import rule, snap
 
 # Side limits of a square unit, um. 7 um is the smallest side that the kit gives its MIM models for,
@@ -57,3 +58,15 @@ def draw(drawing, x, y, side):
     top = drawing.box("TopMetal1", x + inset, y + inset, x + side - inset, y + side - inset)
     vias = drawing.cuts("Vmim", top, rule("topmetal1_enclosure_topvia1"))
     return Unit(mim=mim, bottom=bottom, top=top, vias=vias)
+
+
+def cell_name(side):
+    return f"cap_cmim_w{token(side)}_l{token(side)}"
+
+
+def place(drawing, x, y, side):
+    """Place the unit's device cell with its dielectric's lower left corner at (x, y)."""
+    check_size(side)
+    unit = device(drawing, cell_name(side), lambda inside: draw(inside, 0.0, 0.0, side), x, y)
+    return Unit(mim=moved(unit.mim, x, y), bottom=moved(unit.bottom, x, y), top=moved(unit.top, x, y),
+                vias=unit.vias)

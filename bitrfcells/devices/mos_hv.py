@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from bitrfcells.drawing import device, moved, token
 from bitrfcells.tech import rule, snap
 
 KINDS = ("nmos", "pmos")
@@ -86,6 +87,23 @@ def strip(drawing, x, y, width, length, gates, kind="nmos"):
         well = active.enlarged(rule("nwell_enclosure_pmos_hv"), rule("nwell_enclosure_pmos_hv")) + oxide
         outer = drawing.box("NWell", well.left, well.bottom, well.right, well.top)
     return Strip(active=active, columns=columns, gates=fingers, oxide=oxide, outer=outer)
+
+
+def cell_name(kind, width, length, gates):
+    """The strip's device cell, for example sg13_hv_nmos_w10_l3_ng22; its columns' nets split it into devices."""
+    return f"sg13_hv_{kind}_w{token(width)}_l{token(length)}_ng{gates}"
+
+
+def place(drawing, x, y, width, length, gates, kind="nmos"):
+    """Place the strip's device cell with the lower left corner of its Activ at (x, y)."""
+    check_size(width, length, gates)
+    if kind not in KINDS:
+        raise ValueError(f"kind {kind!r} is not one of {', '.join(KINDS)}")
+    found = device(drawing, cell_name(kind, width, length, gates),
+                   lambda inside: strip(inside, 0.0, 0.0, width, length, gates, kind), x, y)
+    return Strip(active=moved(found.active, x, y), columns=[snap(column + snap(x)) for column in found.columns],
+                 gates=[moved(gate, x, y) for gate in found.gates], oxide=moved(found.oxide, x, y),
+                 outer=moved(found.outer, x, y))
 
 
 def gate_bus(drawing, gates, top):

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from bitrfcells.drawing import device, moved, token
 from bitrfcells.tech import rule, snap
 
 KINDS = ("rsil", "rppd")
@@ -167,3 +168,18 @@ def draw(drawing, kind, x, y, width, length, bends=0):
         reach = max(side, rule("rppd_extblock_enclosure"))
         outline = drawing.box("EXTBlock", poly.left - reach, implant.bottom, poly.right + reach, implant.top)
     return Unit(kind=kind, body=body.bbox().to_dtype(dbu), heads=heads, outline=outline)
+
+
+def cell_name(kind, width, length, bends=0):
+    """The device cell's name, for example rppd_w6_l0p9, with _b3 for three bends."""
+    return f"{kind}_w{token(width)}_l{token(length)}" + (f"_b{bends}" if bends else "")
+
+
+def place(drawing, kind, x, y, width, length, bends=0):
+    """Place the unit's device cell with its first segment's lower left corner at (x, y)."""
+    check_size(kind, width, length, bends)
+    unit = device(drawing, cell_name(kind, width, length, bends),
+                  lambda inside: draw(inside, kind, 0.0, 0.0, width, length, bends), x, y)
+    heads = tuple(Head(poly=moved(head.poly, x, y), metal=moved(head.metal, x, y), side=head.side)
+                  for head in unit.heads)
+    return Unit(kind=kind, body=moved(unit.body, x, y), heads=heads, outline=moved(unit.outline, x, y))

@@ -175,7 +175,7 @@ def draw(layout, sizes, name="cmim_array"):
 
     # Draw every unit, dummies included
     for row, column, _ in sites(sizes.pattern):
-        cmim.draw(drawing, plan.x(column) - half, plan.y(row) - half, sizes.unit)
+        cmim.place(drawing, plan.x(column) - half, plan.y(row) - half, sizes.unit)
     _tie_dummies(drawing, plan)
 
     # Run each unit's stubs into its channels and drop onto its group's tracks

@@ -23,7 +23,7 @@ class Sizes:
 
 def _device(drawing, x, sizes, kind, prefix):
     """One strip with alternating source and drain columns, its gate bus and two rails."""
-    strip = mos_hv.strip(drawing, x, 0.0, sizes.finger_width, sizes.length, sizes.fingers, kind)
+    strip = mos_hv.place(drawing, x, 0.0, sizes.finger_width, sizes.length, sizes.fingers, kind)
     nets = [prefix + ("S" if index % 2 == 0 else "D") for index in range(sizes.fingers + 1)]
     _, gate_metal = mos_hv.gate_bus(drawing, strip.gates, strip.active.top)
     rails = mos_hv.column_rails(drawing, strip, nets, (prefix + "D", prefix + "S"))

@@ -49,7 +49,7 @@ def draw(layout, sizes, name="hv_mirror"):
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell)
     columns, gates = roles(sizes)
-    device = mos_hv.strip(drawing, 0.0, 0.0, sizes.finger_width, sizes.length, len(gates))
+    device = mos_hv.place(drawing, 0.0, 0.0, sizes.finger_width, sizes.length, len(gates))
     active = device.active
     half = mos_hv.METAL_COLUMN_WIDTH / 2
 

@@ -114,7 +114,7 @@ def draw(layout, sizes, name="rsil_array"):
     pitch = snap(span + UNIT_GAP)
 
     # Draw the units in one row
-    units = [resistor.draw(drawing, sizes.kind, index * pitch, 0.0, sizes.width, sizes.length, sizes.bends)
+    units = [resistor.place(drawing, sizes.kind, index * pitch, 0.0, sizes.width, sizes.length, sizes.bends)
              for index in range(count)]
 
     # Find where each head points, since both heads of a unit with odd bends point down
