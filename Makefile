@@ -28,7 +28,7 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 # Write the sizes for schematics and benches
-build/sizes.tcl build/sizes.spice: bitrfcells/primitives/sizes.toml bitrfcells/sizes.py $(VENV)/.installed
+build/sizes.tcl build/sizes.spice: bitrfcells/primitives/sizes.toml bitrfcells/sizes.py build/qcirc/sizes.json $(VENV)/.installed
 	@echo "make: writing $@"
 	$(VENV_PYTHON) -m bitrfcells.sizes $@
 
@@ -111,7 +111,7 @@ signoff: layouts netlists build/sizes.spice build/netlist/qcirc.spice
 	  signoff run $$config || exit 1; \
 	done
 
-test: $(VENV)/.installed
+test: $(VENV)/.installed build/qcirc/sizes.json
 	@echo "make: running the tests"
 	$(VENV_PYTHON) -m pytest -v
 

@@ -2,16 +2,18 @@
 
 import argparse
 import dataclasses
+import json
 import math
 import sys
 import tomllib
 from pathlib import Path
 
 from bitrfcells.devices import cmim, mos_hv
-from bitrfcells.primitives import cmim_array, hv_devices, hv_mirror, rf_route, rsil_array
+from bitrfcells.primitives import cmim_array, hv_devices, hv_mirror, resistor_grid, rf_route, rsil_array
 from bitrfcells.tech import EMITTER_COUNT_MAX
 
 SIZES = Path(__file__).resolve().parent / "primitives" / "sizes.toml"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 class SizeError(Exception):
@@ -106,6 +108,35 @@ def capacitors(cell, path=SIZES):
     return cmim_array.Sizes(pattern=tuple(pattern), unit=unit)
 
 
+def grids(cell, path=SIZES):
+    """Kind, series and parallel count and unit of each named resistor, from the sizing's sizes.json."""
+    try:
+        table = load(path)[cell]
+        names, sizing = table["resistors"], ROOT / table["sizing"]
+    except (KeyError, TypeError):
+        raise SizeError(f"{path}: no [{cell}] with resistors, sizing") from None
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise SizeError(f"{path}: [{cell}] resistors is {names!r}, not a list of names")
+    if len(set(names)) != len(names):
+        raise SizeError(f"{path}: [{cell}] resistors {names} names one twice")
+    try:
+        found = json.loads(sizing.read_text())
+    except (OSError, ValueError) as error:
+        raise SizeError(f"{sizing}: unreadable sizing ({error}); make qcirc-sizes writes it") from None
+    result = []
+    for name in names:
+        try:
+            entry = found["resistors"][name]
+            kind = entry["kind"]
+            grid = resistor_grid.Grid(name=name, kind=kind, series=entry["series"], parallel=entry["parallel"],
+                                      width=found["sizes"][f"{kind}_width"], length=found["sizes"][f"{kind}_length"])
+        except (KeyError, TypeError):
+            raise SizeError(f"{sizing}: no resistor {name} with kind, series, parallel and its unit's sizes") from None
+        _check(cell, path, resistor_grid.check, grid)
+        result.append(grid)
+    return tuple(result)
+
+
 def route(cell, path=SIZES):
     """Signal metal, width, wall gap and width, plane margin, fence pitch, end metal, aggressor space and points."""
     found = _table(cell, path, rf_route.Sizes, numbers=("width", "gap", "wall", "margin", "pitch", "space"),
@@ -129,7 +160,8 @@ def group_units(sizes):
 
 # Readers of each cell's sizes
 READERS = {"guard_ring": emitters, "hbt_pair": emitters, "hv_mirror": mirror, "hv_devices": devices,
-           "rsil_array": resistors, "rppd_array": resistors, "cmim_array": capacitors, "rf_route": route}
+           "rsil_array": resistors, "rppd_array": resistors, "cmim_array": capacitors, "rf_route": route,
+           "resistor_grids": grids}
 
 # Values derived from a cell's sizes, written beside them
 DERIVED = {"cmim_array": group_units, "rf_route": route_length}
