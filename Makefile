@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array cmim_array rf_route
+CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array cmim_array rf_route resistor_grids
 HBT_CELLS := guard_ring hbt_pair
 CONFIGS := signoff/primitives.toml signoff/qcirc.toml
 SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')
@@ -78,6 +78,9 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 	$(VENV_PYTHON) -m bitrfcells.build --output build/gds $*
 
 layouts: $(CELLS:%=build/gds/%.gds)
+
+# Draw the resistor grids at the sizing's counts
+build/gds/resistor_grids.gds: build/qcirc/sizes.json
 
 # Check the guard ring around every HBT
 check-guard: $(HBT_CELLS:%=build/gds/%.gds)

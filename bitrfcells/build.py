@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from bitrfcells import sizes
-from bitrfcells.primitives import cmim_array, guard_ring, hbt_pair, hv_devices, hv_mirror, rf_route, rsil_array
+from bitrfcells.primitives import (cmim_array, guard_ring, hbt_pair, hv_devices, hv_mirror, resistor_grid, rf_route,
+                                  rsil_array)
 
 DATABASE_UNIT = 0.001
 
@@ -21,6 +22,7 @@ CELLS = {
     "rppd_array": rsil_array.draw,
     "cmim_array": cmim_array.draw,
     "rf_route": rf_route.draw,
+    "resistor_grids": resistor_grid.draw,
 }
 
 

@@ -2,7 +2,12 @@
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from bitrfcells.devices import resistor
+from bitrfcells.drawing import Drawing
+from bitrfcells.primitives import guard_ring
+from bitrfcells.tech import snap
 
 
 @dataclass(frozen=True)
@@ -30,3 +35,136 @@ def check(grid):
 def ports(grids):
     """Both ends of every grid, then VSS: RUP1 RUP2 RIN1 RIN2 ... VSS."""
     return [grid.name.upper() + end for grid in grids for end in "12"] + ["VSS"]
+
+
+# Gaps between units and the wiring beyond the end heads, um
+COLUMN_GAP = 1.00
+ROW_GAP = 0.50
+BUS_HEIGHT = 2.00
+RING_CLEARANCE = 0.60
+PIN_LENGTH = 1.20
+VIA_ENCLOSURE = 0.05
+GRID_GAP = 3.00
+
+# Width of a lead through the ring: no narrower than a short pad and short of Metal2's slotting width
+LEAD_WIDTH_MIN = 6.0
+LEAD_WIDTH_MAX = 20.0
+
+
+@dataclass
+class Drawn:
+    """A grid as drawn: its cell, its ring and the pin box of each end, in the cell's own um."""
+    cell: object
+    ring: object
+    pins: tuple
+
+
+def cell_name(grid):
+    return resistor.cell_name(grid.kind, grid.width, grid.length) + f"_s{grid.series}_p{grid.parallel}"
+
+
+def _unit_frame(grid):
+    """Outline and heads of one unit drawn at the origin."""
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    return resistor.draw(Drawing(scratch, scratch.create_cell("unit")), grid.kind, 0.0, 0.0, grid.width, grid.length)
+
+
+def draw_grid(layout, grid):
+    """One grid in a cell of its own: P columns of S units, a dummy column at each end, a substrate ring."""
+    check(grid)
+    name = cell_name(grid)
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell)
+    frame = _unit_frame(grid)
+    pitch_x = snap(frame.outline.width() + COLUMN_GAP)
+    pitch_y = snap(frame.outline.height() + ROW_GAP)
+
+    # Place the units, column 0 and the last column dummies
+    columns = []
+    for column in range(grid.parallel + 2):
+        columns.append([resistor.place(drawing, grid.kind, column * pitch_x, row * pitch_y, grid.width, grid.length)
+                        for row in range(grid.series)])
+    strings = columns[1:-1]
+
+    # Join each string's units head to head on Metal1
+    for units in strings:
+        for lower, upper in zip(units, units[1:]):
+            top, bottom = lower.heads[1].metal, upper.heads[0].metal
+            drawing.box("Metal1", top.left, top.bottom, top.right, bottom.top)
+
+    # Join the first heads on a bus below and the last heads on a bus above, with Via1 over the bus
+    buses = []
+    for side in (0, 1):
+        heads = [units[0 if side == 0 else -1].heads[side] for units in strings]
+        left, right = heads[0].metal.left, heads[-1].metal.right
+        if side == 0:
+            plate = db.DBox(left, heads[0].poly.bottom - BUS_HEIGHT, right, heads[0].poly.bottom)
+            drawing.box("Metal1", left, plate.bottom, right, heads[0].metal.top)
+        else:
+            plate = db.DBox(left, heads[0].poly.top, right, heads[0].poly.top + BUS_HEIGHT)
+            drawing.box("Metal1", left, heads[0].metal.bottom, right, plate.top)
+        drawing.cuts("Via1", plate, VIA_ENCLOSURE)
+        buses.append(plate)
+
+    # Enclose units and buses in the substrate ring
+    extent = db.DBox()
+    for units in columns:
+        for unit in units:
+            extent += unit.outline
+    for bus in buses:
+        extent += bus
+    ring = guard_ring.draw(layout, cell, extent.enlarged(RING_CLEARANCE, RING_CLEARANCE))
+
+    # Tie both heads of every dummy outward to the ring on Metal1
+    for units, outward in ((columns[0], -1), (columns[-1], +1)):
+        for unit in units:
+            for head in unit.heads:
+                if outward < 0:
+                    drawing.box("Metal1", ring.tap.left, head.metal.bottom, head.metal.right, head.metal.top)
+                else:
+                    drawing.box("Metal1", head.metal.left, head.metal.bottom, ring.tap.right, head.metal.top)
+
+    # Lead each bus out through the ring on a wide Metal2 plate
+    pins = []
+    for side, bus in enumerate(buses):
+        width = min(max(bus.width(), LEAD_WIDTH_MIN), LEAD_WIDTH_MAX)
+        middle = bus.center().x
+        if side == 0:
+            end = ring.outer.bottom - PIN_LENGTH
+            lead = drawing.box("Metal2", middle - width / 2, end, middle + width / 2, bus.top)
+            pins.append(db.DBox(lead.left, end, lead.right, end + PIN_LENGTH))
+        else:
+            end = ring.outer.top + PIN_LENGTH
+            lead = drawing.box("Metal2", middle - width / 2, bus.bottom, middle + width / 2, end)
+            pins.append(db.DBox(lead.left, end - PIN_LENGTH, lead.right, end))
+        drawing.box("Metal2", bus.left, bus.bottom, bus.right, bus.top)
+    return Drawn(cell=cell, ring=ring, pins=tuple(pins))
+
+
+def draw(layout, grids, name="resistor_grids"):
+    """Every grid side by side, bottoms of their rings in line, the rings joined on Metal1."""
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell)
+    x = 0.0
+    placed = []
+    for grid in grids:
+        drawn = draw_grid(layout, grid)
+        offset = db.DVector(snap(x - drawn.ring.outer.left), snap(-drawn.ring.outer.bottom))
+        drawing.instance(drawn.cell, offset.x, offset.y)
+        placed.append((grid, drawn.ring.tap.moved(offset), [pin.moved(offset) for pin in drawn.pins]))
+        x = snap(x + drawn.ring.outer.width() + GRID_GAP)
+
+    # Join neighbouring rings along their bottom taps
+    for (_, left, _), (_, right, _) in zip(placed, placed[1:]):
+        drawing.box("Metal1", left.right - guard_ring.TAP_WIDTH, left.bottom, right.left + guard_ring.TAP_WIDTH,
+                    left.bottom + guard_ring.TAP_WIDTH)
+
+    # Label both ends of every grid and the substrate
+    for grid, tap, pins in placed:
+        for end, pin in zip("12", pins):
+            drawing.label("Metal2", grid.name.upper() + end, pin)
+    tap = placed[0][1]
+    middle = tap.center().y
+    drawing.label("Metal1", "VSS", db.DBox(tap.left, middle - 0.25, tap.left + guard_ring.TAP_WIDTH, middle + 0.25))
+    return cell
