@@ -93,6 +93,12 @@ $(RESISTOR_SCHEMATICS): xschem/%_array.sch: bitrfcells/primitives/sizes.toml bit
 	@echo "make: writing $@"
 	$(VENV_PYTHON) -m bitrfcells.schematic $*_array $@
 
+# Write the resistor grids' schematic, whose counts and units follow the sizing
+.PRECIOUS: xschem/resistor_grids.sch
+xschem/resistor_grids.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.toml bitrfcells/schematic.py bitrfcells/primitives/resistor_grid.py $(VENV)/.installed
+	@echo "make: writing $@"
+	$(VENV_PYTHON) -m bitrfcells.schematic resistor_grids $@
+
 # Netlist every schematic
 build/netlist/%.spice: xschem/%.sch build/sizes.tcl
 	@echo "make: netlisting $*"
