@@ -2,6 +2,7 @@
 
 import math
 import sys
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from bitrfcells import sizes
 from bitrfcells.rf import RawError, bench_main, read_plot
 
 SENSE_PREFIX = "i(vsense_"
+DEVICES = Path(__file__).resolve().parent / "blocks" / "qcirc" / "devices.toml"
 
 # A source or group counts as undriven while it moves less than this fraction of the drive.
 UNDRIVEN_FRACTION = 1e-6
@@ -110,6 +112,61 @@ def cmim(folder, sizes_path=sizes.SIZES):
     return capacitances
 
 
+def unit_ohms(corner, kinds, devices_path=DEVICES):
+    """Ohm of one unit of each resistor kind at `corner`, from the sizing's device table."""
+    if not corner:
+        raise ValueError("no corner: set SIGNOFF_CORNER or give --corner")
+    try:
+        with open(devices_path, "rb") as stream:
+            corners = tomllib.load(stream)["corner"]
+    except (OSError, ValueError, KeyError) as error:
+        raise ValueError(f"{devices_path}: unreadable device table ({error!r})") from None
+    if not isinstance(corners, dict) or not isinstance(corners.get(corner), dict):
+        known = ", ".join(corners) if isinstance(corners, dict) else "none"
+        raise ValueError(f"{devices_path}: no corner {corner} (it has: {known})")
+    units = {}
+    for kind in sorted(kinds):
+        value = corners[corner].get(f"{kind}_unit")
+        is_number = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not is_number or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{devices_path}: [corner.{corner}] {kind}_unit is {value!r}, "
+                             "not a positive number of ohm")
+        units[kind] = float(value)
+    return units
+
+
+def grids(folder, sizes_path=sizes.SIZES, corner=None, devices_path=DEVICES):
+    folder = Path(folder)
+    found = sizes.READERS["resistor_grids"]("resistor_grids", sizes_path)
+    units = unit_ohms(corner, {grid.kind for grid in found}, devices_path)
+    listed = ", ".join(f"{kind} {value:.6g} ohm" for kind, value in units.items())
+    print(f"grids: {', '.join(grid.name for grid in found)} from {sizes_path}, units at {corner}: {listed}", flush=True)
+
+    # Take each grid's resistance between its pins
+    operating = read_plot(folder / "grids_op.raw", "Operating Point")
+    _check_groups(operating, sorted(grid.name.upper() for grid in found), sizes_path)
+    figures = {}
+    for grid in found:
+        name = grid.name
+        drop = operating.vector(f"v({name}1)")[0] - operating.vector(f"v({name}2)")[0]
+        current = operating.vector(f"{SENSE_PREFIX}{name})")[0]
+        if drop <= 0 or current <= 0:
+            raise RawError(f"{folder}: grid {name} drops {drop:.4g} V and returns {current:.4g} A; "
+                           "both must be positive, so a pin is swapped or open")
+        resistance = drop / current
+        expected = grid.series / grid.parallel * units[grid.kind]
+        print(f"grids: {name} {grid.series} x {grid.parallel} {grid.kind} units of {grid.width:g} x {grid.length:g} "
+              f"um, {drop:.6g} V over {current:.6g} A", flush=True)
+
+        # Compare with the sizing's units
+        error = 100 * abs(resistance / expected - 1)
+        print(f"{name}_ohm = {resistance:.6g}")
+        print(f"{name}_expected_ohm = {expected:.6g}")
+        print(f"{name}_error_pct = {error:.6g}")
+        figures.update({f"{name}_ohm": resistance, f"{name}_expected_ohm": expected, f"{name}_error_pct": error})
+    return figures
+
+
 def incident_ratio(plot, node, source):
     """Voltage at `node` over the incident wave of a 50 ohm source whose open-circuit voltage is at `source`."""
     incident = plot.vector(f"v({source})")[0] / 2
@@ -165,7 +222,8 @@ def route(folder, sizes_path=sizes.SIZES):
 def main(argv=None):
     return bench_main("python -m bitrfcells.passive", "Figures of the passive benches from their raw files.",
                       {"rsil": (rsil, "unit spread of rsil_array"), "cmim": (cmim, "group ratio error of cmim_array"),
-                       "route": (route, "insertion loss and isolation of rf_route")},
+                       "route": (route, "insertion loss and isolation of rf_route"),
+                       "grids": (grids, "resistance of each resistor grid against the sizing's units")},
                       argv)
 
 

@@ -590,7 +590,7 @@ def stab(folder):
 def bench_main(prog, description, benches, argv=None):
     """Run the post script of one bench, named on the command line; `benches` maps names to (function, help).
 
-    A function that takes a `sizes_path` gets the sizes table as its second argument.
+    A function that takes a `sizes_path` gets the sizes table, and one that takes a `corner` gets the corner.
     """
     parser = argparse.ArgumentParser(prog=prog, description=description)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -599,15 +599,20 @@ def bench_main(prog, description, benches, argv=None):
         bench.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
         if "sizes_path" in inspect.signature(function).parameters:
             bench.add_argument("--sizes", default=sizes.SIZES, type=Path, help="sizes table (default: the package's)")
+        if "corner" in inspect.signature(function).parameters:
+            bench.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                               help="corner name (default: $SIGNOFF_CORNER)")
     arguments = parser.parse_args(argv)
     if not arguments.dir:
         parser.error("no run folder: set SIGNOFF_DIR or give --dir")
     function = benches[arguments.command][0]
+    options = {}
+    if "sizes" in arguments:
+        options["sizes_path"] = arguments.sizes
+    if "corner" in arguments:
+        options["corner"] = arguments.corner
     try:
-        if "sizes" in arguments:
-            function(arguments.dir, arguments.sizes)
-        else:
-            function(arguments.dir)
+        function(arguments.dir, **options)
     except (RawError, sizes.SizeError, ValueError) as error:
         print(f"{arguments.command}: failed in {arguments.dir}: {error}", file=sys.stderr)
         return 1
