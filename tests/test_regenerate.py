@@ -60,10 +60,15 @@ pitch = 4.0
 end = "Metal2"
 space = 2.0
 points = [[0.0, 0.0], [400.0, 0.0], [400.0, 300.0], [700.0, 300.0]]
+
+[resistor_grids]
+resistors = ["rup", "rin", "rd"]
+sizing = "build/qcirc/sizes.json"
 """
 
 # Cells whose lvs must pass; the route's lvs item may stand open on signoff/pending
-MATCHED = ["guard_ring", "hbt_pair", "hv_mirror", "hv_devices", "rsil_array", "rppd_array", "cmim_array"]
+MATCHED = ["guard_ring", "hbt_pair", "hv_mirror", "hv_devices", "rsil_array", "rppd_array", "cmim_array",
+           "resistor_grids"]
 
 
 def copy_project(folder):
@@ -76,6 +81,9 @@ def copy_project(folder):
         else:
             shutil.copy2(source, folder / name)
     os.symlink(ROOT / ".venv", folder / ".venv")
+
+    # Take the sizing as built, which the resistor grids read
+    shutil.copytree(ROOT / "build" / "qcirc", folder / "build" / "qcirc")
     return folder
 
 

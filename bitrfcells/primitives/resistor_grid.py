@@ -40,23 +40,38 @@ def ports(grids):
 # Gaps between units and the wiring beyond the end heads, um
 COLUMN_GAP = 1.00
 ROW_GAP = 0.50
-BUS_HEIGHT = 2.00
+BUS_HEIGHT = 4.00
+HEAD_SETBACK = 0.50
 RING_CLEARANCE = 0.60
 PIN_LENGTH = 1.20
 VIA_ENCLOSURE = 0.05
 GRID_GAP = 3.00
 
-# Width of a lead through the ring: no narrower than a short pad and short of Metal2's slotting width
-LEAD_WIDTH_MIN = 6.0
+# Width of a lead through the ring, and of a narrow grid's Via1 field: at least a short pad, short of slotting
+LEAD_WIDTH_MIN = 10.0
 LEAD_WIDTH_MAX = 20.0
 
 
 @dataclass
+class End:
+    """One end of a grid: the heads' Metal1 row, the Via1 field and its cut count, the Metal2 lead and the pin."""
+    row: db.DBox
+    field: db.DBox
+    vias: int
+    lead: db.DBox
+    pin: db.DBox
+
+
+@dataclass
 class Drawn:
-    """A grid as drawn: its cell, its ring and the pin box of each end, in the cell's own um."""
+    """A grid as drawn: its cell, its ring and both ends, in the cell's own um."""
     cell: object
     ring: object
-    pins: tuple
+    ends: tuple
+
+    @property
+    def pins(self):
+        return tuple(end.pin for end in self.ends)
 
 
 def cell_name(grid):
@@ -104,15 +119,23 @@ def draw_grid(layout, grid):
         else:
             plate = db.DBox(left, heads[0].poly.top, right, heads[0].poly.top + BUS_HEIGHT)
             drawing.box("Metal1", left, heads[0].metal.bottom, right, plate.top)
-        drawing.cuts("Via1", plate, VIA_ENCLOSURE)
-        buses.append(plate)
+
+        # Widen a narrow bus clear of the dummies' heads, so that more vias carry it
+        middle = plate.center().x
+        if plate.width() < LEAD_WIDTH_MIN:
+            setback = HEAD_SETBACK if side == 0 else -HEAD_SETBACK
+            low, high = sorted((plate.top - setback, plate.bottom) if side == 0 else (plate.top, plate.bottom - setback))
+            plate = drawing.box("Metal1", middle - LEAD_WIDTH_MIN / 2, low, middle + LEAD_WIDTH_MIN / 2, high)
+        vias = drawing.cuts("Via1", plate, VIA_ENCLOSURE)
+        row = db.DBox(left, heads[0].metal.bottom, right, heads[0].metal.top)
+        buses.append((plate, row, vias))
 
     # Enclose units and buses in the substrate ring
     extent = db.DBox()
     for units in columns:
         for unit in units:
             extent += unit.outline
-    for bus in buses:
+    for bus, _, _ in buses:
         extent += bus
     ring = guard_ring.draw(layout, cell, extent.enlarged(RING_CLEARANCE, RING_CLEARANCE))
 
@@ -126,20 +149,21 @@ def draw_grid(layout, grid):
                     drawing.box("Metal1", head.metal.left, head.metal.bottom, ring.tap.right, head.metal.top)
 
     # Lead each bus out through the ring on a wide Metal2 plate
-    pins = []
-    for side, bus in enumerate(buses):
+    ends = []
+    for side, (bus, row, vias) in enumerate(buses):
         width = min(max(bus.width(), LEAD_WIDTH_MIN), LEAD_WIDTH_MAX)
         middle = bus.center().x
         if side == 0:
             end = ring.outer.bottom - PIN_LENGTH
             lead = drawing.box("Metal2", middle - width / 2, end, middle + width / 2, bus.top)
-            pins.append(db.DBox(lead.left, end, lead.right, end + PIN_LENGTH))
+            pin = db.DBox(lead.left, end, lead.right, end + PIN_LENGTH)
         else:
             end = ring.outer.top + PIN_LENGTH
             lead = drawing.box("Metal2", middle - width / 2, bus.bottom, middle + width / 2, end)
-            pins.append(db.DBox(lead.left, end - PIN_LENGTH, lead.right, end))
+            pin = db.DBox(lead.left, end - PIN_LENGTH, lead.right, end)
         drawing.box("Metal2", bus.left, bus.bottom, bus.right, bus.top)
-    return Drawn(cell=cell, ring=ring, pins=tuple(pins))
+        ends.append(End(row=row, field=bus, vias=vias, lead=lead, pin=pin))
+    return Drawn(cell=cell, ring=ring, ends=tuple(ends))
 
 
 def draw(layout, grids, name="resistor_grids"):
@@ -168,3 +192,26 @@ def draw(layout, grids, name="resistor_grids"):
     middle = tap.center().y
     drawing.label("Metal1", "VSS", db.DBox(tap.left, middle - 0.25, tap.left + guard_ring.TAP_WIDTH, middle + 0.25))
     return cell
+
+
+# The kit's typical ITF file: Metal1 and Metal2 sheet resistance in ohm, and one Via1 cut
+METAL1_SHEET = 0.110
+METAL2_SHEET = 0.088
+VIA1_RESISTANCE = 9.0
+
+
+def end_resistance(end):
+    """Hand value of one end's wiring, from the heads' Metal1 row to the pin's centre.
+
+    Metal1 runs at the row's width from the row to the Via1 field and Metal2 at the lead's width from the field
+    to the pin; a third of the field's height is counted on each metal at the field's width, as for a contact
+    spread evenly along a line.
+    """
+    if end.vias < 1 or end.row.width() <= 0 or end.lead.width() <= 0:
+        raise ValueError(f"an end of {end.vias} vias, a row {end.row.width():g} um and a lead {end.lead.width():g} um wide")
+    span = end.field.height() / 3
+    near = min(abs(end.row.center().y - end.field.top), abs(end.row.center().y - end.field.bottom))
+    far = min(abs(end.pin.center().y - end.field.top), abs(end.pin.center().y - end.field.bottom))
+    metal1 = METAL1_SHEET * (near / end.row.width() + span / end.field.width())
+    metal2 = METAL2_SHEET * (far / end.lead.width() + span / end.field.width())
+    return metal1 + VIA1_RESISTANCE / end.vias + metal2

@@ -28,6 +28,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict o
 | `rsil_array` | four 2 um x 10 um rsil units A to D in one row, each its own resistor, a dummy at each end tied to VSS, inside a substrate ring | A1, A2, B1, B2, C1, C2, D1, D2, VSS |
 | `rppd_array` | four 1 um x 4 um rppd units in the order A B B A, each group of two in parallel, a dummy at each end, inside a substrate ring | A1, A2, B1, B2, VSS |
 | `cmim_array` | two groups of four 20 um x 20 um cap_cmim units in a common-centroid pattern (A B B A over B A A B), inside a ring of dummies tied to VSS and a substrate ring | A1, A2, B1, B2, VSS |
+| `resistor_grids` | the quasi-circulator's rup, rin and rd, each a series-parallel grid of rppd or rsil units at the sizing's counts (today 15 x 4 and 2 x 3 of 6 um x 0.9 um rppd, 2 x 1 of 2 um x 6 um rsil), each in its own substrate ring | RUP1, RUP2, RIN1, RIN2, RD1, RD2, VSS |
 | `rf_route` | a 1 mm ground-shielded route from IN to OUT, and an unshielded aggressor line from AGG_IN to AGG_OUT beside it | IN, OUT, AGG_IN, AGG_OUT, VSS |
 
 The emitter fingers of each HBT instance, the ratio, finger width, gate length and fingers of each MOS unit, and the pattern and unit size of each passive array come from `bitrfcells/primitives/sizes.toml`. The layout generator, the schematics and the benches read the same table, so you change a size there and rebuild with `make`.
@@ -39,6 +40,52 @@ In a resistor array each letter of `pattern` is one unit, left to right, and the
 | ratio | 1:4 |
 | unit | 4 fingers of 10 um x 3 um (W/L = 40/3 um) |
 | reference current | 100 uA, into REF |
+
+## Device cells
+
+Every npn13G2, rsil, rppd, cap_cmim and sg13_hv MOS device is drawn once in a cell of its own and placed as an instance, so that an extraction can find each device by its cell. The cell is named by its parameters:
+
+| Device | Cell name | Example |
+|---|---|---|
+| rsil, rppd | KIND_wW_lL, with _bN for N bends | `rppd_w6_l0p9` |
+| cap_cmim | cap_cmim_wS_lS | `cap_cmim_w40_l40` |
+| sg13_hv nmos, pmos | sg13_hv_KIND_wW_lL_ngN, one diffusion strip of N fingers | `sg13_hv_nmos_w10_l3_ng22` |
+| npn13G2 | npn13G2_nxN | `npn13G2_nx4` |
+
+A decimal point is written as p. An sg13_hv strip holds every finger of one diffusion, and the nets of its contact columns split it into devices, as in `hv_mirror`. The flattened shapes of the test cells drawn before the device cells are kept in `tests/cases/shape_table.csv`, written by `python -m bitrfcells.checks.shapes --write`: the shape count, the merged area and a digest of the merged shapes on every layer. `tests/test_shapes.py` builds each of these cells and compares it with the table, so a device cell that moved one shape by one grid step fails.
+
+## Series-parallel resistor grid
+
+`resistor_grid.draw_grid(layout, grid)` draws one resistor of the sizing as P strings of S equal units. Each string is a column of units joined head to head on Metal1, and the first and last heads of all strings are joined on a Metal1 bus under a Via1 field and a Metal2 plate, which runs out through the substrate ring as the pin. A column of dummy units stands at each end of every row, both heads of each dummy tied to the ring. A grid narrower than 10 um gets a 10 um Via1 field, set back 0.5 um from the dummies' heads, because the vias carry most of an end's resistance. The test cell `resistor_grids` reads each resistor's kind, S and P from `build/qcirc/sizes.json`, so `make qcirc-sizes` must run first, and `xschem/resistor_grids.sch` is written from the same file by `python -m bitrfcells.schematic resistor_grids`.
+
+| Resistor | Kind | Series x parallel | Grid cell |
+|---|---|---|---|
+| rup | rppd 6 um x 0.9 um | 15 x 4 | `rppd_w6_l0p9_s15_p4` |
+| rin | rppd 6 um x 0.9 um | 2 x 3 | `rppd_w6_l0p9_s2_p3` |
+| rd | rsil 2 um x 6 um | 2 x 1 | `rsil_w2_l6_s2_p1` |
+
+The grids bench drives 0.1 V across each grid and reads its current. Its post script prints each grid's resistance and the error against S / P times the unit value of the sizing's device table at the corner, and three rows of the project's own in `signoff/primitives.toml` hold each error within 1 %. On Magic's extraction, with wire resistance (`signoff run signoff/primitives.toml`, grids bench):
+
+| Row | Limit | Worst of the six corners | Best |
+|---|---|---|---|
+| grid_rup | at most 1 % | 0.71 % at slow_hot | 0.37 % at slow_cold |
+| grid_rin | at most 1 % | 0.94 % at slow_hot | 0.61 % at slow_cold |
+| grid_rd | at most 1 % | 8.75 % at fast_cold (missed) | 0.56 % at slow_hot |
+
+The extraction is written with postsim = 1, so the kit's model leaves out its head resistance and Magic gives each head its contacts at 15 ohm each. That is 0.882 ohm for an rppd head of 17 contacts against the model's 0.75 ohm, and 2.5 ohm for an rsil head of six contacts against the model's 2.25 ohm at tt. Magic's value stays the same at every corner while the model's moves with corner and temperature, from 1.79 to 2.66 ohm a head for rsil. The heads are 18 % of an rsil unit, so rd misses the row at the cold corners and stands on the pending list with a 'tool:' reason. The schematic's value with both ends' wiring by hand is within 1 % for every grid at every corner (rd 0.77 % at fast_cold), which `tests/test_grid_layout.py` checks.
+
+The rup grid at tt beside a hand value:
+
+| Part | Value |
+|---|---|
+| 15 / 4 x 50.589 ohm, the unit of the sizing's device table | 189.708 ohm |
+| both end buses: per end 472 Via1 cuts at 9 ohm, Metal1 at 0.110 ohm/sq and Metal2 at 0.088 ohm/sq | 0.074 ohm |
+| hand value | 189.782 ohm |
+| Magic's heads over the model's: 30 heads a string at 0.132 ohm more, four strings in parallel | 0.993 ohm |
+| hand value with Magic's heads | 190.775 ohm |
+| extracted, `signoff run signoff/primitives.toml`, grids bench at tt | 190.836 ohm |
+
+The sheet and cut resistances are those of the kit's typical ITF file. `resistor_grid.end_resistance` works out an end's wiring this way (Metal1 from the heads to the Via1 field, the cuts, Metal2 from the field to the pin, and a third of the field on each metal). For rd it gives 0.273 ohm for both ends, where Magic's extraction holds 0.25 ohm beyond its heads.
 
 ## Shielded RF route
 
