@@ -53,6 +53,16 @@ def _check_groups(plot, counts, sizes_path):
                        f"draws {', '.join(counts)}; the bench is stale")
 
 
+def between_pins(operating, folder, name, what):
+    """Resistance, drop and current from pin NAME1 to pin NAME2, driven at pin 1, returned through VSENSE_NAME."""
+    drop = operating.vector(f"v({name}1)")[0] - operating.vector(f"v({name}2)")[0]
+    current = operating.vector(f"{SENSE_PREFIX}{name})")[0]
+    if drop <= 0 or current <= 0:
+        raise RawError(f"{folder}: {what} drops {drop:.4g} V and returns {current:.4g} A; "
+                       "both must be positive, so a pin is swapped or open")
+    return drop / current, drop, current
+
+
 def rsil(folder, sizes_path=sizes.SIZES):
     folder = Path(folder)
     found = sizes.READERS["rsil_array"]("rsil_array", sizes_path)
@@ -64,13 +74,7 @@ def rsil(folder, sizes_path=sizes.SIZES):
     _check_groups(operating, counts, sizes_path)
     units = []
     for letter, count in counts.items():
-        name = letter.lower()
-        drop = operating.vector(f"v({name}1)")[0] - operating.vector(f"v({name}2)")[0]
-        current = operating.vector(f"{SENSE_PREFIX}{name})")[0]
-        if drop <= 0 or current <= 0:
-            raise RawError(f"{folder}: group {letter} drops {drop:.4g} V and returns {current:.4g} A; "
-                           "both must be positive, so a pin is swapped or open")
-        resistance = drop / current
+        resistance, _, _ = between_pins(operating, folder, letter.lower(), f"group {letter}")
 
         # Scale to one unit
         unit = resistance / count if found.join == "series" else resistance * count
@@ -148,12 +152,7 @@ def grids(folder, sizes_path=sizes.SIZES, corner=None, devices_path=DEVICES):
     figures = {}
     for grid in found:
         name = grid.name
-        drop = operating.vector(f"v({name}1)")[0] - operating.vector(f"v({name}2)")[0]
-        current = operating.vector(f"{SENSE_PREFIX}{name})")[0]
-        if drop <= 0 or current <= 0:
-            raise RawError(f"{folder}: grid {name} drops {drop:.4g} V and returns {current:.4g} A; "
-                           "both must be positive, so a pin is swapped or open")
-        resistance = drop / current
+        resistance, drop, current = between_pins(operating, folder, name, f"grid {name}")
         expected = grid.series / grid.parallel * units[grid.kind]
         print(f"grids: {name} {grid.series} x {grid.parallel} {grid.kind} units of {grid.width:g} x {grid.length:g} "
               f"um, {drop:.6g} V over {current:.6g} A", flush=True)
