@@ -123,8 +123,10 @@ def draw_grid(layout, grid):
         # Widen a narrow bus clear of the dummies' heads, so that more vias carry it
         middle = plate.center().x
         if plate.width() < LEAD_WIDTH_MIN:
-            setback = HEAD_SETBACK if side == 0 else -HEAD_SETBACK
-            low, high = sorted((plate.top - setback, plate.bottom) if side == 0 else (plate.top, plate.bottom - setback))
+            if side == 0:
+                low, high = plate.bottom, plate.top - HEAD_SETBACK
+            else:
+                low, high = plate.bottom + HEAD_SETBACK, plate.top
             plate = drawing.box("Metal1", middle - LEAD_WIDTH_MIN / 2, low, middle + LEAD_WIDTH_MIN / 2, high)
         vias = drawing.cuts("Via1", plate, VIA_ENCLOSURE)
         row = db.DBox(left, heads[0].metal.bottom, right, heads[0].metal.top)
@@ -208,7 +210,8 @@ def end_resistance(end):
     spread evenly along a line.
     """
     if end.vias < 1 or end.row.width() <= 0 or end.lead.width() <= 0:
-        raise ValueError(f"an end of {end.vias} vias, a row {end.row.width():g} um and a lead {end.lead.width():g} um wide")
+        raise ValueError(f"an end of {end.vias} vias, a row {end.row.width():g} um "
+                         f"and a lead {end.lead.width():g} um wide")
     span = end.field.height() / 3
     near = min(abs(end.row.center().y - end.field.top), abs(end.row.center().y - end.field.bottom))
     far = min(abs(end.pin.center().y - end.field.top), abs(end.pin.center().y - end.field.bottom))
