@@ -79,8 +79,8 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-# Draw the resistor grids at the sizing's counts
-build/gds/resistor_grids.gds: build/qcirc/sizes.json
+# Draw the cells that read the sizing
+build/gds/resistor_grids.gds build/gds/rf_route.gds: build/qcirc/sizes.json
 
 # Check the guard ring around every HBT
 check-guard: $(HBT_CELLS:%=build/gds/%.gds)
@@ -101,6 +101,12 @@ $(RESISTOR_SCHEMATICS): xschem/%_array.sch: bitrfcells/primitives/sizes.toml bit
 xschem/resistor_grids.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.toml bitrfcells/schematic.py bitrfcells/primitives/resistor_grid.py $(VENV)/.installed
 	@echo "make: writing $@"
 	$(VENV_PYTHON) -m bitrfcells.schematic resistor_grids $@
+
+# Write the route test cell's schematic, whose terminations are the sizing's unit
+.PRECIOUS: xschem/rf_route.sch
+xschem/rf_route.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.toml bitrfcells/schematic.py $(VENV)/.installed
+	@echo "make: writing $@"
+	$(VENV_PYTHON) -m bitrfcells.schematic rf_route $@
 
 # Netlist every schematic
 build/netlist/%.spice: xschem/%.sch build/sizes.tcl

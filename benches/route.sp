@@ -1,24 +1,29 @@
-* rf_route: insertion loss and isolation from the aggressor at 2.7 GHz
+* rf_route: short-circuit admittance of the four ports at 2.7 GHz, terminations included
 
 XDUT in out agg_in agg_out 0 rf_route
 
-* Drive the route from a 50 ohm source of 1 V incident wave and end both lines in 50 ohm
-VIN source_in 0 DC 0 AC 2
-RIN source_in in 50
-ROUT out 0 50
-VAGG source_agg 0 DC 0 AC 0
-RAGG source_agg agg_in 50
-RAGG_OUT agg_out 0 50
+* Hold every port at AC ground through its ammeter, and drive one at a time
+VIN in 0 DC 0 AC 1
+VOUT out 0 DC 0 AC 0
+VAGG_IN agg_in 0 DC 0 AC 0
+VAGG_OUT agg_out 0 DC 0 AC 0
 
-* Drive the route, then the aggressor alone
 .control
 set num_threads=1
 set filetype=ascii
 ac lin 1 2.7e9 2.7e9
-write route_through.raw
+write route_in.raw
 alter vin acmag = 0
-alter vagg acmag = 2
+alter vout acmag = 1
 ac lin 1 2.7e9 2.7e9
-write route_xtalk.raw
+write route_out.raw
+alter vout acmag = 0
+alter vagg_in acmag = 1
+ac lin 1 2.7e9 2.7e9
+write route_agg_in.raw
+alter vagg_in acmag = 0
+alter vagg_out acmag = 1
+ac lin 1 2.7e9 2.7e9
+write route_agg_out.raw
 .endc
 .end

@@ -12,6 +12,11 @@ from bitrfcells.primitives import (cmim_array, guard_ring, hbt_pair, hv_devices,
 
 DATABASE_UNIT = 0.001
 
+
+def route_cell(layout, found, name):
+    return rf_route.draw(layout, found, name, sizes.route_termination(name))
+
+
 # Test cells and their drawing functions
 CELLS = {
     "guard_ring": guard_ring.test_cell,
@@ -21,7 +26,7 @@ CELLS = {
     "rsil_array": rsil_array.draw,
     "rppd_array": rsil_array.draw,
     "cmim_array": cmim_array.draw,
-    "rf_route": rf_route.draw,
+    "rf_route": route_cell,
     "resistor_grids": resistor_grid.draw,
 }
 

@@ -6,6 +6,8 @@ import tomllib
 from collections import Counter
 from pathlib import Path
 
+import numpy as np
+
 from bitrfcells import sizes
 from bitrfcells.rf import RawError, bench_main, read_plot
 
@@ -14,6 +16,10 @@ DEVICES = Path(__file__).resolve().parent / "blocks" / "qcirc" / "devices.toml"
 
 # A source or group counts as undriven while it moves less than this fraction of the drive.
 UNDRIVEN_FRACTION = 1e-6
+
+# Ports of the route's test cell, in the order of its admittance matrix, and their reference impedance
+ROUTE_PORTS = ("in", "out", "agg_in", "agg_out")
+PORT_OHMS = 50.0
 
 
 def spread_pct(values):
@@ -166,25 +172,6 @@ def grids(folder, sizes_path=sizes.SIZES, corner=None, devices_path=DEVICES):
     return figures
 
 
-def incident_ratio(plot, node, source):
-    """Voltage at `node` over the incident wave of a 50 ohm source whose open-circuit voltage is at `source`."""
-    incident = plot.vector(f"v({source})")[0] / 2
-    if abs(incident) == 0:
-        raise RawError(f"{plot.path}: the source {source} is not driven")
-    return plot.vector(f"v({node})")[0] / incident
-
-
-def _route_plot(folder, name, driven, quiet):
-    """The AC plot of one route run, with `driven` on and `quiet` off, at one positive frequency."""
-    plot = read_plot(folder / name, "AC Analysis")
-    frequency = plot.vector("frequency")[0].real
-    if frequency <= 0:
-        raise RawError(f"{plot.path}: frequency {frequency:.4g} Hz must be positive")
-    if abs(plot.vector(f"v({quiet})")[0]) > UNDRIVEN_FRACTION * abs(plot.vector(f"v({driven})")[0]):
-        raise RawError(f"{plot.path}: the source {quiet} is driven as well as {driven}")
-    return plot, frequency
-
-
 def loss_db(ratio):
     """Loss in dB of a transmission ratio, which a passive line keeps at 1 or below."""
     magnitude = abs(ratio)
@@ -193,29 +180,78 @@ def loss_db(ratio):
     return -20 * math.log10(min(magnitude, 1.0))
 
 
-def route(folder, sizes_path=sizes.SIZES):
+def port_admittance(folder, ports=ROUTE_PORTS):
+    """Short-circuit admittance matrix of the ports and its frequency, one run for each driven port."""
+    columns, frequencies = [], []
+    for driven in ports:
+        plot = read_plot(Path(folder) / f"route_{driven}.raw", "AC Analysis")
+        frequency = plot.vector("frequency")[0].real
+        drive = plot.vector(f"v({driven})")[0]
+        if frequency <= 0 or abs(drive) == 0:
+            raise RawError(f"{plot.path}: frequency {frequency:.4g} Hz and drive {abs(drive):.4g} V must be positive")
+        for other in ports:
+            if other != driven and abs(plot.vector(f"v({other})")[0]) > UNDRIVEN_FRACTION * abs(drive):
+                raise RawError(f"{plot.path}: port {other} is driven as well as {driven}")
+
+        # Take the current into each port, which flows out of its source
+        columns.append([-plot.vector(f"i(v{port})")[0] / drive for port in ports])
+        frequencies.append(frequency)
+    if max(frequencies) - min(frequencies) > 1e-6 * max(frequencies):
+        raise RawError(f"{folder}: the runs are at different frequencies {frequencies}")
+    return np.array(columns).T, frequencies[0]
+
+
+def deembedded(admittance, series, reference=PORT_OHMS):
+    """Scattering matrix, at `reference` ohm, of the network inside a series resistor of `series` ohm at every port.
+
+    The inner ports' voltages are the outer ones less the drop across the resistors, so the waves follow from the
+    outer admittance alone. That needs no inverse of the admittance, which a network without a shunt path lacks.
+    """
+    admittance = np.asarray(admittance)
+    identity = np.eye(len(admittance))
+    reflected = identity - (float(series) + reference) * admittance
+    incident = identity + (reference - float(series)) * admittance
+    try:
+        return reflected @ np.linalg.inv(incident)
+    except np.linalg.LinAlgError:
+        raise ValueError(f"the admittance {admittance.tolist()} has no scattering matrix at {reference:g} ohm "
+                         f"inside {series:g} ohm terminations") from None
+
+
+def route(folder, sizes_path=sizes.SIZES, corner=None, devices_path=DEVICES):
     folder = Path(folder)
     found = sizes.READERS["rf_route"]("rf_route", sizes_path)
+    termination = sizes.route_termination("rf_route", sizes_path)
     length = sizes.route_length(found)["length"]
-    print(f"route: {length:.6g} um of {found.width:g} um {found.layer} from {sizes_path}", flush=True)
+    series = unit_ohms(corner, {termination.kind}, devices_path)[termination.kind]
+    print(f"route: {length:.6g} um of {found.width:g} um {found.layer} from {sizes_path}, between {termination.kind} "
+          f"units of {series:.6g} ohm at {corner}", flush=True)
 
-    # Take S21 of the route
-    through, frequency = _route_plot(folder, "route_through.raw", "source_in", "source_agg")
-    s21 = incident_ratio(through, "out", "source_in")
-    s11 = incident_ratio(through, "in", "source_in") - 1
-    print(f"route: at {frequency / 1e9:.6g} GHz S21 {20 * math.log10(abs(s21)):.6g} dB, "
-          f"S11 {20 * math.log10(max(abs(s11), 1e-30)):.6g} dB", flush=True)
+    # Take the four ports' admittance, and remove the terminations from it
+    admittance, frequency = port_admittance(folder)
+    if not np.all(np.isfinite(admittance)):
+        raise RawError(f"{folder}: the admittance matrix holds a value that is not finite")
+    waves = deembedded(admittance, series)
+    signal, through_port, aggressor = (ROUTE_PORTS.index(port) for port in ("in", "out", "agg_in"))
+    through = waves[through_port, signal]
+    near, far = waves[signal, aggressor], waves[through_port, aggressor]
+    print(f"route: at {frequency / 1e9:.6g} GHz S21 {20 * math.log10(max(abs(through), 1e-30)):.6g} dB, S11 "
+          f"{20 * math.log10(max(abs(waves[signal, signal]), 1e-30)):.6g} dB, near end {abs(near):.6g} and far end "
+          f"{abs(far):.6g} of the aggressor's wave", flush=True)
 
-    # Take the coupling into both ends of the route
-    xtalk, frequency = _route_plot(folder, "route_xtalk.raw", "source_agg", "source_in")
-    near = incident_ratio(xtalk, "in", "source_agg")
-    far = incident_ratio(xtalk, "out", "source_agg")
-    print(f"route: at {frequency / 1e9:.6g} GHz near end {abs(near):.6g} and far end {abs(far):.6g} "
-          "of the aggressor's wave", flush=True)
-
-    print(f"il_db = {loss_db(s21):.6g}")
+    # Read the line's series resistance and shunt capacitance off its own admittance, the other ports shorted
+    identity = np.eye(len(waves))
+    try:
+        inner = (identity - waves) @ np.linalg.inv(identity + waves) / PORT_OHMS
+    except np.linalg.LinAlgError:
+        raise ValueError("the route's scattering matrix has no admittance matrix") from None
+    resistance = (-1 / inner[signal, through_port]).real
+    capacitance = inner[np.ix_((signal, through_port), (signal, through_port))].sum().imag / (2 * math.pi * frequency)
+    print(f"series_ohm = {resistance:.6g}")
+    print(f"shunt_ff = {capacitance * 1e15:.6g}")
+    print(f"il_db = {loss_db(through):.6g}")
     print(f"xtalk_db = {loss_db(max(near, far, key=abs)):.6g}")
-    return s21, near, far
+    return through, near, far
 
 
 def main(argv=None):

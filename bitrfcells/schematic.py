@@ -1,4 +1,4 @@
-# Resistor array and grid schematics
+# Resistor array, grid and route schematics
 
 import argparse
 import sys
@@ -85,13 +85,35 @@ def grids_text(cell, path=sizes.SIZES):
     return "\n".join(lines) + "\n"
 
 
+def route_text(cell, path=sizes.SIZES):
+    """An xschem schematic of the route's test cell: each line a net between two units of the sizing."""
+    found = sizes.route_termination(cell, path)
+    sizing = sizes.load(path)[cell]["sizing"]
+    lines = [HEADER.format(source=f"{cell} from {sizing}")]
+
+    # Place the ports
+    for index, port in enumerate(["IN", "OUT", "AGG_IN", "AGG_OUT", "VSS"]):
+        lines.append(f"C {{iopin.sym}} -400 {-300 + 30 * index} 0 0 {{name=p{index} lab={port}}}")
+
+    # Place one unit at each end of each line, the line itself a net
+    symbol = f"sg13g2_pr/{found.kind}.sym"
+    unit = f"w={found.width:g}u l={found.length:g}u model={found.kind} body=VSS spiceprefix=X b=0 m=1"
+    ends = [("R_IN", "IN", "LINE"), ("R_OUT", "LINE", "OUT"), ("R_AGG_IN", "AGG_IN", "AGG"), ("R_AGG_OUT", "AGG", "AGG_OUT")]
+    for column, (instance, first, second) in enumerate(ends):
+        x = column * COLUMN_PITCH
+        lines.append(f"C {{{symbol}}} {x} 0 0 0 {{name={instance} {unit}}}")
+        lines.append(f"C {{lab_pin.sym}} {x} {-PIN_REACH} 0 0 {{name=l{instance}_1 lab={first}}}")
+        lines.append(f"C {{lab_pin.sym}} {x} {PIN_REACH} 0 0 {{name=l{instance}_2 lab={second}}}")
+    return "\n".join(lines) + "\n"
+
+
 # Writer of each cell's schematic
-WRITERS = {"rsil_array": text, "rppd_array": text, "resistor_grids": grids_text}
+WRITERS = {"rsil_array": text, "rppd_array": text, "resistor_grids": grids_text, "rf_route": route_text}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bitrfcells.schematic",
-                                     description="Write the xschem schematic of a resistor array or grid.")
+                                     description="Write the xschem schematic of a resistor array, grid or route test cell.")
     parser.add_argument("--sizes", type=Path, default=sizes.SIZES)
     parser.add_argument("cell", choices=list(WRITERS))
     parser.add_argument("output", type=Path)

@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from bitrfcells.devices import cmim, mos_hv
+from bitrfcells.devices import cmim, mos_hv, resistor
 from bitrfcells.primitives import cmim_array, hv_devices, hv_mirror, resistor_grid, rf_route, rsil_array
 from bitrfcells.tech import EMITTER_COUNT_MAX
 
@@ -145,6 +145,32 @@ def route(cell, path=SIZES):
     found = dataclasses.replace(found, points=tuple(tuple(point) for point in found.points))
     _check(cell, path, rf_route.check, found)
     return found
+
+
+def _sizing(cell, path, keys):
+    """The table's keys and the sizing's sizes.json that its `sizing` names."""
+    try:
+        table = load(path)[cell]
+        found, sizing = [table[key] for key in keys], ROOT / table["sizing"]
+    except (KeyError, TypeError):
+        raise SizeError(f"{path}: no [{cell}] with {', '.join(list(keys) + ['sizing'])}") from None
+    try:
+        return found, json.loads(sizing.read_text()), sizing
+    except (OSError, ValueError) as error:
+        raise SizeError(f"{sizing}: unreadable sizing ({error}); make qcirc-sizes writes it") from None
+
+
+def route_termination(cell, path=SIZES):
+    """The resistor unit at each end of the route's test cell: the sizing's unit of the table's kind."""
+    (kind,), found, sizing = _sizing(cell, path, ["termination"])
+    if kind not in resistor.KINDS:
+        raise SizeError(f"{path}: [{cell}] termination is {kind!r}, not one of {', '.join(resistor.KINDS)}")
+    try:
+        width, length = found["sizes"][f"{kind}_width"], found["sizes"][f"{kind}_length"]
+    except (KeyError, TypeError):
+        raise SizeError(f"{sizing}: no {kind}_width and {kind}_length in its sizes") from None
+    _check(cell, path, resistor.check_size, kind, width, length)
+    return rf_route.Termination(kind=kind, width=width, length=length)
 
 
 def route_length(sizes):

@@ -9,6 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from bitrfcells import sizes
+from bitrfcells.primitives import rf_route
 from bitrfcells.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,15 +62,17 @@ pitch = 4.0
 end = "Metal2"
 space = 2.0
 points = [[0.0, 0.0], [400.0, 0.0], [400.0, 300.0], [700.0, 300.0]]
+termination = "rppd"
+sizing = "build/qcirc/sizes.json"
 
 [resistor_grids]
 resistors = ["rup", "rin", "rd"]
 sizing = "build/qcirc/sizes.json"
 """
 
-# Cells whose lvs must pass; the route's lvs item may stand open on signoff/pending
+# Cells whose lvs must pass
 MATCHED = ["guard_ring", "hbt_pair", "hv_mirror", "hv_devices", "rsil_array", "rppd_array", "cmim_array",
-           "resistor_grids"]
+           "resistor_grids", "rf_route"]
 
 
 def copy_project(folder):
@@ -140,6 +144,14 @@ def labels(path, metal):
     return {text.string: (text.x * layout.dbu, text.y * layout.dbu) for text in texts.each()}
 
 
+def termination_reach(copy):
+    """Distance from a line end to the centre of its termination's pin, as the package in `copy` draws it."""
+    table = copy / "bitrfcells" / "primitives" / "sizes.toml"
+    found, termination = sizes.route("rf_route", table), sizes.route_termination("rf_route", table)
+    _, outer = rf_route.termination_cell(db.Layout(), found, termination)
+    return outer.center().y
+
+
 def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     copy = copy_project(tmp_path / "project")
 
@@ -167,11 +179,12 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert (copy / "build" / "netlist" / "rppd_array.spice").read_text().count("rppd w=0.5u l=2.0u m=1 b=3") == 6
     assert capacitor_sides(copy / "build" / "gds" / "cmim_array.gds") == [(12.0, 12.0)] * 16
     assert (copy / "build" / "netlist" / "cmim_array.spice").read_text().count("w=12.0u l=12.0u m=2") == 2
-    ends = labels(copy / "build" / "gds" / "rf_route.gds", "Metal2")
-    assert ends["OUT"][0] - ends["IN"][0] == pytest.approx(700.0)
+    ends = labels(copy / "build" / "gds" / "rf_route.gds", "Metal1")
+    reach = termination_reach(copy)
+    assert ends["OUT"][0] - ends["IN"][0] == pytest.approx(700.0 + 2 * reach)
     assert ends["OUT"][1] - ends["IN"][1] == pytest.approx(300.0)
 
-    # Check and match them, with the route's lvs item open on the pending list
+    # Check and match them
     result = run(["signoff", "run", "signoff/primitives.toml", "--only", "drc,lvs"], copy)
     assert "PASS  drc" in result.stdout
     assert items(copy, "drc")["rf_route"] == ("pass", None)
@@ -179,12 +192,9 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert "SIGNOFF FAIL" not in result.stdout
     assert result.returncode == 0
     matched = items(copy, "lvs")
-    assert {name.split("/")[0] for name in matched} == set(MATCHED) | {"rf_route"}
+    assert {name.split("/")[0] for name in matched} == set(MATCHED)
     for name, (status, pending) in matched.items():
-        if name.split("/")[0] in MATCHED:
-            assert (status, pending) == ("pass", None), name
-        else:
-            assert status == "pass" or (pending or "").startswith("tool:"), name
+        assert (status, pending) == ("pass", None), name
 
     # Find every finger in the extracted MOS devices
     cells = ["hv_mirror", "hv_devices", "rsil_array", "rppd_array", "cmim_array"]

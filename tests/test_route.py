@@ -14,7 +14,6 @@ import pytest
 from bitrfcells import build, passive, sizes
 from bitrfcells.drawing import Drawing
 from bitrfcells.primitives import rf_route
-from bitrfcells.rf import read_plot
 from bitrfcells.tech import LAYERS
 from cases import route_cases
 from test_passive import run_deck
@@ -63,111 +62,158 @@ quit -noprompt
 """
 
 
-def write_route(folder, s21=0.95, near=1e-3, far=2e-3, source=2.0, quiet=0.0, frequency=FREQUENCY, s11=0.02):
-    """Write route_through.raw and route_xtalk.raw as the bench would, with the given ratios to the incident wave."""
-    incident = source / 2
-    through = {"frequency": np.array([frequency + 0j]), "v(source_in)": np.array([source + 0j]),
-               "v(source_agg)": np.array([quiet + 0j]), "v(in)": np.array([(1 + s11) * incident + 0j]),
-               "v(out)": np.array([s21 * incident + 0j])}
-    write_raw(folder / "route_through.raw", "AC Analysis", through)
-    xtalk = {"frequency": np.array([frequency + 0j]), "v(source_in)": np.array([quiet + 0j]),
-             "v(source_agg)": np.array([source + 0j]), "v(in)": np.array([near * incident + 0j]),
-             "v(out)": np.array([far * incident + 0j])}
-    write_raw(folder / "route_xtalk.raw", "AC Analysis", xtalk)
+# The sizing's rppd unit at tt, which the bench removes at each port
+TERMINATION = passive.unit_ohms("tt", {"rppd"})["rppd"]
+PORTS = passive.ROUTE_PORTS
+
+
+def write_admittance(folder, admittance, frequency=FREQUENCY, drive=1.0, stray=0.0):
+    """Write the four runs of the bench for a port admittance matrix; `stray` drives a second port as well."""
+    admittance = np.asarray(admittance, dtype=complex)
+    for column, driven in enumerate(PORTS):
+        voltages = np.zeros(len(PORTS), dtype=complex)
+        voltages[column] = drive
+        voltages[(column + 1) % len(PORTS)] = stray
+        currents = admittance @ voltages
+        vectors = {"frequency": np.array([frequency + 0j])}
+        vectors |= {f"v({port})": np.array([voltages[index]]) for index, port in enumerate(PORTS)}
+        vectors |= {f"i(v{port})": np.array([-currents[index]]) for index, port in enumerate(PORTS)}
+        write_raw(folder / f"route_{driven}.raw", "AC Analysis", vectors)
     return folder
 
 
-def test_route_figures_by_hand(tmp_path, capsys):
-    # A 10 ohm series resistor between 50 ohm ports gives S21 = 100 / 110
-    write_route(tmp_path, s21=100 / 110, near=0.01, far=0.005)
-    passive.route(tmp_path)
-    loss, isolation = figure_pair(capsys)
-    print(f"route: 10 ohm in series is {loss:.6g} dB, a coupling of 0.01 is {isolation:.6g} dB", flush=True)
-    assert loss == pytest.approx(20 * math.log10(1.1), rel=1e-6)
-    assert isolation == pytest.approx(40.0, rel=1e-6)
+def admittance_for(waves, series=TERMINATION):
+    """Port admittance of a route of scattering matrix `waves` at 50 ohm inside `series` ohm terminations."""
+    identity = np.eye(len(waves))
+    inner = PORT * (identity + waves) @ np.linalg.inv(identity - waves)
+    return np.linalg.inv(inner + series * identity)
 
 
-def figure_pair(capsys):
+def target(through=0.95, near=1e-3, far=2e-3):
+    """A symmetric scattering matrix with the given through ratio and coupling into both ends of the route."""
+    waves = np.zeros((4, 4), dtype=complex)
+    for first, second, value in ((0, 1, through), (2, 3, through), (0, 2, near), (1, 2, far), (1, 3, near),
+                                 (0, 3, far)):
+        waves[first, second] = waves[second, first] = value
+    return waves
+
+
+def figures(capsys):
     text = capsys.readouterr().out
     with capsys.disabled():
         print(text, end="", flush=True)
     values = {}
-    for name in ("il_db", "xtalk_db"):
+    for name in ("il_db", "xtalk_db", "series_ohm", "shunt_ff"):
         lines = [line for line in text.splitlines() if line.startswith(name + " = ")]
         assert len(lines) == 1
         values[name] = float(lines[0].split("=")[1])
-    return values["il_db"], values["xtalk_db"]
+    return values
+
+
+def test_route_figures_by_hand(tmp_path, capsys):
+    # A 10 ohm series line between 50 ohm ports gives S21 = 100 / 110, whatever resistors sit outside it
+    line = 1 / (2 * TERMINATION + 10.0)
+    aggressor = 1 / (2 * TERMINATION + 20.0)
+    coupling = 1e-10
+    admittance = np.array([[line + coupling, -line, -coupling, 0], [-line, line, 0, 0],
+                           [-coupling, 0, aggressor + coupling, -aggressor], [0, 0, -aggressor, aggressor]])
+    write_admittance(tmp_path, admittance)
+    passive.route(tmp_path, corner="tt")
+    found = figures(capsys)
+    print(f"route: 10 ohm in series is {found['il_db']:.6g} dB and {found['series_ohm']:.6g} ohm", flush=True)
+    assert found["il_db"] == pytest.approx(20 * math.log10(1.1), rel=1e-6)
+    assert found["series_ohm"] == pytest.approx(10.0, rel=1e-6)
+    assert found["shunt_ff"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("near, far", [(1.2e-2, 1e-3), (1e-3, 1.2e-2)])
 def test_route_takes_the_worse_end(tmp_path, capsys, near, far):
-    write_route(tmp_path, near=near, far=far)
-    passive.route(tmp_path)
-    _, isolation = figure_pair(capsys)
+    write_admittance(tmp_path, admittance_for(target(near=near, far=far)))
+    passive.route(tmp_path, corner="tt")
+    isolation = figures(capsys)["xtalk_db"]
     print(f"route: near {near}, far {far} gives {isolation:.6g} dB", flush=True)
     assert isolation == pytest.approx(-20 * math.log10(1.2e-2), rel=1e-6)
 
 
-@pytest.mark.parametrize("s21, near, loss_past, isolation_past", [
+@pytest.mark.parametrize("through, near, loss_past, isolation_past", [
     # Just past 0.5 dB of loss and just short of 40 dB of isolation
     (10 ** (-0.501 / 20), 10 ** (-39.99 / 20), True, True),
     (10 ** (-0.499 / 20), 10 ** (-40.01 / 20), False, False),
 ])
-def test_route_figures_at_the_limits(tmp_path, capsys, s21, near, loss_past, isolation_past):
-    write_route(tmp_path, s21=s21, near=near, far=near / 2)
-    passive.route(tmp_path)
-    loss, isolation = figure_pair(capsys)
-    print(f"route: {loss:.6g} dB of loss and {isolation:.6g} dB of isolation", flush=True)
-    assert (loss > LOSS_MAX_DB) == loss_past
-    assert (isolation < ISOLATION_MIN_DB) == isolation_past
+def test_route_figures_at_the_limits(tmp_path, capsys, through, near, loss_past, isolation_past):
+    write_admittance(tmp_path, admittance_for(target(through=through, near=near, far=near / 2)))
+    passive.route(tmp_path, corner="tt")
+    found = figures(capsys)
+    print(f"route: {found['il_db']:.6g} dB of loss and {found['xtalk_db']:.6g} dB of isolation", flush=True)
+    assert (found["il_db"] > LOSS_MAX_DB) == loss_past
+    assert (found["xtalk_db"] < ISOLATION_MIN_DB) == isolation_past
 
 
-@pytest.mark.parametrize("case", ["missing through", "missing xtalk", "garbled", "both driven", "undriven",
-                                  "gain", "no coupling", "zero hertz", "missing vector"])
+@pytest.mark.parametrize("case", ["missing run", "garbled", "both driven", "undriven", "gain", "no coupling",
+                                  "zero hertz", "missing vector", "two frequencies", "no corner", "unknown corner",
+                                  "garbled devices"])
 def test_route_refuses(tmp_path, case):
-    arguments = {"both driven": {"quiet": 0.01}, "undriven": {"source": 0.0}, "gain": {"s21": 1.01},
-                 "no coupling": {"near": 0.0, "far": 0.0}, "zero hertz": {"frequency": 0.0}}.get(case, {})
-    write_route(tmp_path, **arguments)
-    if case == "missing through":
-        (tmp_path / "route_through.raw").unlink()
-    elif case == "missing xtalk":
-        (tmp_path / "route_xtalk.raw").unlink()
+    waves = target(through=1.01) if case == "gain" else target(near=0.0, far=0.0) if case == "no coupling" else target()
+    options = {"both driven": {"stray": 0.01}, "undriven": {"drive": 0.0}, "zero hertz": {"frequency": 0.0}}
+    write_admittance(tmp_path, admittance_for(waves), **options.get(case, {}))
+    arguments = {"corner": "tt"}
+    if case == "missing run":
+        (tmp_path / "route_agg_out.raw").unlink()
     elif case == "garbled":
-        path = tmp_path / "route_xtalk.raw"
+        path = tmp_path / "route_out.raw"
         path.write_text(path.read_text()[:-40])
     elif case == "missing vector":
-        path = tmp_path / "route_through.raw"
-        path.write_text(path.read_text().replace("v(out)", "v(out2)"))
+        path = tmp_path / "route_in.raw"
+        path.write_text(path.read_text().replace("i(vout)", "i(vout2)"))
+    elif case == "two frequencies":
+        other = tmp_path / "other"
+        other.mkdir()
+        write_admittance(other, admittance_for(waves), frequency=2.0e9)
+        (other / "route_agg_in.raw").replace(tmp_path / "route_agg_in.raw")
+    elif case == "no corner":
+        arguments = {"corner": None}
+    elif case == "unknown corner":
+        arguments = {"corner": "nokit_corner"}
+    elif case == "garbled devices":
+        devices = tmp_path / "devices.toml"
+        devices.write_text("[corner.tt]\nrppd_unit = \"fifty\"\n")
+        arguments["devices_path"] = devices
     with pytest.raises((passive.RawError, ValueError)) as error:
-        passive.route(tmp_path)
+        passive.route(tmp_path, **arguments)
     print(f"route, {case}: {error.value}", flush=True)
 
 
 def test_route_command_fails_on_a_missing_run(tmp_path):
     print("python -m bitrfcells.passive route on an empty folder must fail", flush=True)
-    assert passive.main(["route", "--dir", str(tmp_path)]) == 1
+    assert passive.main(["route", "--dir", str(tmp_path), "--corner", "tt"]) == 1
 
 
 # Network of the stand-in route
 
-def lines_netlist(signal, aggressor, ground, ground_aggressor, coupling):
+def lines_netlist(signal, aggressor, ground, ground_aggressor, coupling, termination=TERMINATION):
     """The route and the aggressor as pi sections of their resistance and ground capacitance, coupled by half the
-    coupling at each end."""
+    coupling at each end, each line between two resistors of `termination` ohm."""
     return "\n".join([
-        "* Stand-in rf_route of pi sections",
+        "* Stand-in rf_route of pi sections between terminations",
         ".subckt rf_route in out agg_in agg_out vss",
-        f"RSIGNAL in out {signal}",
-        f"CIN in vss {ground / 2}",
-        f"COUT out vss {ground / 2}",
-        f"RAGGRESSOR agg_in agg_out {aggressor}",
-        f"CAGG_IN agg_in vss {ground_aggressor / 2}",
-        f"CAGG_OUT agg_out vss {ground_aggressor / 2}",
-        *([f"CNEAR in agg_in {coupling / 2}", f"CFAR out agg_out {coupling / 2}"] if coupling else []),
+        f"RTERM_IN in line_in {termination}",
+        f"RTERM_OUT line_out out {termination}",
+        f"RTERM_AGG_IN agg_in agg_line_in {termination}",
+        f"RTERM_AGG_OUT agg_line_out agg_out {termination}",
+        f"RSIGNAL line_in line_out {signal}",
+        f"CIN line_in vss {ground / 2}",
+        f"COUT line_out vss {ground / 2}",
+        f"RAGGRESSOR agg_line_in agg_line_out {aggressor}",
+        f"CAGG_IN agg_line_in vss {ground_aggressor / 2}",
+        f"CAGG_OUT agg_line_out vss {ground_aggressor / 2}",
+        *([f"CNEAR line_in agg_line_in {coupling / 2}", f"CFAR line_out agg_line_out {coupling / 2}"]
+          if coupling else []),
         ".ends", ""])
 
 
 def solve(signal, aggressor, ground, ground_aggressor, coupling, driven):
-    """Node voltages (in, out, agg_in, agg_out) for a 1 V incident wave into port `driven`, by nodal analysis."""
+    """Node voltages (in, out, agg_in, agg_out) of the lines alone for a 1 V incident wave into port `driven`,
+    by nodal analysis."""
     omega = 2 * math.pi * FREQUENCY
     admittance = np.zeros((4, 4), dtype=complex)
 
@@ -198,16 +244,28 @@ def test_bench_against_nodal_analysis(tmp_path, capsys):
     # Unequal values, so that a swapped port or line shows
     values = dict(signal=3.5, aggressor=2.0, ground=200e-15, ground_aggressor=140e-15, coupling=20e-15)
     simulate(tmp_path, lines_netlist(**values))
-    passive.route(tmp_path)
-    loss, isolation = figure_pair(capsys)
+    passive.route(tmp_path, corner="tt")
+    found = figures(capsys)
     through = solve(**values, driven=0)
     coupled = solve(**values, driven=2)
     hand_loss = -20 * math.log10(abs(through[1]))
     hand_isolation = -20 * math.log10(max(abs(coupled[0]), abs(coupled[1])))
-    print(f"route: ngspice {loss:.6g} dB and {isolation:.6g} dB, nodal analysis {hand_loss:.6g} dB and "
-          f"{hand_isolation:.6g} dB", flush=True)
-    assert loss == pytest.approx(hand_loss, abs=1e-3)
-    assert isolation == pytest.approx(hand_isolation, abs=1e-2)
+    print(f"route: ngspice {found['il_db']:.6g} dB and {found['xtalk_db']:.6g} dB, nodal analysis {hand_loss:.6g} dB "
+          f"and {hand_isolation:.6g} dB, {found['series_ohm']:.6g} ohm and {found['shunt_ff']:.6g} fF", flush=True)
+    assert found["il_db"] == pytest.approx(hand_loss, abs=1e-3)
+    assert found["xtalk_db"] == pytest.approx(hand_isolation, abs=1e-2)
+    assert found["series_ohm"] == pytest.approx(values["signal"], rel=1e-3)
+    assert found["shunt_ff"] == pytest.approx((values["ground"] + values["coupling"]) * 1e15, rel=1e-3)
+
+
+def test_bench_keeps_what_the_terminations_add(tmp_path, capsys):
+    # One ohm more in each termination than the sizing's unit stays in the route's figures
+    values = dict(signal=3.5, aggressor=2.0, ground=200e-15, ground_aggressor=140e-15, coupling=20e-15)
+    simulate(tmp_path, lines_netlist(**values, termination=TERMINATION + 1.0))
+    passive.route(tmp_path, corner="tt")
+    found = figures(capsys)
+    print(f"route: terminations 1 ohm high give {found['series_ohm']:.6g} ohm", flush=True)
+    assert found["series_ohm"] == pytest.approx(values["signal"] + 2.0, rel=1e-3)
 
 
 # Magic's capacitance of the drawn route
@@ -259,11 +317,19 @@ def hand_capacitance(found):
     return area + fringe + sidewall
 
 
+def bare_route(folder, found):
+    """The test cell's two lines without their terminations, the pins on the pads, as a GDS file."""
+    layout = db.Layout()
+    layout.dbu = build.DATABASE_UNIT
+    rf_route.draw(layout, found)
+    gds = folder / "bare.gds"
+    layout.write(str(gds))
+    return layout, gds
+
+
 def test_shield_against_the_hand_values(tmp_path, capsys):
     found = sizes.route("rf_route")
-    gds = build.build("rf_route", tmp_path / "gds")
-    layout = db.Layout()
-    layout.read(str(gds))
+    layout, gds = bare_route(tmp_path, found)
     capacitors = magic_capacitance(tmp_path, gds)
 
     # Compare the signal's capacitance to the shield with the hand value
@@ -277,13 +343,13 @@ def test_shield_against_the_hand_values(tmp_path, capsys):
     print(f"route: aggressor to signal {coupling * 1e15:.4g} fF by Magic", flush=True)
     assert coupling == 0.0
 
-    # Run the bench on Magic's capacitance and the hand resistance, and read its loss alone, since there is no
-    # coupling to read
+    # Run the bench on Magic's capacitance and the hand resistance between terminations, and read its loss alone,
+    # since there is no coupling to read
     resistance = hand_resistance(found, layout, layout.top_cell())
     aggressor = capacitors[("AGG_IN", "VSS")]
     simulate(tmp_path, lines_netlist(resistance, resistance, ground, aggressor, 0.0))
-    through = read_plot(tmp_path / "route_through.raw", "AC Analysis")
-    loss = passive.loss_db(passive.incident_ratio(through, "out", "source_in"))
+    waves = passive.deembedded(passive.port_admittance(tmp_path)[0], TERMINATION)
+    loss = passive.loss_db(waves[1, 0])
     hand_loss = -20 * math.log10(abs(solve(resistance, resistance, hand, aggressor, 0.0, driven=0)[1]))
     print(f"route: {resistance:.4g} ohm by hand, {loss:.4g} dB by the bench on Magic's capacitance, "
           f"{hand_loss:.4g} dB on the hand capacitance", flush=True)
@@ -314,8 +380,8 @@ def test_isolation_falls_without_the_shield(tmp_path, capsys):
     ground = sum(grounds)
     resistance = hand_resistance(found, layout, layout.top_cell())
     simulate(tmp_path, lines_netlist(resistance, resistance, ground, ground, coupling))
-    passive.route(tmp_path)
-    _, isolation = figure_pair(capsys)
+    passive.route(tmp_path, corner="tt")
+    isolation = figures(capsys)["xtalk_db"]
     print(f"route: {isolation:.4g} dB of isolation without the shield", flush=True)
     assert isolation < ISOLATION_MIN_DB
 

@@ -3,11 +3,13 @@
 import dataclasses
 import json
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from bitrfcells import build, sizes
+from bitrfcells import build, schematic, sizes
+from bitrfcells.devices import resistor
 from bitrfcells.drawing import CUTS, STACK, VIA_ABOVE, stack_nets
 from bitrfcells.primitives import rf_route
 from bitrfcells.tech import rule
@@ -21,6 +23,8 @@ BENT = [[0.0, 0.0], [400.0, 0.0], [400.0, 300.0], [700.0, 300.0]]
 SIGNAL = frozenset({"IN", "OUT"})
 AGGRESSOR = frozenset({"AGG_IN", "AGG_OUT"})
 GROUND = frozenset({"VSS"})
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def write(folder, text):
@@ -145,23 +149,37 @@ def samples(line):
     return list(line) + middles
 
 
-def route_nets(layout, cell, found):
-    """Check that the signal, the aggressor and the shield each sit on their own labelled net.
+def route_nets(layout, cell, found, terminated=False):
+    """Check that the signal, the aggressor and the shield each sit on a net of their own, and the pins where the
+    cell has them: on the pads, or on the outer heads of the terminations, whose inner heads are on the lines.
 
-    Returns the signal metal of each net.
+    Returns the signal metal of the signal, aggressor and shield nets, keyed by their pins.
     """
     netlister, layers = stack_nets(layout, cell, STACK)
     circuit = netlister.netlist().circuit_by_name(cell.name)
     nets = [labels_of(net) for net in circuit.each_net()]
     print(f"nets: {sorted(sorted(net) for net in nets)}", flush=True)
-    assert len(nets) == 3 and set(nets) == {SIGNAL, AGGRESSOR, GROUND}, "a short, an open or floating metal"
+    if terminated:
+        pins = [frozenset({name}) for name in ("IN", "OUT", "AGG_IN", "AGG_OUT")]
+        expected = sorted(map(sorted, pins + [GROUND, frozenset(), frozenset()]))
+        assert sorted(map(sorted, nets)) == expected, "a short, an open or floating metal"
+    else:
+        assert len(nets) == 3 and set(nets) == {SIGNAL, AGGRESSOR, GROUND}, "a short, an open or floating metal"
 
-    # Probe each part of the cell on its metal
+    # Find the net of each line by its first point
     points = [tuple(point) for point in found.points]
     aggressor = rf_route.half_width(found) + found.space + found.width / 2
+    beside = rf_route.offset(points, aggressor)
+    line_nets = {}
+    for name, line in (("signal", points), ("aggressor", beside)):
+        net = netlister.probe_net(layers[found.layer], db.DPoint(*line[0]))
+        assert net is not None, f"no {name} metal at {line[0]}"
+        line_nets[name] = net.cluster_id
+    assert line_nets["signal"] != line_nets["aggressor"]
+
+    # Probe each part of the cell on its metal
     wall = rf_route.half_width(found) - found.margin - found.wall / 2
-    probes = [("signal", [found.layer], points, SIGNAL),
-              ("aggressor", [found.layer], rf_route.offset(points, aggressor), AGGRESSOR),
+    probes = [("signal", [found.layer], points, SIGNAL), ("aggressor", [found.layer], beside, AGGRESSOR),
               ("plane", ["Metal1"], points, GROUND)]
     wall_metals = STACK[1:STACK.index(found.layer) + 1]
     probes += [(f"wall {side}", wall_metals, rf_route.offset(points, sign * wall), GROUND)
@@ -170,12 +188,29 @@ def route_nets(layout, cell, found):
         for metal in metals:
             for x, y in samples(line):
                 net = netlister.probe_net(layers[metal], db.DPoint(x, y))
-                assert labels_of(net) == expected, f"{part} on {metal} at ({x}, {y}) is on {net and net.name}"
+                if terminated and part in line_nets:
+                    assert net is not None and net.cluster_id == line_nets[part], f"{part} on {metal} at ({x}, {y})"
+                else:
+                    assert labels_of(net) == expected, f"{part} on {metal} at ({x}, {y}) is on {net and net.name}"
+
+    # Find each termination's via field on its line, and its outer head on its pin
+    if terminated:
+        field = rf_route.TAB_SPACE + rf_route.TAB_LENGTH / 2 + found.width / 2
+        for part, line, names in (("signal", points, ("IN", "OUT")), ("aggressor", beside, ("AGG_IN", "AGG_OUT"))):
+            for (end, before), name in zip(((line[0], line[1]), (line[-1], line[-2])), names):
+                dx, dy = (end[0] - before[0], end[1] - before[1])
+                length = (dx * dx + dy * dy) ** 0.5
+                probe = db.DPoint(end[0] + dx / length * field, end[1] + dy / length * field)
+                net = netlister.probe_net(layers["Metal1"], probe)
+                assert net is not None and net.cluster_id == line_nets[part], f"{name}'s via field off the {part}"
+                pins = [net for net in circuit.each_net() if labels_of(net) == frozenset({name})]
+                assert len(pins) == 1 and pins[0].cluster_id != line_nets[part]
 
     # Collect the signal metal of each net
-    found_nets = {labels_of(net): net for net in circuit.each_net()}
-    return {labels: netlister.shapes_of_net(net, layers[found.layer], True).merged()
-            for labels, net in found_nets.items()}
+    keys = {line_nets["signal"]: SIGNAL, line_nets["aggressor"]: AGGRESSOR}
+    found_nets = {keys.get(net.cluster_id, labels_of(net)): net for net in circuit.each_net()}
+    return {labels: netlister.shapes_of_net(found_nets[labels], layers[found.layer], True).merged()
+            for labels in (SIGNAL, AGGRESSOR, GROUND)}
 
 
 def check_shield(layout, cell, found, metal):
@@ -185,7 +220,7 @@ def check_shield(layout, cell, found, metal):
 
     # Tap the substrate under each wall, contacted to the plane
     taps = flat_region(layout, cell, "Activ") & flat_region(layout, cell, "pSD")
-    contacts = flat_region(layout, cell, "Cont")
+    contacts = flat_region(layout, cell, "Cont") - flat_region(layout, cell, "GatPoly")
     assert (contacts - (taps & flat_region(layout, cell, "Metal1"))).is_empty()
     for wall in walls:
         under = taps & db.Region(wall)
@@ -208,16 +243,37 @@ def read(path):
 
 
 def test_test_cell_nets(tmp_path):
-    print("rf_route test cell: IN and OUT on one net, AGG_IN and AGG_OUT on another, the shield on VSS", flush=True)
+    print("rf_route test cell: each line between two terminations, each pin on an outer head, the shield on VSS",
+          flush=True)
     layout, cell = read(build.build("rf_route", tmp_path))
-    route_nets(layout, cell, sizes.route("rf_route"))
+    route_nets(layout, cell, sizes.route("rf_route"), terminated=True)
+
+
+def test_bare_route_nets():
+    print("rf_route without terminations: IN and OUT on one net, AGG_IN and AGG_OUT on another, the shield on VSS",
+          flush=True)
+    layout = new_layout()
+    found = sizes.route("rf_route")
+    route_nets(layout, rf_route.draw(layout, found), found)
 
 
 def test_test_cell_shield(tmp_path):
     print("rf_route test cell: taps under both walls, walls a gap from the signal", flush=True)
     found = sizes.route("rf_route")
     layout, cell = read(build.build("rf_route", tmp_path))
-    check_shield(layout, cell, found, route_nets(layout, cell, found))
+    check_shield(layout, cell, found, route_nets(layout, cell, found, terminated=True))
+
+
+def test_test_cell_terminations(tmp_path):
+    found = sizes.route("rf_route")
+    termination = sizes.route_termination("rf_route")
+    print(f"rf_route test cell: four {termination.kind} units of the sizing, one at each line end", flush=True)
+    layout, cell = read(build.build("rf_route", tmp_path))
+    name = resistor.cell_name(termination.kind, termination.width, termination.length)
+    units = [instance for instance in cell.each_inst() for inner in instance.cell.each_inst()
+             if inner.cell.name == name]
+    assert len(units) == 4
+    assert sizes.route_length(found)["length"] == pytest.approx(1000.0) and len(found.points) == 3
 
 
 def test_bent_route(tmp_path):
@@ -226,7 +282,20 @@ def test_bent_route(tmp_path):
     found = sizes.route("rf_route", path)
     assert sizes.route_length(found)["length"] == pytest.approx(1000.0)
     layout, cell = read(build.build("rf_route", tmp_path / "gds", path))
-    check_shield(layout, cell, found, route_nets(layout, cell, found))
+    check_shield(layout, cell, found, route_nets(layout, cell, found, terminated=True))
+
+
+@pytest.mark.parametrize("text, reason", [
+    ('termination = "nokit"\nsizing = "build/qcirc/sizes.json"', "not one of"),
+    ('termination = "rsil"\nsizing = "build/qcirc/missing.json"', "unreadable sizing"),
+    ('sizing = "build/qcirc/sizes.json"', "no \\[rf_route\\] with termination"),
+])
+def test_sizes_refuse_termination(tmp_path, text, reason):
+    print(f"sizes: a termination of {text!r} must be refused", flush=True)
+    lines = [line for line in sizes.SIZES.read_text().splitlines() if not line.startswith(("termination =", "sizing ="))]
+    path = write(tmp_path, "\n".join(lines).replace("[rf_route]", "[rf_route]\n" + text, 1) + "\n")
+    with pytest.raises(sizes.SizeError, match=reason):
+        sizes.route_termination("rf_route", path)
 
 
 @pytest.mark.parametrize("middle, refused", [(20.0, True), (50.0, False)])
@@ -257,3 +326,19 @@ def test_fence_cut_spaces(points, pitch):
         cuts = flat_region(layout, cell, via)
         errors = cuts.space_check(round(rule(CUTS[via][1]) / layout.dbu))
         assert cuts.count() > 0 and errors.is_empty(), f"{via}: {errors.count()} spaces under {rule(CUTS[via][1])} um"
+
+
+def test_schematic_holds_the_terminations():
+    termination = sizes.route_termination("rf_route")
+    text = schematic.route_text("rf_route")
+    units = re.findall(r"^C \{sg13g2_pr/(\w+)\.sym\} .*\{name=(\w+) w=([\d.]+)u l=([\d.]+)u", text, re.M)
+    print(f"schematic: units {units}", flush=True)
+    assert [name for _, name, _, _ in units] == ["R_IN", "R_OUT", "R_AGG_IN", "R_AGG_OUT"]
+    assert {(kind, float(width), float(length)) for kind, _, width, length in units} == {
+        (termination.kind, termination.width, termination.length)}
+    assert re.findall(r"lab=(\w+)\}", text)[:5] == ["IN", "OUT", "AGG_IN", "AGG_OUT", "VSS"]
+
+
+def test_committed_schematic_follows_sizing():
+    print("schematic: xschem/rf_route.sch is the one written from build/qcirc/sizes.json", flush=True)
+    assert (ROOT / "xschem" / "rf_route.sch").read_text() == schematic.route_text("rf_route")

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from bitrfcells.devices import resistor
 from bitrfcells.drawing import CUTS, STACK, TOP_VIA_ENCLOSURE, VIA_ABOVE, VIA_ENCLOSURE, Drawing, via_stack
 from bitrfcells.tech import rule, snap
 
@@ -19,6 +20,13 @@ WIDE_LINES = {"TopMetal2": ("topmetal2_wide_line", "topmetal2_space_wide")}
 # Substrate tap under each wall, um
 TAP_WIDTH = 1.0
 TAP_IMPLANT_MARGIN = 0.10
+
+# Termination at a line end: the Metal1 tab's space from the shield plane and its length under the lead, um
+TAB_SPACE = 1.0
+TAB_LENGTH = 2.0
+
+# Quarter turns of a termination cell, drawn pointing up, for each outward direction of a line end
+ROTATIONS = {(0, 1): 0, (-1, 0): 1, (0, -1): 2, (1, 0): 3}
 
 
 @dataclass(frozen=True)
@@ -223,8 +231,63 @@ def route(drawing, points, sizes=None, **changes):
     return line(drawing, sizes.points, sizes.layer, sizes.width, sizes.end)
 
 
-def draw(layout, sizes, name="rf_route"):
-    """A shielded route from IN to OUT, and an unshielded aggressor line from AGG_IN to AGG_OUT beside it."""
+@dataclass(frozen=True)
+class Termination:
+    """A resistor unit in line with each end of a line, in place of a pin on the line itself."""
+    kind: str
+    width: float
+    length: float
+
+
+def termination_cell(layout, sizes, termination):
+    """A cell of one termination pointing up from a line end at its origin, and the Metal1 of its outer head.
+
+    A lead on the end metal runs from the end's pad to a via field on a Metal1 tab, which joins the unit's inner
+    head. The tab keeps TAB_SPACE from the end of the shield plane, which reaches half a line width past the end.
+    """
+    name = (f"rf_route_end_{resistor.cell_name(termination.kind, termination.width, termination.length)}"
+            f"_{sizes.end}_w{sizes.width:g}".replace(".", "p"))
+    scratch = db.Layout()
+    scratch.dbu = layout.dbu
+    inner, outer = resistor.draw(Drawing(scratch, scratch.create_cell("unit")), termination.kind, 0.0, 0.0,
+                                 termination.width, termination.length).heads
+    tab_bottom = snap(sizes.width / 2 + TAB_SPACE)
+    rise = snap(tab_bottom + TAB_LENGTH - inner.metal.bottom)
+    if layout.has_cell(name):
+        return layout.cell(name), outer.metal.moved(db.DVector(-termination.width / 2, rise))
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell)
+
+    # Place the unit centred on the line
+    unit = resistor.place(drawing, termination.kind, -termination.width / 2, rise, termination.width,
+                          termination.length)
+    head = unit.heads[0].metal
+
+    # Draw the tab under the inner head and the lead from the pad's centre down onto it
+    half = sizes.width / 2
+    drawing.box("Metal1", min(head.left, -half), tab_bottom, max(head.right, half), head.top)
+    field = db.DBox(-half, tab_bottom, half, snap(tab_bottom + TAB_LENGTH))
+    via_stack(drawing, field, "Metal1", sizes.end)
+    drawing.box(sizes.end, -half, 0.0, half, field.top)
+    return cell, unit.heads[1].metal
+
+
+def terminate(drawing, sizes, termination, line, names):
+    """Place a termination at each end of a drawn line, and mark its outer head as the pin of that end."""
+    cell, outer = termination_cell(drawing.layout, sizes, termination)
+    for (end, before), text in zip(((line.points[0], line.points[1]), (line.points[-1], line.points[-2])), names):
+        dx, dy = _direction(before, end)
+        rotation = ROTATIONS[(round(dx), round(dy))]
+        transform = db.DTrans(rotation, False, snap(end[0]), snap(end[1]))
+        drawing.cell.insert(db.DCellInstArray(cell.cell_index(), transform))
+        drawing.label("Metal1", text, transform * outer)
+
+
+def draw(layout, sizes, name="rf_route", termination=None):
+    """A shielded route from IN to OUT, and an unshielded aggressor line from AGG_IN to AGG_OUT beside it.
+
+    With a termination, each line runs between two resistor units, whose outer heads carry the pins.
+    """
     check(sizes)
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell)
@@ -242,8 +305,11 @@ def draw(layout, sizes, name="rf_route"):
     victim = route(drawing, points, sizes)
     aggressor = line(drawing, beside, sizes.layer, sizes.width, sizes.end)
 
-    # Label the ports
+    # Label the ports, at the pads or at the terminations
     for drawn, names in ((victim, ("IN", "OUT")), (aggressor, ("AGG_IN", "AGG_OUT"))):
+        if termination is not None:
+            terminate(drawing, sizes, termination, drawn, names)
+            continue
         for pad, text in zip(drawn.pads, names):
             drawing.label(drawn.end, text, pad)
     tap = offset(points, -(half_width(sizes) - sizes.margin - sizes.wall / 2))[0]
