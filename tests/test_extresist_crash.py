@@ -13,7 +13,7 @@ import pytest
 
 from bitrfcells import build, sizes
 from cases import extresist_crash
-from test_route import hand_resistance
+from test_route import bare_route, hand_resistance
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
@@ -123,10 +123,9 @@ def largest_resistance(folder, port, area):
     return max(inside)
 
 
-def test_route_resistance_with_one_port_name(tmp_path):
+def test_bare_route_resistance_with_one_port_name(tmp_path):
     found = sizes.route("rf_route")
-    layout = db.Layout()
-    layout.read(str(build.build("rf_route", tmp_path / "gds")))
+    layout, _ = bare_route(tmp_path, found)
     top = layout.top_cell()
     hand = hand_resistance(found, layout, top)
 
