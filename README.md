@@ -29,7 +29,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict o
 | `rppd_array` | four 1 um x 4 um rppd units in the order A B B A, each group of two in parallel, a dummy at each end, inside a substrate ring | A1, A2, B1, B2, VSS |
 | `cmim_array` | two groups of four 20 um x 20 um cap_cmim units in a common-centroid pattern (A B B A over B A A B), inside a ring of dummies tied to VSS and a substrate ring | A1, A2, B1, B2, VSS |
 | `resistor_grids` | the quasi-circulator's rup, rin and rd, each a series-parallel grid of rppd or rsil units at the sizing's counts (today 15 x 4 and 2 x 3 of 6 um x 0.9 um rppd, 2 x 1 of 2 um x 6 um rsil), each in its own substrate ring | RUP1, RUP2, RIN1, RIN2, RD1, RD2, VSS |
-| `rf_route` | a 1 mm ground-shielded route from IN to OUT, and an unshielded aggressor line from AGG_IN to AGG_OUT beside it | IN, OUT, AGG_IN, AGG_OUT, VSS |
+| `rf_route` | a 1 mm ground-shielded route with one bend, and an unshielded aggressor line beside it, each line between two 6 um x 0.9 um rppd units of the sizing | IN, OUT, AGG_IN, AGG_OUT, VSS |
 
 The emitter fingers of each HBT instance, the ratio, finger width, gate length and fingers of each MOS unit, and the pattern and unit size of each passive array come from `bitrfcells/primitives/sizes.toml`. The layout generator, the schematics and the benches read the same table, so you change a size there and rebuild with `make`.
 
@@ -104,19 +104,44 @@ The sheet and cut resistances are those of the kit's typical ITF file. `resistor
 
 Every size is in the `[rf_route]` table, with the test cell's centre line as `points`. The block's layout keeps `space` between the shields of neighbouring routes, and the test cell puts its aggressor at that space outside the shield. The shield of the default route is 13 um wide. A line wider than 5 um needs a gap of 5 um (TM2.bR), and `rf_route.check` refuses sizes that break a rule.
 
-signoff cannot judge this cell. Its ports IN and OUT, and AGG_IN and AGG_OUT, are one wire each. signoff stops the extraction of a cell in which two ports share a net, and its lvs refuses an analog schematic that holds no device, while a SPICE schematic can only join two ports through an element that it refuses as ideal. Magic's resistance extraction (extresist) also ends in a segmentation fault on the route as drawn. It finishes once the TopVia2 cuts of the end pads are taken out, which leaves each label on a net of its own, so the cause is not pinned down further. The lvs, pex and both route rows therefore stand on the pending list with reasons that start with 'tool:', and `tests/test_route.py` stands in. It extracts the cell's capacitance with Magic, takes the resistance by hand, and runs the route bench on the result. The figures below are from `.venv/bin/python -m pytest -s tests/test_route.py` at tt (the extracted metal does not move with the corners):
+### Test cell
 
-| Figure | Hand value | Magic and the bench | Limit |
-|---|---|---|---|
-| signal to shield | 200.0 fF | 202.1 fF | |
-| aggressor to signal, shielded | | none | |
-| aggressor to signal, plane and walls removed | 28.8 fF | 29.5 fF | |
-| resistance, pad to pad | 3.53 ohm | (hand value used) | |
-| insertion loss at 2.7 GHz | 0.332 dB | 0.333 dB | at most 0.5 dB |
-| isolation at 2.7 GHz, shielded | | no coupling found | at least 40 dB |
-| isolation at 2.7 GHz, plane and walls removed | | 38.1 dB | |
+The test cell runs the default route 1 mm along the centre line (0, 0), (500, 0), (500, 500), and its aggressor one `space` outside the shield on the inner side of the bend. Each line ends in a resistor unit of the sizing's kind and size (`termination = "rppd"`, 6 um x 0.9 um from `build/qcirc/sizes.json`), so its schematic `xschem/rf_route.sch` holds four rppd units and IN and OUT are separate nets. At each end a Metal2 lead runs from the end pad past the shield plane to a field of 40 Via1 cuts on a Metal1 tab, which joins the unit's inner head. The unit's outer head carries the pin. `make` writes the schematic with `python -m bitrfcells.schematic rf_route`.
 
-The hand resistance is the TopMetal2 sheet between the pad centres (11 mohm/sq over 4.86 um, after the line width delta) with the cuts of both via stacks, from the SG13G2 Process Specification, sections 2.13 and 2.14. The hand capacitance is the area part onto the plane (13 aF/um2 over 2.8 um, sections 2.16 and 2.17, across the 9.77 um from Metal1 to TopMetal2), with the fringe onto the plane (32.3 aF/um each edge) and the sidewall coupling to the walls (227.3 aF/um / (2.0 um + 1.893 um) each side) of the kit's Magic extraction rules. Without the shield, the two lines are 6 um apart and couple through their sidewalls. Magic couples sidewalls only within 8 um (its sidehalo), and a wall between two lines takes all of their coupling, so in Magic's model a shielded route keeps the aggressor out entirely, and the shield's own resistance, which would let some through, is not extracted. `tests/test_route.py` also compares the bench with a nodal analysis of a network of unequal values, to 0.001 dB of loss and 0.01 dB of isolation.
+| Port | Net |
+|---|---|
+| IN, OUT | outer heads of the route's two terminations |
+| AGG_IN, AGG_OUT | outer heads of the aggressor's two terminations |
+| VSS | Metal1 plane, walls and substrate taps |
+
+The route bench (`benches/route.sp`) holds every port at AC ground through an ammeter and drives one port at a time at 2.7 GHz, which gives the four ports' short-circuit admittance. `python -m bitrfcells.passive route` takes away the terminations at the sizing's rppd unit of the corner (`rppd_unit` in `bitrfcells/blocks/qcirc/devices.toml`) and prints the scattering matrix of the lines alone at 50 ohm. It takes the inner ports' voltages as the outer ones less the drop across the terminations, so it needs no inverse of the admittance matrix. `il_db` is the loss from IN to OUT, and `xtalk_db` the coupling from AGG_IN into the nearer or farther end of the route, whichever is larger. `series_ohm` and `shunt_ff` are the route's series resistance and its capacitance to ground, read off the same matrix.
+
+### Results
+
+signoff passes drc, lvs and pex (parasitics "rc") on `rf_route`, and both route rows hold at every corner. The figures are from `signoff run signoff/primitives.toml` on 2026-12-23:
+
+| Corner | il_db | xtalk_db | series_ohm | Limit |
+|---|---|---|---|---|
+| tt | 0.457 | 89.1 | 4.99 | loss at most 0.5 dB, isolation at least 40 dB |
+| slow_hot, res_high_hbt_fast | 0.471 | 89.1 | 5.15 | |
+| slow_cold | 0.441 | 89.1 | 4.80 | |
+| fast_cold, res_low_hbt_slow | 0.441 | 89.2 | 4.80 | |
+
+| Figure at tt | Hand value | Magic |
+|---|---|---|
+| route pad to pad | 3.53 ohm | 3.52 ohm (the route without terminations, `tests/test_extresist_crash.py`) |
+| signal to shield | 200.0 fF | 201.9 fF without terminations, 206.8 fF (`shunt_ff`) with the leads |
+| each end's lead, Via1 field and inner head | 1.14 ohm (0.035 ohm of Metal2, 40 cuts at 9 ohm, 17 head contacts at 15 ohm) | 1.15 ohm |
+| series_ohm | 4.58 ohm | 4.99 ohm |
+| il_db | 0.333 dB (the hand line alone) | 0.457 dB |
+
+The series figure is more than the line itself, because the bench takes away each unit at the kit model's value, whose two heads give 1.50 ohm at tt (1.42 ohm at 85 C, 1.60 ohm at -40 C). Magic writes the units with postsim = 1 and gives each head its contacts at 15 ohm, 0.88 ohm for the 17 contacts of a 6 um head, plus about 0.2 ohm of head Metal1 on the outer heads, at every corner. The leads and Via1 fields add 0.52 ohm, and Magic's four heads 0.9 ohm more than the model's, which is about 0.08 dB of the loss. The isolation comes from the leads and units at the line ends, which sit 5 um apart outside the shield. Magic couples sidewalls only within 8 um (its sidehalo), and a wall between two lines takes all of their coupling, so it finds no coupling through the shield, and the shield's own resistance, which would let some through, is not extracted.
+
+The hand resistance is the TopMetal2 sheet between the pad centres (11 mohm/sq over 4.86 um, after the line width delta) with the cuts of both via stacks, from the SG13G2 Process Specification, sections 2.13 and 2.14. The hand capacitance is the area part onto the plane (13 aF/um2 over 2.8 um, sections 2.16 and 2.17, across the 9.77 um from Metal1 to TopMetal2), with the fringe onto the plane (32.3 aF/um each edge) and the sidewall coupling to the walls (227.3 aF/um / (2.0 um + 1.893 um) each side) of the kit's Magic extraction rules. `tests/test_route.py` checks Magic's capacitance of the route without terminations against the hand value, and without the shield finds 29.0 fF against 28.8 fF by hand, which gives 38.2 dB of isolation. It also compares the bench with a nodal analysis of a network of unequal values, to 0.001 dB of loss and 0.01 dB of isolation, and checks that one ohm more in each termination than the sizing's unit stays in `series_ohm` as two ohms.
+
+### Magic's crash on shorted ports
+
+Magic 8.3.629 ends `extresist all` in a segmentation fault on any net that carries two port names. The extractor keeps one name as the net's node and folds the other into it, and extresist then searches from the folded port's unset location. The smallest case is one 1 um Metal2 square with the texts IN and OUT (`tests/cases/extresist_crash.py`), and `tests/test_extresist_crash.py` runs the rc script of signoff on it and on the square with one name, which finishes. The earlier test cell, whose IN and OUT were one wire, crashed for this reason and not because of its end stacks. The terminated test cell has one port name on each net, and a block route never carries two, so the end stacks stay as they are.
 
 ## Guard-ring check
 
