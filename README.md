@@ -52,7 +52,7 @@ Every npn13G2, rsil, rppd, cap_cmim and sg13_hv MOS device is drawn once in a ce
 | sg13_hv nmos, pmos | sg13_hv_KIND_wW_lL_ngN, one diffusion strip of N fingers | `sg13_hv_nmos_w10_l3_ng22` |
 | npn13G2 | npn13G2_nxN | `npn13G2_nx4` |
 
-A decimal point is written as p. An sg13_hv strip holds every finger of one diffusion, and the nets of its contact columns split it into devices, as in `hv_mirror`. The flattened shapes of the test cells drawn before the device cells are kept in `tests/cases/shape_table.csv`, written by `python -m bitrfcells.checks.shapes --write`: the shape count, the merged area and a digest of the merged shapes on every layer. `tests/test_shapes.py` builds each of these cells and compares it with the table, so a device cell that moved one shape by one grid step fails.
+A decimal point is written as p. An sg13_hv strip holds every finger of one diffusion, and the nets of its contact columns split it into devices, as in `hv_mirror`. The flattened shapes of the test cells drawn before the device cells are kept in `tests/cases/shape_table.csv`, written by `python -m bitrfcells.checks.shapes --write`: the shape count, the merged area and a digest of the merged shapes on every layer. `tests/test_shapes.py` builds each of these cells and compares it with the table, so a device cell that moved one shape by one grid step fails. The rows of `rf_route` were written again when its test cell was redrawn with a bend and terminations.
 
 ## Series-parallel resistor grid
 
