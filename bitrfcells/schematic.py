@@ -98,7 +98,8 @@ def route_text(cell, path=sizes.SIZES):
     # Place one unit at each end of each line, the line itself a net
     symbol = f"sg13g2_pr/{found.kind}.sym"
     unit = f"w={found.width:g}u l={found.length:g}u model={found.kind} body=VSS spiceprefix=X b=0 m=1"
-    ends = [("R_IN", "IN", "LINE"), ("R_OUT", "LINE", "OUT"), ("R_AGG_IN", "AGG_IN", "AGG"), ("R_AGG_OUT", "AGG", "AGG_OUT")]
+    ends = [("R_IN", "IN", "LINE"), ("R_OUT", "LINE", "OUT"), ("R_AGG_IN", "AGG_IN", "AGG"),
+            ("R_AGG_OUT", "AGG", "AGG_OUT")]
     for column, (instance, first, second) in enumerate(ends):
         x = column * COLUMN_PITCH
         lines.append(f"C {{{symbol}}} {x} 0 0 0 {{name={instance} {unit}}}")
@@ -113,7 +114,7 @@ WRITERS = {"rsil_array": text, "rppd_array": text, "resistor_grids": grids_text,
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bitrfcells.schematic",
-                                     description="Write the xschem schematic of a resistor array, grid or route test cell.")
+                                     description="Write the xschem schematic of a resistor array, grid or route.")
     parser.add_argument("--sizes", type=Path, default=sizes.SIZES)
     parser.add_argument("cell", choices=list(WRITERS))
     parser.add_argument("output", type=Path)

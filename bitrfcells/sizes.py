@@ -108,21 +108,26 @@ def capacitors(cell, path=SIZES):
     return cmim_array.Sizes(pattern=tuple(pattern), unit=unit)
 
 
-def grids(cell, path=SIZES):
-    """Kind, series and parallel count and unit of each named resistor, from the sizing's sizes.json."""
+def _sizing(cell, path, keys):
+    """The table's keys and the sizing's sizes.json that its `sizing` names."""
     try:
         table = load(path)[cell]
-        names, sizing = table["resistors"], ROOT / table["sizing"]
+        found, sizing = [table[key] for key in keys], ROOT / table["sizing"]
     except (KeyError, TypeError):
-        raise SizeError(f"{path}: no [{cell}] with resistors, sizing") from None
+        raise SizeError(f"{path}: no [{cell}] with {', '.join(list(keys) + ['sizing'])}") from None
+    try:
+        return found, json.loads(sizing.read_text()), sizing
+    except (OSError, ValueError) as error:
+        raise SizeError(f"{sizing}: unreadable sizing ({error}); make qcirc-sizes writes it") from None
+
+
+def grids(cell, path=SIZES):
+    """Kind, series and parallel count and unit of each named resistor, from the sizing's sizes.json."""
+    (names,), found, sizing = _sizing(cell, path, ["resistors"])
     if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
         raise SizeError(f"{path}: [{cell}] resistors is {names!r}, not a list of names")
     if len(set(names)) != len(names):
         raise SizeError(f"{path}: [{cell}] resistors {names} names one twice")
-    try:
-        found = json.loads(sizing.read_text())
-    except (OSError, ValueError) as error:
-        raise SizeError(f"{sizing}: unreadable sizing ({error}); make qcirc-sizes writes it") from None
     result = []
     for name in names:
         try:
@@ -145,19 +150,6 @@ def route(cell, path=SIZES):
     found = dataclasses.replace(found, points=tuple(tuple(point) for point in found.points))
     _check(cell, path, rf_route.check, found)
     return found
-
-
-def _sizing(cell, path, keys):
-    """The table's keys and the sizing's sizes.json that its `sizing` names."""
-    try:
-        table = load(path)[cell]
-        found, sizing = [table[key] for key in keys], ROOT / table["sizing"]
-    except (KeyError, TypeError):
-        raise SizeError(f"{path}: no [{cell}] with {', '.join(list(keys) + ['sizing'])}") from None
-    try:
-        return found, json.loads(sizing.read_text()), sizing
-    except (OSError, ValueError) as error:
-        raise SizeError(f"{sizing}: unreadable sizing ({error}); make qcirc-sizes writes it") from None
 
 
 def route_termination(cell, path=SIZES):

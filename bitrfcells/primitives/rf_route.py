@@ -7,7 +7,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from bitrfcells.devices import resistor
-from bitrfcells.drawing import CUTS, STACK, TOP_VIA_ENCLOSURE, VIA_ABOVE, VIA_ENCLOSURE, Drawing, via_stack
+from bitrfcells.drawing import (CUTS, STACK, TOP_VIA_ENCLOSURE, VIA_ABOVE, VIA_ENCLOSURE, Drawing, token,
+                                via_stack)
 from bitrfcells.tech import rule, snap
 
 # Signal metals, each with its width and space rules, and the line width above which a wider space applies
@@ -246,7 +247,7 @@ def termination_cell(layout, sizes, termination):
     head. The tab keeps TAB_SPACE from the end of the shield plane, which reaches half a line width past the end.
     """
     name = (f"rf_route_end_{resistor.cell_name(termination.kind, termination.width, termination.length)}"
-            f"_{sizes.end}_w{sizes.width:g}".replace(".", "p"))
+            f"_{sizes.end}_w{token(sizes.width)}")
     scratch = db.Layout()
     scratch.dbu = layout.dbu
     inner, outer = resistor.draw(Drawing(scratch, scratch.create_cell("unit")), termination.kind, 0.0, 0.0,
