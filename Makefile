@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array cmim_array rf_route resistor_grids
+CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array cmim_array rf_route resistor_grids cmim_blocks
 HBT_CELLS := guard_ring hbt_pair
 CONFIGS := signoff/primitives.toml signoff/qcirc.toml
 SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')
@@ -79,8 +79,8 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-# Draw the resistor grids at the sizing's counts
-build/gds/resistor_grids.gds: build/qcirc/sizes.json
+# Draw the resistor grids and the DC-block arrays at the sizing's counts
+build/gds/resistor_grids.gds build/gds/cmim_blocks.gds: build/qcirc/sizes.json
 
 # Check the guard ring around every HBT
 check-guard: $(HBT_CELLS:%=build/gds/%.gds)

@@ -7,8 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from bitrfcells import sizes
-from bitrfcells.primitives import (cmim_array, guard_ring, hbt_pair, hv_devices, hv_mirror, resistor_grid, rf_route,
-                                  rsil_array)
+from bitrfcells.primitives import (cmim_array, cmim_block, guard_ring, hbt_pair, hv_devices, hv_mirror, resistor_grid,
+                                  rf_route, rsil_array)
 
 DATABASE_UNIT = 0.001
 
@@ -23,6 +23,7 @@ CELLS = {
     "cmim_array": cmim_array.draw,
     "rf_route": rf_route.draw,
     "resistor_grids": resistor_grid.draw,
+    "cmim_blocks": cmim_block.draw,
 }
 
 

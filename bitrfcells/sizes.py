@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from bitrfcells.devices import cmim, mos_hv
-from bitrfcells.primitives import cmim_array, hv_devices, hv_mirror, resistor_grid, rf_route, rsil_array
+from bitrfcells.primitives import cmim_array, cmim_block, hv_devices, hv_mirror, resistor_grid, rf_route, rsil_array
 from bitrfcells.tech import EMITTER_COUNT_MAX
 
 SIZES = Path(__file__).resolve().parent / "primitives" / "sizes.toml"
@@ -108,6 +108,19 @@ def capacitors(cell, path=SIZES):
     return cmim_array.Sizes(pattern=tuple(pattern), unit=unit)
 
 
+def _names(cell, path, key, value):
+    if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
+        raise SizeError(f"{path}: [{cell}] {key} is {value!r}, not a list of names")
+    return value
+
+
+def _sizing(sizing):
+    try:
+        return json.loads(sizing.read_text())
+    except (OSError, ValueError) as error:
+        raise SizeError(f"{sizing}: unreadable sizing ({error}); make qcirc-sizes writes it") from None
+
+
 def grids(cell, path=SIZES):
     """Kind, series and parallel count and unit of each named resistor, from the sizing's sizes.json."""
     try:
@@ -119,10 +132,7 @@ def grids(cell, path=SIZES):
         raise SizeError(f"{path}: [{cell}] resistors is {names!r}, not a list of names")
     if len(set(names)) != len(names):
         raise SizeError(f"{path}: [{cell}] resistors {names} names one twice")
-    try:
-        found = json.loads(sizing.read_text())
-    except (OSError, ValueError) as error:
-        raise SizeError(f"{sizing}: unreadable sizing ({error}); make qcirc-sizes writes it") from None
+    found = _sizing(sizing)
     result = []
     for name in names:
         try:
@@ -135,6 +145,35 @@ def grids(cell, path=SIZES):
         _check(cell, path, resistor_grid.check, grid)
         result.append(grid)
     return tuple(result)
+
+
+def blocks(cell, path=SIZES):
+    """Units and side of the cap_cmim pair, its mirror image and the single arrays, from the sizing's sizes.json."""
+    try:
+        table = load(path)[cell]
+        pair, mirror, singles, sizing = table["pair"], table["mirror"], table["single"], ROOT / table["sizing"]
+    except (KeyError, TypeError):
+        raise SizeError(f"{path}: no [{cell}] with pair, mirror, single, sizing") from None
+    names = _names(cell, path, "pair and mirror", [pair, mirror]) + _names(cell, path, "single", singles)
+    found = _sizing(sizing)
+
+    # Take every array's units, the mirror's from its pair
+    try:
+        side = found["sizes"]["cmim_side"]
+        units = {name: found["capacitors"][pair if name == mirror else name]["units"] for name in names}
+    except (KeyError, TypeError):
+        raise SizeError(f"{sizing}: no cmim_side, or no units for one of {', '.join(names)}") from None
+
+    # Refuse a mirror that the sizing gives units of its own
+    own = found["capacitors"].get(mirror)
+    if isinstance(own, dict) and own.get("units") != units[pair]:
+        raise SizeError(f"{sizing}: {mirror} has {own.get('units')!r} units, but it is the mirror image of "
+                        f"{pair}, which has {units[pair]!r}")
+    result = cmim_block.Blocks(pair=cmim_block.Block(pair, units[pair], side),
+                               mirror=cmim_block.Block(mirror, units[mirror], side),
+                               singles=tuple(cmim_block.Block(name, units[name], side) for name in singles))
+    _check(cell, path, cmim_block.check_blocks, result)
+    return result
 
 
 def route(cell, path=SIZES):
@@ -161,7 +200,7 @@ def group_units(sizes):
 # Readers of each cell's sizes
 READERS = {"guard_ring": emitters, "hbt_pair": emitters, "hv_mirror": mirror, "hv_devices": devices,
            "rsil_array": resistors, "rppd_array": resistors, "cmim_array": capacitors, "rf_route": route,
-           "resistor_grids": grids}
+           "resistor_grids": grids, "cmim_blocks": blocks}
 
 # Values derived from a cell's sizes, written beside them
 DERIVED = {"cmim_array": group_units, "rf_route": route_length}
