@@ -102,6 +102,12 @@ xschem/resistor_grids.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.to
 	@echo "make: writing $@"
 	$(VENV_PYTHON) -m bitrfcells.schematic resistor_grids $@
 
+# Write the DC-block arrays' schematic, one cap_cmim a unit as the sizing counts them
+.PRECIOUS: xschem/cmim_blocks.sch
+xschem/cmim_blocks.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.toml bitrfcells/schematic.py bitrfcells/primitives/cmim_block.py $(VENV)/.installed
+	@echo "make: writing $@"
+	$(VENV_PYTHON) -m bitrfcells.schematic cmim_blocks $@
+
 # Netlist every schematic
 build/netlist/%.spice: xschem/%.sch build/sizes.tcl
 	@echo "make: netlisting $*"
