@@ -1,6 +1,8 @@
 # Passive bench figures
 
 import math
+import os
+import re
 import sys
 import tomllib
 from collections import Counter
@@ -11,6 +13,7 @@ from bitrfcells.rf import RawError, bench_main, read_plot
 
 SENSE_PREFIX = "i(vsense_"
 DEVICES = Path(__file__).resolve().parent / "blocks" / "qcirc" / "devices.toml"
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 # A source or group counts as undriven while it moves less than this fraction of the drive.
 UNDRIVEN_FRACTION = 1e-6
@@ -85,6 +88,26 @@ def rsil(folder, sizes_path=sizes.SIZES):
     return units
 
 
+def driven_capacitance(ac, sense, plus, minus, others, what):
+    """Capacitance from `plus` to `minus`, returned through VSENSE_`sense`, while the nodes of `others` stay undriven.
+
+    `others` maps a description of each undriven part to its node, and `what` describes the driven one.
+    """
+    frequency = ac.vector("frequency")[0].real
+    drive = ac.vector(f"v({plus})")[0] - ac.vector(f"v({minus})")[0]
+    if frequency <= 0 or abs(drive) == 0:
+        raise RawError(f"{ac.path}: frequency {frequency:.4g} Hz and drive {abs(drive):.4g} V must be positive")
+    for other, node in others.items():
+        if abs(ac.vector(f"v({node})")[0]) > UNDRIVEN_FRACTION * abs(drive):
+            raise RawError(f"{ac.path}: {other} is driven as well as {what}")
+    admittance = ac.vector(f"{SENSE_PREFIX}{sense})")[0] / drive
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise RawError(f"{ac.path}: {what} returns {admittance:.4g} S, not a capacitive current; "
+                       "an ammeter is reversed or a plate open")
+    return capacitance
+
+
 def cmim(folder, sizes_path=sizes.SIZES):
     folder = Path(folder)
     found = sizes.READERS["cmim_array"]("cmim_array", sizes_path)
@@ -97,18 +120,8 @@ def cmim(folder, sizes_path=sizes.SIZES):
         name = letter.lower()
         ac = read_plot(folder / f"cmim_{name}.raw", "AC Analysis")
         _check_groups(ac, counts, sizes_path)
-        frequency = ac.vector("frequency")[0].real
-        drive = ac.vector(f"v({name}1)")[0] - ac.vector(f"v({name}2)")[0]
-        if frequency <= 0 or abs(drive) == 0:
-            raise RawError(f"{ac.path}: frequency {frequency:.4g} Hz and drive {abs(drive):.4g} V must be positive")
-        for other in counts:
-            if other != letter and abs(ac.vector(f"v({other.lower()}1)")[0]) > UNDRIVEN_FRACTION * abs(drive):
-                raise RawError(f"{ac.path}: group {other} is driven as well as group {letter}")
-        admittance = ac.vector(f"{SENSE_PREFIX}{name})")[0] / drive
-        capacitance = admittance.imag / (2 * math.pi * frequency)
-        if capacitance <= 0:
-            raise RawError(f"{ac.path}: group {letter} returns {admittance:.4g} S, not a capacitive current; "
-                           "an ammeter is reversed or a plate open")
+        others = {f"group {other}": f"{other.lower()}1" for other in counts if other != letter}
+        capacitance = driven_capacitance(ac, name, f"{name}1", f"{name}2", others, f"group {letter}")
         capacitances.append(capacitance)
         print(f"cmim: group {letter} {capacitance * 1e15:.6g} fF in {counts[letter]} unit(s)", flush=True)
 
@@ -116,8 +129,8 @@ def cmim(folder, sizes_path=sizes.SIZES):
     return capacitances
 
 
-def unit_ohms(corner, kinds, devices_path=DEVICES):
-    """Ohm of one unit of each resistor kind at `corner`, from the sizing's device table."""
+def corner_table(corner, devices_path=DEVICES):
+    """The entries of `corner` in the sizing's device table."""
     if not corner:
         raise ValueError("no corner: set SIGNOFF_CORNER or give --corner")
     try:
@@ -128,9 +141,15 @@ def unit_ohms(corner, kinds, devices_path=DEVICES):
     if not isinstance(corners, dict) or not isinstance(corners.get(corner), dict):
         known = ", ".join(corners) if isinstance(corners, dict) else "none"
         raise ValueError(f"{devices_path}: no corner {corner} (it has: {known})")
+    return corners[corner]
+
+
+def unit_ohms(corner, kinds, devices_path=DEVICES):
+    """Ohm of one unit of each resistor kind at `corner`, from the sizing's device table."""
+    table = corner_table(corner, devices_path)
     units = {}
     for kind in sorted(kinds):
-        value = corners[corner].get(f"{kind}_unit")
+        value = table.get(f"{kind}_unit")
         is_number = isinstance(value, (int, float)) and not isinstance(value, bool)
         if not is_number or not math.isfinite(value) or value <= 0:
             raise ValueError(f"{devices_path}: [corner.{corner}] {kind}_unit is {value!r}, "
@@ -163,6 +182,112 @@ def grids(folder, sizes_path=sizes.SIZES, corner=None, devices_path=DEVICES):
         print(f"{name}_expected_ohm = {expected:.6g}")
         print(f"{name}_error_pct = {error:.6g}")
         figures.update({f"{name}_ohm": resistance, f"{name}_expected_ohm": expected, f"{name}_error_pct": error})
+    return figures
+
+
+def _kit_number(text, where):
+    """A number, or a product of numbers such as 0.9*1.5E-15, as the kit's model files write them."""
+    try:
+        value = math.prod(float(factor) for factor in text.split("*"))
+    except ValueError:
+        raise ValueError(f"{where} is {text!r}, not a number or a product of numbers") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where} is {text!r}, not a finite number")
+    return value
+
+
+def _kit_text(models, name):
+    path = Path(models) / name
+    try:
+        return path, path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: unreadable kit model file ({error})") from None
+
+
+def cap_area(cap, models=KIT_MODELS):
+    """cap_carea of the kit's capacitor corner `cap` (typ, bcs or wcs), in F/um2, from cornerCAP.lib."""
+    path, text = _kit_text(models, "cornerCAP.lib")
+    pattern = rf"^\.LIB\s+cap_{re.escape(cap)}\s*$(.*?)^\.ENDL\b"
+    section = re.search(pattern, text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not section:
+        raise ValueError(f"{path}: no section cap_{cap}")
+    found = re.findall(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", section.group(1), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise ValueError(f"{path}: section cap_{cap} sets cap_carea {len(found)} times, not once")
+    value = _kit_number(found[0], f"{path}: cap_{cap} cap_carea")
+    if value <= 0:
+        raise ValueError(f"{path}: cap_{cap} cap_carea is {value:g}, not positive")
+    return value
+
+
+def cmim_model(models=KIT_MODELS):
+    """CJSW (F/um), TC1, TC2 and TNOM of the kit's cmim_core, whose CJ must be the corner's cap_carea."""
+    path, text = _kit_text(models, "capacitors_mod.lib")
+    found = re.findall(r"^\.model\s+cmim_core\s+C\s*\(([^)]*)\)", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} models cmim_core, not one")
+    parameters = {key.upper(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", found[0])}
+    if parameters.get("CJ", "").lower() != "cap_carea":
+        raise ValueError(f"{path}: cmim_core has CJ={parameters.get('CJ')}, not the corner's cap_carea")
+    model = {}
+    for key in ("CJSW", "TC1", "TC2", "TNOM"):
+        if key not in parameters:
+            raise ValueError(f"{path}: cmim_core has no {key}")
+        model[key] = _kit_number(parameters[key], f"{path}: cmim_core {key}")
+    if model["CJSW"] < 0:
+        raise ValueError(f"{path}: cmim_core CJSW is {model['CJSW']:g}, below 0")
+    return model
+
+
+def cmim_unit_farad(side, corner, devices_path=DEVICES, models=KIT_MODELS):
+    """One square cap_cmim of `side` um at `corner` by the kit's formula: the corner's cap and temp from the device
+    table, area and perimeter terms and the temperature factor from the kit's model files."""
+    table = corner_table(corner, devices_path)
+    cap, temp = table.get("cap"), table.get("temp")
+    if not isinstance(cap, str) or not cap.isidentifier():
+        raise ValueError(f"{devices_path}: [corner.{corner}] cap is {cap!r}, not a corner name such as typ")
+    if not isinstance(temp, (int, float)) or isinstance(temp, bool) or not math.isfinite(temp):
+        raise ValueError(f"{devices_path}: [corner.{corner}] temp is {temp!r}, not a number of degrees C")
+    model = cmim_model(models)
+
+    # Area and perimeter in um, then the model's temperature factor
+    core = cap_area(cap, models) * side * side + model["CJSW"] * 2 * (side + side)
+    rise = temp - model["TNOM"]
+    return core * (1 + model["TC1"] * rise + model["TC2"] * rise * rise)
+
+
+def cmim_blocks(folder, sizes_path=sizes.SIZES, corner=None, devices_path=DEVICES, models=KIT_MODELS):
+    folder = Path(folder)
+    found = sizes.READERS["cmim_blocks"]("cmim_blocks", sizes_path)
+    names = [block.name for block in found.arrays]
+    unit = cmim_unit_farad(found.pair.side, corner, devices_path, models)
+    listed = ", ".join(f"{block.name} {block.units}" for block in found.arrays)
+    print(f"cmim_blocks: units {listed} of {found.pair.side:g} um from {sizes_path}, "
+          f"{unit * 1e12:.6g} pF a unit at {corner}", flush=True)
+
+    # Take each array's capacitance with only its top plate driven
+    figures = {}
+    capacitances = {}
+    for block in found.arrays:
+        name = block.name
+        ac = read_plot(folder / f"cmim_blocks_{name}.raw", "AC Analysis")
+        _check_groups(ac, sorted(other.upper() for other in names), sizes_path)
+        others = {other: f"{other}p" for other in names if other != name}
+        capacitance = driven_capacitance(ac, name, f"{name}p", f"{name}m", others, name)
+        capacitances[name] = capacitance
+
+        # Compare with the kit's units
+        expected = block.units * unit
+        error = 100 * abs(capacitance / expected - 1)
+        print(f"{name}_pf = {capacitance * 1e12:.6g}")
+        print(f"{name}_expected_pf = {expected * 1e12:.6g}")
+        print(f"{name}_error_pct = {error:.6g}")
+        figures.update({f"{name}_pf": capacitance * 1e12, f"{name}_expected_pf": expected * 1e12,
+                        f"{name}_error_pct": error})
+
+    ratio = 100 * abs(capacitances[found.pair.name] / capacitances[found.mirror.name] - 1)
+    print(f"pair_ratio_error_pct = {ratio:.6g}")
+    figures["pair_ratio_error_pct"] = ratio
     return figures
 
 
@@ -222,7 +347,8 @@ def main(argv=None):
     return bench_main("python -m bitrfcells.passive", "Figures of the passive benches from their raw files.",
                       {"rsil": (rsil, "unit spread of rsil_array"), "cmim": (cmim, "group ratio error of cmim_array"),
                        "route": (route, "insertion loss and isolation of rf_route"),
-                       "grids": (grids, "resistance of each resistor grid against the sizing's units")},
+                       "grids": (grids, "resistance of each resistor grid against the sizing's units"),
+                       "cmim_blocks": (cmim_blocks, "capacitance of each DC-block array against the kit's units")},
                       argv)
 
 
