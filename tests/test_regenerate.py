@@ -64,11 +64,17 @@ points = [[0.0, 0.0], [400.0, 0.0], [400.0, 300.0], [700.0, 300.0]]
 [resistor_grids]
 resistors = ["rup", "rin", "rd"]
 sizing = "build/qcirc/sizes.json"
+
+[cmim_blocks]
+pair = "cb2"
+mirror = "cbd"
+single = ["cb3"]
+sizing = "build/qcirc/sizes.json"
 """
 
 # Cells whose lvs must pass; the route's lvs item may stand open on signoff/pending
 MATCHED = ["guard_ring", "hbt_pair", "hv_mirror", "hv_devices", "rsil_array", "rppd_array", "cmim_array",
-           "resistor_grids"]
+           "resistor_grids", "cmim_blocks"]
 
 
 def copy_project(folder):
@@ -147,8 +153,12 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     print("regenerate: guard_ring nx 2, hbt_pair nx 3, hv_mirror 1:6 of two 8 x 2 um fingers, "
           "hv_devices one finger of the smallest size, rsil_array two 1 x 6 um units of one bend in series a group, "
           "rppd_array three 0.5 x 2 um units of three bends in parallel a group, cmim_array AB over BA of 12 um units, "
-          "rf_route bent twice over 1 mm", flush=True)
+          "rf_route bent twice over 1 mm, cmim_blocks with cb2 and cbd of 4 units and cb3 of one", flush=True)
     (copy / "bitrfcells" / "primitives" / "sizes.toml").write_text(CHANGED_SIZES)
+    sizing = copy / "build" / "qcirc" / "sizes.json"
+    found = json.loads(sizing.read_text())
+    found["capacitors"]["cb2"]["units"], found["capacitors"]["cb3"]["units"] = 4, 1
+    sizing.write_text(json.dumps(found))
     assert run(["make", "-o", ".venv/.installed", "layouts", "netlists"], copy).returncode == 0
 
     # Check both views took the new sizes
@@ -167,6 +177,9 @@ def test_changed_sizes_regenerate_layout_and_netlist(tmp_path):
     assert (copy / "build" / "netlist" / "rppd_array.spice").read_text().count("rppd w=0.5u l=2.0u m=1 b=3") == 6
     assert capacitor_sides(copy / "build" / "gds" / "cmim_array.gds") == [(12.0, 12.0)] * 16
     assert (copy / "build" / "netlist" / "cmim_array.spice").read_text().count("w=12.0u l=12.0u m=2") == 2
+    assert capacitor_sides(copy / "build" / "gds" / "cmim_blocks.gds") == [(40.0, 40.0)] * 9
+    blocks = (copy / "build" / "netlist" / "cmim_blocks.spice").read_text()
+    assert blocks.count("XC_CB2_") == blocks.count("XC_CBD_") == 4 and blocks.count("XC_CB3_") == 1
     ends = labels(copy / "build" / "gds" / "rf_route.gds", "Metal2")
     assert ends["OUT"][0] - ends["IN"][0] == pytest.approx(700.0)
     assert ends["OUT"][1] - ends["IN"][1] == pytest.approx(300.0)
