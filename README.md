@@ -29,6 +29,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A verdict o
 | `rppd_array` | four 1 um x 4 um rppd units in the order A B B A, each group of two in parallel, a dummy at each end, inside a substrate ring | A1, A2, B1, B2, VSS |
 | `cmim_array` | two groups of four 20 um x 20 um cap_cmim units in a common-centroid pattern (A B B A over B A A B), inside a ring of dummies tied to VSS and a substrate ring | A1, A2, B1, B2, VSS |
 | `resistor_grids` | the quasi-circulator's rup, rin and rd, each a series-parallel grid of rppd or rsil units at the sizing's counts (today 15 x 4 and 2 x 3 of 6 um x 0.9 um rppd, 2 x 1 of 2 um x 6 um rsil), each in its own substrate ring | RUP1, RUP2, RIN1, RIN2, RD1, RD2, VSS |
+| `cmim_blocks` | the quasi-circulator's DC blocks at the sizing's units: cb2 (8 units of 40 um x 40 um cap_cmim) above an axis, its mirror image cbd below it, and cb3 (6 units) beside cb2, inside one substrate ring | CB2P, CB2M, CBDP, CBDM, CB3P, CB3M, VSS |
 | `rf_route` | a 1 mm ground-shielded route from IN to OUT, and an unshielded aggressor line from AGG_IN to AGG_OUT beside it | IN, OUT, AGG_IN, AGG_OUT, VSS |
 
 The emitter fingers of each HBT instance, the ratio, finger width, gate length and fingers of each MOS unit, and the pattern and unit size of each passive array come from `bitrfcells/primitives/sizes.toml`. The layout generator, the schematics and the benches read the same table, so you change a size there and rebuild with `make`.
@@ -86,6 +87,49 @@ The rup grid at tt beside a hand value:
 | extracted, `signoff run signoff/primitives.toml`, grids bench at tt | 190.836 ohm |
 
 The sheet and cut resistances are those of the kit's typical ITF file. `resistor_grid.end_resistance` works out an end's wiring this way (Metal1 from the heads to the Via1 field, the cuts, Metal2 from the field to the pin, and a third of the field on each metal). For rd it gives 0.273 ohm for both ends, where Magic's extraction holds 0.25 ohm beyond its heads.
+
+## MIM arrays of large units
+
+The DC blocks of the quasi-circulator are cap_cmim arrays of 40 um units. `cmim_block.draw_block(layout, block, reach)` draws one of them in a cell of its own as N units of the sizing's side in a plain grid of two rows, the row nearest the axis filled first (a single unit stands alone). Every unit is an instance of the device cell `cap_cmim_w40_l40`. The Metal5 bottom plates are 2 um apart, and each pair of neighbours is joined by a 6 um strip of Metal5 between their bottom plates and a 6 um strip of TopMetal1 between their top plates. The top plate is led out on TopMetal1 above the far row's first unit and the bottom plate on Metal5 above its last unit, each lead 10 um wide (a quarter of the side for smaller units), and the last 2 um of each lead is the pin.
+
+The arrays have no dummy ring and no interleaving, because a 1 % mismatch between cb2 and cbd moves the block's balance by only 0.0005. cbd must be the mirror image of cb2, so the test cell draws cb2 once as the cell `cmim_block_cb2`, places it above the axis y = 0 with its leads pointing up, and places the same cell again below the axis with a mirror about it. The two arrays therefore have equal wiring by construction. cb3 is drawn in its own cell beside cb2. One p+ tap ring under Metal1, labelled VSS, surrounds all three arrays, so the plates' capacitance to the substrate lands on a port. The ring is set symmetrically about the axis, and every lead runs 3 um past it.
+
+The `[cmim_blocks]` table in `bitrfcells/primitives/sizes.toml` names the pair (`cb2`), its mirror image (`cbd`) and the single arrays (`cb3`), and points at `build/qcirc/sizes.json`, from which the reader takes each array's units and the unit side. cbd takes the units of cb2, because the sizing does not list it. The reader refuses units below 1, a side that the cap_cmim unit refuses, a name used twice, and a mirror that the sizing gives units other than its pair's. `xschem/cmim_blocks.sch` is written from the same file by `python -m bitrfcells.schematic cmim_blocks xschem/cmim_blocks.sch` (a `make` rule), one cap_cmim instance for each unit and no m.
+
+| Port | Plate | Layer |
+|---|---|---|
+| CB2P, CBDP, CB3P | top plate of cb2, cbd and cb3 (the kit's PLUS) | TopMetal1 |
+| CB2M, CBDM, CB3M | bottom plate of cb2, cbd and cb3 (MINUS) | Metal5 |
+| VSS | substrate tap ring | Metal1 |
+
+| Array | Units | Grid | Cell | Hand value at tt |
+|---|---|---|---|---|
+| cb2 | 8 | 2 x 4 | `cmim_block_cb2` | 8 x 2.4064 pF = 19.251 pF |
+| cbd | 8 | 2 x 4 | `cmim_block_cb2`, mirrored | 19.251 pF |
+| cb3 | 6 | 2 x 3 | `cmim_block_cb3` | 6 x 2.4064 pF = 14.438 pF |
+
+The cmim_blocks bench drives the top plate of one array at a time with 1 V at 10 MHz and reads the current out of its bottom plate. The post script `python -m bitrfcells.passive cmim_blocks` prints each array's capacitance (`cb2_pf`, `cbd_pf`, `cb3_pf`), its error against N times the kit's unit at the corner (`cb2_error_pct` and so on), and `pair_ratio_error_pct`, which is 100 x |C(cb2) / C(cbd) - 1|. The kit's unit is C = cap_carea w l + CJSW 2 (w + l), times 1 + TC1 (T - 27) + TC2 (T - 27)^2, with w and l in um. cap_carea is read from the corner's section of `cornerCAP.lib` (1.5 fF/um2 at typ, 0.9 times that at bcs and 1.1 times at wcs), CJSW (40 aF/um), TC1 and TC2 from the cmim_core model in `capacitors_mod.lib`, and the corner's cap and temp from `bitrfcells/blocks/qcirc/devices.toml`. This unit agrees with the device table's simulated `cmim_unit` at every corner within 2e-5, which `tests/test_cmim_blocks.py` checks.
+
+Magic's extraction with wire resistance (parasitics "rc") works on this cell. drc, lvs (22 devices and 7 ports) and pex (467.5 fF and 60 resistors of wiring) pass. On that extraction (`signoff run signoff/primitives.toml -j 2`, run on 2026-12-23):
+
+| Corner | cb2 | cbd | cb3 | cb2 error | cb3 error | pair ratio error |
+|---|---|---|---|---|---|---|
+| tt | 19.2818 pF | 19.2818 pF | 14.4611 pF | 0.159 % | 0.157 % | 6.0e-9 % |
+| slow_hot | 21.2063 pF | 21.2063 pF | 15.9045 pF | 0.144 % | 0.143 % | 6.5e-9 % |
+| slow_cold | 21.1969 pF | 21.1969 pF | 15.8974 pF | 0.144 % | 0.143 % | 6.5e-9 % |
+| fast_cold | 17.3577 pF | 17.3577 pF | 13.0180 pF | 0.176 % | 0.174 % | 5.4e-9 % |
+| res_high_hbt_fast | 21.2063 pF | 21.2063 pF | 15.9045 pF | 0.144 % | 0.143 % | 6.5e-9 % |
+| res_low_hbt_slow | 17.3577 pF | 17.3577 pF | 13.0180 pF | 0.176 % | 0.174 % | 5.4e-9 % |
+
+| Row | Limit | Worst | Run |
+|---|---|---|---|
+| blocks_cb2 | at most 1 % | 0.176 % at fast_cold | `signoff run signoff/primitives.toml -j 2`, 2026-12-23 |
+| blocks_cbd | at most 1 % | 0.176 % at fast_cold | the same run |
+| blocks_cb3 | at most 1 % | 0.174 % at fast_cold | the same run |
+| blocks_pair | at most 0.5 % | 6.5e-9 % at slow_hot | the same run |
+| blocks_pair_mc | at most 0.5 % over 30 mismatch samples at tt | 0.0285 % (mean 0.0105 %, one sigma 0.0080 %) | the same run |
+
+cbd reads the same as cb2 at every corner. cb2 lies 30.6 fF above eight of the kit's units at every corner, which is the capacitance between its two plates' wiring in Magic's extraction (22.7 fF for cb3). That part does not move with the cap corner, so the error is smallest at wcs and largest at bcs.
 
 ## Shielded RF route
 
