@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array cmim_array rf_route resistor_grids
+CELLS := guard_ring hbt_pair hv_mirror hv_devices rsil_array rppd_array cmim_array rf_route resistor_grids cmim_blocks
 HBT_CELLS := guard_ring hbt_pair
 CONFIGS := signoff/primitives.toml signoff/qcirc.toml
 SOURCES := $(shell find bitrfcells -name '*.py' -o -name '*.toml')
@@ -80,7 +80,7 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 layouts: $(CELLS:%=build/gds/%.gds)
 
 # Draw the cells that read the sizing
-build/gds/resistor_grids.gds build/gds/rf_route.gds: build/qcirc/sizes.json
+build/gds/resistor_grids.gds build/gds/rf_route.gds build/gds/cmim_blocks.gds: build/qcirc/sizes.json
 
 # Check the guard ring around every HBT
 check-guard: $(HBT_CELLS:%=build/gds/%.gds)
@@ -107,6 +107,11 @@ xschem/resistor_grids.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.to
 xschem/rf_route.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.toml bitrfcells/schematic.py $(VENV)/.installed
 	@echo "make: writing $@"
 	$(VENV_PYTHON) -m bitrfcells.schematic rf_route $@
+# Write the DC-block arrays' schematic, one cap_cmim a unit as the sizing counts them
+.PRECIOUS: xschem/cmim_blocks.sch
+xschem/cmim_blocks.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.toml bitrfcells/schematic.py bitrfcells/primitives/cmim_block.py $(VENV)/.installed
+	@echo "make: writing $@"
+	$(VENV_PYTHON) -m bitrfcells.schematic cmim_blocks $@
 
 # Netlist every schematic
 build/netlist/%.spice: xschem/%.sch build/sizes.tcl
