@@ -129,7 +129,7 @@ Magic's extraction with wire resistance (parasitics "rc") works on this cell. dr
 | blocks_pair | at most 0.5 % | 6.5e-9 % at slow_hot | the same run |
 | blocks_pair_mc | at most 0.5 % over 30 mismatch samples at tt | 0.0285 % (mean 0.0105 %, one sigma 0.0080 %) | the same run |
 
-cbd reads the same as cb2 at every corner. cb2 lies 30.6 fF above eight of the kit's units at every corner, which is the capacitance between its two plates' wiring in Magic's extraction (22.7 fF for cb3). That part does not move with the cap corner, so the error is smallest at wcs and largest at bcs.
+The kit's mismatch model gives each 40 um unit a sigma of 1 % / sqrt(1600 um2) = 0.025 %, so the ratio of two arrays of eight units has a sigma of 0.0125 %, and |C(cb2) / C(cbd) - 1| a mean of about 0.8 sigma, 0.010 %, which the Monte Carlo run gives (0.0105 %). cbd reads the same as cb2 at every corner. cb2 lies 30.6 fF above eight of the kit's units at every corner, which is the capacitance between its two plates' wiring in Magic's extraction (22.7 fF for cb3). That part does not move with the cap corner, so the error is smallest at wcs and largest at bcs.
 
 ## Shielded RF route
 
