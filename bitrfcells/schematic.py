@@ -56,15 +56,19 @@ def string_nets(name, string, series):
     return [name + "1"] + [f"{name}_{string}_{step}" for step in range(1, series)] + [name + "2"]
 
 
+def opening(cell, path, ports):
+    """The header, which names the sizing that `cell` reads, and a pin for each port."""
+    sizing = sizes.load(path)[cell]["sizing"]
+    lines = [HEADER.format(source=f"{cell} from {sizing}")]
+    lines += [f"C {{iopin.sym}} -400 {-300 + 30 * index} 0 0 {{name=p{index} lab={port}}}"
+              for index, port in enumerate(ports)]
+    return lines
+
+
 def grids_text(cell, path=sizes.SIZES):
     """An xschem schematic of the resistor grids in `cell`, every unit sized by number from the sizing."""
     found = sizes.READERS[cell](cell, path)
-    sizing = sizes.load(path)[cell]["sizing"]
-    lines = [HEADER.format(source=f"{cell} from {sizing}")]
-
-    # Place the ports
-    for index, port in enumerate(resistor_grid.ports(found)):
-        lines.append(f"C {{iopin.sym}} -400 {-300 + 30 * index} 0 0 {{name=p{index} lab={port}}}")
+    lines = opening(cell, path, resistor_grid.ports(found))
 
     # Place each string of each grid in a column of its own, the dummies left out
     column = 0
@@ -88,12 +92,7 @@ def grids_text(cell, path=sizes.SIZES):
 def route_text(cell, path=sizes.SIZES):
     """An xschem schematic of the route's test cell: each line a net between two units of the sizing."""
     found = sizes.route_termination(cell, path)
-    sizing = sizes.load(path)[cell]["sizing"]
-    lines = [HEADER.format(source=f"{cell} from {sizing}")]
-
-    # Place the ports
-    for index, port in enumerate(["IN", "OUT", "AGG_IN", "AGG_OUT", "VSS"]):
-        lines.append(f"C {{iopin.sym}} -400 {-300 + 30 * index} 0 0 {{name=p{index} lab={port}}}")
+    lines = opening(cell, path, ["IN", "OUT", "AGG_IN", "AGG_OUT", "VSS"])
 
     # Place one unit at each end of each line, the line itself a net
     symbol = f"sg13g2_pr/{found.kind}.sym"
@@ -111,12 +110,7 @@ def route_text(cell, path=sizes.SIZES):
 def blocks_text(cell, path=sizes.SIZES):
     """An xschem schematic of the cap_cmim arrays in `cell`, one instance a unit, sized from the sizing."""
     found = sizes.READERS[cell](cell, path)
-    sizing = sizes.load(path)[cell]["sizing"]
-    lines = [HEADER.format(source=f"{cell} from {sizing}")]
-
-    # Place the ports
-    for index, port in enumerate(cmim_block.ports(found)):
-        lines.append(f"C {{iopin.sym}} -400 {-300 + 30 * index} 0 0 {{name=p{index} lab={port}}}")
+    lines = opening(cell, path, cmim_block.ports(found))
 
     # Place each array's units in a column of their own, top plate up
     for column, block in enumerate(found.arrays):
