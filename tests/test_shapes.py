@@ -70,7 +70,7 @@ def test_area_just_past_exact_is_found(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(shapes.ShapeError, match="no GDS"):
+    with pytest.raises(shapes.ShapeError, match="no layout file"):
         shapes.rows(tmp_path / "none.gds", "none")
 
 

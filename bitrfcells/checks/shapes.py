@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bitrfcells import build
+from bitrfcells.checks import guard
 from bitrfcells.tech import LAYERS
 
 TABLE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "shape_table.csv"
@@ -26,19 +27,10 @@ def layer_name(info):
 
 def rows(path, cell_name):
     """Shape count, merged area and a digest of the merged shapes on every layer of the flattened cell."""
-    if not Path(path).is_file():
-        raise ShapeError(f"{path}: no GDS")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ShapeError(f"{path}: unreadable GDS ({error})") from None
-    if not layout.has_cell(cell_name):
-        raise ShapeError(f"{path}: no cell {cell_name}")
-    cell = layout.cell(cell_name)
-
-    # Flatten the cell, its instances pruned
-    layout.flatten(cell.cell_index(), -1, True)
+        layout, cell = guard.load(path, cell_name)
+    except guard.CannotCheck as error:
+        raise ShapeError(str(error)) from None
     found = []
     for index in layout.layer_indexes():
         shapes = cell.shapes(index)
