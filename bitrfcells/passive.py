@@ -150,6 +150,15 @@ def corner_table(corner, devices_path=DEVICES):
     return corners[corner]
 
 
+def compared(name, value, expected, unit):
+    """Print a figure, its expected value and the error between them in percent, and return all three."""
+    figures = {f"{name}_{unit}": value, f"{name}_expected_{unit}": expected,
+               f"{name}_error_pct": 100 * abs(value / expected - 1)}
+    for key, figure in figures.items():
+        print(f"{key} = {figure:.6g}")
+    return figures
+
+
 def unit_ohms(corner, kinds, devices_path=DEVICES):
     """Ohm of one unit of each resistor kind at `corner`, from the sizing's device table."""
     table = corner_table(corner, devices_path)
@@ -183,11 +192,7 @@ def grids(folder, sizes_path=sizes.SIZES, corner=None, devices_path=DEVICES):
               f"um, {drop:.6g} V over {current:.6g} A", flush=True)
 
         # Compare with the sizing's units
-        error = 100 * abs(resistance / expected - 1)
-        print(f"{name}_ohm = {resistance:.6g}")
-        print(f"{name}_expected_ohm = {expected:.6g}")
-        print(f"{name}_error_pct = {error:.6g}")
-        figures.update({f"{name}_ohm": resistance, f"{name}_expected_ohm": expected, f"{name}_error_pct": error})
+        figures.update(compared(name, resistance, expected, "ohm"))
     return figures
 
 
@@ -283,13 +288,7 @@ def cmim_blocks(folder, sizes_path=sizes.SIZES, corner=None, devices_path=DEVICE
         capacitances[name] = capacitance
 
         # Compare with the kit's units
-        expected = block.units * unit
-        error = 100 * abs(capacitance / expected - 1)
-        print(f"{name}_pf = {capacitance * 1e12:.6g}")
-        print(f"{name}_expected_pf = {expected * 1e12:.6g}")
-        print(f"{name}_error_pct = {error:.6g}")
-        figures.update({f"{name}_pf": capacitance * 1e12, f"{name}_expected_pf": expected * 1e12,
-                        f"{name}_error_pct": error})
+        figures.update(compared(name, capacitance * 1e12, block.units * unit * 1e12, "pf"))
 
     ratio = 100 * abs(capacitances[found.pair.name] / capacitances[found.mirror.name] - 1)
     print(f"pair_ratio_error_pct = {ratio:.6g}")
