@@ -132,7 +132,7 @@ WRITERS = {"rsil_array": text, "rppd_array": text, "resistor_grids": grids_text,
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bitrfcells.schematic",
-                                     description="Write the xschem schematic of a resistor array, grid, route or cap_cmim arrays.")
+                                     description="Write the xschem schematic of a test cell that the sizes set.")
     parser.add_argument("--sizes", type=Path, default=sizes.SIZES)
     parser.add_argument("cell", choices=list(WRITERS))
     parser.add_argument("output", type=Path)

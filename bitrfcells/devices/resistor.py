@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from bitrfcells.drawing import device, moved, token
+from bitrfcells.drawing import Drawing, device, moved, token
 from bitrfcells.tech import rule, snap
 
 KINDS = ("rsil", "rppd")
@@ -168,6 +168,13 @@ def draw(drawing, kind, x, y, width, length, bends=0):
         reach = max(side, rule("rppd_extblock_enclosure"))
         outline = drawing.box("EXTBlock", poly.left - reach, implant.bottom, poly.right + reach, implant.top)
     return Unit(kind=kind, body=body.bbox().to_dtype(dbu), heads=heads, outline=outline)
+
+
+def frame(kind, width, length, bends=0):
+    """The unit as drawn with its first segment's lower left corner at the origin, drawn into a scratch layout."""
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    return draw(Drawing(scratch, scratch.create_cell("unit")), kind, 0.0, 0.0, width, length, bends)
 
 
 def cell_name(kind, width, length, bends=0):

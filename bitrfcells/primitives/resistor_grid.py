@@ -78,20 +78,13 @@ def cell_name(grid):
     return resistor.cell_name(grid.kind, grid.width, grid.length) + f"_s{grid.series}_p{grid.parallel}"
 
 
-def _unit_frame(grid):
-    """Outline and heads of one unit drawn at the origin."""
-    scratch = db.Layout()
-    scratch.dbu = 0.001
-    return resistor.draw(Drawing(scratch, scratch.create_cell("unit")), grid.kind, 0.0, 0.0, grid.width, grid.length)
-
-
 def draw_grid(layout, grid):
     """One grid in a cell of its own: P columns of S units, a dummy column at each end, a substrate ring."""
     check(grid)
     name = cell_name(grid)
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell)
-    frame = _unit_frame(grid)
+    frame = resistor.frame(grid.kind, grid.width, grid.length)
     pitch_x = snap(frame.outline.width() + COLUMN_GAP)
     pitch_y = snap(frame.outline.height() + ROW_GAP)
 

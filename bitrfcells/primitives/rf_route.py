@@ -248,21 +248,18 @@ def termination_cell(layout, sizes, termination):
     """
     name = (f"rf_route_end_{resistor.cell_name(termination.kind, termination.width, termination.length)}"
             f"_{sizes.end}_w{token(sizes.width)}")
-    scratch = db.Layout()
-    scratch.dbu = layout.dbu
-    inner, outer = resistor.draw(Drawing(scratch, scratch.create_cell("unit")), termination.kind, 0.0, 0.0,
-                                 termination.width, termination.length).heads
+    inner, outer = resistor.frame(termination.kind, termination.width, termination.length).heads
     tab_bottom = snap(sizes.width / 2 + TAB_SPACE)
-    rise = snap(tab_bottom + TAB_LENGTH - inner.metal.bottom)
+    corner = db.DVector(-termination.width / 2, snap(tab_bottom + TAB_LENGTH - inner.metal.bottom))
+    pin = outer.metal.moved(corner)
     if layout.has_cell(name):
-        return layout.cell(name), outer.metal.moved(db.DVector(-termination.width / 2, rise))
+        return layout.cell(name), pin
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell)
 
     # Place the unit centred on the line
-    unit = resistor.place(drawing, termination.kind, -termination.width / 2, rise, termination.width,
-                          termination.length)
-    head = unit.heads[0].metal
+    resistor.place(drawing, termination.kind, corner.x, corner.y, termination.width, termination.length)
+    head = inner.metal.moved(corner)
 
     # Draw the tab under the inner head and the lead from the pad's centre down onto it
     half = sizes.width / 2
@@ -270,7 +267,7 @@ def termination_cell(layout, sizes, termination):
     field = db.DBox(-half, tab_bottom, half, snap(tab_bottom + TAB_LENGTH))
     via_stack(drawing, field, "Metal1", sizes.end)
     drawing.box(sizes.end, -half, 0.0, half, field.top)
-    return cell, unit.heads[1].metal
+    return cell, pin
 
 
 def terminate(drawing, sizes, termination, line, names):
