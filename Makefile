@@ -96,22 +96,12 @@ $(RESISTOR_SCHEMATICS): xschem/%_array.sch: bitrfcells/primitives/sizes.toml bit
 	@echo "make: writing $@"
 	$(VENV_PYTHON) -m bitrfcells.schematic $*_array $@
 
-# Write the resistor grids' schematic, whose counts and units follow the sizing
-.PRECIOUS: xschem/resistor_grids.sch
-xschem/resistor_grids.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.toml bitrfcells/schematic.py bitrfcells/primitives/resistor_grid.py $(VENV)/.installed
+# Write the schematics whose counts and units follow the sizing
+SIZED_SCHEMATICS := xschem/resistor_grids.sch xschem/rf_route.sch xschem/cmim_blocks.sch
+.PRECIOUS: $(SIZED_SCHEMATICS)
+$(SIZED_SCHEMATICS): xschem/%.sch: build/qcirc/sizes.json $(SOURCES) $(VENV)/.installed
 	@echo "make: writing $@"
-	$(VENV_PYTHON) -m bitrfcells.schematic resistor_grids $@
-
-# Write the route test cell's schematic, whose terminations are the sizing's unit
-.PRECIOUS: xschem/rf_route.sch
-xschem/rf_route.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.toml bitrfcells/schematic.py $(VENV)/.installed
-	@echo "make: writing $@"
-	$(VENV_PYTHON) -m bitrfcells.schematic rf_route $@
-# Write the DC-block arrays' schematic, one cap_cmim a unit as the sizing counts them
-.PRECIOUS: xschem/cmim_blocks.sch
-xschem/cmim_blocks.sch: build/qcirc/sizes.json bitrfcells/primitives/sizes.toml bitrfcells/schematic.py bitrfcells/primitives/cmim_block.py $(VENV)/.installed
-	@echo "make: writing $@"
-	$(VENV_PYTHON) -m bitrfcells.schematic cmim_blocks $@
+	$(VENV_PYTHON) -m bitrfcells.schematic $* $@
 
 # Netlist every schematic
 build/netlist/%.spice: xschem/%.sch build/sizes.tcl
