@@ -13,20 +13,11 @@ from bitrfcells.devices import cmim
 from bitrfcells.drawing import STACK, stack_nets
 from bitrfcells.primitives import cmim_block
 from bitrfcells.tech import LAYERS
+from test_layout import flat_region, new_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = ["CB2P", "CB2M", "CBDP", "CBDM", "CB3P", "CB3M", "VSS"]
 UNITS = {"cb2": 8, "cbd": 8, "cb3": 6}
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-def flat(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
 
 @pytest.fixture(scope="module")
@@ -72,7 +63,7 @@ def test_every_unit_is_an_instance_of_the_device_cell():
         drawn = cmim_block.draw_block(layout, block, 10.0)
         names = [layout.cell(instance.cell_index).name for instance in drawn.cell.each_inst()]
         assert names == [cmim.cell_name(block.side)] * block.units
-        assert flat(layout, drawn.cell, "MIM").count() == block.units
+        assert flat_region(layout, drawn.cell, "MIM").count() == block.units
 
 
 def test_cbd_is_cb2_mirrored_about_the_axis(built):
@@ -94,7 +85,7 @@ def test_cbd_is_cb2_mirrored_about_the_axis(built):
     for name in LAYERS:
         if name.endswith(".text"):
             continue
-        region = flat(layout, cell, name)
+        region = flat_region(layout, cell, name)
         upper, lower = region & db.Region(above), region & db.Region(below)
         assert (upper.transformed(flip) ^ lower).is_empty(), f"{name} differs between cb2 and cbd"
         compared += not upper.is_empty()
@@ -112,7 +103,7 @@ def test_port_nets_and_no_dummy_units(built):
 
     # Read each MIM's plates by the nets of TopMetal1 and Metal5 at its centre
     plates = Counter()
-    for polygon in flat(layout, cell, "MIM").each():
+    for polygon in flat_region(layout, cell, "MIM").each():
         centre = polygon.bbox().center()
         top = netlister.probe_net(layers["TopMetal1"], centre)
         bottom = netlister.probe_net(layers["Metal5"], centre)
@@ -124,9 +115,9 @@ def test_port_nets_and_no_dummy_units(built):
 def test_substrate_tap_on_vss(built):
     layout, cell = built
     print("test: a p+ tap ring with contacts under the Metal1 labelled VSS")
-    tap = flat(layout, cell, "Activ") & flat(layout, cell, "pSD")
+    tap = flat_region(layout, cell, "Activ") & flat_region(layout, cell, "pSD")
     assert not tap.is_empty()
-    assert (flat(layout, cell, "Cont") - tap).is_empty()
+    assert (flat_region(layout, cell, "Cont") - tap).is_empty()
 
     # Probe the middle of the ring's left side
     netlister, layers = stack_nets(layout, cell, ["Metal1"])
