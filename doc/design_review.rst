@@ -41,7 +41,7 @@ This table holds the result of the review of the plan for the quasi-circulator a
      - The mismatch model of the kit gives each npn13G2 instance an independent emitter-area error of 10 % (one sigma), whatever its Nx. Two Nx = 4 devices at the same VBE gave current ratios of 0.91 to 1.23 over ten seeds, enough to sink the 18 dB Monte Carlo row.
      - medium
      - Every gain-setting current is forced by an sg13_hv source or set by emitter degeneration. Matched devices are built from several instances, with no m= on a subcircuit.
-     - The pair_ic_match_mc stretch row, which prints the spread of the model in the CI run of ``signoff run signoff/primitives.toml`` and gates nothing, and the iso31_mc row, which is not built yet (``qcirc:spec:iso31_mc``).
+     - The pair_ic_match_mc stretch row, which prints the spread of the model in the CI run of ``signoff run signoff/primitives.toml`` and gates nothing, and the iso31_mc row, which the schematic fails at fast_cold and res_low_hbt_slow (``qcirc:spec:iso31_mc``, ``qcirc:spec:iso31_mc/schematic``).
    * - R7, the own-variant extraction refusal is no fault catch
      - With the dummy load opened, signoff refuses the own extraction as an error (CannotRun) and the spec rows also end in error. Only a change from pass to fail counts as a catch, so an own-variant entry with ``fails = "pex"`` would fail the faults check itself.
      - medium

@@ -203,15 +203,15 @@ The block is drawn in xschem as the top cell `qcirc` with the pins P1, P2, P3, V
 
 Each transconductor folds into an sg13_lv_pmos cascode whose gate is fed forward from its emitter, and the balun's two stages sit on rppd sinks behind equal networks. `make qcirc-signal-path` runs `python -m bitrfcells.blocks.qcirc.signal_path` on the netlist at the 8 locked corners and writes `doc/qcirc_signal_path_tables.md`: S21 and S32 with their margins, the current share of one transconductor, the balance beside the sizing's prediction, and the balun's share of e. [doc/qcirc_signal_path.md](doc/qcirc_signal_path.md) describes the design and its results.
 
-The sizing's small-signal model (`bitrfcells/blocks/qcirc/small_signal.py`) draws the whole block as a nodal network from the kit's admittances over the band, which `make qcirc-devices` tabulates. It tracks the schematic at tt and slow_hot within 0.01 dB of S21, 0.19 dB of S32 and 0.0011 of eps, as drawn and with the plate estimate in both (`.venv/bin/python -m pytest -s tests/test_qcirc_schematic.py -k tracks`). On the schematic `signoff run signoff/qcirc.toml` gives iso31 of 23.6 to 35.7 dB over the 8 corners and 20.6 dB at least over the 30 Monte Carlo runs at tt, against the rows' 22 and 18 dB.
+The sizing's small-signal model (`bitrfcells/blocks/qcirc/small_signal.py`) draws the whole block as a nodal network from the kit's admittances over the band, which `make qcirc-devices` tabulates. It tracks the schematic at tt and slow_hot within 0.01 dB of S21, 0.19 dB of S32 and 0.0011 of eps, as drawn and with the plate estimate in both (`.venv/bin/python -m pytest -s tests/test_qcirc_schematic.py -k tracks`). On the schematic `signoff run signoff/qcirc.toml` gives iso31 of 23.6 to 35.7 dB over the 8 corners and 20.6 dB at least over the 30 Monte Carlo runs at tt, against the rows' 22 and 18 dB. The iso31_mc row fails at fast_cold (14.93 dB in sample 11) and res_low_hbt_slow (16.67 dB in sample 14).
 
 ## Quasi-circulator balance study
 
-The sizing model carries the bottom plate of every cap_cmim (16.65 fF a 40 um unit), and `make qcirc-sizes` writes an estimate of those plates, one capacitor to VSS a plate, into `build/qcirc/plates`. The block's schematic stays kit devices only. You add the estimate to a run with `python -m bitrfcells.blocks.qcirc.signal_path --plates build/qcirc/plates`, or write the fold sources and cascodes a finger each with `--per-finger`. With the estimate iso31 is 23.73 dB at worst over the 8 corners, and S32 keeps 0.66 dB inside its row in every form. The 30 fixed-seed Monte Carlo runs give 21.12 dB at least with the estimate and 20.61 dB as drawn (`signoff run signoff/qcirc.toml`). [doc/qcirc_balance_study.md](doc/qcirc_balance_study.md) gives the figures, the 200-run draw, the terms of the worst runs and the planted balun fault, and [doc/qcirc_crossings.md](doc/qcirc_crossings.md) the four crossing corners, run once outside CI.
+The sizing model carries the bottom plate of every cap_cmim (16.65 fF a 40 um unit), and `make qcirc-sizes` writes an estimate of those plates, one capacitor to VSS a plate, into `build/qcirc/plates`. The block's schematic stays kit devices only. You add the estimate to a run with `python -m bitrfcells.blocks.qcirc.signal_path --plates build/qcirc/plates`, or write the fold sources and cascodes a finger each with `--per-finger`. With the estimate iso31 is 23.73 dB at worst over the 8 corners, and S32 keeps 0.66 dB inside its row in every form. The 30 fixed-seed Monte Carlo runs at tt give 21.12 dB at least with the estimate and 20.61 dB as drawn (`signoff run signoff/qcirc.toml`). As drawn, the row fails at fast_cold and res_low_hbt_slow. [doc/qcirc_balance_study.md](doc/qcirc_balance_study.md) gives the figures, the 200-run draw, the terms of the worst runs and the planted balun fault, and [doc/qcirc_crossings.md](doc/qcirc_crossings.md) the four crossing corners, run once outside CI.
 
 ## Block benches
 
-The quasi-circulator is judged by seven ngspice decks in `benches/qcirc/`. Each deck instantiates the block as `XDUT p1 p2 p3 vdd 0 iref qcirc`, feeds it from `{vdd}` and a 100 uA reference current drawn from the supply, and writes its raw results into its run folder. The post script `python -m bitrfcells.rf BENCH` reduces them and prints the figures.
+The quasi-circulator is judged by seven ngspice decks in `benches/qcirc/`. Each deck instantiates the block as `XDUT p1 p2 p3 vdd 0 iref qcirc`, feeds it from `{vdd}` and a 100 uA reference current drawn from the supply, and writes its raw results into its run folder. The block holds no supply decoupling. Every figure is taken with VDD from an ideal source and VSS on the ports' ground, so you must decouple VDD to VSS beside the block and tie VSS to the ports' ground by a low-inductance path. The post script `python -m bitrfcells.rf BENCH` reduces them and prints the figures.
 
 | Bench | Analysis | Figures |
 |---|---|---|

@@ -61,6 +61,8 @@ S32 keeps at least 0.66 dB inside its row in both forms, with and without the pl
 | Run | Least iso31, dB | Below 18 dB | Below 20 dB | Aim |
 |---|---|---|---|---|
 | 30 fixed-seed runs at tt, as drawn (`signoff run signoff/qcirc.toml`) | 20.61 (sample 11) | 0 | 0 | |
+| 30 fixed-seed runs at fast_cold, as drawn (`signoff run signoff/qcirc.toml`) | 14.93 (sample 11) | 5 | 8 | |
+| 30 fixed-seed runs at res_low_hbt_slow, as drawn (the same run) | 16.67 (sample 14) | 3 | 5 | |
 | 30 fixed-seed runs at tt, with plates | 21.12 (sample 11) | 0 | 0 | 20 dB in each run |
 | 200 runs at tt, seed 2, with plates | 16.28 | 1 | 2 | |
 
@@ -77,7 +79,7 @@ From `signoff run signoff/qcirc.toml` on the final sizes, as drawn, at the 8 cor
 | s21_min, s21_max | -3 to 3 dB | -1.78 dB | slow_hot | 1.22 dB |
 | s32_min, s32_max | -3 to 3 dB | 2.16 dB | fast_cold | 0.84 dB |
 | iso31 | at least 22 dB | 23.63 dB | res_high_hbt_fast | 1.63 dB |
-| iso31_mc | at least 18 dB | 20.61 dB | tt sample 11 | 2.61 dB |
+| iso31_mc | at least 18 dB | 14.93 dB, missed | fast_cold sample 11 | -3.07 dB |
 | iso12, iso23, iso13 | at least 20 dB | 77.8 dB | slow_hot | 57.8 dB |
 | rl11 | at least 10 dB | 15.17 dB | fast_cold | 5.17 dB |
 | rl22 | at least 10 dB | 11.44 dB | fast_cold | 1.44 dB |

@@ -2,6 +2,8 @@
 
 The quasi-circulator is drawn in xschem as a top cell `qcirc` and six stage cells, each with a symbol. Every device is a kit device (npn13G2, sg13_hv_nmos, sg13_hv_pmos, sg13_lv_pmos, rppd, rsil and cap_cmim), and every size comes from the sizing script through `build/qcirc/sizes.tcl`. The bench's 100 uA reference current is the only bias element outside the block.
 
+The block holds no supply decoupling. Every figure is taken with VDD from an ideal source and VSS on the ports' ground, so you must decouple VDD to VSS beside the block and tie VSS to the ports' ground by a low-inductance path.
+
 ## Cells
 
 | Cell | Contents | Ports |
@@ -60,12 +62,13 @@ Every row is judged on the schematic at all 8 corners by `signoff run signoff/qc
 | rl33, dB | at least 10 | 22.55 | 19.52 | 20.28 | 20.82 | 22.20 | 21.96 | 22.81 | 21.33 | yes |
 | idd, mA | at most 40 | 30.90 | 29.21 | 27.68 | 32.49 | 31.45 | 30.20 | 32.52 | 29.40 | yes |
 | vce_max, V | at most 1.4 | 0.88 | 0.85 | 0.93 | 0.92 | 0.82 | 0.95 | 0.85 | 0.92 | yes |
+| iso31_mc, dB (least of 30 samples) | at least 18 | 20.61 | 20.52 | 21.04 | 14.93 | 18.65 | 16.67 | 21.04 | 20.09 | no |
 | p1db, dBm | at least -10 | -4.12 | -4.70 | -6.10 | -3.70 | -4.10 | -4.36 | -3.28 | -5.29 | yes |
 | nf21, dB (stretch) | at most 12 | 10.97 | 12.15 | 10.21 | 9.55 | 11.48 | 10.25 | 11.82 | 9.85 | no |
 | nf32, dB (stretch) | at most 12 | 20.52 | 21.01 | 19.42 | 19.85 | 21.22 | 19.50 | 21.19 | 19.56 | no |
 | stability (stretch) | at least 1 | 1.36 | 1.46 | 1.46 | 1.27 | 1.44 | 1.29 | 1.34 | 1.38 | yes |
 
-The iso31_mc row holds 20.6 to 41.5 dB over its 30 samples at tt (at least 18 dB; the least is sample 11), and the iip3 stretch row gives 7.40 dBm at tt (at least 0 dBm). The model_tracking and core_area rows need the Verilog-A model and the layout.
+The iso31_mc row holds at tt, with 20.61 to 41.51 dB over its 30 samples (the least is sample 11), and at five other corners. It fails at fast_cold, where 5 of the 30 samples fall below 18 dB and the least is 14.93 dB (sample 11, at 2.70 GHz), and at res_low_hbt_slow, where 3 fall below and the least is 16.67 dB (sample 14, at 1.525 GHz). The iip3 stretch row gives 7.40 dBm at tt (at least 0 dBm). The model_tracking and core_area rows need the Verilog-A model and the layout.
 
 The p1db bench integrates by Gear, because the trapezoidal rule stopped on a too small timestep at +8 dBm at res_high_hbt_fast. On the sizing before the nodal model, both methods gave -3.6079 dBm at tt.
 
@@ -85,7 +88,7 @@ The figures at tt are from the same `signoff run signoff/qcirc.toml`, and the ba
 
 ## What the schematic shows
 
-S21 and S32 hold their rows at every corner since the signal path was designed (`doc/qcirc_signal_path.md`), and every binding row is met on the schematic.
+S21 and S32 hold their rows at every corner since the signal path was designed (`doc/qcirc_signal_path.md`), and every binding row but iso31_mc is met on the schematic.
 
-- The balance study (`doc/qcirc_balance_study.md`) trims the divider over all corners with the bottom plates in the model. As drawn, iso31 is 23.6 dB at worst (res_high_hbt_fast) and iso31_mc 20.6 dB at its least sample. The balun's own share of e is in `doc/qcirc_signal_path_tables.md`.
+- The balance study (`doc/qcirc_balance_study.md`) trims the divider over all corners with the bottom plates in the model. As drawn, iso31 is 23.6 dB at worst (res_high_hbt_fast) and iso31_mc 20.6 dB at its least sample at tt. The balun's own share of e is in `doc/qcirc_signal_path_tables.md`.
 - The sizing's DC stacks hold on the schematic within 12.3 mV (`make qcirc-operating`), the combiner at slow_cold being the closest to the 20 mV bound, so the bias and the headroom rules stand.
