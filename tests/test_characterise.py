@@ -24,7 +24,8 @@ def typical(key):
 def run(*arguments):
     command = [sys.executable, "-m", "bitrfcells.blocks.qcirc.characterise", *map(str, arguments)]
     print("running", " ".join(command[1:]), flush=True)
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    # Guard a hang only: nine corners take about 310 s on two cores
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1200)
 
 
 def section(text, start, end):
