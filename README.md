@@ -207,7 +207,7 @@ The sizing's small-signal model (`bitrfcells/blocks/qcirc/small_signal.py`) draw
 
 ## Quasi-circulator balance study
 
-The sizing model carries the bottom plate of every cap_cmim (16.65 fF a 40 um unit), and `make qcirc-sizes` writes an estimate of those plates, one capacitor to VSS a plate, into `build/qcirc/plates`. The block's schematic stays kit devices only. You add the estimate to a run with `python -m bitrfcells.blocks.qcirc.signal_path --plates build/qcirc/plates`, or write the fold sources and cascodes a finger each with `--per-finger`. With the estimate iso31 is 23.73 dB at worst over the 8 corners, and S32 keeps 0.66 dB inside its row in every form. The 30 fixed-seed Monte Carlo runs at tt give 21.12 dB at least with the estimate and 20.61 dB as drawn (`signoff run signoff/qcirc.toml`). As drawn, the row fails at fast_cold and res_low_hbt_slow. [doc/qcirc_balance_study.md](doc/qcirc_balance_study.md) gives the figures, the 200-run draw, the terms of the worst runs and the planted balun fault, and [doc/qcirc_crossings.md](doc/qcirc_crossings.md) the four crossing corners, run once outside CI.
+The sizing model carries the bottom plate of every cap_cmim (16.65 fF a 40 um unit), and `make qcirc-sizes` writes an estimate of those plates, one capacitor to VSS a plate, into `build/qcirc/plates`. The block's schematic stays kit devices only. You add the estimate to a run with `python -m bitrfcells.blocks.qcirc.signal_path --plates build/qcirc/plates`, or write the fold sources and cascodes a finger each with `--per-finger`. With the estimate iso31 is 23.73 dB at worst over the 8 corners, and S32 keeps 0.66 dB inside its row in every form. The 30 fixed-seed Monte Carlo runs at tt give 21.12 dB at least with the estimate and 20.61 dB as drawn (`signoff run signoff/qcirc.toml`). [doc/qcirc_balance_study.md](doc/qcirc_balance_study.md) gives the figures, the 200-run draw, the terms of the worst runs and the planted balun fault, and [doc/qcirc_crossings.md](doc/qcirc_crossings.md) the four crossing corners, run once outside CI.
 
 ## Block benches
 

@@ -68,7 +68,7 @@ Every row is judged on the schematic at all 8 corners by `signoff run signoff/qc
 | nf32, dB (stretch) | at most 12 | 20.52 | 21.01 | 19.42 | 19.85 | 21.22 | 19.50 | 21.19 | 19.56 | no |
 | stability (stretch) | at least 1 | 1.36 | 1.46 | 1.46 | 1.27 | 1.44 | 1.29 | 1.34 | 1.38 | yes |
 
-The iso31_mc row holds at tt, with 20.61 to 41.51 dB over its 30 samples (the least is sample 11), and at five other corners. It fails at fast_cold, where 5 of the 30 samples fall below 18 dB and the least is 14.93 dB (sample 11, at 2.70 GHz), and at res_low_hbt_slow, where 3 fall below and the least is 16.67 dB (sample 14, at 1.525 GHz). The iip3 stretch row gives 7.40 dBm at tt (at least 0 dBm). The model_tracking and core_area rows need the Verilog-A model and the layout.
+The iso31_mc row holds at tt, with 20.61 to 41.51 dB over its 30 samples (the least is sample 11), and at five other corners. It fails at fast_cold, where 5 of the 30 samples fall below 18 dB and the least is sample 11 at 2.70 GHz, and at res_low_hbt_slow, where 3 fall below and the least is sample 14 at 1.525 GHz. The iip3 stretch row gives 7.40 dBm at tt (at least 0 dBm). The model_tracking and core_area rows need the Verilog-A model and the layout.
 
 The p1db bench integrates by Gear, because the trapezoidal rule stopped on a too small timestep at +8 dBm at res_high_hbt_fast. On the sizing before the nodal model, both methods gave -3.6079 dBm at tt.
 
